@@ -1,0 +1,181 @@
+Design review
+=============
+
+This page holds the findings of the review of our plan. Each row names a case that failed, its severity,
+the fix we made in the design and the test or run that covers it. Where the part a row concerns is not
+built yet, the row names the step that will cover it, and the row stands on signoff/pending until that
+step lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - The sky130 inv_4 at the shipped corner with a 1.5 ns slew and 0.5 fF crosses 50% 86 ps before its
+       input, and at 0.32 V the IHP nand3_1 crosses 12.7 us early at the largest slew. A search for the
+       first output crossing after the input's midpoint finds none, so the point fails and no library is
+       written.
+     - high
+     - We take the first output crossing in the expected direction after the input ramp starts, past any
+       feedthrough excursion, and keep negative delays. LVF sigma is interpolated in time units and never
+       as a ratio to the delay.
+     - tests/test_measure.py on synthetic waveforms (negative delay, feedthrough overshoot, no crossing
+       fails). The shipped-corner and low-supply libraries that CI builds, which signoff's arcs check
+       re-simulates.
+   * - DR2
+     - Two IHP runs with the same ``set rndseed=7`` drew delvto of 0.91 mV and 9.07 mV, because mismatch
+       is drawn when the deck is parsed. Monte Carlo would not repeat, and a planted fault that only
+       reuses a rndseed would change nothing.
+     - high
+     - Sample i carries ``.options seed=BASE+i`` in its own deck.
+     - Not built yet; the Monte Carlo step, whose test runs one sample deck twice and expects identical
+       draws. The row stands on signoff/pending.
+   * - DR3
+     - In the sky130 nand3_1 at 0.60 V, arc B to Y, the stacked n-type devices sit near Vbs = -0.45 V,
+       and near -0.65 V at 0.85 V. A body axis ending at -0.26 V makes the solver refuse every stacked
+       arc.
+     - medium
+     - The body axis spans -1.3 Vmax to +0.3 Vmax for n-type devices and its mirror image for p-type
+       devices.
+     - Not built yet; the device tables step, whose test keeps every arc of every cell at Vmax inside its
+       tables. The row stands on signoff/pending.
+   * - DR4
+     - With every pin at probability 0.5 the nand3 stress ratios are the same in any pin order, so code
+       that reads probabilities in port order instead of from the pin at each stack position would pass.
+     - medium
+     - Stress tests use A = 0.9, B = 0.5 and C = 0.2 in both orders. From top to bottom they give
+       (0.09, 0.11, 0.20) with A at the top and (0.09, 0.46, 0.90) with the order reversed.
+     - Not built yet; the ageing step, whose test checks the nand3 stress table in both input orders. The
+       row stands on signoff/pending.
+   * - DR5
+     - OpenSTA 3.1 warns on each LVF group that names an ``ocv_table_template``, so signoff's liberty
+       check fails every library that carries LVF.
+     - medium
+     - The ``ocv_sigma_*`` groups name an ``lu_table_template``, which OpenSTA reads without a warning.
+     - Not built yet; the LVF step, covered by signoff's liberty check on every LVF library in CI. The row
+       stands on signoff/pending.
+   * - DR6
+     - Taking the ci LVF sub-grid from the batched solver would cost about 23 minutes on 2 cores against
+       7 planned. ngspice solved the same 50 mismatched copies in 0.47 s after its model parse.
+     - high
+     - LVF sigma comes from the per-sample ngspice decks on the 3 by 3 sub-grid, and the solver replays
+       those samples only at the gated points. We measure the solver's speed against ngspice and never
+       assume it.
+     - Not built yet; the LVF step, covered by the minutes per part in each closing note and by the sigma
+       gate. The row stands on signoff/pending.
+   * - DR7
+     - IHP draws l per instance with a 2 nm sigma that does not shrink with area. An lv_nmos 2 nm longer
+       carries 5.9% more current through halo roll-off where l/l' predicts 1.5% less, and the resulting
+       error fails the sigma gate at 35 to 51% of points.
+     - high
+     - IHP tables carry a length axis at -4, -2, 0, +2 and +4 sigma, and each sample interpolates its own
+       length.
+     - Not built yet; the device tables step, whose test holds the per-sample replay error of single
+       devices under 1% across the drawn lengths. The row stands on signoff/pending.
+   * - DR8
+     - signoff parses the models afresh for each check round (8.6 s per sky130 parse) and runs each fault
+       on a clean and a patched copy. A draw fault that reruns 50 decks and a charge fault that rebuilds a
+       table session would cost over 1,300 core-seconds.
+     - medium
+     - The draw fault reruns at most five sample decks and the charge fault scales a table after it is
+       loaded. Each fault test is tied to its configuration's kit and stays under 60 s.
+     - Not built yet; the planted faults, covered by their [[fault]] entries and the CI minutes per part.
+       The row stands on signoff/pending.
+   * - DR9
+     - The sky130 inv_4 at 0.85 V with a 3.7 ps slew and 0.5 fF peaks at 1.33 V and dips to -0.45 V,
+       outside the planned span. The solver would stop at that Liberty corner and in aged runs at 0.60 V.
+     - high
+     - Every ngspice transient records each node's extremes. The table span is their union at the kit's
+       low supplies, fresh, aged and in every sample, widened by 0.1 Vmax, so the tables are built after
+       those runs.
+     - Not built yet; the device tables step, whose test solves the fastest-slew, smallest-load point of
+       every cell inside its tables. The row stands on signoff/pending.
+   * - DR10
+     - With its charges scaled by 1000, inv_4 at 0.60 V dips to -0.30 V, outside the span. The planted
+       charge fault would then end in a span error, which is a crash and not a catch.
+     - high
+     - The charge fault's test runs at the slowest slew and largest load, where the stretched run stays
+       inside the tables. It checks that the patched solver completes and then compares the delay.
+     - Not built yet; the solver step and its charge-table [[fault]] entry. The row stands on
+       signoff/pending.
+   * - DR11
+     - Junction and gate currents keep I_d nonzero at Vds = 0 when Vbs is not zero (1.1e-14 A for a
+       sky130 nfet at Vbs = -0.85 V), and I_d turns negative at small Vds for Vbs of 0.1 V and above. The
+       planned logarithm of I_d/(1 - exp(-Vds/phi_t)) is then infinite or NaN at rest and at every leakage
+       point.
+     - high
+     - I_d(Vgs, 0, Vbs) is a table of its own, and the remainder is compressed with asinh against a
+       1e-18 A reference. A table with any non-finite entry is refused.
+     - Not built yet; the device tables step, whose tests hold held-out bias points at Vds under 2 mV and
+       nonzero Vbs to 0.5% or 1 fA and refuse a table with a NaN. The row stands on signoff/pending.
+   * - DR12
+     - sky130 delvto mismatch carries a geometry factor (2.99 at W = 0.65 um, 4.15 at 0.42 um), so pooling
+       every n-type instance against one kit sigma fails the 99.9% window on a clean run. Pooled across
+       instances, a reused draw still leaves 31 distinct values and is caught only by chance.
+     - medium
+     - Each instance's draws are normalised by its own model sigma. The variance is taken across samples
+       within each instance before pooling per device type, so a reused draw gives exactly zero.
+     - Not built yet; the Monte Carlo step, with the drawn-mismatch gate and the reused-draw [[fault]]
+       entry. The row stands on signoff/pending.
+
+Second review
+-------------
+
+A second review of the plan filed five cases, R1 to R5, as an issue. Each case holds for the plan as
+written, which we confirmed by reading the plan and with the small figures in its row. None of the five
+parts is built yet, so each rule is carried in that part's row on signoff/pending, and the row here names
+the step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - With Monte Carlo at 0.5, 16 and 500 fF, sigma interpolated linearly in log load comes to 177 time
+       units at 50 fF where sigma proportional to load gives 50, and to 339 instead of 158 at 158 fF.
+       Subthreshold delay and its sigma scale with load, so the plan overstates sigma about threefold at
+       50 fF.
+     - high
+     - We interpolate sigma in time units linearly in load and slew, not in their logarithms. The result
+       is gated against Monte Carlo at grid points left out of the interpolation, one of them in CI.
+     - Not built yet; the LVF step. The row stands on signoff/pending.
+   * - R2
+     - The solver leakage gate of 5% or 1 pA passes a solver that returns zero, because the subthreshold
+       leakage we care about lies below 1 pA.
+     - high
+     - The gate keeps 5% and lowers its floor to 10 fA per cell.
+     - Not built yet; the solver step. The row stands on signoff/pending.
+   * - R3
+     - Monte Carlo runs only at the low supplies, so the libraries at the shipped supply carry no LVF.
+     - medium
+     - The full scope runs Monte Carlo at the shipped supply for every age. A test checks that every
+       full-scope library holds all its early and late sigma tables.
+     - Not built yet; the Monte Carlo and LVF steps, full scope. The row stands on signoff/pending.
+   * - R4
+     - A sigma gate bounded by 5% of the nominal delay passes a solver that returns zero sigma, since a
+       delay sigma of 3.5% is under 5%. It also fails an accurate solver wherever the delay crosses zero.
+     - high
+     - The error is bounded by 5% of the ngspice sigma of the same draws, with a small absolute time
+       floor justified by the solver's resolution.
+     - Not built yet; the solver and Monte Carlo steps. The row stands on signoff/pending.
+   * - R5
+     - Exchanging source and drain for negative Vds is wrong where the two diffusions differ. The n-type
+       device of IHP sg13g2_inv_4 has ad = 5.624e-13 m^2 and as = 7.844e-13 m^2 in the kit netlist, so
+       its junction charge depends on which terminal acts as drain.
+     - medium
+     - Tables cover both signs of Vds for every geometry whose source and drain areas or perimeters
+       differ. The exchange serves symmetric instances only.
+     - Not built yet; the device tables step. The row stands on signoff/pending.

@@ -1,0 +1,3 @@
+from fadeage.cli import main
+import sys
+sys.exit(main())

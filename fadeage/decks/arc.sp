@@ -1,0 +1,20 @@
+* fadeage arc transients: ${cell} at ${vdd} V, ${temp} C
+
+* models
+${models}
+.include "${netlist}"
+.temp ${temp}
+.options ${options}
+
+* inputs, each a pwl source that every run sets again
+${inputs}
+
+* copies of the cell, each with its own supply and load
+${copies}
+
+.control
+set num_threads=1
+set filetype=binary
+${runs}
+.endc
+.end

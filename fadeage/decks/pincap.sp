@@ -1,0 +1,24 @@
+* fadeage input pin capacitance: ${cell} at ${vdd} V, ${temp} C
+
+* models
+${models}
+.include "${netlist}"
+.temp ${temp}
+.options ${options}
+
+* supplies
+${supplies}
+
+* inputs, each a pwl source that every run sets again
+${inputs}
+
+* cell under test and its output load
+${instance}
+${loads}
+
+.control
+set num_threads=1
+set filetype=binary
+${runs}
+.endc
+.end

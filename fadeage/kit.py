@@ -1,0 +1,126 @@
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_DIR = ROOT / "kits"
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    library: str
+    cell_prefix: str
+    cells: tuple
+    nominal_supply: float
+    netlist: Path
+    verilog: tuple
+    verilog_defines: tuple
+    lef: Path
+    model_file: Path
+    nominal_section: str
+    mismatch_section: str
+    spiceinit: Path | None
+    run_env: dict
+    device_n: str
+    device_p: str
+    mismatch_parameters: tuple
+    power_ports: tuple
+    ground_ports: tuple
+    shipped_corner: str
+    shipped_liberty: Path
+    shipped_vdd: float
+    shipped_temp: float
+    raw: dict = field(repr=False, compare=False, default_factory=dict)
+
+    def cell_name(self, short):
+        return self.cell_prefix + short
+
+    def short_name(self, full):
+        if not full.startswith(self.cell_prefix):
+            raise KitError(f"cell {full} is not a {self.library} cell")
+        return full[len(self.cell_prefix):]
+
+    def device_type(self, model):
+        """'n' or 'p' for a transistor model of this kit, else an error."""
+        if model == self.device_n:
+            return "n"
+        if model == self.device_p:
+            return "p"
+        raise KitError(f"{model} is not a device type of kit {self.name}")
+
+    def supply_port_voltages(self, vdd):
+        levels = {port: vdd for port in self.power_ports}
+        levels.update({port: 0.0 for port in self.ground_ports})
+        return levels
+
+
+def kit_names():
+    return sorted(path.stem for path in KIT_DIR.glob("*.toml") if not path.stem.endswith(".supplies"))
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds the process kits")
+    return root
+
+
+def expand(text):
+    return Path(text.replace("$PDK_ROOT", pdk_root()))
+
+
+def load_kit(name, check_files=True):
+    path = KIT_DIR / f"{name}.toml"
+    if name not in kit_names():
+        raise KitError(f"unknown kit '{name}'; the kits are {', '.join(kit_names())}")
+    with open(path, "rb") as handle:
+        raw = tomllib.load(handle)
+
+    try:
+        kit = Kit(
+            name=raw["name"],
+            signoff_kit=raw["signoff_kit"],
+            library=raw["library"],
+            cell_prefix=raw["cell_prefix"],
+            cells=tuple(raw["cells"]),
+            nominal_supply=float(raw["nominal_supply"]),
+            netlist=expand(raw["paths"]["netlist"]),
+            verilog=tuple(expand(item) for item in raw["paths"]["verilog"]),
+            verilog_defines=tuple(raw["paths"].get("verilog_defines", [])),
+            lef=expand(raw["paths"]["lef"]),
+            model_file=expand(raw["models"]["file"]),
+            nominal_section=raw["models"]["nominal"],
+            mismatch_section=raw["models"]["mismatch"],
+            spiceinit=expand(raw["run"]["spiceinit"]) if raw["run"]["spiceinit"] else None,
+            run_env=dict(raw["run"].get("env", {})),
+            device_n=raw["devices"]["n"],
+            device_p=raw["devices"]["p"],
+            mismatch_parameters=tuple(raw["devices"]["mismatch"]),
+            power_ports=tuple(raw["ports"]["power"]),
+            ground_ports=tuple(raw["ports"]["ground"]),
+            shipped_corner=raw["shipped"]["corner"],
+            shipped_liberty=expand(raw["shipped"]["liberty"]),
+            shipped_vdd=float(raw["shipped"]["vdd"]),
+            shipped_temp=float(raw["shipped"]["temp"]),
+            raw=raw,
+        )
+    except KeyError as missing:
+        raise KitError(f"{path.name} lacks the key {missing}") from None
+    if kit.name != name:
+        raise KitError(f"{path.name} names itself '{kit.name}'")
+
+    if check_files:
+        files = [kit.netlist, kit.lef, kit.model_file, kit.shipped_liberty, *kit.verilog]
+        if kit.spiceinit:
+            files.append(kit.spiceinit)
+        missing = [str(item) for item in files if not item.is_file()]
+        if missing:
+            raise KitError(f"kit {name}: missing files: {', '.join(missing)}")
+    return kit

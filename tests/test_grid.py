@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from fadeage.grid import (GridError, Miss, bilinear, log_grid, midpoint_misses, midpoints, refine,
+                          slowest_side_state)
+
+
+def close(value, rel=1e-12):
+    # pytest.approx also allows 1e-12 absolute, which would pass any picosecond or femtojoule.
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+PS = 1e-12
+
+# Slews along index_1, loads along index_2; no two corners of a cell are equal.
+SLEWS = [1.0, 2.0, 4.0]
+LOADS = [10.0, 20.0, 50.0]
+VALUES = [[1.0, 2.0, 3.0],
+          [4.0, 7.0, 11.0],
+          [5.0, 13.0, 29.0]]
+
+
+def test_log_grid():
+    grid = log_grid(0.5e-15, 0.5e-12)
+    assert grid.size == 7
+    assert grid[0] == 0.5e-15 and grid[-1] == 0.5e-12
+    assert np.allclose(grid[1:] / grid[:-1], 10**0.5, rtol=1e-12)
+    with pytest.raises(GridError):
+        log_grid(1.0, 0.5)
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (1.5, 15.0, 3.5),
+    (2.5, 26.0, 9.9),
+    (3.0, 35.0, 15.0),
+    (1.0, 44.0, 2.8),
+    (3.5, 20.0, 11.5),
+    (4.0, 50.0, 29.0),
+    (2.0, 20.0, 7.0),
+])
+def test_bilinear_by_hand(x, y, expected):
+    # (2.5, 26) lies a quarter along the last slew interval and a fifth along the last load interval:
+    # 0.75 * 0.8 * 7 + 0.25 * 0.8 * 13 + 0.25 * 0.2 * 29 + 0.75 * 0.2 * 11 = 9.9.
+    assert bilinear(SLEWS, LOADS, VALUES, x, y) == close(expected)
+
+
+@pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.9), (2.0, 50.1)])
+def test_bilinear_outside_the_table_fails(x, y):
+    with pytest.raises(GridError):
+        bilinear(SLEWS, LOADS, VALUES, x, y)
+
+
+def test_bilinear_refuses_a_table_of_the_wrong_shape():
+    with pytest.raises(GridError):
+        bilinear(SLEWS, LOADS[:2], VALUES, 2.0, 15.0)
+
+
+def test_midpoints():
+    assert list(midpoints(SLEWS)) == [1.5, 3.0]
+
+
+def test_midpoint_misses_at_the_limits():
+    # A flat 100 ps table with a 10 ps corner, so the bilinear midpoints are 100, 100, 100 and 77.5 ps.
+    values = np.full((3, 3), 100 * PS)
+    values[2, 2] = 10 * PS
+    runs = np.array([[105.2, 105.3],
+                     [95.3, 77.5]]) * PS
+    misses = midpoint_misses(SLEWS, LOADS, values, runs)
+    assert [(miss.i, miss.j) for miss in misses] == [(0, 1)]
+    assert misses[0].error == close(-5.3 * PS, rel=1e-9)
+    assert misses[0].allowed == close(0.05 * 105.3 * PS, rel=1e-9)
+
+    runs[1, 0] = 95.2 * PS
+    assert [(miss.i, miss.j) for miss in midpoint_misses(SLEWS, LOADS, values, runs)] == [(0, 1), (1, 0)]
+
+
+def test_midpoint_misses_at_the_floor():
+    # At 10 ps, 5% is 0.5 ps and the 2 ps floor governs.
+    values = np.full((2, 2), 10 * PS)
+    assert midpoint_misses(SLEWS[:2], LOADS[:2], values, [[11.9 * PS]]) == []
+    [miss] = midpoint_misses(SLEWS[:2], LOADS[:2], values, [[12.1 * PS]])
+    assert miss.error == close(-2.1 * PS, rel=1e-9)
+    assert miss.allowed == 2 * PS
+    assert midpoint_misses(SLEWS[:2], LOADS[:2], values, [[7.9 * PS]]) != []
+
+
+def quadratic_table(index_1, index_2, along_1, along_2):
+    x, y = np.meshgrid(index_1, index_2, indexing="ij")
+    return along_1 * x**2 + along_2 * y**2 + x + y
+
+
+def misses_of(index_1, index_2, along_1, along_2):
+    values = quadratic_table(index_1, index_2, along_1, along_2)
+    runs = quadratic_table(midpoints(index_1), midpoints(index_2), along_1, along_2)
+    return values, midpoint_misses(index_1, index_2, values, runs, floor=0.0)
+
+
+def test_refine_follows_the_curved_axis():
+    index_1 = np.array([1.0, 2.0, 3.0, 4.0])
+    index_2 = np.array([1.0, 2.0, 3.0, 4.0])
+
+    values, misses = misses_of(index_1, index_2, 10.0, 0.0)
+    assert misses
+    new_1, new_2, limited = refine(index_1, index_2, values, misses)
+    assert len(new_1) > len(index_1) and list(new_2) == list(index_2)
+    assert not limited
+
+    values, misses = misses_of(index_1, index_2, 0.0, 10.0)
+    new_1, new_2, limited = refine(index_1, index_2, values, misses)
+    assert list(new_1) == list(index_1) and len(new_2) > len(index_2)
+
+    values, misses = misses_of(index_1, index_2, 10.0, 10.0)
+    new_1, new_2, limited = refine(index_1, index_2, values, misses)
+    assert len(new_1) > len(index_1) and len(new_2) > len(index_2)
+    assert set(index_1) <= set(new_1) and set(index_2) <= set(new_2)
+    assert np.all(np.diff(new_1) > 0) and np.all(np.diff(new_2) > 0)
+
+
+def test_refine_on_an_axis_of_two_points():
+    # With no second difference on the slew axis, the load axis explains the whole miss.
+    index_1 = np.array([1.0, 2.0])
+    index_2 = np.array([1.0, 2.0, 3.0])
+    values, misses = misses_of(index_1, index_2, 0.0, 10.0)
+    new_1, new_2, limited = refine(index_1, index_2, values, misses)
+    assert list(new_1) == [1.0, 2.0] and list(new_2) == [1.0, 1.5, 2.0, 3.0]
+
+    values, misses = misses_of(index_1, index_2, 10.0, 0.0)
+    new_1, new_2, limited = refine(index_1, index_2, values, misses)
+    assert list(new_1) == [1.0, 1.5, 2.0] and list(new_2) == [1.0, 2.0, 3.0]
+
+
+def test_refine_respects_the_limit():
+    index_1 = np.arange(1.0, 13.0)
+    index_2 = np.array([1.0, 2.0, 3.0])
+    values = quadratic_table(index_1, index_2, 1.0, 0.0)
+    misses = [Miss(i, 0, 0.0, 0.0, 1.0, 1.0 + weight, weight, 0.01)
+              for i, weight in [(2, 0.1), (7, 0.5), (9, 0.2)]]
+
+    new_1, new_2, limited = refine(index_1, index_2, values, misses, limit=13)
+    assert len(new_1) == 13
+    assert 8.5 in new_1
+    assert limited
+
+    new_1, new_2, limited = refine(new_1, new_2, values=quadratic_table(new_1, new_2, 1.0, 0.0),
+                                   misses=[Miss(0, 0, 0.0, 0.0, 1.0, 1.1, 0.1, 0.01)], limit=13)
+    assert len(new_1) == 13 and limited
+
+    with pytest.raises(GridError):
+        refine(index_1, index_2, values, misses, limit=11)
+
+
+def test_slowest_side_state_in_both_orders():
+    slower = np.array([[5.0, 7.0], [-1.0, 9.0]])
+    faster = np.array([[4.0, 6.5], [-3.0, 8.0]])
+    sharp = np.full((2, 2), 1.0)
+    blunt = np.full((2, 2), 2.0)
+
+    delay, transition, state = slowest_side_state([slower, faster], [sharp, blunt])
+    assert np.array_equal(delay, slower)
+    assert np.array_equal(transition, sharp)
+    assert np.array_equal(state, np.zeros((2, 2), dtype=int))
+
+    delay, transition, state = slowest_side_state([faster, slower], [blunt, sharp])
+    assert np.array_equal(delay, slower)
+    assert np.array_equal(transition, sharp)
+    assert np.array_equal(state, np.ones((2, 2), dtype=int))
+
+
+def test_slowest_side_state_point_by_point():
+    first = np.array([[5.0, 1.0]])
+    second = np.array([[3.0, 2.0]])
+    delay, transition, state = slowest_side_state([first, second],
+                                                  [np.array([[10.0, 20.0]]), np.array([[30.0, 40.0]])])
+    assert delay.tolist() == [[5.0, 2.0]]
+    assert transition.tolist() == [[10.0, 40.0]]
+    assert state.tolist() == [[0, 1]]
+
+    with pytest.raises(GridError):
+        slowest_side_state([first], [np.zeros((2, 2))])

@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from fadeage import characterise, spice
+from fadeage.cell import read_cell
+from fadeage.characterise import Corner, simulate_leakage, simulate_pin_capacitance
+from fadeage.kit import load_kit
+from fadeage.netlist import write_cell_netlist
+from fadeage.raw import read_raw
+
+KIT = "ihp-sg13g2"
+VDD = 0.31
+TEMP = 25
+
+
+@pytest.fixture
+def inverter(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
+    kit = load_kit(KIT)
+    cell = read_cell(kit, "inv_4")
+    corner = Corner(KIT, VDD, TEMP)
+    write_cell_netlist(cell, kit, characterise.netlist_path(corner, cell.name), corner=corner.name)
+    return kit, cell, corner
+
+
+def device_level_leakage(kit, cell, inputs):
+    """Supply power of the cell's transistors placed one by one at their switch-level node voltages."""
+    values = cell.evaluate(inputs)
+    lines = ["* leakage of single devices", spice.model_lines(kit), f".temp {TEMP}",
+             f".options {spice.OPTIONS}", f"vsupply rail 0 {VDD}", f"vhigh gate_high 0 {VDD}",
+             "vlow gate_low 0 0"]
+    for device in cell.transistors:
+        def node(name, gate=False):
+            level = values[name]
+            if level is None:
+                raise AssertionError(f"node {name} floats in this state")
+            if gate:
+                return "gate_high" if level else "gate_low"
+            return "rail" if level else "0"
+        lines.append(f"{device.name} {node(device.drain)} {node(device.gate, True)} {node(device.source)} "
+                     f"{node(device.body)} {device.model} {device.parameters}")
+    lines += [".control", "set num_threads=1", "op", "let supplied = -i(vsupply)", "print supplied",
+              ".endc", ".end"]
+    result = spice.run_job(spice.Job("device_leakage", kit.name, "\n".join(lines)))
+    return VDD * spice.printed_values(result.log)["supplied"]
+
+
+@pytest.mark.ngspice
+def test_leakage_matches_devices_placed_alone(inverter):
+    kit, cell, corner = inverter
+    measured = {item["when"]: item["power"] for item in simulate_leakage(KIT, corner, "inv_4")}
+    for level, when in ((0, "!A"), (1, "A")):
+        alone = device_level_leakage(kit, cell, {"A": level})
+        assert alone > 0
+        assert measured[when] == pytest.approx(alone, rel=0.05, abs=0)
+    # the two states differ, so a swapped state would fail too
+    assert abs(measured["A"] / measured["!A"] - 1) > 0.1
+
+
+def small_signal_charge(kit, cell, pin, points=121, frequency=1e-3):
+    """Charge over a full swing from C(V) = Im(Y)/omega at DC biases across the supply."""
+    lines = ["* small-signal input capacitance", spice.model_lines(kit),
+             f'.include "{characterise.netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
+             f".options {spice.OPTIONS}", f"vsupply rail 0 {VDD}", f"vin in 0 dc 0 ac 1"]
+    nodes = ["rail" if port in kit.power_ports else "0" if port in kit.ground_ports else
+             "in" if port == pin else "out" for port in cell.ports]
+    lines += [f"xc1 {' '.join(nodes)} {cell.name}", "cl out 0 0.5f", ".control", "set num_threads=1"]
+    biases = np.linspace(0, VDD, points)
+    for number, bias in enumerate(biases):
+        lines += [f"alter vin dc = {bias:.6g}", f"ac lin 1 {frequency} {frequency}",
+                  f"let cap{number} = -imag(i(vin))/(2*pi*{frequency})", f"print cap{number}", "destroy all"]
+    lines += [".endc", ".end"]
+    result = spice.run_job(spice.Job("small_signal_cap", kit.name, "\n".join(lines)))
+    printed = spice.printed_values(result.log)
+    capacitance = np.array([printed[f"cap{number}"] for number in range(points)])
+    return np.trapezoid(capacitance, biases) / VDD
+
+
+@pytest.mark.ngspice
+def test_pin_capacitance_matches_small_signal_charge(inverter):
+    kit, cell, corner = inverter
+    measured = simulate_pin_capacitance(KIT, corner, "inv_4", slew=2e-6, load=0.5e-15, stop=2e-6)
+    reference = small_signal_charge(kit, cell, "A")
+    assert reference > 1e-15
+    for edge in ("rise", "fall"):
+        assert measured["A"][edge] == pytest.approx(reference, rel=0.10, abs=0)
