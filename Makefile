@@ -27,7 +27,7 @@ unit: venv
 	$(PYTHON) -m pytest -q
 
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).out || exit 1; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).out | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
@@ -36,8 +36,15 @@ signoff:
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: build, unit tests, both sign-off runs, and the pending list
-test: run unit signoff pending
+# the test command: build, unit tests, both sign-off runs, and the pending list, each part timed
+test: venv
+	@mkdir -p build; set -e; \
+	for part in run unit signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
+	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \
+	done; \
+	$(MAKE) --no-print-directory pending
 
 # refresh the committed Liberty samples from the last build
 samples:

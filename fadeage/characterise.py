@@ -15,13 +15,14 @@ BUILD = ROOT / "build"
 COPIES = 7
 LOAD_RANGE = (0.5e-15, 0.5e-12)
 GRID_POINTS = 7
-AXIS_LIMIT = 13
-REFINE_ROUNDS = 3
+AXIS_LIMIT = 25
+REFINE_ROUNDS = 5
 RERUNS = 3
 STOP_FACTOR = 3.0
 PILOT_STOP = 1e-3
 STEPS_PER_TRANSITION = 4
-MOST_STEPS = 20000
+TAIL_STEPS = 2000
+HINT_GROWTH = 1.05
 
 
 class CharacterisationError(RuntimeError):
@@ -138,8 +139,12 @@ def copy_lines(cell, kit, vdd, copies):
     return "\n".join(lines)
 
 
-def input_lines(cell):
-    return "\n".join(f"v_{pin} in_{pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+def input_lines(cell, hint=False):
+    lines = [f"v_{pin} in_{pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    if hint:
+        lines += ["* breakpoints only; this source drives nothing but its resistor",
+                  "v_hint hint 0 pwl(0 0 1 0)", "r_hint hint 0 1k"]
+    return "\n".join(lines)
 
 
 def pwl_constant(level):
@@ -162,6 +167,21 @@ def save_line(cell, copies):
     return "save " + " ".join(vectors)
 
 
+def hint_times(start, first, stop, growth=HINT_GROWTH):
+    """Breakpoints from the ramp start on, spaced first apart and growing geometrically.
+
+    ngspice lands a step on every breakpoint of a pwl source, so these bound the step near the ramp,
+    where the lightly loaded copies switch, while the heavily loaded ones settle on longer steps.
+    """
+    times, spacing, now = [0.0], first, start
+    while now < stop:
+        times.append(now)
+        now += spacing
+        spacing *= growth
+    times.append(stop)
+    return times
+
+
 def run_lines(cell, runs, vdd, thresholds, prefix):
     lines = [save_line(cell, COPIES)]
     for number, run in enumerate(runs):
@@ -178,8 +198,13 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         for copy, load in enumerate(loads, start=1):
             for output in cell.outputs:
                 lines.append(f"alter cl_{output}_{copy} = {spice.spice_number(load)}")
-        lines.append(f"tran {spice.spice_number(run.step)} {spice.spice_number(run.stop)} 0 "
-                     f"{spice.spice_number(run.step)}")
+        hints = hint_times(start, run.step, run.stop)
+        levels = [index % 2 for index in range(len(hints))]
+        lines.append("alter @v_hint[pwl] = [ " + " ".join(
+            f"{spice.spice_number(time)} {level}" for time, level in zip(hints, levels)) + " ]")
+        tail = max(run.stop / TAIL_STEPS, run.step)
+        lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "
+                     f"{spice.spice_number(tail)}")
         lines.append(f"write {prefix}{number}.raw")
         lines.append("destroy all")
         lines.append("")
@@ -234,9 +259,7 @@ def measure_run(cell, corner, run, plot, thresholds, leakage):
         nodes[edge.output] = v_out
         for pin in cell.inputs:
             nodes[pin] = plot.voltage(f"in_{pin}")
-        for name, (low, high) in measure.node_extremes(nodes).items():
-            old = extremes.get(name, (low, high))
-            extremes[name] = (min(old[0], low), max(old[1], high))
+        merge_extremes(extremes, measure.node_extremes(nodes))
     return points, extremes
 
 
@@ -251,7 +274,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, leakage):
     thresholds = thresholds_of(kit)
     deck = spice.render(
         "arc.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit),
-        netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, inputs=input_lines(cell),
+        netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, inputs=input_lines(cell, hint=True),
         copies=copy_lines(cell, kit, corner.vdd, COPIES),
         runs=run_lines(cell, runs, corner.vdd, thresholds, "run"))
     expects = [f"run{number}.raw" for number in range(len(runs))]
@@ -270,9 +293,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, leakage):
                 f"{cell.name} {edge_text(run.edge)} slew {run.slew:.4g} s at {corner.name}: {error} "
                 f"(deck {result.folder / 'deck.sp'})") from None
         measured.append((run, points))
-        for name, (low, high) in nodes.items():
-            old = extremes.get(name, (low, high))
-            extremes[name] = (min(old[0], low), max(old[1], high))
+        merge_extremes(extremes, nodes)
     return measured, incomplete, extremes, result.seconds
 
 
@@ -363,6 +384,7 @@ def simulate_pin_capacitance(kit_name, corner, cell_short, slew, load, stop):
     result = spice.run_job(spice.Job(f"{corner.kit}_{corner.name}_{cell.name}_pincap", kit_name, deck, expects))
 
     capacitance = {pin: {} for pin in cell.inputs}
+    extremes = {}
     for number, (pin, rising, start) in enumerate(plan):
         plot = read_raw(result.folder / f"cap{number}.raw")[0]
         time = plot.scale
@@ -370,7 +392,18 @@ def simulate_pin_capacitance(kit_name, corner, cell_short, slew, load, stop):
         charge = measure.supply_energy(time, current, 1.0, start, float(time[-1]))
         swing = corner.vdd if rising else -corner.vdd
         capacitance[pin]["rise" if rising else "fall"] = charge / swing
-    return capacitance
+
+        nodes = cell_nodes(plot, 1)
+        nodes.update({output: plot.voltage(f"out_{output}") for output in cell.outputs})
+        nodes.update({name: plot.voltage(f"in_{name}") for name in cell.inputs})
+        merge_extremes(extremes, measure.node_extremes(nodes))
+    return capacitance, extremes
+
+
+def merge_extremes(extremes, more):
+    for name, (low, high) in more.items():
+        old = extremes.get(name, (low, high))
+        extremes[name] = (min(old[0], low), max(old[1], high))
 
 
 # planning the runs
@@ -396,7 +429,7 @@ def stop_for(plan, edge, slew, loads, thresholds):
         fastest = min(fastest, min(point["transition"] for point in nearest))
 
     stop = start + 1.5 * ramp + STOP_FACTOR * max(slowest, 0.0) + 1e-12
-    step = max(min(fastest, ramp) / STEPS_PER_TRANSITION, stop / MOST_STEPS)
+    step = min(fastest, ramp) / STEPS_PER_TRANSITION
     return stop, step
 
 
@@ -414,6 +447,8 @@ class CellPlan:
     capacitance: dict = field(default_factory=dict)
     extremes: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
+    misses: int = 0
+    pilot_slew: float = 0.0
     seconds: float = 0.0
 
     @property
@@ -449,16 +484,13 @@ def execute(plans_and_runs, label, executor, sessions_per_cell=4):
         for plan, (measured, incomplete, extremes, seconds) in zip(owners, results):
             collected[id(plan)].extend(measured)
             plan.seconds += seconds
-            for name, (low, high) in extremes.items():
-                old = plan.extremes.get(name, (low, high))
-                plan.extremes[name] = (min(old[0], low), max(old[1], high))
+            merge_extremes(plan.extremes, extremes)
             for run, reason in incomplete:
                 if run.attempt >= RERUNS:
                     raise CharacterisationError(
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
                         f"never crossed after {RERUNS} reruns: {reason}")
-                longer = Run(run.edge, run.slew, run.loads, run.stop * 4,
-                             max(run.step, run.stop * 4 / MOST_STEPS), run.attempt + 1)
+                longer = Run(run.edge, run.slew, run.loads, run.stop * 4, run.step, run.attempt + 1)
                 retry.setdefault(id(plan), (plan, []))[1].append(longer)
         pending = list(retry.values())
         stage += 1
@@ -504,43 +536,48 @@ def missing_runs(plan, slews, loads, thresholds):
     return runs
 
 
-def characterise(kit_name, corner, cells, executor=None, log=print):
-    """Characterise cells of one kit at one corner; returns their plans with every measured point."""
-    kit = load_kit(kit_name)
-    thresholds = thresholds_of(kit)
+def characterise(corners, cells, executor=None, log=print):
+    """Characterise cells at every corner, all corners sharing each stage of the pool.
+
+    Returns one plan per corner and cell with every measured point, also saved as JSON.
+    """
     own = executor is None
     executor = executor or spice.make_executor()
     try:
         plans = []
-        for short in cells:
-            cell = read_cell(kit, short)
-            write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
-            plans.append(CellPlan(kit_name, corner, short, edges_of(cell)))
+        for corner in corners:
+            kit = load_kit(corner.kit)
+            for short in cells:
+                cell = read_cell(kit, short)
+                write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
+                plans.append(CellPlan(corner.kit, corner, short, edges_of(cell)))
+        thresholds = {plan.kit: thresholds_of(load_kit(plan.kit)) for plan in plans}
 
         # leakage per state
-        leakage = spice.run_all([(simulate_leakage, (kit_name, corner, plan.cell)) for plan in plans],
-                                f"{kit_name} {corner.name} leakage", executor)
+        leakage = spice.run_all([(simulate_leakage, (plan.kit, plan.corner, plan.cell)) for plan in plans],
+                                "leakage", executor)
         for plan, measured in zip(plans, leakage):
             plan.leakage = measured
 
         # pilot at the kit's fastest slew over the grid loads
+        pilot_runs = []
         for plan in plans:
+            kit = load_kit(plan.kit)
             shipped_slews, shipped_loads = liberty.read_cell_index(kit.shipped_liberty, kit.cell_name(plan.cell))
             plan.pilot_slew = float(shipped_slews[0])
-            if corner.shipped:
+            if plan.corner.shipped:
                 plan.slews = [float(value) for value in shipped_slews]
                 plan.loads = [float(value) for value in shipped_loads]
             else:
                 plan.loads = [float(value) for value in grid.log_grid(*LOAD_RANGE, GRID_POINTS)]
-        pilot_runs = []
-        for plan in plans:
-            runs = [Run(edge, plan.pilot_slew, plan.loads, PILOT_STOP, PILOT_STOP / 2000) for edge in plan.edges]
-            pilot_runs.append((plan, runs))
+            first = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) / STEPS_PER_TRANSITION
+            pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.loads, PILOT_STOP, first)
+                                      for edge in plan.edges]))
         collected = execute(pilot_runs, "pilot", executor)
         for plan in plans:
             for run, points in collected[id(plan)]:
                 plan.pilot[run.edge.key] = points
-            if not corner.shipped:
+            if not plan.corner.shipped:
                 transitions = [point["transition"] for points in plan.pilot.values() for point in points]
                 plan.slews = [float(value) for value in
                               grid.log_grid(min(transitions) / 10, max(transitions) * 10, GRID_POINTS)]
@@ -551,14 +588,16 @@ def characterise(kit_name, corner, cells, executor=None, log=print):
         for plan in plans:
             slowest = max(point["done"] for points in plan.pilot.values() for point in points
                           if point["load"] == plan.loads[0])
-            tasks.append((simulate_pin_capacitance, (kit_name, corner, plan.cell, plan.slews[len(plan.slews) // 2],
-                                                     plan.loads[0], STOP_FACTOR * slowest + 1e-12)))
-        for plan, measured in zip(plans, spice.run_all(tasks, f"{kit_name} {corner.name} pin capacitance", executor)):
-            plan.capacitance = measured
+            tasks.append((simulate_pin_capacitance, (plan.kit, plan.corner, plan.cell,
+                                                     plan.slews[len(plan.slews) // 2], plan.loads[0],
+                                                     STOP_FACTOR * slowest + 1e-12)))
+        for plan, (capacitance, extremes) in zip(plans, spice.run_all(tasks, "pin capacitance", executor)):
+            plan.capacitance = capacitance
+            merge_extremes(plan.extremes, extremes)
 
         # grid, then midpoints and refinement
-        collected = execute([(plan, grid_runs(plan, plan.slews, plan.loads, thresholds)) for plan in plans],
-                            "grid", executor)
+        collected = execute([(plan, grid_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
+                             for plan in plans], "grid", executor)
         for plan in plans:
             store(plan, collected[id(plan)])
 
@@ -567,24 +606,34 @@ def characterise(kit_name, corner, cells, executor=None, log=print):
             for plan in plans:
                 mids_s = [float(value) for value in grid.midpoints(plan.slews)]
                 mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-                work.append((plan, missing_runs(plan, mids_s, mids_l, thresholds)))
+                work.append((plan, missing_runs(plan, mids_s, mids_l, thresholds[plan.kit])))
             collected = execute(work, f"midpoint{round_number}_", executor)
-            changed = False
             for plan in plans:
                 store(plan, collected[id(plan)])
-                slews, loads, limited, misses = refine_plan(plan)
-                plan.notes.append(f"round {round_number}: {misses} midpoint misses on "
+                plan.misses = len(grid_misses(plan))
+                plan.notes.append(f"round {round_number}: {plan.misses} midpoint misses on "
                                   f"{len(plan.slews)}x{len(plan.loads)}")
+            open_plans = [plan for plan in plans if plan.misses]
+            if not open_plans or round_number == REFINE_ROUNDS:
+                break
+
+            # runs on the edges of each missed cell tell which axis needs the point
+            collected = execute([(plan, point_runs(plan, probe_points(plan), thresholds[plan.kit]))
+                                 for plan in open_plans], f"probe{round_number}_", executor)
+            changed = []
+            for plan in open_plans:
+                store(plan, collected[id(plan)])
+                slews, loads, limited = refine_plan(plan)
                 if limited:
                     plan.notes.append(f"round {round_number}: the grid reached {AXIS_LIMIT} points on an axis")
-                if misses and round_number < REFINE_ROUNDS and (slews != plan.slews or loads != plan.loads):
+                if slews != plan.slews or loads != plan.loads:
                     plan.slews, plan.loads = slews, loads
-                    changed = True
+                    changed.append(plan)
             if not changed:
                 break
-            collected = execute([(plan, missing_runs(plan, plan.slews, plan.loads, thresholds)) for plan in plans],
-                                f"refine{round_number}_", executor)
-            for plan in plans:
+            collected = execute([(plan, missing_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
+                                 for plan in changed], f"refine{round_number}_", executor)
+            for plan in changed:
                 store(plan, collected[id(plan)])
         for plan in plans:
             log(f"{plan.label}: {'; '.join(plan.notes)}")
@@ -595,33 +644,73 @@ def characterise(kit_name, corner, cells, executor=None, log=print):
             executor.shutdown()
 
 
-def refine_plan(plan):
-    slews, loads = list(plan.slews), list(plan.loads)
+def grid_misses(plan):
+    """Every midpoint miss of every edge and quantity, on the plan's current grid."""
     mids_s = [float(value) for value in grid.midpoints(plan.slews)]
     mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-    misses_total = 0
-    limited_any = False
+    found = []
     for edge in plan.edges:
         for quantity in ("delay", "transition"):
             values = table_of(plan, edge, quantity, plan.slews, plan.loads)
             middle = table_of(plan, edge, quantity, mids_s, mids_l)
-            misses = grid.midpoint_misses(plan.slews, plan.loads, values, middle)
-            if not misses:
-                continue
-            misses_total += len(misses)
-            new_s, new_l, limited = grid.refine(plan.slews, plan.loads, values, misses, limit=AXIS_LIMIT)
-            limited_any |= limited
-            slews = sorted(set(slews) | {float(value) for value in new_s})
-            loads = sorted(set(loads) | {float(value) for value in new_l})
-    return trim(slews, plan.slews), trim(loads, plan.loads), limited_any, misses_total
+            for miss in grid.midpoint_misses(plan.slews, plan.loads, values, middle):
+                found.append((edge, quantity, values, miss))
+    return found
 
 
-def trim(values, old):
-    """Keep an axis within the count limit, the old points first."""
-    if len(values) <= AXIS_LIMIT:
-        return values
-    added = [value for value in values if value not in old]
-    return sorted(list(old) + added[:AXIS_LIMIT - len(old)])
+def probe_points(plan):
+    mids_s = [float(value) for value in grid.midpoints(plan.slews)]
+    mids_l = [float(value) for value in grid.midpoints(plan.loads)]
+    points = set()
+    for _, _, _, miss in grid_misses(plan):
+        i, j = miss.i, miss.j
+        points |= {(mids_s[i], plan.loads[j]), (mids_s[i], plan.loads[j + 1]),
+                   (plan.slews[i], mids_l[j]), (plan.slews[i + 1], mids_l[j])}
+    return points
+
+
+def point_runs(plan, points, thresholds):
+    """Runs for the given (slew, load) points of every edge, one transient per slew and seven loads."""
+    by_slew = {}
+    for slew, load in sorted(points):
+        by_slew.setdefault(slew, []).append(load)
+    runs = []
+    for edge in plan.edges:
+        for slew, loads in by_slew.items():
+            wanted = [load for load in loads if (edge.key, slew, load) not in plan.points]
+            for group in chunks(wanted, math.ceil(len(wanted) / COPIES)) if wanted else []:
+                stop, step = stop_for(plan, edge, slew, group, thresholds)
+                runs.append(Run(edge, slew, group, stop, step))
+    return runs
+
+
+def refine_plan(plan):
+    """The grid with the midpoints that the misses call for, the worst first, within the count limit.
+
+    A delay cell whose corners straddle zero misses by a large share of a small delay however fine
+    the grid, so such cells take the points that are left after every other miss.
+    """
+    mids_s = [float(value) for value in grid.midpoints(plan.slews)]
+    mids_l = [float(value) for value in grid.midpoints(plan.loads)]
+    wanted_s, wanted_l = {}, {}
+    for edge, quantity, values, miss in grid_misses(plan):
+        def probe(slew, load):
+            return plan.points[(edge.key, slew, load)][quantity]
+
+        i, j = miss.i, miss.j
+        along_s, along_l = grid.probed_axes(
+            miss, values,
+            (probe(mids_s[i], plan.loads[j]), probe(mids_s[i], plan.loads[j + 1])),
+            (probe(plan.slews[i], mids_l[j]), probe(plan.slews[i + 1], mids_l[j])))
+        weight = grid.miss_weight(miss, values[i:i + 2, j:j + 2], quantity == "delay")
+        if along_s:
+            wanted_s[mids_s[i]] = max(weight, wanted_s.get(mids_s[i], 0.0))
+        if along_l:
+            wanted_l[mids_l[j]] = max(weight, wanted_l.get(mids_l[j], 0.0))
+
+    slews, limited_s = grid.choose_points(plan.slews, wanted_s, AXIS_LIMIT)
+    loads, limited_l = grid.choose_points(plan.loads, wanted_l, AXIS_LIMIT)
+    return slews, loads, limited_s or limited_l
 
 
 def fmt(values):

@@ -38,11 +38,11 @@ def command_run(arguments):
     executor = spice.make_executor(arguments.scheduler)
     started = time.monotonic()
     try:
-        for kit in kits:
-            for corner in corners_of(kit, arguments.corners):
-                characterise(kit.name, corner, arguments.cells, executor)
-                path = write_corner(corner, arguments.cells, command)
-                print(f"wrote {path} after {(time.monotonic() - started) / 60:.1f} min")
+        corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners)]
+        characterise(corners, arguments.cells, executor)
+        for corner in corners:
+            path = write_corner(corner, arguments.cells, command)
+            print(f"wrote {path} after {(time.monotonic() - started) / 60:.1f} min")
     finally:
         executor.shutdown()
     return 0

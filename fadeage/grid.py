@@ -92,79 +92,55 @@ def midpoint_misses(index_1, index_2, values, mid_values, percent=5.0, floor=2e-
     return misses
 
 
-def curvature_error(index, rows, interval):
-    """Midpoint error of linear interpolation on one interval, from second divided differences.
+def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12):
+    """Which axes of a missed cell need a point, from runs at the midpoints of its four edges.
 
-    Returns None on an axis of two points, where no second difference exists.
+    probes_1 holds the runs at the axis-1 midpoint on the cell's two axis-2 edges (j and j + 1),
+    probes_2 those at the axis-2 midpoint on its two axis-1 edges (i and i + 1). An axis whose
+    edge misses by more than half its allowed error gets a point. When neither does, the miss
+    comes from both together and both get one.
     """
-    if index.size < 3:
-        return None
-    largest = 0.0
-    for first in (interval - 1, interval):
-        if first < 0 or first + 2 >= index.size:
-            continue
-        x0, x1, x2 = index[first:first + 3]
-        for row in rows:
-            f0, f1, f2 = row[first:first + 3]
-            divided = ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
-            largest = max(largest, abs(2 * divided))
-    width = index[interval + 1] - index[interval]
-    return width**2 / 8 * largest
+    values = np.asarray(values, dtype=float)
+    i, j = miss.i, miss.j
+    if len(probes_1) != 2 or len(probes_2) != 2:
+        raise GridError(f"cell ({i}, {j}) needs two probes on each axis")
 
+    def worst(probes, ends):
+        share = 0.0
+        for run, (low, high) in zip(probes, ends):
+            allowed = max(percent / 100 * abs(run), floor)
+            share = max(share, abs((low + high) / 2 - run) / allowed)
+        return share
 
-def carrying_axes(index_1, index_2, values, miss):
-    error_1 = curvature_error(index_1, (values[:, miss.j], values[:, miss.j + 1]), miss.i)
-    error_2 = curvature_error(index_2, (values[miss.i, :], values[miss.i + 1, :]), miss.j)
-
-    # An axis of two points takes whatever part of the miss the other axis does not explain.
-    if error_1 is None and error_2 is None:
+    share_1 = worst(probes_1, ((values[i, j], values[i + 1, j]), (values[i, j + 1], values[i + 1, j + 1])))
+    share_2 = worst(probes_2, ((values[i, j], values[i, j + 1]), (values[i + 1, j], values[i + 1, j + 1])))
+    along_1, along_2 = share_1 > 0.5, share_2 > 0.5
+    if not (along_1 or along_2):
         return True, True
-    if error_1 is None:
-        error_1 = max(abs(miss.error) - error_2, 0.0)
-    if error_2 is None:
-        error_2 = max(abs(miss.error) - error_1, 0.0)
-
-    # An axis is large when its own share would miss. When neither is, the two add up to the
-    # miss, and an axis carrying under half of the other's share is left alone.
-    large_1 = error_1 > miss.allowed
-    large_2 = error_2 > miss.allowed
-    if large_1 or large_2:
-        return large_1, large_2
-    return error_1 >= error_2 / 2, error_2 >= error_1 / 2
+    return along_1, along_2
 
 
-def refine(index_1, index_2, values, misses, limit=13):
-    """New indices with the midpoints that the missed cells call for, at most limit points per axis.
+def miss_weight(miss, corners, is_delay):
+    """Priority of a miss for new points: its error over the allowed error, and 1 for a delay cell
+    whose corners straddle zero, which misses by a large share of a small delay on any grid."""
+    corners = np.asarray(corners, dtype=float)
+    if is_delay and corners.min() < 0 < corners.max():
+        return 1.0
+    return abs(miss.error) / miss.allowed
 
-    Returns the two indices and whether the limit kept out a midpoint that was called for. The
-    worst misses, relative to their allowed error, take the free places first.
+
+def choose_points(index, wanted, limit):
+    """index with the wanted points of greatest weight added, at most limit points in all.
+
+    wanted maps a new point to its weight. Returns the new index and whether the limit kept out a
+    wanted point.
     """
-    index_1, index_2, values = table(index_1, index_2, values)
-    if index_1.size > limit or index_2.size > limit:
-        raise GridError(f"the grid of {index_1.size} by {index_2.size} points already exceeds {limit}")
-
-    wanted_1 = {}
-    wanted_2 = {}
-    for miss in misses:
-        if not (0 <= miss.i < index_1.size - 1 and 0 <= miss.j < index_2.size - 1):
-            raise GridError(f"miss at cell ({miss.i}, {miss.j}) lies outside the grid")
-        weight = abs(miss.error) / miss.allowed
-        along_1, along_2 = carrying_axes(index_1, index_2, values, miss)
-        if along_1:
-            wanted_1[miss.i] = max(weight, wanted_1.get(miss.i, 0.0))
-        if along_2:
-            wanted_2[miss.j] = max(weight, wanted_2.get(miss.j, 0.0))
-
-    new_1, limited_1 = add_midpoints(index_1, wanted_1, limit)
-    new_2, limited_2 = add_midpoints(index_2, wanted_2, limit)
-    return new_1, new_2, limited_1 or limited_2
-
-
-def add_midpoints(index, wanted, limit):
-    room = limit - index.size
-    chosen = sorted(wanted, key=lambda interval: -wanted[interval])[:room]
-    added = [(index[k] + index[k + 1]) / 2 for k in chosen]
-    return np.unique(np.concatenate((index, added))), len(wanted) > room
+    room = limit - len(index)
+    if room < 0:
+        raise GridError(f"an axis of {len(index)} points already exceeds the limit of {limit}")
+    fresh = {value: weight for value, weight in wanted.items() if value not in set(index)}
+    chosen = sorted(fresh, key=lambda value: (-fresh[value], value))[:room]
+    return sorted(list(index) + chosen), len(fresh) > room
 
 
 def slowest_side_state(delays, transitions):

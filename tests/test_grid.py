@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from fadeage.grid import (GridError, Miss, bilinear, log_grid, midpoint_misses, midpoints, refine,
+from fadeage import grid
+from fadeage.grid import (GridError, Miss, bilinear, log_grid, midpoint_misses, midpoints,
                           slowest_side_state)
 
 
@@ -95,60 +96,6 @@ def misses_of(index_1, index_2, along_1, along_2):
     return values, midpoint_misses(index_1, index_2, values, runs, floor=0.0)
 
 
-def test_refine_follows_the_curved_axis():
-    index_1 = np.array([1.0, 2.0, 3.0, 4.0])
-    index_2 = np.array([1.0, 2.0, 3.0, 4.0])
-
-    values, misses = misses_of(index_1, index_2, 10.0, 0.0)
-    assert misses
-    new_1, new_2, limited = refine(index_1, index_2, values, misses)
-    assert len(new_1) > len(index_1) and list(new_2) == list(index_2)
-    assert not limited
-
-    values, misses = misses_of(index_1, index_2, 0.0, 10.0)
-    new_1, new_2, limited = refine(index_1, index_2, values, misses)
-    assert list(new_1) == list(index_1) and len(new_2) > len(index_2)
-
-    values, misses = misses_of(index_1, index_2, 10.0, 10.0)
-    new_1, new_2, limited = refine(index_1, index_2, values, misses)
-    assert len(new_1) > len(index_1) and len(new_2) > len(index_2)
-    assert set(index_1) <= set(new_1) and set(index_2) <= set(new_2)
-    assert np.all(np.diff(new_1) > 0) and np.all(np.diff(new_2) > 0)
-
-
-def test_refine_on_an_axis_of_two_points():
-    # With no second difference on the slew axis, the load axis explains the whole miss.
-    index_1 = np.array([1.0, 2.0])
-    index_2 = np.array([1.0, 2.0, 3.0])
-    values, misses = misses_of(index_1, index_2, 0.0, 10.0)
-    new_1, new_2, limited = refine(index_1, index_2, values, misses)
-    assert list(new_1) == [1.0, 2.0] and list(new_2) == [1.0, 1.5, 2.0, 3.0]
-
-    values, misses = misses_of(index_1, index_2, 10.0, 0.0)
-    new_1, new_2, limited = refine(index_1, index_2, values, misses)
-    assert list(new_1) == [1.0, 1.5, 2.0] and list(new_2) == [1.0, 2.0, 3.0]
-
-
-def test_refine_respects_the_limit():
-    index_1 = np.arange(1.0, 13.0)
-    index_2 = np.array([1.0, 2.0, 3.0])
-    values = quadratic_table(index_1, index_2, 1.0, 0.0)
-    misses = [Miss(i, 0, 0.0, 0.0, 1.0, 1.0 + weight, weight, 0.01)
-              for i, weight in [(2, 0.1), (7, 0.5), (9, 0.2)]]
-
-    new_1, new_2, limited = refine(index_1, index_2, values, misses, limit=13)
-    assert len(new_1) == 13
-    assert 8.5 in new_1
-    assert limited
-
-    new_1, new_2, limited = refine(new_1, new_2, values=quadratic_table(new_1, new_2, 1.0, 0.0),
-                                   misses=[Miss(0, 0, 0.0, 0.0, 1.0, 1.1, 0.1, 0.01)], limit=13)
-    assert len(new_1) == 13 and limited
-
-    with pytest.raises(GridError):
-        refine(index_1, index_2, values, misses, limit=11)
-
-
 def test_slowest_side_state_in_both_orders():
     slower = np.array([[5.0, 7.0], [-1.0, 9.0]])
     faster = np.array([[4.0, 6.5], [-3.0, 8.0]])
@@ -177,3 +124,55 @@ def test_slowest_side_state_point_by_point():
 
     with pytest.raises(GridError):
         slowest_side_state([first], [np.zeros((2, 2))])
+
+
+def probe_miss(i=0, j=0):
+    return grid.Miss(i, j, 0.0, 0.0, 1.0, 1.0, 0.0, 1.0)
+
+
+def test_probed_axes_just_past_half_the_allowed_error():
+    values = np.array([[100.0, 200.0], [300.0, 400.0]])
+    # edge midpoints on axis 1 are 200 and 300, on axis 2 150 and 350
+    exact_1, exact_2 = (200.0, 300.0), (150.0, 350.0)
+
+    # 5% of 200 is 10, so an axis-1 probe 5.2 off is just past half of it and 4.8 off is not
+    assert grid.probed_axes(probe_miss(), values, (205.2, 300.0), exact_2) == (True, False)
+    assert grid.probed_axes(probe_miss(), values, (204.8, 300.0), exact_2) == (True, True)
+    assert grid.probed_axes(probe_miss(), values, exact_1, (150.0, 359.0)) == (False, True)
+    assert grid.probed_axes(probe_miss(), values, (220.0, 300.0), (150.0, 380.0)) == (True, True)
+
+
+def test_probed_axes_use_the_right_edges():
+    values = np.array([[0.0, 0.0, 0.0], [0.0, 10.0, 0.0], [0.0, 0.0, 0.0]])
+    # cell (1, 1): its axis-1 edges are columns 1 and 2, from rows 1 to 2
+    assert grid.probed_axes(probe_miss(1, 1), values, (5.0, 0.0), (0.0, 9.0)) == (False, True)
+    assert grid.probed_axes(probe_miss(1, 1), values, (9.0, 0.0), (5.0, 0.0)) == (True, False)
+
+
+def test_probed_axes_refuse_missing_probes():
+    with pytest.raises(grid.GridError):
+        grid.probed_axes(probe_miss(), np.ones((2, 2)), (1.0,), (1.0, 1.0))
+
+
+
+
+def test_choose_points_keeps_the_heaviest_within_the_limit():
+    index = [1.0, 2.0, 3.0]
+    wanted = {1.5: 3.0, 2.5: 1.0, 3.5: 2.0}
+    assert grid.choose_points(index, wanted, 6) == ([1.0, 1.5, 2.0, 2.5, 3.0, 3.5], False)
+    # one place short: the lightest is left out and the limit is reported
+    assert grid.choose_points(index, wanted, 5) == ([1.0, 1.5, 2.0, 3.0, 3.5], True)
+    # weights in the other order pick the other point
+    assert grid.choose_points(index, {1.5: 1.0, 2.5: 3.0}, 4) == ([1.0, 2.0, 2.5, 3.0], True)
+
+
+def test_choose_points_refuses_an_axis_over_the_limit():
+    with pytest.raises(GridError):
+        grid.choose_points([1.0, 2.0, 3.0], {}, 2)
+
+
+def test_a_delay_cell_across_zero_comes_last():
+    miss = grid.Miss(0, 0, 0.0, 0.0, -1e-9, -2e-9, -1e-9, 0.05e-9)
+    assert grid.miss_weight(miss, [[-3e-9, 1e-9], [-2e-9, 2e-9]], True) == 1.0
+    assert grid.miss_weight(miss, [[-3e-9, 1e-9], [-2e-9, 2e-9]], False) == close(20.0)
+    assert grid.miss_weight(miss, [[3e-9, 1e-9], [2e-9, 2e-9]], True) == close(20.0)

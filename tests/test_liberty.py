@@ -130,10 +130,10 @@ def test_cell_index_of_sky130_inv_4():
     transitions, loads = read_cell_index(kit.shipped_liberty, kit.cell_name("inv_4"))
 
     assert len(transitions) == len(loads) == 7
-    assert transitions[0] == pytest.approx(10e-12)
-    assert transitions[-1] == pytest.approx(1.5e-9)
-    assert loads[0] == pytest.approx(0.5e-15)
-    assert loads[-1] == pytest.approx(0.563059e-12)
+    assert transitions[0] == pytest.approx(10e-12, rel=1e-6, abs=0)
+    assert transitions[-1] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
+    assert loads[0] == pytest.approx(0.5e-15, rel=1e-6, abs=0)
+    assert loads[-1] == pytest.approx(0.563059e-12, rel=1e-6, abs=0)
     assert all(b > a for a, b in zip(loads, loads[1:]))
 
 
@@ -169,8 +169,8 @@ def test_cell_index_from_a_template_with_swapped_axes(tmp_path):
     )
     transitions, loads = read_cell_index(path, "tiny")
 
-    assert transitions == pytest.approx([0.1e-9, 0.2e-9, 0.3e-9])
-    assert loads == pytest.approx([1e-15, 2e-15])
+    assert transitions == pytest.approx([0.1e-9, 0.2e-9, 0.3e-9], rel=1e-6, abs=0)
+    assert loads == pytest.approx([1e-15, 2e-15], rel=1e-6, abs=0)
 
 
 # Area from LEF

@@ -80,8 +80,60 @@ def small_signal_charge(kit, cell, pin, points=121, frequency=1e-3):
 @pytest.mark.ngspice
 def test_pin_capacitance_matches_small_signal_charge(inverter):
     kit, cell, corner = inverter
-    measured = simulate_pin_capacitance(KIT, corner, "inv_4", slew=2e-6, load=0.5e-15, stop=2e-6)
+    measured, extremes = simulate_pin_capacitance(KIT, corner, "inv_4", slew=2e-6, load=0.5e-15, stop=2e-6)
+    assert extremes["Y"][1] >= VDD * 0.99 and extremes["A"] == pytest.approx((0.0, VDD), abs=1e-6)
     reference = small_signal_charge(kit, cell, "A")
     assert reference > 1e-15
     for edge in ("rise", "fall"):
         assert measured["A"][edge] == pytest.approx(reference, rel=0.10, abs=0)
+
+
+def measured_by_ngspice(kit, cell, load, ramp, start, stop, rising_output):
+    """Internal energy of one copy from ngspice's own integration and leakage measures."""
+    vdd_text = f"{VDD}"
+    low, high = (VDD, 0.0) if rising_output else (0.0, VDD)
+    nodes = ["rail" if port in kit.power_ports else "0" if port in kit.ground_ports else
+             "in" if port in cell.inputs else "out" for port in cell.ports]
+    lines = ["* internal energy by ngspice measures", spice.model_lines(kit),
+             f'.include "{characterise.netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
+             f".options {spice.OPTIONS}", f"vsupply rail 0 {vdd_text}",
+             f"vin in 0 pwl(0 {low} {start} {low} {start + ramp} {high})",
+             f"xc1 {' '.join(nodes)} {cell.name}", f"cl out 0 {load}", ".control", "set num_threads=1",
+             f"tran {ramp / 20} {stop} 0 {ramp / 20}",
+             f"meas tran charge integ i(vsupply) from={start} to={stop}",
+             f"meas tran before find i(vsupply) at={start / 2}",
+             f"meas tran after find i(vsupply) at={stop}",
+             f"meas tran switch when v(in)={VDD / 2}",
+             ".endc", ".end"]
+    result = spice.run_job(spice.Job("energy_by_meas", kit.name, "\n".join(lines)))
+    printed = {}
+    for line in result.log.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0] in ("charge", "before", "after", "switch"):
+            printed[parts[0]] = float(parts[2])
+    supplied = -VDD * printed["charge"]
+    leakage = -VDD * (printed["before"] * (printed["switch"] - start) + printed["after"] * (stop - printed["switch"]))
+    return supplied - leakage - (load * VDD**2 if rising_output else 0.0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_internal_energy_matches_ngspice_measures(inverter, output_edge):
+    kit, cell, corner = inverter
+    leakage = {characterise.state_key(item["inputs"]): item["power"]
+               for item in simulate_leakage(KIT, corner, "inv_4")}
+    edge = next(item for item in characterise.edges_of(cell) if item.output_edge == output_edge)
+    thresholds = characterise.thresholds_of(kit)
+    slew, load = 20e-9, 20e-15
+    ramp = characterise.ramp_of(thresholds, slew, edge.input_rising)
+    start = characterise.ramp_start(ramp)
+    stop = start + ramp + 2e-6
+    run = characterise.Run(edge, slew, [load], stop, 1e-9)
+    measured, incomplete, _, _ = characterise.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs", leakage)
+    assert not incomplete
+    ours = measured[0][1][0]["energy"]
+    reference = measured_by_ngspice(kit, cell, load, ramp, start, stop, output_edge == "rise")
+
+    # the load's own C V^2 is 1.9 fJ here, so a swapped edge or a factor of 2 falls far outside 5%
+    assert abs(reference) > 0.1e-15
+    assert ours == pytest.approx(reference, rel=0.05, abs=0)
