@@ -4,9 +4,9 @@ PYTHON ?= .venv/bin/python
 KITS ?= sky130 ihp-sg13g2
 CONFIGS = signoff/fadeage-sky130.toml signoff/fadeage-ihp-sg13g2.toml
 
-.PHONY: all venv run liberty test unit signoff pending samples clean
+.PHONY: all venv run liberty report test unit signoff pending samples clean
 
-all: run signoff
+all: run report signoff
 
 venv: .venv/.installed
 
@@ -22,6 +22,10 @@ run: venv
 
 liberty: venv
 	$(PYTHON) -m fadeage liberty --kits $(KITS)
+
+# reports/KIT.md and its figures from the last build
+report: venv
+	$(PYTHON) -m fadeage.report --build build --out reports
 
 unit: venv
 	$(PYTHON) -m pytest -q

@@ -4,7 +4,8 @@ Design review
 This page holds the findings of the review of our plan. Each row names a case that failed, its severity,
 the fix we made in the design and the test or run that covers it. Where the part a row concerns is not
 built yet, the row names the step that will cover it, and the row stands on signoff/pending until that
-step lands.
+step lands. The figures in the first table come from the small ngspice, OpenSTA and numpy probes that the
+review ran on the plan.
 
 First review
 ------------
@@ -114,8 +115,8 @@ First review
      - high
      - I_d(Vgs, 0, Vbs) is a table of its own, and the remainder is compressed with asinh against a
        1e-18 A reference. A table with any non-finite entry is refused.
-     - Not built yet; the device tables step, whose tests hold held-out bias points at Vds under 2 mV and
-       nonzero Vbs to 0.5% or 1 fA and refuse a table with a NaN. The row stands on signoff/pending.
+     - Not built yet; the device tables step, whose tests hold bias points off the table grid at Vds
+       under 2 mV and nonzero Vbs to 0.5% or 1 fA and refuse a table with a NaN. The row stands on signoff/pending.
    * - DR12
      - sky130 delvto mismatch carries a geometry factor (2.99 at W = 0.65 um, 4.15 at 0.42 um), so pooling
        every n-type instance against one kit sigma fails the 99.9% window on a clean run. Pooled across

@@ -23,6 +23,7 @@ PILOT_STOP = 1e-3
 STEPS_PER_TRANSITION = 4
 TAIL_STEPS = 2000
 HINT_GROWTH = 1.05
+RAMP_POINTS = 400
 
 
 class CharacterisationError(RuntimeError):
@@ -167,15 +168,19 @@ def save_line(cell, copies):
     return "save " + " ".join(vectors)
 
 
-def hint_times(start, first, stop, growth=HINT_GROWTH):
+def hint_times(start, ramp, first, stop, growth=HINT_GROWTH):
     """Breakpoints from the ramp start on, spaced first apart and growing geometrically.
 
     ngspice lands a step on every breakpoint of a pwl source, so these bound the step near the ramp,
     where the lightly loaded copies switch, while the heavily loaded ones settle on longer steps.
+    Along a slow ramp the spacing stays within a fixed share of the ramp, because there a delay is a
+    small difference of two long times.
     """
     times, spacing, now = [0.0], first, start
     while now < stop:
         times.append(now)
+        limit = ramp / RAMP_POINTS if now < start + ramp else math.inf
+        spacing = min(spacing, limit)
         now += spacing
         spacing *= growth
     times.append(stop)
@@ -198,7 +203,7 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         for copy, load in enumerate(loads, start=1):
             for output in cell.outputs:
                 lines.append(f"alter cl_{output}_{copy} = {spice.spice_number(load)}")
-        hints = hint_times(start, run.step, run.stop)
+        hints = hint_times(start, ramp, run.step, run.stop)
         levels = [index % 2 for index in range(len(hints))]
         lines.append("alter @v_hint[pwl] = [ " + " ".join(
             f"{spice.spice_number(time)} {level}" for time, level in zip(hints, levels)) + " ]")
