@@ -155,7 +155,8 @@ the step that will cover it.
      - Not built yet; the LVF step. The row stands on signoff/pending.
    * - R2
      - The solver leakage gate of 5% or 1 pA passes a solver that returns zero, because the subthreshold
-       leakage we care about lies below 1 pA.
+       leakage we care about lies below 1 pA. The leakage runs of our build at 0.60 V give 0.024 to
+       0.16 pA per input state for the sky130 inv_4 and nand3_1.
      - high
      - The gate keeps 5% and lowers its floor to 10 fA per cell.
      - Not built yet; the solver step. The row stands on signoff/pending.
@@ -180,3 +181,52 @@ the step that will cover it.
      - Tables cover both signs of Vds for every geometry whose source and drain areas or perimeters
        differ. The exchange serves symmetric instances only.
      - Not built yet; the device tables step. The row stands on signoff/pending.
+
+Found while building the first cells
+------------------------------------
+
+Three cases came up while we characterised inv_4 and nand3_1 of both kits. The figures come from the
+runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - One transient holds loads from 0.5 fF to 0.5 pF, so its stop time follows the largest load while
+       the smallest switches a thousand times sooner. In probe runs of the IHP nand3_1 at 0.31 V, 11.8 ns
+       slew and 0.5 fF, a uniform step of an 8,000th of the run came out 23% off in slew, and a
+       20,000th still 2.5% off in delay, against a run of 100,000 steps.
+     - high
+     - Every arc run carries a pwl source that drives only a resistor and whose breakpoints start at a
+       quarter of the fastest expected output transition and grow by 5% a step. ngspice lands a step on
+       each breakpoint. Along the input ramp the spacing stays within a 400th of the ramp. The same
+       point then lay within 0.07% of the 100,000-step run.
+     - tests/test_characterise.py on the breakpoint spacing; signoff's arcs check at a grid point of
+       every table in CI.
+   * - B2
+     - signoff re-simulates with a two-point ramp and takes steps of up to a tenth of the ramp. For the
+       sky130 nand3_1 at 0.60 V, A rising at a 116 us slew into 1.18 fF, it measured a delay of
+       1.23 us where a probe run of one copy with steps of at most 0.1 us gives 2.44 us, and the arcs
+       check failed.
+     - high
+     - Both configurations give signoff our own straight ramp at 101 points in ``[models] waveform``.
+       The waveform is unchanged, and ngspice steps on every point, so the re-simulation resolves the
+       ramp. A probe run with signoff's options and step and the 101-point ramp gave 2.44 us.
+     - signoff's arcs check in CI on both low-supply libraries.
+   * - B3
+     - Where the delay changes sign inside a grid cell, a miss of 5% of a delay near zero is unreachable
+       on any grid. At 0.60 V the sky130 nand3_1 kept missing along the zero-delay line after 25 points
+       on each axis, and those cells took the points that other misses needed.
+     - medium
+     - The refinement first runs the midpoints of each missed cell's edges to find the axis that needs a
+       point, and cells whose delay corners straddle zero take points only after every other miss. A
+       count limit of 17 points on an axis and four rounds ends the refinement, and what stays missed is
+       listed per corner and cell in reports/KIT.md.
+     - tests/test_grid.py on the probe decision, the ordering and the count limit; the reports of the
+       CI build.

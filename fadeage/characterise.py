@@ -15,8 +15,8 @@ BUILD = ROOT / "build"
 COPIES = 7
 LOAD_RANGE = (0.5e-15, 0.5e-12)
 GRID_POINTS = 7
-AXIS_LIMIT = 25
-REFINE_ROUNDS = 5
+AXIS_LIMIT = 17
+REFINE_ROUNDS = 4
 RERUNS = 3
 STOP_FACTOR = 3.0
 PILOT_STOP = 1e-3
@@ -24,6 +24,7 @@ STEPS_PER_TRANSITION = 4
 TAIL_STEPS = 2000
 HINT_GROWTH = 1.05
 RAMP_POINTS = 400
+RUNS_PER_SESSION = 10
 
 
 class CharacterisationError(RuntimeError):
@@ -176,15 +177,19 @@ def hint_times(start, ramp, first, stop, growth=HINT_GROWTH):
     Along a slow ramp the spacing stays within a fixed share of the ramp, because there a delay is a
     small difference of two long times.
     """
-    times, spacing, now = [0.0], first, start
+    hints, spacing, now = [], first, start
     while now < stop:
-        times.append(now)
-        limit = ramp / RAMP_POINTS if now < start + ramp else math.inf
+        hints.append(now)
+        limit = max(ramp / RAMP_POINTS, first) if now < start + ramp else math.inf
         spacing = min(spacing, limit)
         now += spacing
         spacing *= growth
-    times.append(stop)
-    return times
+
+    # Two breakpoints a hair apart make ngspice fail with a timestep too small, so no hint may
+    # fall within half the first spacing of the ramp's own corners or of the stop time.
+    corners = [0.0, start, start + ramp, stop]
+    kept = [time for time in hints if min(abs(time - corner) for corner in corners) >= first / 2]
+    return sorted(kept + corners)
 
 
 def run_lines(cell, runs, vdd, thresholds, prefix):
@@ -469,7 +474,13 @@ def chunks(items, count):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def execute(plans_and_runs, label, executor, sessions_per_cell=4):
+def sessions(runs):
+    """Runs dealt out to sessions of about RUNS_PER_SESSION each, so slow and fast slews mix."""
+    count = max(1, math.ceil(len(runs) / RUNS_PER_SESSION))
+    return [runs[part::count] for part in range(count)]
+
+
+def execute(plans_and_runs, label, executor):
     """Run every plan's runs, rerunning incomplete ones with four times the stop time."""
     pending = [(plan, runs) for plan, runs in plans_and_runs if runs]
     collected = {id(plan): [] for plan, _ in plans_and_runs}
@@ -477,7 +488,7 @@ def execute(plans_and_runs, label, executor, sessions_per_cell=4):
     while pending:
         tasks, owners = [], []
         for plan, runs in pending:
-            for part, group in enumerate(chunks(runs, sessions_per_cell)):
+            for part, group in enumerate(sessions(runs)):
                 name = f"{plan.label}_{label}{stage}_{part}"
                 tasks.append((simulate_runs, (plan.kit, plan.corner, plan.cell, group, name,
                                               plan.leakage_by_state())))
@@ -520,25 +531,8 @@ def table_of(plan, edge, quantity, slews, loads):
     return values
 
 
-def grid_runs(plan, slews, loads, thresholds):
-    runs = []
-    for edge in plan.edges:
-        for slew in slews:
-            for group in chunks(list(loads), math.ceil(len(loads) / COPIES)):
-                stop, step = stop_for(plan, edge, slew, group, thresholds)
-                runs.append(Run(edge, slew, group, stop, step))
-    return runs
-
-
-def missing_runs(plan, slews, loads, thresholds):
-    runs = []
-    for edge in plan.edges:
-        for slew in slews:
-            wanted = [load for load in loads if (edge.key, slew, load) not in plan.points]
-            for group in chunks(wanted, math.ceil(len(wanted) / COPIES)) if wanted else []:
-                stop, step = stop_for(plan, edge, slew, group, thresholds)
-                runs.append(Run(edge, slew, group, stop, step))
-    return runs
+def lattice_runs(plan, slews, loads, thresholds):
+    return point_runs(plan, {(slew, load) for slew in slews for load in loads}, thresholds)
 
 
 def characterise(corners, cells, executor=None, log=print):
@@ -601,7 +595,7 @@ def characterise(corners, cells, executor=None, log=print):
             merge_extremes(plan.extremes, extremes)
 
         # grid, then midpoints and refinement
-        collected = execute([(plan, grid_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
+        collected = execute([(plan, lattice_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
                              for plan in plans], "grid", executor)
         for plan in plans:
             store(plan, collected[id(plan)])
@@ -611,7 +605,7 @@ def characterise(corners, cells, executor=None, log=print):
             for plan in plans:
                 mids_s = [float(value) for value in grid.midpoints(plan.slews)]
                 mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-                work.append((plan, missing_runs(plan, mids_s, mids_l, thresholds[plan.kit])))
+                work.append((plan, lattice_runs(plan, mids_s, mids_l, thresholds[plan.kit])))
             collected = execute(work, f"midpoint{round_number}_", executor)
             for plan in plans:
                 store(plan, collected[id(plan)])
@@ -636,7 +630,7 @@ def characterise(corners, cells, executor=None, log=print):
                     changed.append(plan)
             if not changed:
                 break
-            collected = execute([(plan, missing_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
+            collected = execute([(plan, lattice_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
                                  for plan in changed], f"refine{round_number}_", executor)
             for plan in changed:
                 store(plan, collected[id(plan)])

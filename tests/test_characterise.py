@@ -43,3 +43,26 @@ def test_a_run_holds_one_to_seven_loads():
 def test_ramps_run_the_right_way():
     assert pwl_ramp(1e-9, 2e-9, True, 0.6) == "[ 0 0 1e-09 0 3e-09 0.6 ]"
     assert pwl_ramp(1e-9, 2e-9, False, 0.6) == "[ 0 0.6 1e-09 0.6 3e-09 0 ]"
+
+
+def test_a_fast_ramp_takes_no_breakpoints_finer_than_the_first():
+    times = np.array(hint_times(start=1e-12, ramp=10e-12, first=1e-12, stop=1e-9, growth=1.05))
+    assert np.min(np.diff(times[1:-1])) >= 1e-12 * (1 - 1e-9)
+
+
+def test_sessions_deal_out_every_run_once():
+    runs = list(range(44))
+    parts = characterise.sessions(runs)
+    assert len(parts) == 5 and max(len(part) for part in parts) <= characterise.RUNS_PER_SESSION
+    assert sorted(run for part in parts for run in part) == runs
+    # neighbouring runs, which share a slew, go to different sessions
+    assert parts[0][:2] == [0, 5]
+    assert characterise.sessions([7]) == [[7]]
+
+
+def test_no_hint_falls_a_hair_from_a_ramp_corner():
+    # this start, ramp and first put a hint 1e-24 s from the ramp end before the filter
+    start, ramp, first = 1e-11, 3e-11, 1e-12
+    times = np.array(hint_times(start=start, ramp=ramp, first=first, stop=2e-10, growth=1.0))
+    assert start + ramp in times and start in times and times[-1] == 2e-10
+    assert np.min(np.diff(times)) >= first / 2 * (1 - 1e-9)

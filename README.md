@@ -28,7 +28,9 @@ each input draws over a full swing. A failed run is an error that names its deck
 The index grids follow the architecture. At the shipped corner they are the kit's own index points. At
 a low supply the loads run from 0.5 fF to 0.5 pF and the slews from a tenth of the cell's fastest output
 slew to ten times its slowest. Wherever a run at the midpoint of a grid cell misses the table's bilinear
-value by more than 5% or 2 ps, we add points, up to 13 on an axis. The Liberty writer copies units and
+value by more than 5% or 2 ps, runs at the midpoints of the cell's edges tell which axis needs a point,
+and we add it, up to 17 points on an axis and four rounds. What stays missed is listed in
+`reports/KIT.md`, which `make report` writes with its figures. The Liberty writer copies units and
 thresholds from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 
 | Step | Module | Output |
@@ -65,7 +67,9 @@ pending list:
 `signoff` is a tool the project needs. It re-simulates our Liberty against ngspice and judges it, and
 `signoff/fadeage-sky130.toml` and `signoff/fadeage-ihp-sg13g2.toml` configure it for the two kits. Its
 last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
-on `signoff/pending` with its reason, and no release is cut while that list holds a row.
+on `signoff/pending` with its reason, and no release is cut while that list holds a row. Both
+configurations give signoff our input edge, a straight ramp, at 101 points, so that its re-simulation
+steps finely along slow ramps.
 
 The Liberty samples in `liberty/` are ci-scope files that `make samples` copies from the build. Each
 says in its header which command generated it, and signoff's rebuilt check compares them with the files
