@@ -278,7 +278,7 @@ def extremes_section(records):
     return lines + ["", (
         f"Over the whole kit the nodes run from {significant(lowest[0])} V (`{lowest[1]}` of {lowest[2]} "
         f"at {lowest[3]}) to {significant(highest[0])} V (`{highest[1]}` of {highest[2]} at {highest[3]}). "
-        "The device tables span every recorded extreme, so this is the range they must cover.")]
+        "The device tables of a later step take their span from the extremes at the low supplies.")]
 
 
 # Figure
