@@ -34,7 +34,7 @@ signoff:
 	@mkdir -p build; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).out || exit 1; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).out | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 pending: venv
