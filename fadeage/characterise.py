@@ -456,7 +456,7 @@ class CellPlan:
     capacitance: dict = field(default_factory=dict)
     extremes: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
-    misses: int = 0
+    misses: list = field(default_factory=list)
     pilot_slew: float = 0.0
     seconds: float = 0.0
 
@@ -608,20 +608,20 @@ def characterise(corners, cells, executor=None, log=print):
             collected = execute(work, f"midpoint{round_number}_", executor)
             for plan in plans:
                 store(plan, collected[id(plan)])
-                plan.misses = len(grid_misses(plan))
-                plan.notes.append(f"round {round_number}: {plan.misses} midpoint misses on "
+                plan.misses = grid_misses(plan)
+                plan.notes.append(f"round {round_number}: {len(plan.misses)} midpoint misses on "
                                   f"{len(plan.slews)}x{len(plan.loads)}")
             open_plans = [plan for plan in plans if plan.misses]
             if not open_plans or round_number == REFINE_ROUNDS:
                 break
 
             # runs on the edges of each missed cell tell which axis needs the point
-            collected = execute([(plan, point_runs(plan, probe_points(plan), thresholds[plan.kit]))
+            collected = execute([(plan, point_runs(plan, probe_points(plan, plan.misses), thresholds[plan.kit]))
                                  for plan in open_plans], f"probe{round_number}_", executor)
             changed = []
             for plan in open_plans:
                 store(plan, collected[id(plan)])
-                slews, loads, limited = refine_plan(plan)
+                slews, loads, limited = refine_plan(plan, plan.misses)
                 if limited:
                     plan.notes.append(f"round {round_number}: the grid reached {AXIS_LIMIT} points on an axis")
                 if slews != plan.slews or loads != plan.loads:
@@ -656,11 +656,11 @@ def grid_misses(plan):
     return found
 
 
-def probe_points(plan):
+def probe_points(plan, misses):
     mids_s = [float(value) for value in grid.midpoints(plan.slews)]
     mids_l = [float(value) for value in grid.midpoints(plan.loads)]
     points = set()
-    for _, _, _, miss in grid_misses(plan):
+    for _, _, _, miss in misses:
         i, j = miss.i, miss.j
         points |= {(mids_s[i], plan.loads[j]), (mids_s[i], plan.loads[j + 1]),
                    (plan.slews[i], mids_l[j]), (plan.slews[i + 1], mids_l[j])}
@@ -682,7 +682,7 @@ def point_runs(plan, points, thresholds):
     return runs
 
 
-def refine_plan(plan):
+def refine_plan(plan, misses):
     """The grid with the midpoints that the misses call for, the worst first, within the count limit.
 
     A delay cell whose corners straddle zero misses by a large share of a small delay however fine
@@ -691,7 +691,7 @@ def refine_plan(plan):
     mids_s = [float(value) for value in grid.midpoints(plan.slews)]
     mids_l = [float(value) for value in grid.midpoints(plan.loads)]
     wanted_s, wanted_l = {}, {}
-    for edge, quantity, values, miss in grid_misses(plan):
+    for edge, quantity, values, miss in misses:
         def probe(slew, load):
             return plan.points[(edge.key, slew, load)][quantity]
 
