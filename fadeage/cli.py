@@ -4,7 +4,8 @@ import time
 
 from fadeage import spice
 from fadeage.cell import compare_with_verilog, read_cell
-from fadeage.characterise import Corner, characterise
+from fadeage.characterise import characterise
+from fadeage.corner import Corner
 from fadeage.kit import KitError, kit_names, load_kit
 from fadeage.library import write_corner
 

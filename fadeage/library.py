@@ -4,7 +4,8 @@ import numpy as np
 
 from fadeage import grid, liberty
 from fadeage.cell import read_cell
-from fadeage.characterise import BUILD, Edge, results_folder
+from fadeage.arcs import Edge
+from fadeage.corner import BUILD, results_folder
 from fadeage.kit import load_kit
 from fadeage.lef import cell_area
 

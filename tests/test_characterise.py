@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from fadeage import characterise
-from fadeage.characterise import Corner, hint_times, padded, pwl_ramp
+from fadeage import arcs
+from fadeage.arcs import hint_times, padded, pwl_ramp
+from fadeage.corner import Corner
 
 
 def test_hints_start_fine_and_grow_after_the_ramp():
@@ -20,10 +22,10 @@ def test_hints_along_a_slow_ramp_stay_within_its_share():
     ramp = 100e-6
     times = np.array(hint_times(start=5e-6, ramp=ramp, first=1e-9, stop=400e-6, growth=1.05))
     inside = times[(times >= 5e-6) & (times <= 5e-6 + ramp)]
-    assert np.max(np.diff(inside)) <= ramp / characterise.RAMP_POINTS * (1 + 1e-9)
+    assert np.max(np.diff(inside)) <= ramp / arcs.RAMP_POINTS * (1 + 1e-9)
     # just past the ramp end the spacing is free to grow again
     after = np.diff(times[times > 5e-6 + ramp])
-    assert after.max() > 2 * ramp / characterise.RAMP_POINTS
+    assert after.max() > 2 * ramp / arcs.RAMP_POINTS
 
 
 def test_corner_names_follow_the_liberty_file_names():
@@ -34,9 +36,9 @@ def test_corner_names_follow_the_liberty_file_names():
 
 def test_a_run_holds_one_to_seven_loads():
     assert padded([1e-15, 2e-15]) == [1e-15, 2e-15] + [2e-15] * 5
-    with pytest.raises(characterise.CharacterisationError):
+    with pytest.raises(arcs.CharacterisationError):
         padded([])
-    with pytest.raises(characterise.CharacterisationError):
+    with pytest.raises(arcs.CharacterisationError):
         padded([1e-15] * 8)
 
 

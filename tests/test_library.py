@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from fadeage import characterise, library
+from fadeage import corner as corner_module, library
 from fadeage.cell import read_cell
-from fadeage.characterise import Corner, edges_of
+from fadeage.arcs import edges_of
+from fadeage.corner import Corner, results_folder
 from fadeage.kit import load_kit
 
 KIT = "sky130"
@@ -44,14 +45,14 @@ def record_for(cell, corner):
 
 
 def store_record(tmp_path, monkeypatch, change=None):
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
     monkeypatch.setattr(library, "BUILD", tmp_path)
     cell = read_cell(load_kit(KIT), "mux2_1")
     corner = Corner(KIT, 0.6, 25)
     record = record_for(cell, corner)
     if change:
         change(record)
-    folder = characterise.results_folder(corner)
+    folder = results_folder(corner)
     folder.mkdir(parents=True)
     (folder / "mux2_1.json").write_text(json.dumps(record))
     return corner

@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from fadeage import characterise, spice
+from fadeage import arcs, corner as corner_module, spice
 from fadeage.cell import read_cell
-from fadeage.characterise import Corner, simulate_leakage, simulate_pin_capacitance
+from fadeage.corner import Corner, netlist_path
+from fadeage.leakage import simulate_leakage
+from fadeage.pincap import simulate_pin_capacitance
 from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 from fadeage.raw import read_raw
@@ -15,12 +17,12 @@ TEMP = 25
 
 @pytest.fixture
 def inverter(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
     monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
     kit = load_kit(KIT)
     cell = read_cell(kit, "inv_4")
     corner = Corner(KIT, VDD, TEMP)
-    write_cell_netlist(cell, kit, characterise.netlist_path(corner, cell.name), corner=corner.name)
+    write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
     return kit, cell, corner
 
 
@@ -61,7 +63,7 @@ def test_leakage_matches_devices_placed_alone(inverter):
 def small_signal_charge(kit, cell, pin, points=121, frequency=1e-3):
     """Charge over a full swing from C(V) = Im(Y)/omega at DC biases across the supply."""
     lines = ["* small-signal input capacitance", spice.model_lines(kit),
-             f'.include "{characterise.netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
+             f'.include "{netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
              f".options {spice.OPTIONS}", f"vsupply rail 0 {VDD}", f"vin in 0 dc 0 ac 1"]
     nodes = ["rail" if port in kit.power_ports else "0" if port in kit.ground_ports else
              "in" if port == pin else "out" for port in cell.ports]
@@ -95,7 +97,7 @@ def measured_by_ngspice(kit, cell, load, ramp, start, stop, rising_output):
     nodes = ["rail" if port in kit.power_ports else "0" if port in kit.ground_ports else
              "in" if port in cell.inputs else "out" for port in cell.ports]
     lines = ["* internal energy by ngspice measures", spice.model_lines(kit),
-             f'.include "{characterise.netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
+             f'.include "{netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
              f".options {spice.OPTIONS}", f"vsupply rail 0 {vdd_text}",
              f"vin in 0 pwl(0 {low} {start} {low} {start + ramp} {high})",
              f"xc1 {' '.join(nodes)} {cell.name}", f"cl out 0 {load}", ".control", "set num_threads=1",
@@ -120,16 +122,16 @@ def measured_by_ngspice(kit, cell, load, ramp, start, stop, rising_output):
 @pytest.mark.parametrize("output_edge", ["rise", "fall"])
 def test_internal_energy_matches_ngspice_measures(inverter, output_edge):
     kit, cell, corner = inverter
-    leakage = {characterise.state_key(item["inputs"]): item["power"]
+    leakage = {arcs.state_key(item["inputs"]): item["power"]
                for item in simulate_leakage(KIT, corner, "inv_4")}
-    edge = next(item for item in characterise.edges_of(cell) if item.output_edge == output_edge)
-    thresholds = characterise.thresholds_of(kit)
+    edge = next(item for item in arcs.edges_of(cell) if item.output_edge == output_edge)
+    thresholds = arcs.thresholds_of(kit)
     slew, load = 20e-9, 20e-15
-    ramp = characterise.ramp_of(thresholds, slew, edge.input_rising)
-    start = characterise.ramp_start(ramp)
+    ramp = arcs.ramp_of(thresholds, slew, edge.input_rising)
+    start = arcs.ramp_start(ramp)
     stop = start + ramp + 2e-6
-    run = characterise.Run(edge, slew, [load], stop, 1e-9)
-    measured, incomplete, _, _ = characterise.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs", leakage)
+    run = arcs.Run(edge, slew, [load], stop, 1e-9)
+    measured, incomplete, _, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs", leakage)
     assert not incomplete
     ours = measured[0][1][0]["energy"]
     reference = measured_by_ngspice(kit, cell, load, ramp, start, stop, output_edge == "rise")

@@ -1,0 +1,273 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from fadeage import liberty, measure, spice
+from fadeage.cell import read_cell
+from fadeage.corner import CharacterisationError, netlist_path
+from fadeage.kit import load_kit
+from fadeage.raw import read_raw
+
+COPIES = 7
+STEPS_PER_TRANSITION = 4
+TAIL_STEPS = 2000
+HINT_GROWTH = 1.05
+RAMP_POINTS = 400
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One output edge of one timing group at one side state."""
+
+    group: int
+    output_edge: str
+    state: int
+    pin: str
+    output: str
+    input_rising: bool
+    side: tuple
+
+    @property
+    def key(self):
+        return f"g{self.group}_{self.output_edge}_s{self.state}"
+
+
+@dataclass
+class Run:
+    edge: Edge
+    slew: float
+    loads: list
+    stop: float
+    step: float
+    attempt: int = 0
+
+
+def edges_of(cell):
+    edges = []
+    for number, group in enumerate(cell.timing_groups()):
+        for output_edge in ("rise", "fall"):
+            for state, side in enumerate(group.side_states):
+                edges.append(Edge(
+                    group=number,
+                    output_edge=output_edge,
+                    state=state,
+                    pin=group.related_pin,
+                    output=group.output,
+                    input_rising=group.input_edge(output_edge) == "rise",
+                    side=tuple(sorted(side.items())),
+                ))
+    return edges
+
+
+def thresholds_of(kit):
+    header = liberty.read_header(kit.shipped_liberty)
+    return measure.Thresholds(**{name: getattr(header, name) for name in measure.Thresholds.__dataclass_fields__})
+
+
+def ramp_of(thresholds, slew, rising):
+    lower, upper = thresholds.slew_levels(rising)
+    return measure.ramp_for_slew(slew, lower, upper, thresholds.slew_derate_from_library)
+
+
+def ramp_start(ramp):
+    return 0.05 * ramp + 1e-12
+
+
+# deck text
+
+def copy_lines(cell, kit, vdd, copies):
+    lines = []
+    for copy in range(1, copies + 1):
+        lines.append(f"vdd{copy} vdd{copy} 0 {spice.spice_number(vdd)}")
+        nodes = []
+        for port in cell.ports:
+            if port in kit.power_ports:
+                nodes.append(f"vdd{copy}")
+            elif port in kit.ground_ports:
+                nodes.append("0")
+            elif port in cell.inputs:
+                nodes.append(f"in_{port}")
+            else:
+                nodes.append(f"out_{port}_{copy}")
+        lines.append(f"xc{copy} {' '.join(nodes)} {cell.name}")
+        for output in cell.outputs:
+            lines.append(f"cl_{output}_{copy} out_{output}_{copy} 0 1f")
+    return "\n".join(lines)
+
+
+def input_lines(cell, hint=False):
+    lines = [f"v_{pin} in_{pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    if hint:
+        lines += ["* breakpoints only; this source drives nothing but its resistor",
+                  "v_hint hint 0 pwl(0 0 1 0)", "r_hint hint 0 1k"]
+    return "\n".join(lines)
+
+
+def pwl_constant(level):
+    return f"[ 0 {spice.spice_number(level)} 1 {spice.spice_number(level)} ]"
+
+
+def pwl_ramp(start, ramp, rising, vdd):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [0, low, start, low, start + ramp, high]
+    return "[ " + " ".join(spice.spice_number(value) for value in points) + " ]"
+
+
+def save_line(cell, copies):
+    """Only the vectors we measure: inputs, outputs, supply currents and the cell's own nodes."""
+    vectors = [f"v(in_{pin})" for pin in cell.inputs]
+    for copy in range(1, copies + 1):
+        vectors += [f"v(out_{output}_{copy})" for output in cell.outputs]
+        vectors.append(f"i(vdd{copy})")
+        vectors += [f"v(xc{copy}.{node})" for node in cell.nodes]
+    return "save " + " ".join(vectors)
+
+
+def hint_times(start, ramp, first, stop, growth=HINT_GROWTH):
+    """Breakpoints from the ramp start on, spaced first apart and growing geometrically.
+
+    ngspice lands a step on every breakpoint of a pwl source, so these bound the step near the ramp,
+    where the lightly loaded copies switch, while the heavily loaded ones settle on longer steps.
+    Along a slow ramp the spacing stays within a fixed share of the ramp, because there a delay is a
+    small difference of two long times.
+    """
+    hints, spacing, now = [], first, start
+    while now < stop:
+        hints.append(now)
+        limit = max(ramp / RAMP_POINTS, first) if now < start + ramp else math.inf
+        spacing = min(spacing, limit)
+        now += spacing
+        spacing *= growth
+
+    # Two breakpoints a hair apart make ngspice fail with a timestep too small, so no hint may
+    # fall within half the first spacing of the ramp's own corners or of the stop time.
+    corners = [0.0, start, start + ramp, stop]
+    kept = [time for time in hints if min(abs(time - corner) for corner in corners) >= first / 2]
+    return sorted(kept + corners)
+
+
+def run_lines(cell, runs, vdd, thresholds, prefix):
+    lines = [save_line(cell, COPIES)]
+    for number, run in enumerate(runs):
+        edge = run.edge
+        ramp = ramp_of(thresholds, run.slew, edge.input_rising)
+        start = ramp_start(ramp)
+        side = dict(edge.side)
+        for pin in cell.inputs:
+            if pin == edge.pin:
+                lines.append(f"alter @v_{pin}[pwl] = {pwl_ramp(start, ramp, edge.input_rising, vdd)}")
+            else:
+                lines.append(f"alter @v_{pin}[pwl] = {pwl_constant(vdd if side[pin] else 0.0)}")
+        loads = padded(run.loads)
+        for copy, load in enumerate(loads, start=1):
+            for output in cell.outputs:
+                lines.append(f"alter cl_{output}_{copy} = {spice.spice_number(load)}")
+        hints = hint_times(start, ramp, run.step, run.stop)
+        levels = [index % 2 for index in range(len(hints))]
+        lines.append("alter @v_hint[pwl] = [ " + " ".join(
+            f"{spice.spice_number(time)} {level}" for time, level in zip(hints, levels)) + " ]")
+        tail = max(run.stop / TAIL_STEPS, run.step)
+        lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "
+                     f"{spice.spice_number(tail)}")
+        lines.append(f"write {prefix}{number}.raw")
+        lines.append("destroy all")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def padded(loads):
+    if not 1 <= len(loads) <= COPIES:
+        raise CharacterisationError(f"a run holds {len(loads)} loads, not 1 to {COPIES}")
+    return list(loads) + [loads[-1]] * (COPIES - len(loads))
+
+
+# measuring a finished run
+
+def cell_nodes(plot, copy):
+    prefix = f"v(xc{copy}."
+    nodes = {}
+    for name in plot.names:
+        lower = name.lower()
+        if lower.startswith(prefix) and lower.endswith(")"):
+            inner = name[len(prefix):-1]
+            if "." not in inner:
+                nodes[inner] = plot.vectors[name]
+    return nodes
+
+
+def measure_run(cell, corner, run, plot, thresholds, leakage):
+    time = plot.scale
+    edge = run.edge
+    ramp = ramp_of(thresholds, run.slew, edge.input_rising)
+    start = ramp_start(ramp)
+    v_in = plot.voltage(f"in_{edge.pin}")
+    side = dict(edge.side)
+    before = dict(side, **{edge.pin: 0 if edge.input_rising else 1})
+    after = dict(side, **{edge.pin: 1 if edge.input_rising else 0})
+    points = []
+    extremes = {}
+    for copy, load in enumerate(run.loads, start=1):
+        v_out = plot.voltage(f"out_{edge.output}_{copy}")
+        result = measure.measure_edge(time, v_in, v_out, corner.vdd, edge.input_rising,
+                                      edge.output_edge == "rise", thresholds, start)
+        current = -np.asarray(plot.vector(f"i(vdd{copy})"))
+        supplied = measure.supply_energy(time, current, corner.vdd, start, float(time[-1]))
+        energy = measure.internal_energy(
+            supplied, leakage[state_key(before)], leakage[state_key(after)], result.t_input, start,
+            float(time[-1]), load, corner.vdd, edge.output_edge == "rise")
+        points.append({"slew": run.slew, "load": load, "delay": result.delay,
+                       "transition": result.transition, "energy": energy,
+                       "done": result.t_last - result.t_input})
+
+        nodes = cell_nodes(plot, copy)
+        nodes[edge.output] = v_out
+        for pin in cell.inputs:
+            nodes[pin] = plot.voltage(f"in_{pin}")
+        merge_extremes(extremes, measure.node_extremes(nodes))
+    return points, extremes
+
+
+def state_key(inputs):
+    return "".join(f"{pin}={inputs[pin]}" for pin in sorted(inputs))
+
+
+def simulate_runs(kit_name, corner, cell_short, runs, label, leakage):
+    """Worker: one ngspice session over a list of runs, measured; incomplete runs come back unmeasured."""
+    kit = load_kit(kit_name)
+    cell = read_cell(kit, cell_short)
+    thresholds = thresholds_of(kit)
+    deck = spice.render(
+        "arc.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit),
+        netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, inputs=input_lines(cell, hint=True),
+        copies=copy_lines(cell, kit, corner.vdd, COPIES),
+        runs=run_lines(cell, runs, corner.vdd, thresholds, "run"))
+    expects = [f"run{number}.raw" for number in range(len(runs))]
+    result = spice.run_job(spice.Job(label, kit_name, deck, expects))
+
+    measured, incomplete, extremes = [], [], {}
+    for number, run in enumerate(runs):
+        plots = read_raw(result.folder / f"run{number}.raw")
+        try:
+            points, nodes = measure_run(cell, corner, run, plots[0], thresholds, leakage)
+        except measure.NotCrossed as missing:
+            incomplete.append((run, str(missing)))
+            continue
+        except measure.MeasurementError as error:
+            raise CharacterisationError(
+                f"{cell.name} {edge_text(run.edge)} slew {run.slew:.4g} s at {corner.name}: {error} "
+                f"(deck {result.folder / 'deck.sp'})") from None
+        measured.append((run, points))
+        merge_extremes(extremes, nodes)
+    return measured, incomplete, extremes, result.seconds
+
+
+def edge_text(edge):
+    side = ",".join(f"{pin}={level}" for pin, level in edge.side)
+    return f"{edge.pin}->{edge.output} {edge.output_edge} [{side}]"
+
+
+def merge_extremes(extremes, more):
+    for name, (low, high) in more.items():
+        old = extremes.get(name, (low, high))
+        extremes[name] = (min(old[0], low), max(old[1], high))
