@@ -1,11 +1,16 @@
 Design review
 =============
 
-This page holds the findings of the review of our plan. Each row names a case that failed, its severity,
+This page holds the findings of the reviews of our plan. Each row names a case that failed, its severity,
 the fix we made in the design and the test or run that covers it. Where the part a row concerns is not
 built yet, the row names the step that will cover it, and the row stands on signoff/pending until that
-step lands. The figures in the first table come from the small ngspice, OpenSTA and numpy probes that the
-review ran on the plan.
+step lands.
+
+The first and second review tables hold rows DR1 to DR17 of the Design review of the architecture. The
+figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
+on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
+ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, and B1 to B3
+came up while we built the first cells.
 
 First review
 ------------
@@ -67,7 +72,8 @@ First review
      - Taking the ci LVF sub-grid from the batched solver would cost about 23 minutes on 2 cores against
        7 planned. ngspice solved the same 50 mismatched copies in 0.47 s after its model parse.
      - high
-     - LVF sigma comes from the per-sample ngspice decks on the 3 by 3 sub-grid, and the solver replays
+     - LVF sigma comes from the per-sample ngspice decks, whose transients fill every one of the seven
+       load copies, at the slew indices that the midpoint rule on sigma picks (DR15). The solver replays
        those samples only at the gated points. We measure the solver's speed against ngspice and never
        assume it.
      - Not built yet; the LVF step, covered by the minutes per part in each closing note and by the sigma
@@ -130,7 +136,71 @@ First review
 Second review
 -------------
 
-A second review of the plan filed five cases, R1 to R5, as an issue. Each case holds for the plan as
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR13
+     - ``synth; abc -liberty`` stops on a library of two cell classes, so Yosys could never map the ci
+       libraries of inv_4 and nand3_1. On subsets of the shipped sg13g2 library ABC also crashed or failed
+       with three cells and with four cells that held no buffer. It mapped with inv_4, buf_8, nor2_2 and
+       nand3_1.
+     - high
+     - The ci sample is inv_4, buf_8, nor2_2 and nand3_1 of each kit, the smallest set that ABC maps.
+     - Not built yet. The Yosys mapping gate on every ci library comes in the next issue, and buf_8 and
+       nor2_2 are not characterised yet. The rows stand on signoff/pending.
+   * - DR14
+     - The revised budget took its cut from an average of 8 CPU-minutes per cell-corner, but in the first
+       CI run the four low-supply cell-corners took 2853 s against 1011 s for the four shipped ones. With
+       the planned mix of corners, characterisation alone came to 56 minutes on 2 cores. Under
+       ``taskset -c 0,1`` the pool still started 8 workers, and wall time on the shared host overstated CPU
+       time (72 s against 23 s in one session).
+     - high
+     - Aged libraries move from the ci scope to the full scope. The pool takes its size from
+       ``os.sched_getaffinity``, and every ngspice run records its CPU time. The budget is rebuilt for 16
+       cell-corners from measured levers.
+     - The minutes per part under ``taskset -c 0,1`` in the closing note of every issue.
+   * - DR15
+     - For IHP inv_4 at 0.31 V and 50 fF, falling, sigma over 50 draws stays between 15.4 and 15.8 ns up
+       to a 315 ns slew and climbs to 35.4 ns at the last slew, 1.15 us. Interpolating between the first,
+       middle and last slew index writes 23.8 ns at 524 ns, where Monte Carlo gives 16.9 ns. Three load
+       indices likewise give 3.99 ns at 5 fF where Monte Carlo gives 3.36 ns.
+     - high
+     - Every Monte Carlo transient fills all seven load copies, so sigma is measured at each load index.
+       The slew axis starts at the first, middle and last index and gains a slew wherever a run at the
+       midpoint of an interval differs from the interpolated sigma by more than 5% of that sigma.
+     - Not built yet. The LVF step runs Monte Carlo at one slew index left out of the interpolation in
+       every library, whose sigma must lie within 5%, and the sigma gate checks the rest. The row stands
+       on signoff/pending.
+   * - DR16
+     - The tables held I_d and I_b only and inputs are fixed nodes, so the solver lost gate current. The
+       IHP inv_4 at 0.31 V, 10 years aged, with A low draws 12.13 pA, 0.90 pA of it through the p-type
+       gate, and the solver would read 7.4% low. Fresh at 0.53 V the gate carries 4.38 of 39.67 pA.
+     - high
+     - Each geometry also gets an I_g table. The solver books gate current to the node that drives the
+       gate, so its leakage and that of ngspice both count every source.
+     - Not built yet. The device tables and solver steps will cover it with the solver leakage gate at the
+       middle and near-threshold supplies. The row stands on signoff/pending.
+   * - DR17
+     - The sigma gate's floor at the solver's time resolution widened the bound of 5% of the nominal delay
+       wherever the delay is small. For IHP nand3_1, A rising, at 0.31 V, the last slew and 1 fF, the delay
+       is about -4 ns, so 5% of it is 0.2 ns while sigma is tens of ns, and only the floor would pass the
+       point.
+     - medium
+     - We drop the floor. An arc that misses the sigma gate leaves the library and stands on
+       signoff/pending with its error.
+     - Not built yet. The sigma gate covers it once the solver replays the Monte Carlo samples. The row
+       stands on signoff/pending.
+
+Cases filed as an issue
+-----------------------
+
+Five cases, R1 to R5, were filed against the plan as an issue. Each case holds for the plan as
 written, which we confirmed by reading the plan and with the small figures in its row. None of the five
 parts is built yet, so each rule is carried in that part's row on signoff/pending, and the row here names
 the step that will cover it.
@@ -150,8 +220,9 @@ the step that will cover it.
        Subthreshold delay and its sigma scale with load, so the plan overstates sigma about threefold at
        50 fF.
      - high
-     - We interpolate sigma in time units linearly in load and slew, not in their logarithms. The result
-       is gated against Monte Carlo at grid points left out of the interpolation, one of them in CI.
+     - Sigma is measured at every load index, so it is not interpolated in load at all (DR15). Along slew
+       we interpolate it in time units, linearly and never in a logarithm. In every library a Monte Carlo
+       run at one slew index left out of the interpolation must lie within 5% of the interpolated sigma.
      - Not built yet; the LVF step. The row stands on signoff/pending.
    * - R2
      - The solver leakage gate of 5% or 1 pA passes a solver that returns zero, because the subthreshold
@@ -170,8 +241,9 @@ the step that will cover it.
      - A sigma gate bounded by 5% of the nominal delay passes a solver that returns zero sigma, since a
        delay sigma of 3.5% is under 5%. It also fails an accurate solver wherever the delay crosses zero.
      - high
-     - The error is bounded by 5% of the ngspice sigma of the same draws, with a small absolute time
-       floor justified by the solver's resolution.
+     - The solver sigma must lie within 5% of the ngspice sigma of the same draws and within 5% of the
+       point's nominal delay, with no absolute floor (DR17). An arc that misses leaves the library and
+       stands on signoff/pending with its error.
      - Not built yet; the solver and Monte Carlo steps. The row stands on signoff/pending.
    * - R5
      - Exchanging source and drain for negative Vds is wrong where the two diffusions differ. The n-type

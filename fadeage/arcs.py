@@ -196,15 +196,12 @@ def cell_nodes(plot, copy):
     return nodes
 
 
-def measure_run(cell, corner, run, plot, thresholds, leakage):
+def measure_run(cell, corner, run, plot, thresholds):
     time = plot.scale
     edge = run.edge
     ramp = ramp_of(thresholds, run.slew, edge.input_rising)
     start = ramp_start(ramp)
     v_in = plot.voltage(f"in_{edge.pin}")
-    side = dict(edge.side)
-    before = dict(side, **{edge.pin: 0 if edge.input_rising else 1})
-    after = dict(side, **{edge.pin: 1 if edge.input_rising else 0})
     points = []
     extremes = {}
     for copy, load in enumerate(run.loads, start=1):
@@ -213,11 +210,9 @@ def measure_run(cell, corner, run, plot, thresholds, leakage):
                                       edge.output_edge == "rise", thresholds, start)
         current = -np.asarray(plot.vector(f"i(vdd{copy})"))
         supplied = measure.supply_energy(time, current, corner.vdd, start, float(time[-1]))
-        energy = measure.internal_energy(
-            supplied, leakage[state_key(before)], leakage[state_key(after)], result.t_input, start,
-            float(time[-1]), load, corner.vdd, edge.output_edge == "rise")
         points.append({"slew": run.slew, "load": load, "delay": result.delay,
-                       "transition": result.transition, "energy": energy,
+                       "transition": result.transition, "supply_energy": supplied,
+                       "t_input": result.t_input, "t_from": start, "t_to": float(time[-1]),
                        "done": result.t_last - result.t_input})
 
         nodes = cell_nodes(plot, copy)
@@ -232,7 +227,21 @@ def state_key(inputs):
     return "".join(f"{pin}={inputs[pin]}" for pin in sorted(inputs))
 
 
-def simulate_runs(kit_name, corner, cell_short, runs, label, leakage):
+def internal_energy(point, edge, vdd, leakage):
+    """Internal energy of a measured point, given the supply share of leakage power per input state.
+
+    The leakage of the deck's supplies alone is taken out, because the input drivers' share never
+    passes through the supply whose energy was measured.
+    """
+    side = dict(edge.side)
+    before = dict(side, **{edge.pin: 0 if edge.input_rising else 1})
+    after = dict(side, **{edge.pin: 1 if edge.input_rising else 0})
+    return measure.internal_energy(
+        point["supply_energy"], leakage[state_key(before)], leakage[state_key(after)], point["t_input"],
+        point["t_from"], point["t_to"], point["load"], vdd, edge.output_edge == "rise")
+
+
+def simulate_runs(kit_name, corner, cell_short, runs, label):
     """Worker: one ngspice session over a list of runs, measured; incomplete runs come back unmeasured."""
     kit = load_kit(kit_name)
     cell = read_cell(kit, cell_short)
@@ -249,7 +258,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, leakage):
     for number, run in enumerate(runs):
         plots = read_raw(result.folder / f"run{number}.raw")
         try:
-            points, nodes = measure_run(cell, corner, run, plots[0], thresholds, leakage)
+            points, nodes = measure_run(cell, corner, run, plots[0], thresholds)
         except measure.NotCrossed as missing:
             incomplete.append((run, str(missing)))
             continue
@@ -259,7 +268,11 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, leakage):
                 f"(deck {result.folder / 'deck.sp'})") from None
         measured.append((run, points))
         merge_extremes(extremes, nodes)
-    return measured, incomplete, extremes, result.seconds
+
+    # The deck rebuilds every waveform, so only the deck and its log stay.
+    for number in range(len(runs)):
+        (result.folder / f"run{number}.raw").unlink()
+    return measured, incomplete, extremes, result
 
 
 def edge_text(edge):

@@ -1,12 +1,14 @@
 import json
 import math
+import sys
+import time
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from fadeage import grid, liberty, spice
-from fadeage.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of, merge_extremes, ramp_of,
-                          ramp_start, simulate_runs, state_key, thresholds_of)
+from fadeage import grid, liberty, refine, spice
+from fadeage.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of, internal_energy, merge_extremes,
+                          ramp_of, ramp_start, simulate_runs, state_key, thresholds_of)
 from fadeage.cell import read_cell
 from fadeage.corner import CharacterisationError, Corner, netlist_path, results_folder
 from fadeage.kit import load_kit
@@ -14,26 +16,96 @@ from fadeage.leakage import simulate_leakage
 from fadeage.netlist import write_cell_netlist
 from fadeage.pincap import simulate_pin_capacitance
 
-LOAD_RANGE = (0.5e-15, 0.5e-12)
 GRID_POINTS = 7
-AXIS_LIMIT = 17
-REFINE_ROUNDS = 4
+QUANTITIES = ("delay", "transition")
+ROUND_LIMIT = 12
 RERUNS = 3
 STOP_FACTOR = 3.0
-PILOT_STOP = 1e-3
-RUNS_PER_SESSION = 10
+
+# A first guess only: a pilot that has not crossed is run again with four times the stop.
+PILOT_STOP = {"shipped": 1e-6, "low": 1e-3}
+
+__all__ = ["Corner", "CellPlan", "characterise"]
+
+
+def table_name(group, output_edge, quantity):
+    return f"g{group}_{output_edge}_{quantity}"
+
+
+def slowest_state(points):
+    """Index of the point of largest delay; a tie goes to the lower state number."""
+    delays = [point["delay"] for point in points]
+    if not delays or not all(math.isfinite(delay) for delay in delays):
+        raise CharacterisationError(f"side state delays {delays} cannot be compared")
+    return int(np.argmax(delays))
+
+
+@dataclass
+class CellPlan:
+    kit: str
+    corner: Corner
+    cell: str
+    edges: list
+    tables: dict = field(default_factory=dict)
+    pilot: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    extremes: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    pilot_slew: float = 0.0
+    start_slews: list = field(default_factory=list)
+    start_loads: list = field(default_factory=list)
+    wall_seconds: float = 0.0
+    cpu_seconds: float = 0.0
+    sessions: int = 0
+    transients: int = 0
+    rounds: int = 0
+
+    @property
+    def label(self):
+        return f"{self.kit}_{self.corner.name}_{self.cell}"
+
+    def states(self, group, output_edge):
+        return [edge for edge in self.edges if edge.group == group and edge.output_edge == output_edge]
+
+    def arcs(self):
+        return sorted({(edge.group, edge.output_edge) for edge in self.edges})
+
+    def value(self, group, output_edge, quantity):
+        """value(slew, load): the quantity of the slowest side state at a measured point."""
+        states = self.states(group, output_edge)
+
+        def lookup(slew, load):
+            measured = []
+            for edge in states:
+                point = self.points.get((edge.key, slew, load))
+                if point is None:
+                    raise CharacterisationError(f"{self.cell} {edge_text(edge)} has no run at slew {slew:.4g} s, "
+                                                f"load {load:.4g} F at {self.corner.name}")
+                measured.append(point)
+            return measured[slowest_state(measured)][quantity]
+        return lookup
+
+    def supply_leakage(self):
+        return {state_key(item["inputs"]): item["supply_power"] for item in self.leakage}
+
+    def account(self, result):
+        self.wall_seconds += result.seconds
+        self.cpu_seconds += result.cpu_seconds
+        self.sessions += 1
 
 
 # planning the runs
 
 def stop_for(plan, edge, slew, loads, thresholds):
-    """Stop time and step from the runs of the same edge nearest in slew and load.
+    """Stop time and step from the measured runs of the same edge nearest in slew and load.
 
-    The pilot saw every grid load at the fastest slew, so there is always a neighbour. A run is
-    stopped a few times its neighbours' completion time after the ramp, and stepped at a tenth
+    The pilot saw every starting load at one slew, so there is always a neighbour. A run is
+    stopped a few times its neighbours' completion time after the ramp, and stepped at a quarter
     of the fastest output transition expected in it.
     """
-    seen = [point for point in plan.pilot[edge.key]]
+    seen = list(plan.pilot[edge.key])
     seen += [point for (key, _, _), point in plan.points.items() if key == edge.key]
     ramp = ramp_of(thresholds, slew, edge.input_rising)
     start = ramp_start(ramp)
@@ -51,63 +123,82 @@ def stop_for(plan, edge, slew, loads, thresholds):
     return stop, step
 
 
-@dataclass
-class CellPlan:
-    kit: str
-    corner: Corner
-    cell: str
-    edges: list
-    slews: list = field(default_factory=list)
-    loads: list = field(default_factory=list)
-    pilot: dict = field(default_factory=dict)
-    points: dict = field(default_factory=dict)
-    leakage: list = field(default_factory=list)
-    capacitance: dict = field(default_factory=dict)
-    extremes: dict = field(default_factory=dict)
-    notes: list = field(default_factory=list)
-    misses: list = field(default_factory=list)
-    pilot_slew: float = 0.0
-    seconds: float = 0.0
-
-    @property
-    def label(self):
-        return f"{self.kit}_{self.corner.name}_{self.cell}"
-
-    def leakage_by_state(self):
-        return {state_key(item["inputs"]): item["power"] for item in self.leakage}
+def runs_for(plan, thresholds):
+    """Runs for every point that some unfinished table of the plan still needs, seven loads a run."""
+    runs = []
+    for group, output_edge in plan.arcs():
+        wanted = set()
+        for quantity in QUANTITIES:
+            table = plan.tables[table_name(group, output_edge, quantity)]
+            if not table.done:
+                wanted |= table.wanted()
+        for edge in plan.states(group, output_edge):
+            by_slew = {}
+            for slew, load in sorted(wanted):
+                if (edge.key, slew, load) not in plan.points:
+                    by_slew.setdefault(slew, []).append(load)
+            for slew, loads in by_slew.items():
+                for first in range(0, len(loads), COPIES):
+                    group_loads = loads[first:first + COPIES]
+                    stop, step = stop_for(plan, edge, slew, group_loads, thresholds)
+                    runs.append(Run(edge, slew, group_loads, stop, step))
+    return runs
 
 
-def chunks(items, count):
-    size = max(1, math.ceil(len(items) / count))
-    return [items[start:start + size] for start in range(0, len(items), size)]
+def session_counts(work, workers):
+    """Sessions per plan: as few as each kit's transients per session allow, and enough to fill the workers."""
+    counts, sizes = [], []
+    for plan, runs in work:
+        per_session = load_kit(plan.kit).transients_per_session
+        counts.append(max(1, math.ceil(len(runs) / per_session)))
+        sizes.append(len(runs))
+    while sum(counts) < workers:
+        splittable = [index for index in range(len(work)) if counts[index] < sizes[index]]
+        if not splittable:
+            break
+        largest = max(splittable, key=lambda index: sizes[index] / counts[index])
+        counts[largest] += 1
+    return counts
 
 
-def sessions(runs):
-    """Runs dealt out to sessions of about RUNS_PER_SESSION each, so slow and fast slews mix."""
-    count = max(1, math.ceil(len(runs) / RUNS_PER_SESSION))
+def deal(runs, count):
+    """Runs dealt out to count sessions in turn, so slow and fast slews mix."""
     return [runs[part::count] for part in range(count)]
 
 
-def execute(plans_and_runs, label, executor):
-    """Run every plan's runs, rerunning incomplete ones with four times the stop time."""
-    pending = [(plan, runs) for plan, runs in plans_and_runs if runs]
-    collected = {id(plan): [] for plan, _ in plans_and_runs}
-    stage = 0
-    while pending:
-        tasks, owners = [], []
-        for plan, runs in pending:
-            for part, group in enumerate(sessions(runs)):
-                name = f"{plan.label}_{label}{stage}_{part}"
-                tasks.append((simulate_runs, (plan.kit, plan.corner, plan.cell, group, name,
-                                              plan.leakage_by_state())))
-                owners.append(plan)
-        results = spice.run_all(tasks, f"{label} pass {stage + 1}", executor)
+def execute(work, label, executor, extra=(), log=print):
+    """Run every plan's runs, rerunning incomplete ones with four times the stop time.
 
-        pending = []
+    extra holds (plan, function, arguments) tasks that share the first pass. Returns the measured
+    runs per plan and the results of the extra tasks in order.
+    """
+    work = [(plan, runs) for plan, runs in work if runs]
+    collected = {}
+    extra_results = []
+    workers = spice.workers()
+    attempt = 0
+    while work or (attempt == 0 and extra):
+        tasks, owners = [], []
+        if attempt == 0:
+            for plan, function, arguments in extra:
+                tasks.append((function, arguments))
+                owners.append((plan, "extra"))
+        for (plan, runs), count in zip(work, session_counts(work, workers) if work else []):
+            for part, group in enumerate(deal(runs, count)):
+                name = f"{plan.label}_{label}{attempt}_{part}"
+                tasks.append((simulate_runs, (plan.kit, plan.corner, plan.cell, group, name)))
+                owners.append((plan, "runs"))
+        results = spice.run_all(tasks, f"{label} pass {attempt + 1}", executor)
+
         retry = {}
-        for plan, (measured, incomplete, extremes, seconds) in zip(owners, results):
-            collected[id(plan)].extend(measured)
-            plan.seconds += seconds
+        for (plan, kind), result in zip(owners, results):
+            if kind == "extra":
+                extra_results.append(result)
+                continue
+            measured, incomplete, extremes, job = result
+            plan.account(job)
+            plan.transients += len(measured) + len(incomplete)
+            collected.setdefault(id(plan), []).extend(measured)
             merge_extremes(plan.extremes, extremes)
             for run, reason in incomplete:
                 if run.attempt >= RERUNS:
@@ -116,9 +207,9 @@ def execute(plans_and_runs, label, executor):
                         f"never crossed after {RERUNS} reruns: {reason}")
                 longer = Run(run.edge, run.slew, run.loads, run.stop * 4, run.step, run.attempt + 1)
                 retry.setdefault(id(plan), (plan, []))[1].append(longer)
-        pending = list(retry.values())
-        stage += 1
-    return collected
+        work = list(retry.values())
+        attempt += 1
+    return collected, extra_results
 
 
 def store(plan, measured):
@@ -127,29 +218,70 @@ def store(plan, measured):
             plan.points[(run.edge.key, point["slew"], point["load"])] = point
 
 
-def table_of(plan, edge, quantity, slews, loads):
-    values = np.empty((len(slews), len(loads)))
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            point = plan.points.get((edge.key, slew, load))
-            if point is None:
-                raise CharacterisationError(f"{plan.cell} {edge_text(edge)} has no run at slew {slew:.4g} s, "
-                                            f"load {load:.4g} F")
-            values[i, j] = point[quantity]
-    return values
+# the grids
+
+def start_grids(plan, thresholds):
+    """The kit's own index at the shipped corner; at a low supply the kit's load range and a slew
+    axis from a tenth of the fastest output transition to the slowest one at the largest load."""
+    kit = load_kit(plan.kit)
+    shipped_slews, shipped_loads = liberty.read_cell_index(kit.shipped_liberty, kit.cell_name(plan.cell))
+    plan.pilot_slew = float(shipped_slews[0])
+    if plan.corner.shipped:
+        plan.start_slews = [float(value) for value in shipped_slews]
+        plan.start_loads = [float(value) for value in shipped_loads]
+    else:
+        plan.start_loads = [float(value) for value in
+                            grid.log_grid(float(shipped_loads[0]), float(shipped_loads[-1]), GRID_POINTS)]
 
 
-def lattice_runs(plan, slews, loads, thresholds):
-    return point_runs(plan, {(slew, load) for slew in slews for load in loads}, thresholds)
+def low_supply_slews(plan):
+    points = [point for points in plan.pilot.values() for point in points]
+    fastest = min(point["transition"] for point in points)
+    largest = max(point["load"] for point in points)
+    slowest = max(point["transition"] for point in points if point["load"] == largest)
+    return [float(value) for value in grid.log_grid(fastest / 10, slowest, GRID_POINTS)]
 
 
-def characterise(corners, cells, executor=None, log=print):
+def open_tables(plan):
+    for group, output_edge in plan.arcs():
+        for quantity in QUANTITIES:
+            name = table_name(group, output_edge, quantity)
+            plan.tables[name] = refine.TableGrid(name, plan.start_slews, plan.start_loads)
+
+
+def advance(plan):
+    """Move every unfinished table of the plan one step on, now that its points are measured.
+
+    The last round is kept for a check, so that a table that runs out of rounds stands with
+    measured misses and never with a prediction alone.
+    """
+    left = ROUND_LIMIT - plan.rounds
+    for group, output_edge in plan.arcs():
+        for quantity in QUANTITIES:
+            table = plan.tables[table_name(group, output_edge, quantity)]
+            if table.done:
+                continue
+            table.advance(plan.value(group, output_edge, quantity))
+            if table.done:
+                continue
+
+            # a probe needs three rounds: the probes, the new grid points and their check
+            if table.phase == refine.PROBE and left < 3:
+                table.stop(f"the limit of {ROUND_LIMIT} rounds")
+            elif left == 1:
+                table.phase = refine.CHECK
+            elif left < 1:
+                raise CharacterisationError(f"{plan.label} {table.name} is in {table.phase} after the last round")
+
+
+def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
     """Characterise cells at every corner, all corners sharing each stage of the pool.
 
     Returns one plan per corner and cell with every measured point, also saved as JSON.
     """
     own = executor is None
     executor = executor or spice.make_executor()
+    started = time.monotonic()
     try:
         plans = []
         for corner in corners:
@@ -159,91 +291,59 @@ def characterise(corners, cells, executor=None, log=print):
                 write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
                 plans.append(CellPlan(corner.kit, corner, short, edges_of(cell)))
         thresholds = {plan.kit: thresholds_of(load_kit(plan.kit)) for plan in plans}
+        for plan in plans:
+            start_grids(plan, thresholds[plan.kit])
 
-        # leakage per state
-        leakage = spice.run_all([(simulate_leakage, (plan.kit, plan.corner, plan.cell)) for plan in plans],
-                                "leakage", executor)
-        for plan, measured in zip(plans, leakage):
-            plan.leakage = measured
-
-        # pilot at the kit's fastest slew over the grid loads
+        # leakage and the pilot at the fastest kit slew
         pilot_runs = []
         for plan in plans:
-            kit = load_kit(plan.kit)
-            shipped_slews, shipped_loads = liberty.read_cell_index(kit.shipped_liberty, kit.cell_name(plan.cell))
-            plan.pilot_slew = float(shipped_slews[0])
-            if plan.corner.shipped:
-                plan.slews = [float(value) for value in shipped_slews]
-                plan.loads = [float(value) for value in shipped_loads]
-            else:
-                plan.loads = [float(value) for value in grid.log_grid(*LOAD_RANGE, GRID_POINTS)]
             first = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) / STEPS_PER_TRANSITION
-            pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.loads, PILOT_STOP, first)
+            stop = PILOT_STOP["shipped" if plan.corner.shipped else "low"]
+            pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads, stop, first)
                                       for edge in plan.edges]))
-        collected = execute(pilot_runs, "pilot", executor)
+        extra = [(plan, simulate_leakage, (plan.kit, plan.corner, plan.cell)) for plan in plans]
+        collected, leakage = execute(pilot_runs, "pilot", executor, extra)
+        for plan, measured in zip(plans, leakage):
+            plan.leakage = measured
         for plan in plans:
-            for run, points in collected[id(plan)]:
+            for run, points in collected.get(id(plan), []):
                 plan.pilot[run.edge.key] = points
-            if not plan.corner.shipped:
-                transitions = [point["transition"] for points in plan.pilot.values() for point in points]
-                plan.slews = [float(value) for value in
-                              grid.log_grid(min(transitions) / 10, max(transitions) * 10, GRID_POINTS)]
-            log(f"{plan.label}: slews {fmt(plan.slews)} s, loads {fmt(plan.loads)} F")
+            if plan.corner.shipped:
+                store(plan, collected.get(id(plan), []))
+            else:
+                plan.start_slews = low_supply_slews(plan)
+            open_tables(plan)
+            log(f"{plan.label}: start slews {fmt(plan.start_slews)} s, loads {fmt(plan.start_loads)} F")
 
-        # pin capacitance
-        tasks = []
+        # pin capacitance with the first grid round, then refinement
+        extra = []
         for plan in plans:
             slowest = max(point["done"] for points in plan.pilot.values() for point in points
-                          if point["load"] == plan.loads[0])
-            tasks.append((simulate_pin_capacitance, (plan.kit, plan.corner, plan.cell,
-                                                     plan.slews[len(plan.slews) // 2], plan.loads[0],
-                                                     STOP_FACTOR * slowest + 1e-12)))
-        for plan, (capacitance, extremes) in zip(plans, spice.run_all(tasks, "pin capacitance", executor)):
-            plan.capacitance = capacitance
-            merge_extremes(plan.extremes, extremes)
-
-        # grid, then midpoints and refinement
-        collected = execute([(plan, lattice_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
-                             for plan in plans], "grid", executor)
-        for plan in plans:
-            store(plan, collected[id(plan)])
-
-        for round_number in range(REFINE_ROUNDS + 1):
-            work = []
-            for plan in plans:
-                mids_s = [float(value) for value in grid.midpoints(plan.slews)]
-                mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-                work.append((plan, lattice_runs(plan, mids_s, mids_l, thresholds[plan.kit])))
-            collected = execute(work, f"midpoint{round_number}_", executor)
-            for plan in plans:
-                store(plan, collected[id(plan)])
-                plan.misses = grid_misses(plan)
-                plan.notes.append(f"round {round_number}: {len(plan.misses)} midpoint misses on "
-                                  f"{len(plan.slews)}x{len(plan.loads)}")
-            open_plans = [plan for plan in plans if plan.misses]
-            if not open_plans or round_number == REFINE_ROUNDS:
+                          if point["load"] == plan.start_loads[0])
+            extra.append((plan, simulate_pin_capacitance,
+                          (plan.kit, plan.corner, plan.cell, plan.start_slews[len(plan.start_slews) // 2],
+                           plan.start_loads[0], STOP_FACTOR * slowest + 1e-12)))
+        for round_number in range(ROUND_LIMIT):
+            work = [(plan, runs_for(plan, thresholds[plan.kit])) for plan in plans]
+            if not any(runs for _, runs in work) and not extra:
                 break
+            collected, results = execute(work, f"round{round_number}_", executor, extra)
+            for plan, (capacitance, extremes) in zip(plans, results):
+                plan.capacitance = capacitance
+                merge_extremes(plan.extremes, extremes)
+            extra = []
+            for plan in plans:
+                store(plan, collected.get(id(plan), []))
+                plan.rounds = round_number + 1
+                advance(plan)
+            progress(plans, round_number, started, stream)
 
-            # runs on the edges of each missed cell tell which axis needs the point
-            collected = execute([(plan, point_runs(plan, probe_points(plan, plan.misses), thresholds[plan.kit]))
-                                 for plan in open_plans], f"probe{round_number}_", executor)
-            changed = []
-            for plan in open_plans:
-                store(plan, collected[id(plan)])
-                slews, loads, limited = refine_plan(plan, plan.misses)
-                if limited:
-                    plan.notes.append(f"round {round_number}: the grid reached {AXIS_LIMIT} points on an axis")
-                if slews != plan.slews or loads != plan.loads:
-                    plan.slews, plan.loads = slews, loads
-                    changed.append(plan)
-            if not changed:
-                break
-            collected = execute([(plan, lattice_runs(plan, plan.slews, plan.loads, thresholds[plan.kit]))
-                                 for plan in changed], f"refine{round_number}_", executor)
-            for plan in changed:
-                store(plan, collected[id(plan)])
         for plan in plans:
-            log(f"{plan.label}: {'; '.join(plan.notes)}")
+            missed = [table.name for table in plan.tables.values() if table.phase == refine.MISSED]
+            plan.notes.append(f"{plan.rounds} rounds, {plan.transients} transients in {plan.sessions} sessions, "
+                              f"{plan.cpu_seconds:.0f} s of ngspice CPU time; "
+                              + (f"tables missing the bound: {', '.join(missed)}" if missed else "every table met the bound"))
+            log(f"{plan.label}: {plan.notes[-1]}")
             save(plan)
         return plans
     finally:
@@ -251,73 +351,12 @@ def characterise(corners, cells, executor=None, log=print):
             executor.shutdown()
 
 
-def grid_misses(plan):
-    """Every midpoint miss of every edge and quantity, on the plan's current grid."""
-    mids_s = [float(value) for value in grid.midpoints(plan.slews)]
-    mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-    found = []
-    for edge in plan.edges:
-        for quantity in ("delay", "transition"):
-            values = table_of(plan, edge, quantity, plan.slews, plan.loads)
-            middle = table_of(plan, edge, quantity, mids_s, mids_l)
-            for miss in grid.midpoint_misses(plan.slews, plan.loads, values, middle):
-                found.append((edge, quantity, values, miss))
-    return found
-
-
-def probe_points(plan, misses):
-    mids_s = [float(value) for value in grid.midpoints(plan.slews)]
-    mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-    points = set()
-    for _, _, _, miss in misses:
-        i, j = miss.i, miss.j
-        points |= {(mids_s[i], plan.loads[j]), (mids_s[i], plan.loads[j + 1]),
-                   (plan.slews[i], mids_l[j]), (plan.slews[i + 1], mids_l[j])}
-    return points
-
-
-def point_runs(plan, points, thresholds):
-    """Runs for the given (slew, load) points of every edge, one transient per slew and seven loads."""
-    by_slew = {}
-    for slew, load in sorted(points):
-        by_slew.setdefault(slew, []).append(load)
-    runs = []
-    for edge in plan.edges:
-        for slew, loads in by_slew.items():
-            wanted = [load for load in loads if (edge.key, slew, load) not in plan.points]
-            for group in chunks(wanted, math.ceil(len(wanted) / COPIES)) if wanted else []:
-                stop, step = stop_for(plan, edge, slew, group, thresholds)
-                runs.append(Run(edge, slew, group, stop, step))
-    return runs
-
-
-def refine_plan(plan, misses):
-    """The grid with the midpoints that the misses call for, the worst first, within the count limit.
-
-    A delay cell whose corners straddle zero misses by a large share of a small delay however fine
-    the grid, so such cells take the points that are left after every other miss.
-    """
-    mids_s = [float(value) for value in grid.midpoints(plan.slews)]
-    mids_l = [float(value) for value in grid.midpoints(plan.loads)]
-    wanted_s, wanted_l = {}, {}
-    for edge, quantity, values, miss in misses:
-        def probe(slew, load):
-            return plan.points[(edge.key, slew, load)][quantity]
-
-        i, j = miss.i, miss.j
-        along_s, along_l = grid.probed_axes(
-            miss, values,
-            (probe(mids_s[i], plan.loads[j]), probe(mids_s[i], plan.loads[j + 1])),
-            (probe(plan.slews[i], mids_l[j]), probe(plan.slews[i + 1], mids_l[j])))
-        weight = grid.miss_weight(miss, values[i:i + 2, j:j + 2], quantity == "delay")
-        if along_s:
-            wanted_s[mids_s[i]] = max(weight, wanted_s.get(mids_s[i], 0.0))
-        if along_l:
-            wanted_l[mids_l[j]] = max(weight, wanted_l.get(mids_l[j], 0.0))
-
-    slews, limited_s = grid.choose_points(plan.slews, wanted_s, AXIS_LIMIT)
-    loads, limited_l = grid.choose_points(plan.loads, wanted_l, AXIS_LIMIT)
-    return slews, loads, limited_s or limited_l
+def progress(plans, round_number, started, stream):
+    tables = [table for plan in plans for table in plan.tables.values()]
+    finished = sum(table.done for table in tables)
+    missed = sum(table.phase == refine.MISSED for table in tables)
+    print(f"[refinement] round {round_number + 1} of at most {ROUND_LIMIT}: {finished} of {len(tables)} tables "
+          f"finished, {missed} missed, {(time.monotonic() - started) / 60:.1f} min", file=stream, flush=True)
 
 
 def fmt(values):
@@ -327,13 +366,23 @@ def fmt(values):
 def save(plan):
     folder = results_folder(plan.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    points = [dict(point, edge=key) for (key, _, _), point in sorted(plan.points.items())]
+    leakage = plan.supply_leakage()
+    by_key = {edge.key: edge for edge in plan.edges}
+    points = []
+    for (key, _, _), point in sorted(plan.points.items()):
+        energy = internal_energy(point, by_key[key], plan.corner.vdd, leakage)
+        points.append(dict(point, edge=key, energy=energy))
+    tables = []
+    for name, table in sorted(plan.tables.items()):
+        group, output_edge, quantity = name.split("_")
+        tables.append(dict(table.to_json(), group=int(group[1:]), output_edge=output_edge, quantity=quantity))
     record = {
         "kit": plan.kit, "corner": plan.corner.name, "vdd": plan.corner.vdd, "temp": plan.corner.temp,
-        "cell": plan.cell, "slews": plan.slews, "loads": plan.loads,
-        "edges": [dict(asdict(edge), key=edge.key) for edge in plan.edges],
+        "cell": plan.cell, "start_slews": plan.start_slews, "start_loads": plan.start_loads,
+        "edges": [dict(asdict(edge), key=edge.key) for edge in plan.edges], "tables": tables,
         "leakage": plan.leakage, "capacitance": plan.capacitance,
         "extremes": {name: list(value) for name, value in sorted(plan.extremes.items())},
-        "notes": plan.notes, "ngspice_seconds": plan.seconds, "points": points,
+        "notes": plan.notes, "rounds": plan.rounds, "sessions": plan.sessions, "transients": plan.transients,
+        "ngspice_seconds": plan.wall_seconds, "ngspice_cpu_seconds": plan.cpu_seconds, "points": points,
     }
     (folder / f"{plan.cell}.json").write_text(json.dumps(record, indent=1))

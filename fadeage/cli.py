@@ -41,20 +41,35 @@ def command_run(arguments):
     try:
         corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners)]
         characterise(corners, arguments.cells, executor)
+        left_out = []
         for corner in corners:
-            path = write_corner(corner, arguments.cells, command)
+            path, missed = write_corner(corner, arguments.cells, command)
+            left_out += missed
             print(f"wrote {path} after {(time.monotonic() - started) / 60:.1f} min")
     finally:
         executor.shutdown()
+    report_left_out(left_out)
     return 0
+
+
+def report_left_out(left_out):
+    if not left_out:
+        return
+    print(f"{len(left_out)} cells were left out of their libraries; signoff/pending needs these rows:")
+    for item in left_out:
+        print(f"  {item.row()}")
 
 
 def command_liberty(arguments):
     command = "fadeage liberty " + " ".join(sys.argv[2:])
     for name in arguments.kits:
         kit = load_kit(name)
+        left_out = []
         for corner in corners_of(kit, arguments.corners):
-            print(f"wrote {write_corner(corner, arguments.cells, command)}")
+            path, missed = write_corner(corner, arguments.cells, command)
+            left_out += missed
+            print(f"wrote {path}")
+        report_left_out(left_out)
     return 0
 
 

@@ -92,6 +92,72 @@ def midpoint_misses(index_1, index_2, values, mid_values, percent=5.0, floor=2e-
     return misses
 
 
+def allowed_error(value, percent=5.0, floor=2e-12):
+    """The between-point bound on a value: percent of its size, or floor where that is more."""
+    return max(percent / 100 * abs(value), floor)
+
+
+def curvature(index, values):
+    """Largest second divided difference along axis 0 that touches each interval, per column.
+
+    Every interval i takes the triples (i - 1, i, i + 1) and (i, i + 1, i + 2) that exist, so the
+    first and last intervals are judged from their one neighbour.
+    """
+    index = axis(index, "index")
+    values = np.asarray(values, dtype=float)
+    if index.size < 3:
+        raise GridError(f"second differences need three points or more, not {index.size}")
+    slopes = np.diff(values, axis=0) / np.diff(index)[:, None]
+    second = np.abs(np.diff(slopes, axis=0) / (index[2:] - index[:-2])[:, None])
+    largest = np.zeros((index.size - 1, values.shape[1]))
+    largest[:-1] = second
+    largest[1:] = np.maximum(largest[1:], second)
+    return largest
+
+
+def predicted_errors(index_1, index_2, values):
+    """Bilinear error at the centre of every grid cell predicted from the table's own curvature.
+
+    A quadratic f with second divided difference a misses its linear interpolation at the middle
+    of an interval of width h by a h^2 / 4. Each axis is judged on the cell's two edges along it,
+    and the larger is kept. Returns the axis-1 errors, the axis-2 errors and the bilinear centre
+    values, each of shape (len(index_1) - 1, len(index_2) - 1).
+    """
+    index_1, index_2, values = table(index_1, index_2, values)
+    if not np.all(np.isfinite(values)):
+        raise GridError("a table with non-finite values cannot predict its error")
+    width_1 = np.diff(index_1)[:, None]
+    width_2 = np.diff(index_2)[None, :]
+
+    along_1 = curvature(index_1, values) * width_1**2 / 4
+    along_1 = np.maximum(along_1[:, :-1], along_1[:, 1:])
+    along_2 = (curvature(index_2, values.T) * width_2.T**2 / 4).T
+    along_2 = np.maximum(along_2[:-1, :], along_2[1:, :])
+
+    centre = (values[:-1, :-1] + values[1:, :-1] + values[:-1, 1:] + values[1:, 1:]) / 4
+    return along_1, along_2, centre
+
+
+def predicted_misses(index_1, index_2, values, cells=None, percent=5.0, floor=2e-12, share=0.5):
+    """Cells whose predicted error along an axis exceeds share of the bound, as (i, j, along_1, along_2, weight).
+
+    The bound is taken on the table's bilinear value at the cell's centre. cells limits the search
+    to the given (i, j) pairs; the weight is the larger predicted error over the bound.
+    """
+    along_1, along_2, centre = predicted_errors(index_1, index_2, values)
+    found = []
+    for i in range(centre.shape[0]):
+        for j in range(centre.shape[1]):
+            if cells is not None and (i, j) not in cells:
+                continue
+            bound = allowed_error(centre[i, j], percent, floor)
+            over_1 = along_1[i, j] > share * bound
+            over_2 = along_2[i, j] > share * bound
+            if over_1 or over_2:
+                found.append((i, j, bool(over_1), bool(over_2), float(max(along_1[i, j], along_2[i, j]) / bound)))
+    return found
+
+
 def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12):
     """Which axes of a missed cell need a point, from runs at the midpoints of its four edges.
 

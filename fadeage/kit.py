@@ -28,6 +28,7 @@ class Kit:
     mismatch_section: str
     spiceinit: Path | None
     run_env: dict
+    transients_per_session: int
     device_n: str
     device_p: str
     mismatch_parameters: tuple
@@ -100,6 +101,7 @@ def load_kit(name, check_files=True):
             mismatch_section=raw["models"]["mismatch"],
             spiceinit=expand(raw["run"]["spiceinit"]) if raw["run"]["spiceinit"] else None,
             run_env=dict(raw["run"].get("env", {})),
+            transients_per_session=int(raw["run"]["transients_per_session"]),
             device_n=raw["devices"]["n"],
             device_p=raw["devices"]["p"],
             mismatch_parameters=tuple(raw["devices"]["mismatch"]),

@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
-from fadeage import characterise
-from fadeage import arcs
+from fadeage import arcs, characterise, corner as corner_module, library, liberty, refine
 from fadeage.arcs import hint_times, padded, pwl_ramp
+from fadeage.cell import read_cell
 from fadeage.corner import Corner
+from fadeage.kit import load_kit
 
 
 def test_hints_start_fine_and_grow_after_the_ramp():
@@ -52,19 +54,101 @@ def test_a_fast_ramp_takes_no_breakpoints_finer_than_the_first():
     assert np.min(np.diff(times[1:-1])) >= 1e-12 * (1 - 1e-9)
 
 
-def test_sessions_deal_out_every_run_once():
-    runs = list(range(44))
-    parts = characterise.sessions(runs)
-    assert len(parts) == 5 and max(len(part) for part in parts) <= characterise.RUNS_PER_SESSION
-    assert sorted(run for part in parts for run in part) == runs
-    # neighbouring runs, which share a slew, go to different sessions
-    assert parts[0][:2] == [0, 5]
-    assert characterise.sessions([7]) == [[7]]
-
-
 def test_no_hint_falls_a_hair_from_a_ramp_corner():
     # this start, ramp and first put a hint 1e-24 s from the ramp end before the filter
     start, ramp, first = 1e-11, 3e-11, 1e-12
     times = np.array(hint_times(start=start, ramp=ramp, first=first, stop=2e-10, growth=1.0))
     assert start + ramp in times and start in times and times[-1] == 2e-10
     assert np.min(np.diff(times)) >= first / 2 * (1 - 1e-9)
+
+
+# orchestration, with an analytic stand-in for the ngspice sessions
+
+class FakePlan:
+    def __init__(self, kit):
+        self.kit = kit
+
+
+def test_sessions_follow_each_kit_and_fill_the_workers():
+    work = [(FakePlan("sky130"), list(range(100))), (FakePlan("ihp-sg13g2"), list(range(25)))]
+    assert characterise.session_counts(work, 2) == [3, 3]
+    counts = characterise.session_counts(work, 8)
+    assert sum(counts) == 8 and counts[0] > 3
+    assert characterise.session_counts([(FakePlan("sky130"), [1, 2])], 8) == [2]
+
+
+def test_dealing_gives_every_run_once_and_mixes_neighbours():
+    parts = characterise.deal(list(range(11)), 3)
+    assert sorted(run for part in parts for run in part) == list(range(11))
+    assert parts[0][:2] == [0, 3]
+
+
+@pytest.mark.parametrize("delays, expected", [([1.0, 2.0], 1), ([2.0, 1.0], 0), ([3.0, 3.0], 0)])
+def test_the_slowest_state_in_both_orders(delays, expected):
+    assert characterise.slowest_state([{"delay": value} for value in delays]) == expected
+
+
+def test_a_state_that_cannot_be_compared_fails():
+    with pytest.raises(arcs.CharacterisationError):
+        characterise.slowest_state([{"delay": 1.0}, {"delay": float("nan")}])
+    with pytest.raises(arcs.CharacterisationError):
+        characterise.slowest_state([])
+
+
+def fake_point(edge, slew, load):
+    """A smooth cell, but inv_4's falling delay bends sharply at 0.33 ns, which no 17-point axis resolves."""
+    delay = 5e-11 + 0.3 * slew + 2e3 * load
+    if edge.output_edge == "fall" and edge.pin == "A" and len(edge.side) == 0:
+        delay += 5e-10 * max(0.0, (slew - 3.3e-10) / 1e-9) ** 0.5
+    transition = 1e-10 + 0.1 * slew + 2e3 * load
+    return {"slew": slew, "load": load, "delay": delay, "transition": transition, "supply_energy": 1e-15,
+            "t_input": 1e-9, "t_from": 0.0, "t_to": 1e-6, "done": delay + transition}
+
+
+def fake_execute(work, label, executor, extra=(), log=print):
+    collected = {}
+    for plan, runs in work:
+        collected[id(plan)] = [(run, [fake_point(run.edge, run.slew, load) for load in run.loads]) for run in runs]
+        plan.transients += len(runs)
+    results = []
+    for plan, function, arguments in extra:
+        cell = read_cell(load_kit(plan.kit), plan.cell)
+        if function is characterise.simulate_leakage:
+            results.append([{"when": state.when, "inputs": dict(state.inputs), "currents": {}, "input_currents": {},
+                             "power": 2e-12, "supply_power": 1e-12, "input_power": 1e-12}
+                            for state in cell.leakage_states()])
+        else:
+            results.append(({pin: {"rise": 1e-15, "fall": 1e-15} for pin in cell.inputs}, {}))
+    return collected, results
+
+
+def test_a_table_that_keeps_missing_leaves_its_cell_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
+    monkeypatch.setattr(library, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise, "execute", fake_execute)
+    corner = Corner("sky130", 0.6, 25)
+    plans = characterise.characterise([corner], ["inv_4", "nand3_1"], executor=object(), log=lambda text: None)
+
+    tables = {plan.cell: plan.tables for plan in plans}
+    assert tables["inv_4"]["g0_fall_delay"].phase == refine.MISSED
+    assert all(table.phase == refine.PASSED for name, table in tables["inv_4"].items() if name != "g0_fall_delay")
+    assert all(table.phase == refine.PASSED for table in tables["nand3_1"].values())
+    assert max(len(table.slews) for table in tables["inv_4"].values()) == refine.AXIS_LIMIT
+
+    path, (item,) = library.write_corner(corner, ["inv_4", "nand3_1"], "test")
+    cells = [str(group.args[0]).strip('"') for group in parse_liberty(path.read_text()).get_groups("cell")]
+    assert cells == ["sky130_fd_sc_hd__nand3_1"]
+    row = library.left_out_path(corner).read_text()
+    assert row.startswith("fadeage-sky130:liberty:sky130_fd_sc_hd__inv_4/tt_0v60_25C_fresh/present  cell_fall of A to Y")
+
+
+def test_every_table_passes_on_a_smooth_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise, "execute", fake_execute)
+    (plan,) = characterise.characterise([Corner("ihp-sg13g2", 1.2, 25)], ["nand3_1"], executor=object(),
+                                        log=lambda text: None)
+    assert all(table.phase == refine.PASSED for table in plan.tables.values())
+
+    # the shipped corner starts from the kit's own index
+    slews, loads = liberty.read_cell_index(load_kit("ihp-sg13g2").shipped_liberty, "sg13g2_nand3_1")
+    assert plan.start_slews == slews and plan.start_loads == loads

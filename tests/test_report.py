@@ -21,7 +21,7 @@ DELAYS = {
 SLOWEST = [[50 * PS, 25 * PS], [30 * PS, 90 * PS]]
 
 
-def make_record(corner, vdd, notes):
+def make_record(corner, vdd, missed=False):
     edges, points = [], []
     for state, side in ((0, 1), (1, 0)):
         for output_edge, input_rising in (("fall", True), ("rise", False)):
@@ -39,29 +39,42 @@ def make_record(corner, vdd, notes):
             points.append({"slew": 30 * PS, "load": 3 * FF, "delay": 1.0, "transition": 1.0,
                            "energy": 1e-15, "done": 1e-9, "edge": key})
 
+    tables = []
+    for output_edge in ("rise", "fall"):
+        for quantity in ("delay", "transition"):
+            tables.append({"name": f"g0_{output_edge}_{quantity}", "group": 0, "output_edge": output_edge,
+                           "quantity": quantity, "slews": SLEWS, "loads": LOADS, "phase": "passed",
+                           "checked": 1, "misses": [], "notes": []})
+    if missed:
+        tables[1]["phase"] = "missed"
+        tables[1]["misses"] = [
+            {"cell": [SLEWS[0], SLEWS[1], LOADS[0], LOADS[1]], "slew": 55 * PS, "load": 5.5 * FF,
+             "run": 40 * PS, "table": 43 * PS, "error": 3 * PS, "allowed": 2 * PS},
+            {"cell": [SLEWS[0], SLEWS[1], LOADS[0], LOADS[1]], "slew": 55 * PS, "load": 2 * FF,
+             "run": 30 * PS, "table": 26 * PS, "error": -4 * PS, "allowed": 2 * PS},
+        ]
     return {
         "kit": "sky130", "corner": corner, "vdd": vdd, "temp": 25.0, "cell": "nand3_1",
-        "slews": SLEWS, "loads": LOADS, "edges": edges,
+        "start_slews": SLEWS, "start_loads": LOADS, "edges": edges, "tables": tables,
         "leakage": [{"when": "!A&B&C", "inputs": {"A": 0, "B": 1, "C": 1},
-                     "currents": {"VPWR": 2e-12, "VGND": -2e-12}, "power": 1.5e-12}],
+                     "currents": {"VPWR": 2e-12, "VGND": -2e-12},
+                     "input_currents": {"A": 0.0, "B": 0.5e-12, "C": 0.5e-12},
+                     "power": 1.5e-12 + vdd * 1e-12, "supply_power": 1.5e-12, "input_power": vdd * 1e-12}],
         "capacitance": {"A": {"rise": 2.0 * FF, "fall": 1.9 * FF}},
         "extremes": {"A": [0.0, vdd], "Y": [-0.1, vdd + 0.2]},
-        "notes": notes, "ngspice_seconds": 12.5, "points": points,
+        "notes": [], "rounds": 3, "sessions": 2, "transients": 9, "ngspice_seconds": 12.5,
+        "ngspice_cpu_seconds": 10.4, "points": points,
     }
 
 
-CORNERS = {
-    "tt_0v60_25C_fresh": (0.6, ["round 0: 7 midpoint misses on 2x2", "round 1: 3 midpoint misses on 2x2",
-                                "round 1: the grid reached 2 points on an axis"]),
-    "tt_1v80_25C_fresh": (1.8, ["round 0: 4 midpoint misses on 2x2", "round 1: 0 midpoint misses on 2x2"]),
-}
+CORNERS = {"tt_0v60_25C_fresh": (0.6, True), "tt_1v80_25C_fresh": (1.8, False)}
 
 
 def write_build(root, change=None):
     """Two corners of sky130 nand3_1; change(record) edits the first corner's record before it is written."""
     build = root / "build"
-    for number, (corner, (vdd, notes)) in enumerate(CORNERS.items()):
-        record = make_record(corner, vdd, notes)
+    for number, (corner, (vdd, missed)) in enumerate(CORNERS.items()):
+        record = make_record(corner, vdd, missed)
         if change and number == 0:
             change(record)
         folder = build / "characterise" / "sky130" / corner
@@ -71,7 +84,7 @@ def write_build(root, change=None):
 
 
 def grid_row(text, corner):
-    rows = [line for line in text.splitlines() if line.startswith(f"| {corner} | nand3_1 | 2 x 2 |")]
+    rows = [line for line in text.splitlines() if line.startswith(f"| {corner} | nand3_1 | 0.01000 to 0.1000 |")]
     assert len(rows) == 1
     return rows[0]
 
@@ -87,12 +100,17 @@ def test_report_grid_and_misses(tmp_path):
     high = grid_row(text, "tt_1v80_25C_fresh")
 
     # 4 edges of 4 grid points and one midpoint run each
-    assert "| 2 x 2 | 0.01000 to 0.1000 | 1.000 to 10.00 | 20 | 12.50 |" in low
-    assert low.endswith("| 3 in round 1, grid at its 2-point limit |")
-    assert high.endswith("| 0 in round 1 |")
+    assert low == "| tt_0v60_25C_fresh | nand3_1 | 0.01000 to 0.1000 | 1.000 to 10.00 | 3 of 4 | 2 x 2 | 20 | 9 | 2 | 10 |"
+    assert high.startswith("| tt_1v80_25C_fresh | nand3_1 | 0.01000 to 0.1000 | 1.000 to 10.00 | 4 of 4 |")
+    assert "| tt_1v80_25C_fresh | nand3_1 | A to Y | 2 x 2 | 2 x 2 | 2 x 2 | 2 x 2 |" in text
+
+    # the worst miss is the larger share of its bound, here the second
+    assert ("| tt_0v60_25C_fresh | nand3_1 | rise_transition of A to Y | 2 x 2 | 2 | -4.000 | 30.00 | "
+            "0.05500 | 2.000 |") in text
 
     # Leakage in pW and capacitance in fF
-    assert "| nand3_1 | `!A&B&C` | 1.500 | 1.500 |" in text
+    assert "| tt_0v60_25C_fresh | nand3_1 | `!A&B&C` | 2.100 | 0.6000 |" in text
+    assert "| tt_1v80_25C_fresh | nand3_1 | `!A&B&C` | 3.300 | 1.800 |" in text
     assert "| tt_1v80_25C_fresh | nand3_1 | A | 2.000 | 1.900 |" in text
     assert "2.000 V (`Y` of nand3_1 at tt_1v80_25C_fresh)" in text
 
@@ -103,17 +121,25 @@ def test_report_grid_and_misses(tmp_path):
 
 
 def test_slowest_side_state_per_point(tmp_path):
-    record = make_record("tt_1v80_25C_fresh", 1.8, [])
+    record = make_record("tt_1v80_25C_fresh", 1.8)
     tables = report.slowest_delays(record, tmp_path / "nand3_1.json")
 
     assert set(tables) == {(0, "rise"), (0, "fall")}
-    for pin, output, delay in tables.values():
-        assert (pin, output) == ("A", "Y")
+    for pin, output, slews, loads, delay in tables.values():
+        assert (pin, output, slews, loads) == ("A", "Y", SLEWS, LOADS)
         assert np.array_equal(delay, np.array(SLOWEST))
 
 
 def drop_notes(record):
     del record["notes"]
+
+
+def unfinished_table(record):
+    record["tables"][2]["phase"] = "check"
+
+
+def garbled_miss(record):
+    del record["tables"][1]["misses"][0]["run"]
 
 
 def drop_point_delay(record):
@@ -128,11 +154,18 @@ def infinite_extreme(record):
     record["extremes"]["Y"][1] = math.inf
 
 
+def supply_only_leakage(record):
+    del record["leakage"][0]["input_power"]
+
+
 @pytest.mark.parametrize("change, words", [
     (drop_notes, "lacks the key 'notes'"),
     (drop_point_delay, r"points\[3\] lacks the key 'delay'"),
     (nan_delay, r"non-finite value at record.points\[2\].delay"),
     (infinite_extreme, r"non-finite value at record.extremes.Y\[1\]"),
+    (supply_only_leakage, r"leakage\[0\] lacks the key 'input_power'"),
+    (unfinished_table, r"table g0_fall_delay ended in 'check'"),
+    (garbled_miss, r"tables\[1\].misses\[0\] lacks the key 'run'"),
 ])
 def test_bad_record_fails_naming_the_file(tmp_path, change, words):
     build = write_build(tmp_path, change)
@@ -142,8 +175,15 @@ def test_bad_record_fails_naming_the_file(tmp_path, change, words):
 
 
 def test_missing_grid_point_fails(tmp_path):
-    record = make_record("tt_1v80_25C_fresh", 1.8, [])
+    record = make_record("tt_1v80_25C_fresh", 1.8)
     record["points"] = [point for point in record["points"]
                         if not (point["edge"] == "g0_rise_s1" and point["slew"] == SLEWS[1])]
-    with pytest.raises(ReportError, match="nand3_1.json: edge g0_rise_s1 lacks the grid point"):
+    with pytest.raises(ReportError, match="nand3_1.json: table g0_rise_delay lacks the grid point"):
         report.slowest_delays(record, tmp_path / "nand3_1.json")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_miss_in_both_orders(order):
+    misses = make_record("tt_0v60_25C_fresh", 0.6, missed=True)["tables"][1]["misses"]
+    table = {"misses": [misses[index] for index in order]}
+    assert report.worst_miss(table)["error"] == -4 * PS

@@ -27,7 +27,8 @@ def inverter(tmp_path, monkeypatch):
 
 
 def device_level_leakage(kit, cell, inputs):
-    """Supply power of the cell's transistors placed one by one at their switch-level node voltages."""
+    """Power from the supply and from the high gate driver, with the cell's transistors placed one by one at
+    their switch-level node voltages. The gate driver at 0 V delivers none."""
     values = cell.evaluate(inputs)
     lines = ["* leakage of single devices", spice.model_lines(kit), f".temp {TEMP}",
              f".options {spice.OPTIONS}", f"vsupply rail 0 {VDD}", f"vhigh gate_high 0 {VDD}",
@@ -43,21 +44,23 @@ def device_level_leakage(kit, cell, inputs):
         lines.append(f"{device.name} {node(device.drain)} {node(device.gate, True)} {node(device.source)} "
                      f"{node(device.body)} {device.model} {device.parameters}")
     lines += [".control", "set num_threads=1", "op", "let supplied = -i(vsupply)", "print supplied",
-              ".endc", ".end"]
+              "let driven = -i(vhigh)", "print driven", ".endc", ".end"]
     result = spice.run_job(spice.Job("device_leakage", kit.name, "\n".join(lines)))
-    return VDD * spice.printed_values(result.log)["supplied"]
+    printed = spice.printed_values(result.log)
+    return VDD * printed["supplied"], VDD * printed["driven"]
 
 
 @pytest.mark.ngspice
 def test_leakage_matches_devices_placed_alone(inverter):
     kit, cell, corner = inverter
-    measured = {item["when"]: item["power"] for item in simulate_leakage(KIT, corner, "inv_4")}
+    measured = {item["when"]: item for item in simulate_leakage(KIT, corner, "inv_4")}
     for level, when in ((0, "!A"), (1, "A")):
-        alone = device_level_leakage(kit, cell, {"A": level})
-        assert alone > 0
-        assert measured[when] == pytest.approx(alone, rel=0.05, abs=0)
+        supplied, driven = device_level_leakage(kit, cell, {"A": level})
+        assert supplied > 0
+        assert measured[when]["supply_power"] == pytest.approx(supplied, rel=0.05, abs=0)
+        assert measured[when]["power"] == pytest.approx(supplied + driven, rel=0.05, abs=0)
     # the two states differ, so a swapped state would fail too
-    assert abs(measured["A"] / measured["!A"] - 1) > 0.1
+    assert abs(measured["A"]["power"] / measured["!A"]["power"] - 1) > 0.1
 
 
 def small_signal_charge(kit, cell, pin, points=121, frequency=1e-3):
@@ -122,7 +125,7 @@ def measured_by_ngspice(kit, cell, load, ramp, start, stop, rising_output):
 @pytest.mark.parametrize("output_edge", ["rise", "fall"])
 def test_internal_energy_matches_ngspice_measures(inverter, output_edge):
     kit, cell, corner = inverter
-    leakage = {arcs.state_key(item["inputs"]): item["power"]
+    leakage = {arcs.state_key(item["inputs"]): item["supply_power"]
                for item in simulate_leakage(KIT, corner, "inv_4")}
     edge = next(item for item in arcs.edges_of(cell) if item.output_edge == output_edge)
     thresholds = arcs.thresholds_of(kit)
@@ -131,9 +134,9 @@ def test_internal_energy_matches_ngspice_measures(inverter, output_edge):
     start = arcs.ramp_start(ramp)
     stop = start + ramp + 2e-6
     run = arcs.Run(edge, slew, [load], stop, 1e-9)
-    measured, incomplete, _, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs", leakage)
+    measured, incomplete, _, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs")
     assert not incomplete
-    ours = measured[0][1][0]["energy"]
+    ours = arcs.internal_energy(measured[0][1][0], edge, VDD, leakage)
     reference = measured_by_ngspice(kit, cell, load, ramp, start, stop, output_edge == "rise")
 
     # the load's own C V^2 is 1.9 fJ here, so a swapped edge or a factor of 2 falls far outside 5%

@@ -9,7 +9,7 @@ ${models}
 * one source for every supply port
 ${supplies}
 
-* inputs
+* one driver for every input
 ${inputs}
 
 * cell under test

@@ -1,0 +1,234 @@
+import numpy as np
+import pytest
+
+from fadeage import grid, refine
+from fadeage.refine import CHECK, GROW, MISSED, PASSED, PROBE, RefineError, TableGrid
+
+NS = 1e-9
+
+
+def close(value, rel=1e-12):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+# predictor
+
+def product_table(x, y, a, k):
+    """(1 + a x^2)(1 + k y^2) in ns, a product of quadratics with second differences a and k."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    return NS * np.outer(1 + a * x**2, 1 + k * y**2)
+
+
+def test_predicted_errors_of_a_product_of_quadratics():
+    # Along x the cell [x0, x1] misses by a h^2 / 4 times q, judged on the larger of its two edges.
+    x, y = [0.0, 1.0, 3.0, 4.0], [0.0, 2.0, 3.0]
+    a, k = 0.3, 0.05
+    along_1, along_2, centre = grid.predicted_errors(x, y, product_table(x, y, a, k))
+    p = 1 + a * np.array(x) ** 2
+    q = 1 + k * np.array(y) ** 2
+    for i in range(3):
+        for j in range(2):
+            width_1, width_2 = x[i + 1] - x[i], y[j + 1] - y[j]
+            assert along_1[i, j] == close(NS * a * width_1**2 / 4 * max(q[j], q[j + 1]), 1e-9)
+            assert along_2[i, j] == close(NS * k * width_2**2 / 4 * max(p[i], p[i + 1]), 1e-9)
+
+            # the true centre error is p dq + q dp + dp dq, which the two axes bound from above
+            middle_p = 1 + a * ((x[i] + x[i + 1]) / 2) ** 2
+            middle_q = 1 + k * ((y[j] + y[j + 1]) / 2) ** 2
+            dp, dq = a * width_1**2 / 4, k * width_2**2 / 4
+            true = NS * (middle_p * dq + middle_q * dp + dp * dq)
+            assert centre[i, j] - NS * middle_p * middle_q == close(true, 1e-9)
+            assert true <= along_1[i, j] + along_2[i, j] <= true + NS * (dp * dq + dp * abs(q[j + 1] - q[j])
+                                                                           + dq * abs(p[i + 1] - p[i]))
+
+
+def ratios_along_x(x, y, a, k):
+    """Closed form of each cell's predicted x error over its 5% bound, for (1 + a x^2)(1 + k y^2).
+
+    The x error is a h^2 / 4 on the larger q of the cell's two edges, and the bound is 5% of the
+    bilinear centre value, the mean of p over the x interval times the mean of q over the y one.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    p, q = 1 + a * x**2, 1 + k * y**2
+    error = a * np.diff(x)[:, None] ** 2 / 4 * np.maximum(q[:-1], q[1:])[None, :]
+    centre = ((p[:-1] + p[1:]) / 2)[:, None] * ((q[:-1] + q[1:]) / 2)[None, :]
+    return error / (0.05 * centre)
+
+
+def curvature_at(x, y, k, target):
+    """The a that puts the largest ratio exactly at target, by bisection on the closed form."""
+    low, high = 1e-6, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if ratios_along_x(x, y, middle, k).max() < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("scale, flagged", [(1.01, True), (0.99, False)])
+def test_half_the_bound_along_the_first_axis(scale, flagged):
+    x, y, k = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], 0.05
+    a = curvature_at(x, y, k, scale * 0.5)
+    worst = np.unravel_index(np.argmax(ratios_along_x(x, y, a, k)), (3, 2))
+
+    # the premise: one cell decides, and the load axis stays well inside its half-bound
+    assert np.sort(ratios_along_x(x, y, a, k).ravel())[-2] < 0.49
+    assert ratios_along_x(y, x, k, a).max() < 0.4
+    found = grid.predicted_misses(x, y, product_table(x, y, a, k))
+    if flagged:
+        assert [(i, j, along_1, along_2) for i, j, along_1, along_2, _ in found] == [(*worst, True, False)]
+        assert found[0][4] == close(scale / 2, 1e-6)
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("scale, flagged", [(1.01, True), (0.99, False)])
+def test_half_the_bound_along_the_second_axis(scale, flagged):
+    # the same table turned, so the curvature lies along the loads
+    x, y, k = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], 0.05
+    a = curvature_at(x, y, k, scale * 0.5)
+    worst = np.unravel_index(np.argmax(ratios_along_x(x, y, a, k)), (3, 2))
+    found = grid.predicted_misses(y, x, product_table(x, y, a, k).T)
+    if flagged:
+        assert [(i, j, along_1, along_2) for i, j, along_1, along_2, _ in found] == [(worst[1], worst[0], False, True)]
+    else:
+        assert found == []
+
+
+def test_the_floor_governs_a_small_value():
+    # Every centre is below 40 ps, where 5% is under 2 ps, so the floor sets the half-bound at 1 ps.
+    x, y = [0.0, 1.0, 2.0], [0.0, 1.0, 2.0]
+    values = 10e-12 + np.outer([0.0, 4.04e-12, 16.16e-12], [1.0, 1.0, 1.0])
+    assert [item[:2] for item in grid.predicted_misses(x, y, values)] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    values = 10e-12 + np.outer([0.0, 3.96e-12, 15.84e-12], [1.0, 1.0, 1.0])
+    assert grid.predicted_misses(x, y, values) == []
+
+
+def test_only_the_given_cells_are_judged():
+    x, y = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0]
+    values = product_table(x, y, 0.5, 0.0)
+    assert {item[:2] for item in grid.predicted_misses(x, y, values)} >= {(0, 0), (0, 1)}
+    assert [item[:2] for item in grid.predicted_misses(x, y, values, cells={(0, 1)})] == [(0, 1)]
+
+
+@pytest.mark.parametrize("values", [
+    [[1.0, 2.0, 3.0], [4.0, np.nan, 6.0], [7.0, 8.0, 9.0]],
+    [[1.0, 2.0, 3.0], [4.0, np.inf, 6.0], [7.0, 8.0, 9.0]],
+    [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]],
+])
+def test_a_garbled_table_is_refused(values):
+    with pytest.raises(grid.GridError):
+        grid.predicted_errors([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], values)
+
+
+def test_an_axis_of_two_points_has_no_second_difference():
+    with pytest.raises(grid.GridError):
+        grid.curvature([0.0, 1.0], [[1.0], [2.0]])
+
+
+# refinement of one table
+
+def refined(table, value, rounds=40):
+    """Drive a table to its end with an exact value function, as the characterisation does with runs."""
+    asked = []
+    for _ in range(rounds):
+        if table.done:
+            return asked
+        asked.append(table.wanted())
+        table.advance(value)
+    raise AssertionError(f"{table.name} did not finish in {rounds} rounds")
+
+
+def smooth(slew, load):
+    # a delay that grows with both and bends along slew, corners all different
+    return NS * (0.2 + 0.8 * slew / 1e-9 + 0.05 * (slew / 1e-9) ** 2 + 3 * load / 1e-13 + 0.2 * slew / 1e-9 * load / 1e-13)
+
+
+def test_a_smooth_table_grows_where_it_bends_and_passes():
+    slews = list(grid.log_grid(1e-11, 5e-9, 7))
+    loads = list(grid.log_grid(1e-15, 2e-13, 7))
+    table = TableGrid("g0_rise_delay", slews, loads)
+    refined(table, smooth)
+    assert table.phase == PASSED
+    assert len(table.slews) > 7 and len(table.slews) <= refine.AXIS_LIMIT
+    assert len(table.checked) == (len(table.slews) - 1) * (len(table.loads) - 1)
+
+    # every cell centre of the final grid lies within the bound
+    values = table.values(smooth)
+    for i in range(len(table.slews) - 1):
+        for j in range(len(table.loads) - 1):
+            slew = (table.slews[i] + table.slews[i + 1]) / 2
+            load = (table.loads[j] + table.loads[j + 1]) / 2
+            run = smooth(slew, load)
+            assert abs(grid.bilinear(table.slews, table.loads, values, slew, load) - run) <= \
+                grid.allowed_error(run)
+
+
+def test_a_table_that_keeps_missing_ends_missed_at_the_axis_limit():
+    # a sharp knee between grid points that no 17-point slew axis resolves
+    def knee(slew, load):
+        return NS * (1 + 3 * load / 1e-13 + 50 * max(0.0, slew / 1e-9 - 1.2345) ** 0.5)
+
+    slews = list(grid.log_grid(1e-11, 5e-9, 7))
+    loads = list(grid.log_grid(1e-15, 2e-13, 7))
+    table = TableGrid("g0_fall_delay", slews, loads)
+    refined(table, knee)
+    assert table.phase == MISSED
+    assert len(table.slews) == refine.AXIS_LIMIT
+    worst = table.worst()
+    assert abs(worst["error"]) > worst["allowed"]
+    assert worst["slew"] == (worst["cell"][0] + worst["cell"][1]) / 2
+
+
+def test_the_phases_ask_for_their_own_points():
+    slews, loads = [1.0, 2.0, 3.0], [10.0, 20.0, 30.0]
+    table = TableGrid("t", slews, loads)
+    grid_points = {(s, l) for s in slews for l in loads}
+    assert table.wanted() == grid_points
+
+    # a plane needs no point and goes to its check
+    table.advance(lambda s, l: s + 2 * l)
+    assert table.phase == CHECK
+    assert table.wanted() == grid_points | {(1.5, 15.0), (1.5, 25.0), (2.5, 15.0), (2.5, 25.0)}
+
+    # one centre off the plane: that cell misses and is probed on its four edges
+    def bumped(s, l):
+        return s + 2 * l + (5.0 if (s, l) == (2.5, 25.0) else 0.0)
+    table.advance(bumped)
+    assert table.phase == PROBE
+    assert table.wanted() - grid_points == {(2.5, 20.0), (2.5, 30.0), (2.0, 25.0), (3.0, 25.0)}
+
+
+def test_stopping_needs_measured_misses():
+    table = TableGrid("t", [1.0, 2.0, 3.0], [10.0, 20.0, 30.0])
+    with pytest.raises(RefineError):
+        table.stop("rounds")
+    table.advance(lambda s, l: s + l)
+    table.advance(lambda s, l: s + l + (9.0 if s == 1.5 else 0.0))
+    assert table.phase == PROBE
+    table.stop("rounds")
+    assert table.phase == MISSED and len(table.misses) == 2
+    with pytest.raises(RefineError):
+        table.advance(lambda s, l: s + l)
+
+
+def test_tables_start_within_the_limits():
+    with pytest.raises(RefineError):
+        TableGrid("t", [1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(RefineError):
+        TableGrid("t", list(range(1, 19)), [1.0, 2.0, 3.0])
+    with pytest.raises(grid.GridError):
+        TableGrid("t", [1.0, 3.0, 2.0], [1.0, 2.0, 3.0])
+    assert TableGrid("t", list(range(1, 18)), [1.0, 2.0, 3.0]).phase == GROW
+
+
+def test_the_worst_miss_is_the_largest_share_of_its_bound_in_either_order():
+    table = TableGrid("t", [1.0, 2.0, 3.0], [10.0, 20.0, 30.0])
+    small = {"error": 3.0, "allowed": 1.0}
+    large = {"error": -4.0, "allowed": 1.0}
+    table.misses = [small, large]
+    assert table.worst() is large
+    table.misses = [large, small]
+    assert table.worst() is large
