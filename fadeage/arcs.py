@@ -11,9 +11,19 @@ from fadeage.raw import read_raw
 
 COPIES = 7
 STEPS_PER_TRANSITION = 4
-TAIL_STEPS = 2000
+
+# The largest step is a 200th of the stop time. Against a 2000th, on inv_4 and nand3_1 of both kits
+# at both supplies, it cut transient CPU time by a third to a half and moved no delay by more than
+# 0.43% (sky130 nand3_1 at 1.80 V, 1.5 ns and 0.5 fF, 27.00 ps against 27.12 ps).
+TAIL_STEPS = 200
 HINT_GROWTH = 1.05
-RAMP_POINTS = 400
+
+# A hundred hints along a ramp leave room within HINT_LIMIT for the growth after it. Against three
+# hundred they moved no delay of an IHP inv_4 at 0.31 V with a 2 us slew by more than 0.08%.
+RAMP_POINTS = 100
+
+# The hint line of run_lines spends five words besides two for every hint.
+HINT_LIMIT = (spice.CONTROL_WORDS - 5) // 2
 
 
 @dataclass(frozen=True)
@@ -130,21 +140,31 @@ def hint_times(start, ramp, first, stop, growth=HINT_GROWTH):
     ngspice lands a step on every breakpoint of a pwl source, so these bound the step near the ramp,
     where the lightly loaded copies switch, while the heavily loaded ones settle on longer steps.
     Along a slow ramp the spacing stays within a fixed share of the ramp, because there a delay is a
-    small difference of two long times.
+    small difference of two long times. A list longer than HINT_LIMIT would pass ngspice's argument
+    limit, so then the growth is widened until the list fits.
     """
-    hints, spacing, now = [], first, start
-    while now < stop:
-        hints.append(now)
-        limit = max(ramp / RAMP_POINTS, first) if now < start + ramp else math.inf
-        spacing = min(spacing, limit)
-        now += spacing
-        spacing *= growth
-
-    # Two breakpoints a hair apart make ngspice fail with a timestep too small, so no hint may
-    # fall within half the first spacing of the ramp's own corners or of the stop time.
+    if not (0 < first < stop and growth >= 1):
+        raise CharacterisationError(f"no hints for a first spacing of {first:.4g} s, growth {growth:.4g} "
+                                    f"and stop time {stop:.4g} s")
     corners = [0.0, start, start + ramp, stop]
-    kept = [time for time in hints if min(abs(time - corner) for corner in corners) >= first / 2]
-    return sorted(kept + corners)
+
+    while True:
+        # Hints lie at least first apart, so each corner below replaces at most one of them and a list
+        # that is too long here stays too long.
+        hints, spacing, now = [], first, start
+        while now < stop and len(hints) <= HINT_LIMIT:
+            hints.append(now)
+            limit = max(ramp / RAMP_POINTS, first) if now < start + ramp else math.inf
+            spacing = min(spacing, limit)
+            now += spacing
+            spacing *= growth
+
+        # Two breakpoints a hair apart make ngspice fail with a timestep too small, so no hint may
+        # fall within half the first spacing of the ramp's own corners or of the stop time.
+        kept = [time for time in hints if min(abs(time - corner) for corner in corners) >= first / 2]
+        if len(kept) + len(corners) <= HINT_LIMIT:
+            return sorted(kept + corners)
+        growth = max(growth, HINT_GROWTH) ** 1.1
 
 
 def run_lines(cell, runs, vdd, thresholds, prefix):

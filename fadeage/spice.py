@@ -34,6 +34,7 @@ class JobResult:
     folder: Path
     log: str
     seconds: float
+    cpu_seconds: float
 
 
 def render(template_name, **values):
@@ -61,27 +62,93 @@ def run_folder(name, runs=None):
     return folder
 
 
-# ngspice prints these on a failed parse or analysis and still exits 0 in batch mode.
-FAILURES = re.compile(
-    r"^(error|.*\berror:|.*fatal|.*singular matrix|.*timestep too small|.*no such vector|.*unknown subckt"
-    r"|.*could not find|.*measure.*failed|.*run simulation\(s\) aborted)",
+# ngspice 45 took an alter line of 1003 words here and refused one of 1004 with "alter: too many args.",
+# going on with the old values. It also splits "=" and brackets off as words of their own, so our count
+# of words between blanks can fall short of its count, and the limit keeps a wide margin.
+CONTROL_WORDS = 800
+
+# On stdout ngspice reports failed measures and operating points it could not solve. The other words
+# belong to its failure messages on stderr and are looked for here too, in case one changes stream.
+OUTPUT_FAILURES = re.compile(
+    r"\bfailed\b|^\s*error\b(?!\s*=)|fatal|aborted|timestep too small|singular matrix|no such"
+    r"|not available|unknown subckt|could not find|too many args",
     re.IGNORECASE,
 )
 
+# Good runs on either kit print nothing on stderr but these two lines, so every other line there fails
+# the run. Dynamic gmin stepping solves an operating point that plain Newton missed and ends at the
+# deck's own gmin. The IHP mux2_1 at 1.20 V needs it in its leakage and arc runs. The other convergence
+# aids print a warning, and that warning fails the run.
+HARMLESS_ERRORS = {
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+}
 
-def check_log(job, folder, log):
-    bad = [line for line in log.splitlines() if FAILURES.match(line.strip())]
-    if bad:
-        raise SpiceError(f"ngspice run {job.name} failed (deck {folder / 'deck.sp'}): {bad[0].strip()}")
+
+def check_control(job, deck_path):
+    inside = False
+    for number, line in enumerate(deck_path.read_text().splitlines(), start=1):
+        command = line.strip().lower()
+        words = len(line.split())
+        if command.startswith(".control"):
+            inside = True
+        elif command.startswith(".endc"):
+            inside = False
+        elif inside and words > CONTROL_WORDS:
+            raise SpiceError(f"ngspice run {job.name}: line {number} of deck {deck_path} holds {words} words, "
+                             f"more than the {CONTROL_WORDS} that a control line may hold")
+
+
+def read_logs(job, folder):
+    logs = []
+    for path in (folder / "ngspice.log", folder / "ngspice.err"):
+        if not path.is_file():
+            raise SpiceError(f"ngspice run {job.name} left no {path.name} (deck {folder / 'deck.sp'})")
+        logs.append(path.read_text(errors="replace"))
+    return logs
+
+
+def failed_lines(output, errors):
+    """Lines of a failed command, each with the name of the log that holds it."""
+    found = []
+    for line in output.splitlines():
+        # the title line repeats the deck's first line, whatever words it holds
+        if line.startswith("Circuit: "):
+            continue
+        if OUTPUT_FAILURES.search(line):
+            found.append(("ngspice.log", line.strip()))
+    for line in errors.splitlines():
+        if line.strip() and line.strip() not in HARMLESS_ERRORS:
+            found.append(("ngspice.err", line.strip()))
+    return found
+
+
+def check_log(job, folder, returncode=0):
+    output, errors = read_logs(job, folder)
+    deck = folder / "deck.sp"
+    found = failed_lines(output, errors)
+    if found:
+        log, line = found[0]
+        more = f", and {len(found) - 1} more failure lines" if len(found) > 1 else ""
+        raise SpiceError(f"ngspice run {job.name} failed (deck {deck}): {log} says '{line}'{more}")
+    if returncode < 0:
+        raise SpiceError(f"ngspice run {job.name} was stopped by signal {-returncode} (deck {deck})")
+    if returncode > 0:
+        raise SpiceError(f"ngspice run {job.name} exited with {returncode} (deck {deck})")
+    if not output.strip():
+        raise SpiceError(f"ngspice run {job.name} printed nothing to ngspice.log (deck {deck})")
     missing = [item for item in job.expects if not (folder / item).is_file()]
     if missing:
-        raise SpiceError(f"ngspice run {job.name} wrote no {', '.join(missing)} (deck {folder / 'deck.sp'})")
+        raise SpiceError(f"ngspice run {job.name} wrote no {', '.join(missing)} (deck {deck})")
+    return output
 
 
 def run_job(job, runs=None):
     kit = load_kit(job.kit, check_files=False)
     folder = run_folder(job.name, runs)
-    (folder / "deck.sp").write_text(job.deck)
+    deck = folder / "deck.sp"
+    deck.write_text(job.deck)
+    check_control(job, deck)
 
     # IHP's .spiceinit loads the OSDI models and must sit beside the deck
     if kit.spiceinit:
@@ -89,17 +156,22 @@ def run_job(job, runs=None):
 
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=pdk_root(), **kit.run_env)
     started = time.monotonic()
-    completed = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True
-    )
-    log = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(log)
-    if completed.returncode != 0:
-        raise SpiceError(
-            f"ngspice run {job.name} exited with {completed.returncode} (deck {folder / 'deck.sp'})"
-        )
-    check_log(job, folder, log)
-    return JobResult(job.name, folder, log, time.monotonic() - started)
+    with open(folder / "ngspice.log", "w") as output, open(folder / "ngspice.err", "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                   stdin=subprocess.DEVNULL, stdout=output, stderr=errors)
+
+        # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN cannot when threads share the process
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = time.monotonic() - started
+
+    log = check_log(job, folder, process.returncode)
+    return JobResult(job.name, folder, log, seconds, usage.ru_utime + usage.ru_stime)
 
 
 def printed_values(log):
@@ -113,6 +185,9 @@ def printed_values(log):
 
 
 def workers():
+    # os.cpu_count() counts the whole machine, also under taskset
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
     return os.cpu_count() or 1
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from fadeage import arcs, characterise, corner as corner_module, library, liberty, refine
+from fadeage import arcs, characterise, corner as corner_module, library, liberty, refine, spice
 from fadeage.arcs import hint_times, padded, pwl_ramp
 from fadeage.cell import read_cell
 from fadeage.corner import Corner
@@ -28,6 +28,48 @@ def test_hints_along_a_slow_ramp_stay_within_its_share():
     # just past the ramp end the spacing is free to grow again
     after = np.diff(times[times > 5e-6 + ramp])
     assert after.max() > 2 * ramp / arcs.RAMP_POINTS
+    assert len(times) <= arcs.HINT_LIMIT
+
+
+def test_hints_too_many_for_one_line_grow_faster():
+    # at the usual growth this slow ramp and late stop would take 494 hints
+    start, ramp, first, stop = 5e-6, 100e-6, 1e-12, 1e-2
+    times = np.array(hint_times(start=start, ramp=ramp, first=first, stop=stop))
+    assert len(times) <= arcs.HINT_LIMIT
+    steps = np.diff(times[1:-1])
+    assert steps[0] == pytest.approx(first, rel=1e-9, abs=0)
+    inside = times[(times >= start) & (times <= start + ramp)]
+    assert np.max(np.diff(inside)) <= ramp / arcs.RAMP_POINTS * (1 + 1e-9)
+
+    # one common factor, wider than the usual one, before the ramp and after it
+    growth = steps[1] / steps[0]
+    assert growth > arcs.HINT_GROWTH * (1 + 1e-6)
+    assert steps[-2] / steps[-3] == pytest.approx(growth, rel=1e-9, abs=0)
+
+
+def hint_line(times):
+    """The breakpoint line as run_lines writes it."""
+    return "alter @v_hint[pwl] = [ " + " ".join(
+        f"{spice.spice_number(time)} {index % 2}" for index, time in enumerate(times)) + " ]"
+
+
+def test_the_longest_hint_list_fits_a_control_line(tmp_path):
+    longest = []
+    for first in np.logspace(-15, -7, 5):
+        for ramp in np.logspace(-13, -3, 6):
+            for stop in np.logspace(-11, 0, 7):
+                start = arcs.ramp_start(ramp)
+                if first <= ramp and stop > start + ramp + first:
+                    times = hint_times(start=start, ramp=ramp, first=first, stop=stop)
+                    longest = max(longest, times, key=len)
+
+    # many of these lists had to grow faster to fit, and the longest comes close to the limit
+    assert arcs.HINT_LIMIT - 20 < len(longest) <= arcs.HINT_LIMIT
+    assert np.all(np.diff([float(spice.spice_number(time)) for time in longest]) > 0)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(["* longest hint list", ".control", hint_line(longest), ".endc", ".end"]))
+    spice.check_control(spice.Job("hints", "sky130", ""), deck)
+    assert len(hint_line([0.0] * (arcs.HINT_LIMIT + 1)).split()) > spice.CONTROL_WORDS
 
 
 def test_corner_names_follow_the_liberty_file_names():
@@ -70,8 +112,10 @@ class FakePlan:
 
 
 def test_sessions_follow_each_kit_and_fill_the_workers():
-    work = [(FakePlan("sky130"), list(range(100))), (FakePlan("ihp-sg13g2"), list(range(25)))]
+    work = [(FakePlan("sky130"), list(range(450))), (FakePlan("ihp-sg13g2"), list(range(25)))]
     assert characterise.session_counts(work, 2) == [3, 3]
+    assert characterise.session_counts([(FakePlan("sky130"), list(range(200)))], 1) == [1]
+    assert characterise.session_counts([(FakePlan("sky130"), list(range(201)))], 1) == [2]
     counts = characterise.session_counts(work, 8)
     assert sum(counts) == 8 and counts[0] > 3
     assert characterise.session_counts([(FakePlan("sky130"), [1, 2])], 8) == [2]
