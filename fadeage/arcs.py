@@ -16,6 +16,13 @@ STEPS_PER_TRANSITION = 4
 # at both supplies, it cut transient CPU time by a third to a half and moved no delay by more than
 # 0.43% (sky130 nand3_1 at 1.80 V, 1.5 ns and 0.5 fF, 27.00 ps against 27.12 ps).
 TAIL_STEPS = 200
+
+# Now and then ngspice aborts a transient with a timestep too small on one of our hints, long after
+# the output settled (once in about a thousand transients, on a sky130 nand3_1 at 1.80 V with the
+# step cut to 1.7e-23 s). The same run with any other largest step passes, so an aborted run is run
+# again with its largest step halved. ngspice reports each abort in two lines of its error log.
+ABORTED = (r"^doAnalyses: TRAN:\s+Timestep too small;", r"^tran simulation\(s\) aborted$")
+
 HINT_GROWTH = 1.05
 
 # A hundred hints along a ramp leave room within HINT_LIMIT for the growth after it. Against three
@@ -51,6 +58,7 @@ class Run:
     stop: float
     step: float
     attempt: int = 0
+    halvings: int = 0
 
 
 def edges_of(cell):
@@ -187,7 +195,7 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         levels = [index % 2 for index in range(len(hints))]
         lines.append("alter @v_hint[pwl] = [ " + " ".join(
             f"{spice.spice_number(time)} {level}" for time, level in zip(hints, levels)) + " ]")
-        tail = max(run.stop / TAIL_STEPS, run.step)
+        tail = max(run.stop / TAIL_STEPS, run.step) / 2**run.halvings
         lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "
                      f"{spice.spice_number(tail)}")
         lines.append(f"write {prefix}{number}.raw")
@@ -272,11 +280,14 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
         copies=copy_lines(cell, kit, corner.vdd, COPIES),
         runs=run_lines(cell, runs, corner.vdd, thresholds, "run"))
     expects = [f"run{number}.raw" for number in range(len(runs))]
-    result = spice.run_job(spice.Job(label, kit_name, deck, expects))
+    result = spice.run_job(spice.Job(label, kit_name, deck, expects, tolerated=ABORTED))
 
-    measured, incomplete, extremes = [], [], {}
+    measured, incomplete, aborted, extremes = [], [], [], {}
     for number, run in enumerate(runs):
         plots = read_raw(result.folder / f"run{number}.raw")
+        if plots[0].scale[-1] < run.stop * (1 - 1e-9):
+            aborted.append((run, f"ngspice stopped at {plots[0].scale[-1]:.6g} s of {run.stop:.6g} s"))
+            continue
         try:
             points, nodes = measure_run(cell, corner, run, plots[0], thresholds)
         except measure.NotCrossed as missing:
@@ -289,10 +300,17 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
         measured.append((run, points))
         merge_extremes(extremes, nodes)
 
+    # every abort must be one that ngspice reported, and every report one abort
+    reported = [line for line in result.tolerated if "Timestep too small" in line]
+    if len(reported) != len(aborted) or len(result.tolerated) != 2 * len(aborted):
+        raise CharacterisationError(
+            f"{cell.name} at {corner.name}: ngspice reported {len(reported)} transients aborted, and "
+            f"{len(aborted)} raw files end early (deck {result.folder / 'deck.sp'})")
+
     # The deck rebuilds every waveform, so only the deck and its log stay.
     for number in range(len(runs)):
         (result.folder / f"run{number}.raw").unlink()
-    return measured, incomplete, extremes, result
+    return measured, incomplete, aborted, extremes, result
 
 
 def edge_text(edge):

@@ -20,6 +20,7 @@ GRID_POINTS = 7
 QUANTITIES = ("delay", "transition")
 ROUND_LIMIT = 12
 RERUNS = 3
+HALVINGS = 1
 STOP_FACTOR = 3.0
 
 # A first guess only: a pilot that has not crossed is run again with four times the stop.
@@ -195,9 +196,9 @@ def execute(work, label, executor, extra=(), log=print):
             if kind == "extra":
                 extra_results.append(result)
                 continue
-            measured, incomplete, extremes, job = result
+            measured, incomplete, aborted, extremes, job = result
             plan.account(job)
-            plan.transients += len(measured) + len(incomplete)
+            plan.transients += len(measured) + len(incomplete) + len(aborted)
             collected.setdefault(id(plan), []).extend(measured)
             merge_extremes(plan.extremes, extremes)
             for run, reason in incomplete:
@@ -205,8 +206,17 @@ def execute(work, label, executor, extra=(), log=print):
                     raise CharacterisationError(
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
                         f"never crossed after {RERUNS} reruns: {reason}")
-                longer = Run(run.edge, run.slew, run.loads, run.stop * 4, run.step, run.attempt + 1)
+                longer = Run(run.edge, run.slew, run.loads, run.stop * 4, run.step, run.attempt + 1, run.halvings)
                 retry.setdefault(id(plan), (plan, []))[1].append(longer)
+            for run, reason in aborted:
+                if run.halvings >= HALVINGS:
+                    raise CharacterisationError(
+                        f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
+                        f"was aborted by ngspice {HALVINGS + 1} times (deck {job.folder / 'deck.sp'}): {reason}")
+                plan.notes.append(f"{edge_text(run.edge)} at slew {run.slew:.4g} s was aborted by ngspice "
+                                  f"({reason}) and run again with half the largest step")
+                finer = Run(run.edge, run.slew, run.loads, run.stop, run.step, run.attempt, run.halvings + 1)
+                retry.setdefault(id(plan), (plan, []))[1].append(finer)
         work = list(retry.values())
         attempt += 1
     return collected, extra_results

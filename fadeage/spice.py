@@ -22,10 +22,14 @@ class SpiceError(RuntimeError):
 
 @dataclass
 class Job:
+    """One ngspice run. Lines of ngspice.err that match a pattern of tolerated do not fail the run:
+    they come back in the result, and the caller must account for every one."""
+
     name: str
     kit: str
     deck: str
     expects: list = field(default_factory=list)
+    tolerated: tuple = ()
 
 
 @dataclass
@@ -35,6 +39,7 @@ class JobResult:
     log: str
     seconds: float
     cpu_seconds: float
+    tolerated: list = field(default_factory=list)
 
 
 def render(template_name, **values):
@@ -108,9 +113,9 @@ def read_logs(job, folder):
     return logs
 
 
-def failed_lines(output, errors):
-    """Lines of a failed command, each with the name of the log that holds it."""
-    found = []
+def failed_lines(output, errors, tolerated=()):
+    """Lines of a failed command, each with the name of the log that holds it, and the tolerated lines."""
+    found, kept = [], []
     for line in output.splitlines():
         # the title line repeats the deck's first line, whatever words it holds
         if line.startswith("Circuit: "):
@@ -118,15 +123,17 @@ def failed_lines(output, errors):
         if OUTPUT_FAILURES.search(line):
             found.append(("ngspice.log", line.strip()))
     for line in errors.splitlines():
-        if line.strip() and line.strip() not in HARMLESS_ERRORS:
+        if any(re.search(pattern, line.strip()) for pattern in tolerated):
+            kept.append(line.strip())
+        elif line.strip() and line.strip() not in HARMLESS_ERRORS:
             found.append(("ngspice.err", line.strip()))
-    return found
+    return found, kept
 
 
 def check_log(job, folder, returncode=0):
     output, errors = read_logs(job, folder)
     deck = folder / "deck.sp"
-    found = failed_lines(output, errors)
+    found, kept = failed_lines(output, errors, job.tolerated)
     if found:
         log, line = found[0]
         more = f", and {len(found) - 1} more failure lines" if len(found) > 1 else ""
@@ -140,7 +147,7 @@ def check_log(job, folder, returncode=0):
     missing = [item for item in job.expects if not (folder / item).is_file()]
     if missing:
         raise SpiceError(f"ngspice run {job.name} wrote no {', '.join(missing)} (deck {deck})")
-    return output
+    return output, kept
 
 
 def run_job(job, runs=None):
@@ -170,8 +177,8 @@ def run_job(job, runs=None):
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.monotonic() - started
 
-    log = check_log(job, folder, process.returncode)
-    return JobResult(job.name, folder, log, seconds, usage.ru_utime + usage.ru_stime)
+    log, kept = check_log(job, folder, process.returncode)
+    return JobResult(job.name, folder, log, seconds, usage.ru_utime + usage.ru_stime, kept)
 
 
 def printed_values(log):

@@ -134,8 +134,8 @@ def test_internal_energy_matches_ngspice_measures(inverter, output_edge):
     start = arcs.ramp_start(ramp)
     stop = start + ramp + 2e-6
     run = arcs.Run(edge, slew, [load], stop, 1e-9)
-    measured, incomplete, _, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs")
-    assert not incomplete
+    measured, incomplete, aborted, _, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs")
+    assert not incomplete and not aborted
     ours = arcs.internal_energy(measured[0][1][0], edge, VDD, leakage)
     reference = measured_by_ngspice(kit, cell, load, ramp, start, stop, output_edge == "rise")
 

@@ -83,9 +83,23 @@ def test_dynamic_gmin_stepping_is_harmless(runs):
 
 def test_only_listed_stderr_lines_are_harmless():
     errors = "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
-    assert spice.failed_lines("v(b) = 0.87\n", errors) == []
-    assert spice.failed_lines("", errors + "Note: Starting source stepping\n") == [
-        ("ngspice.err", "Note: Starting source stepping")]
+    assert spice.failed_lines("v(b) = 0.87\n", errors) == ([], [])
+    assert spice.failed_lines("", errors + "Note: Starting source stepping\n") == (
+        [("ngspice.err", "Note: Starting source stepping")], [])
+
+
+def test_tolerated_lines_come_back_and_others_still_fail():
+    errors = ("doAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 1e-23: trouble with node \"y\"\n\n"
+              "tran simulation(s) aborted\n")
+    tolerated = (r"^doAnalyses: TRAN:\s+Timestep too small", r"^tran simulation\(s\) aborted$")
+    found, kept = spice.failed_lines("", errors, tolerated)
+    assert found == [] and len(kept) == 2
+    found, kept = spice.failed_lines("", errors + "Error: no such device or model name vnone\n", tolerated)
+    assert found == [("ngspice.err", "Error: no such device or model name vnone")] and len(kept) == 2
+
+    # without the patterns the same lines fail
+    found, kept = spice.failed_lines("", errors)
+    assert len(found) == 2 and kept == []
 
 
 def test_a_missing_or_empty_log_fails(tmp_path):

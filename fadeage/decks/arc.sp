@@ -16,5 +16,7 @@ ${copies}
 set num_threads=1
 set filetype=binary
 ${runs}
+* ngspice exits 1 when a session's last analysis aborted, so the session closes on an operating point
+op
 .endc
 .end
