@@ -9,7 +9,7 @@ step lands.
 The first and second review tables hold rows DR1 to DR17 of the Design review of the architecture. The
 figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
 on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
-ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, and B1 to B3
+ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, and B1 to B4
 came up while we built the first cells.
 
 First review
@@ -277,10 +277,12 @@ runs named in each row.
      - high
      - Every arc run carries a pwl source that drives only a resistor and whose breakpoints start at a
        quarter of the fastest expected output transition and grow by 5% a step. ngspice lands a step on
-       each breakpoint. Along the input ramp the spacing stays within a 400th of the ramp. The same
-       point then lay within 0.07% of the 100,000-step run.
-     - tests/test_characterise.py on the breakpoint spacing; signoff's arcs check at a grid point of
-       every table in CI.
+       each breakpoint. Along the input ramp the spacing stays within a 100th of the ramp, and a list
+       holds at most 397 breakpoints, so that its control line stays within ngspice's argument limit.
+       With a 400th of the ramp the same point lay within 0.07% of the 100,000-step run, and a 100th
+       against a 300th moved no delay of the IHP inv_4 at 0.31 V and a 2 us slew by more than 0.08%.
+     - tests/test_characterise.py on the breakpoint spacing and the longest list; signoff's arcs check
+       at a grid point of every table in CI.
    * - B2
      - signoff re-simulates with a two-point ramp and takes steps of up to a tenth of the ramp. For the
        sky130 nand3_1 at 0.60 V, A rising at a 116 us slew into 1.18 fF, it measured a delay of
@@ -296,9 +298,22 @@ runs named in each row.
        on any grid. At 0.60 V the sky130 nand3_1 kept missing along the zero-delay line after 25 points
        on each axis, and those cells took the points that other misses needed.
      - medium
-     - The refinement first runs the midpoints of each missed cell's edges to find the axis that needs a
-       point, and cells whose delay corners straddle zero take points only after every other miss. A
-       count limit of 17 points on an axis and four rounds ends the refinement, and what stays missed is
-       listed per corner and cell in reports/KIT.md.
-     - tests/test_grid.py on the probe decision, the ordering and the count limit; the reports of the
-       CI build.
+     - Each table refines on its own, so a miss along the zero line takes points only from its own
+       table. A missed cell's edge midpoints tell which axis needs a point. A table that still misses
+       at 17 points an axis, or after twelve rounds, is not written: its cell leaves that corner's
+       library and stands on signoff/pending with its worst measured error, which reports/KIT.md also
+       lists. The slew axis ending at the slowest output transition and the kit's own load range keep
+       most tables clear of the zero line.
+     - tests/test_refine.py on a table that keeps missing; tests/test_characterise.py and
+       tests/test_library.py on the cell left out and its pending row; the reports of the CI build.
+   * - B4
+     - ngspice 45 aborted one transient in about a thousand with a timestep too small, on a breakpoint
+       long after the output had settled (sky130 nand3_1 at 1.80 V, 0.24 ns slew, at 2.00 ns with the
+       step cut to 1.7e-23 s). The same run with any other largest step passed. When the aborted
+       transient is a session's last analysis, ngspice also exits 1 and claims that no simulation ran.
+     - medium
+     - A transient whose raw file ends before its stop time, and whose abort ngspice reported, is run
+       again in a new session with its largest step halved. A second abort fails the point. Every arc
+       session closes on an operating point, so its exit code reflects the commands.
+     - tests/test_aborted_runs.py on the recorded run, in the middle and at the end of a session, and
+       on an abort that ngspice did not report.

@@ -285,7 +285,8 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
     measured, incomplete, aborted, extremes = [], [], [], {}
     for number, run in enumerate(runs):
         plots = read_raw(result.folder / f"run{number}.raw")
-        if plots[0].scale[-1] < run.stop * (1 - 1e-9):
+        # the deck prints the stop time to nine digits, which ngspice then ends on
+        if plots[0].scale[-1] < float(spice.spice_number(run.stop)) * (1 - 1e-12):
             aborted.append((run, f"ngspice stopped at {plots[0].scale[-1]:.6g} s of {run.stop:.6g} s"))
             continue
         try:

@@ -73,25 +73,6 @@ def midpoints(index):
     return (index[:-1] + index[1:]) / 2
 
 
-def midpoint_misses(index_1, index_2, values, mid_values, percent=5.0, floor=2e-12):
-    """Grid cells whose midpoint run differs from the bilinear value by more than percent or floor."""
-    index_1, index_2, values = table(index_1, index_2, values)
-    mid_values = np.asarray(mid_values, dtype=float)
-    if mid_values.shape != (index_1.size - 1, index_2.size - 1):
-        raise GridError(f"midpoint runs of shape {mid_values.shape} do not fit the grid cells")
-
-    misses = []
-    for i, x in enumerate(midpoints(index_1)):
-        for j, y in enumerate(midpoints(index_2)):
-            run = float(mid_values[i, j])
-            interpolated = bilinear(index_1, index_2, values, x, y)
-            allowed = max(percent / 100 * abs(run), floor)
-            error = interpolated - run
-            if abs(error) > allowed:
-                misses.append(Miss(i, j, float(x), float(y), run, interpolated, error, allowed))
-    return misses
-
-
 def allowed_error(value, percent=5.0, floor=2e-12):
     """The between-point bound on a value: percent of its size, or floor where that is more."""
     return max(percent / 100 * abs(value), floor)
@@ -184,15 +165,6 @@ def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12):
     if not (along_1 or along_2):
         return True, True
     return along_1, along_2
-
-
-def miss_weight(miss, corners, is_delay):
-    """Priority of a miss for new points: its error over the allowed error, and 1 for a delay cell
-    whose corners straddle zero, which misses by a large share of a small delay on any grid."""
-    corners = np.asarray(corners, dtype=float)
-    if is_delay and corners.min() < 0 < corners.max():
-        return 1.0
-    return abs(miss.error) / miss.allowed
 
 
 def choose_points(index, wanted, limit):

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from fadeage import liberty
+from fadeage import grid, liberty
 from fadeage.cell import read_cell
 from fadeage.corner import BUILD, results_folder
 from fadeage.kit import load_kit
@@ -74,23 +74,22 @@ def point_lookup(record):
 
 
 def slowest_tables(record, lookup, states, slews, loads):
-    """Delay, transition and energy of the slowest side state at every point of one grid.
-
-    A tie in delay goes to the lower state number, as in grid.slowest_side_state.
-    """
+    """Delay, transition and energy of the slowest side state at every point of one grid."""
     shape = (len(slews), len(loads))
-    delay, transition, energy = np.empty(shape), np.empty(shape), np.empty(shape)
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            measured = []
-            for edge in states:
+    delays, transitions, energies = [], [], []
+    for edge in states:
+        delay, transition, energy = np.empty(shape), np.empty(shape), np.empty(shape)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
                 point = lookup.get((edge["key"], slew, load))
                 if point is None:
                     raise LibraryError(f"{record['cell']} {edge['key']} lacks the point {slew:.4g} s, {load:.4g} F")
-                measured.append(point)
-            chosen = measured[int(np.argmax([point["delay"] for point in measured]))]
-            delay[i, j], transition[i, j], energy[i, j] = chosen["delay"], chosen["transition"], chosen["energy"]
-    return delay, transition, energy
+                delay[i, j], transition[i, j], energy[i, j] = point["delay"], point["transition"], point["energy"]
+        delays.append(delay)
+        transitions.append(transition)
+        energies.append(energy)
+    delay, transition, state = grid.slowest_side_state(delays, transitions)
+    return delay, transition, np.choose(state, energies)
 
 
 def group_tables(record, lookup, number):

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from fadeage import grid
-from fadeage.grid import (GridError, Miss, bilinear, log_grid, midpoint_misses, midpoints,
-                          slowest_side_state)
+from fadeage.grid import GridError, bilinear, log_grid, midpoints, slowest_side_state
 
 
 def close(value, rel=1e-12):
@@ -58,42 +57,6 @@ def test_bilinear_refuses_a_table_of_the_wrong_shape():
 
 def test_midpoints():
     assert list(midpoints(SLEWS)) == [1.5, 3.0]
-
-
-def test_midpoint_misses_at_the_limits():
-    # A flat 100 ps table with a 10 ps corner, so the bilinear midpoints are 100, 100, 100 and 77.5 ps.
-    values = np.full((3, 3), 100 * PS)
-    values[2, 2] = 10 * PS
-    runs = np.array([[105.2, 105.3],
-                     [95.3, 77.5]]) * PS
-    misses = midpoint_misses(SLEWS, LOADS, values, runs)
-    assert [(miss.i, miss.j) for miss in misses] == [(0, 1)]
-    assert misses[0].error == close(-5.3 * PS, rel=1e-9)
-    assert misses[0].allowed == close(0.05 * 105.3 * PS, rel=1e-9)
-
-    runs[1, 0] = 95.2 * PS
-    assert [(miss.i, miss.j) for miss in midpoint_misses(SLEWS, LOADS, values, runs)] == [(0, 1), (1, 0)]
-
-
-def test_midpoint_misses_at_the_floor():
-    # At 10 ps, 5% is 0.5 ps and the 2 ps floor governs.
-    values = np.full((2, 2), 10 * PS)
-    assert midpoint_misses(SLEWS[:2], LOADS[:2], values, [[11.9 * PS]]) == []
-    [miss] = midpoint_misses(SLEWS[:2], LOADS[:2], values, [[12.1 * PS]])
-    assert miss.error == close(-2.1 * PS, rel=1e-9)
-    assert miss.allowed == 2 * PS
-    assert midpoint_misses(SLEWS[:2], LOADS[:2], values, [[7.9 * PS]]) != []
-
-
-def quadratic_table(index_1, index_2, along_1, along_2):
-    x, y = np.meshgrid(index_1, index_2, indexing="ij")
-    return along_1 * x**2 + along_2 * y**2 + x + y
-
-
-def misses_of(index_1, index_2, along_1, along_2):
-    values = quadratic_table(index_1, index_2, along_1, along_2)
-    runs = quadratic_table(midpoints(index_1), midpoints(index_2), along_1, along_2)
-    return values, midpoint_misses(index_1, index_2, values, runs, floor=0.0)
 
 
 def test_slowest_side_state_in_both_orders():
@@ -169,10 +132,3 @@ def test_choose_points_keeps_the_heaviest_within_the_limit():
 def test_choose_points_refuses_an_axis_over_the_limit():
     with pytest.raises(GridError):
         grid.choose_points([1.0, 2.0, 3.0], {}, 2)
-
-
-def test_a_delay_cell_across_zero_comes_last():
-    miss = grid.Miss(0, 0, 0.0, 0.0, -1e-9, -2e-9, -1e-9, 0.05e-9)
-    assert grid.miss_weight(miss, [[-3e-9, 1e-9], [-2e-9, 2e-9]], True) == 1.0
-    assert grid.miss_weight(miss, [[-3e-9, 1e-9], [-2e-9, 2e-9]], False) == close(20.0)
-    assert grid.miss_weight(miss, [[3e-9, 1e-9], [2e-9, 2e-9]], True) == close(20.0)
