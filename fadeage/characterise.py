@@ -12,9 +12,8 @@ from fadeage.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of
 from fadeage.cell import read_cell
 from fadeage.corner import CharacterisationError, Corner, netlist_path, results_folder
 from fadeage.kit import load_kit
-from fadeage.leakage import simulate_leakage
 from fadeage.netlist import write_cell_netlist
-from fadeage.pincap import simulate_pin_capacitance
+from fadeage.statics import simulate_statics
 
 GRID_POINTS = 7
 QUANTITIES = ("delay", "transition")
@@ -275,8 +274,8 @@ def advance(plan):
             if table.done:
                 continue
 
-            # a probe needs three rounds: the probes, the new grid points and their check
-            if table.phase == refine.PROBE and left < 3:
+            # a probe needs two rounds: the probes, then the new grid points with their centres
+            if table.phase == refine.PROBE and left < 2:
                 table.stop(f"the limit of {ROUND_LIMIT} rounds")
             elif left == 1:
                 table.phase = refine.CHECK
@@ -304,17 +303,14 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
         for plan in plans:
             start_grids(plan, thresholds[plan.kit])
 
-        # leakage and the pilot at the fastest kit slew
+        # pilot at the fastest kit slew
         pilot_runs = []
         for plan in plans:
             first = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) / STEPS_PER_TRANSITION
             stop = PILOT_STOP["shipped" if plan.corner.shipped else "low"]
             pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads, stop, first)
                                       for edge in plan.edges]))
-        extra = [(plan, simulate_leakage, (plan.kit, plan.corner, plan.cell)) for plan in plans]
-        collected, leakage = execute(pilot_runs, "pilot", executor, extra)
-        for plan, measured in zip(plans, leakage):
-            plan.leakage = measured
+        collected, _ = execute(pilot_runs, "pilot", executor)
         for plan in plans:
             for run, points in collected.get(id(plan), []):
                 plan.pilot[run.edge.key] = points
@@ -325,22 +321,23 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
             open_tables(plan)
             log(f"{plan.label}: start slews {fmt(plan.start_slews)} s, loads {fmt(plan.start_loads)} F")
 
-        # pin capacitance with the first grid round, then refinement
+        # leakage and pin capacitance with the first grid round, then refinement
         extra = []
         for plan in plans:
             slowest = max(point["done"] for points in plan.pilot.values() for point in points
                           if point["load"] == plan.start_loads[0])
-            extra.append((plan, simulate_pin_capacitance,
-                          (plan.kit, plan.corner, plan.cell, plan.start_slews[len(plan.start_slews) // 2],
-                           plan.start_loads[0], STOP_FACTOR * slowest + 1e-12)))
+            capacitance = (plan.start_slews[len(plan.start_slews) // 2], plan.start_loads[0],
+                           STOP_FACTOR * slowest + 1e-12)
+            extra.append((plan, simulate_statics, (plan.kit, plan.corner, plan.cell, capacitance)))
         for round_number in range(ROUND_LIMIT):
             work = [(plan, runs_for(plan, thresholds[plan.kit])) for plan in plans]
             if not any(runs for _, runs in work) and not extra:
                 break
             collected, results = execute(work, f"round{round_number}_", executor, extra)
-            for plan, (capacitance, extremes) in zip(plans, results):
-                plan.capacitance = capacitance
+            for plan, (leakage, capacitance, extremes, job) in zip(plans, results):
+                plan.leakage, plan.capacitance = leakage, capacitance
                 merge_extremes(plan.extremes, extremes)
+                plan.account(job)
             extra = []
             for plan in plans:
                 store(plan, collected.get(id(plan), []))

@@ -79,30 +79,34 @@ def allowed_error(value, percent=5.0, floor=2e-12):
 
 
 def curvature(index, values):
-    """Largest second divided difference along axis 0 that touches each interval, per column.
+    """Second divided difference along axis 0 at the middle of each interval, per column.
 
-    Every interval i takes the triples (i - 1, i, i + 1) and (i, i + 1, i + 2) that exist, so the
-    first and last intervals are judged from their one neighbour.
+    Each interval i takes the mean of the triples (i - 1, i, i + 1) and (i, i + 1, i + 2) that exist,
+    signs kept, so the first and last intervals are judged from their one neighbour.
     """
     index = axis(index, "index")
     values = np.asarray(values, dtype=float)
     if index.size < 3:
         raise GridError(f"second differences need three points or more, not {index.size}")
     slopes = np.diff(values, axis=0) / np.diff(index)[:, None]
-    second = np.abs(np.diff(slopes, axis=0) / (index[2:] - index[:-2])[:, None])
-    largest = np.zeros((index.size - 1, values.shape[1]))
-    largest[:-1] = second
-    largest[1:] = np.maximum(largest[1:], second)
-    return largest
+    second = np.diff(slopes, axis=0) / (index[2:] - index[:-2])[:, None]
+    total = np.zeros((index.size - 1, values.shape[1]))
+    count = np.zeros((index.size - 1, 1))
+    total[:-1] += second
+    total[1:] += second
+    count[:-1] += 1
+    count[1:] += 1
+    return total / count
 
 
 def predicted_errors(index_1, index_2, values):
     """Bilinear error at the centre of every grid cell predicted from the table's own curvature.
 
     A quadratic f with second divided difference a misses its linear interpolation at the middle
-    of an interval of width h by a h^2 / 4. Each axis is judged on the cell's two edges along it,
-    and the larger is kept. Returns the axis-1 errors, the axis-2 errors and the bilinear centre
-    values, each of shape (len(index_1) - 1, len(index_2) - 1).
+    of an interval of width h by a h^2 / 4. Along each axis the cell's error is the mean of that
+    error on its two edges, which for a product of quadratics is exactly the axis's share of the
+    centre error. Returns the axis-1 errors, the axis-2 errors and the bilinear centre values,
+    each of shape (len(index_1) - 1, len(index_2) - 1).
     """
     index_1, index_2, values = table(index_1, index_2, values)
     if not np.all(np.isfinite(values)):
@@ -111,19 +115,19 @@ def predicted_errors(index_1, index_2, values):
     width_2 = np.diff(index_2)[None, :]
 
     along_1 = curvature(index_1, values) * width_1**2 / 4
-    along_1 = np.maximum(along_1[:, :-1], along_1[:, 1:])
+    along_1 = np.abs(along_1[:, :-1] + along_1[:, 1:]) / 2
     along_2 = (curvature(index_2, values.T) * width_2.T**2 / 4).T
-    along_2 = np.maximum(along_2[:-1, :], along_2[1:, :])
+    along_2 = np.abs(along_2[:-1, :] + along_2[1:, :]) / 2
 
     centre = (values[:-1, :-1] + values[1:, :-1] + values[:-1, 1:] + values[1:, 1:]) / 4
     return along_1, along_2, centre
 
 
 def predicted_misses(index_1, index_2, values, cells=None, percent=5.0, floor=2e-12, share=0.5):
-    """Cells whose predicted error along an axis exceeds share of the bound, as (i, j, along_1, along_2, weight).
+    """Cells whose predicted error along an axis exceeds share of the bound, as (i, j, ratio_1, ratio_2).
 
-    The bound is taken on the table's bilinear value at the cell's centre. cells limits the search
-    to the given (i, j) pairs; the weight is the larger predicted error over the bound.
+    Each ratio is the predicted error along that axis over the bound, which is taken on the
+    table's bilinear value at the cell's centre. cells limits the search to the given (i, j) pairs.
     """
     along_1, along_2, centre = predicted_errors(index_1, index_2, values)
     found = []
@@ -132,11 +136,34 @@ def predicted_misses(index_1, index_2, values, cells=None, percent=5.0, floor=2e
             if cells is not None and (i, j) not in cells:
                 continue
             bound = allowed_error(centre[i, j], percent, floor)
-            over_1 = along_1[i, j] > share * bound
-            over_2 = along_2[i, j] > share * bound
-            if over_1 or over_2:
-                found.append((i, j, bool(over_1), bool(over_2), float(max(along_1[i, j], along_2[i, j]) / bound)))
+            ratio_1, ratio_2 = float(along_1[i, j] / bound), float(along_2[i, j] / bound)
+            if ratio_1 > share or ratio_2 > share:
+                found.append((i, j, ratio_1, ratio_2))
     return found
+
+
+def halvings(ratio, share=0.5):
+    """How many times an interval is halved until a predicted error of ratio times the bound falls
+    within share of it; each halving quarters the error."""
+    if not ratio >= 0 or not share > 0:
+        raise GridError(f"a ratio of {ratio} or a share of {share} cannot be judged")
+    if ratio <= share:
+        return 0
+    return int(np.ceil(np.log(ratio / share) / np.log(4) - 1e-12))
+
+
+def subdivision(low, high, count, weight):
+    """The points that halve [low, high] count times, each weighted by the error it removes.
+
+    The midpoint weighs weight, the quarter points weight / 4, and so on, so that an axis limit
+    keeps the coarse points first.
+    """
+    points = {}
+    for level in range(1, count + 1):
+        parts = 2**level
+        for k in range(1, parts, 2):
+            points[low + (high - low) * k / parts] = weight / 4 ** (level - 1)
+    return points
 
 
 def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12):

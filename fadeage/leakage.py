@@ -1,7 +1,6 @@
 from fadeage import spice
-from fadeage.cell import read_cell
-from fadeage.corner import CharacterisationError, netlist_path
-from fadeage.kit import load_kit
+from fadeage.arcs import pwl_constant
+from fadeage.corner import CharacterisationError
 
 
 def supply_key(number, port):
@@ -12,19 +11,15 @@ def input_key(number, pin):
     return f"input{number}_{pin}".lower()
 
 
-def leakage_deck(kit, cell, corner, levels, states):
-    supplies = "\n".join(f"vs_{port} s_{port} 0 {spice.spice_number(levels[port])}" for port in cell.supply_ports)
-    inputs = "\n".join(f"v_{pin} in_{pin} 0 dc 0" for pin in cell.inputs)
-    nodes = [f"s_{port}" if port in cell.supply_ports else
-             (f"in_{port}" if port in cell.inputs else f"out_{port}") for port in cell.ports]
-    instance = f"xc1 {' '.join(nodes)} {cell.name}"
+def leakage_lines(cell, states, vdd):
+    """An operating point per input state, printing the current that every source delivers."""
 
     # ngspice counts a source's current from its plus node through the source, so the current a
     # source delivers into the cell is minus its branch current.
     lines = []
     for number, state in enumerate(states):
         for pin in cell.inputs:
-            lines.append(f"alter v_{pin} = {spice.spice_number(corner.vdd if state.inputs[pin] else 0.0)}")
+            lines.append(f"alter @v_{pin}[pwl] = {pwl_constant(vdd if state.inputs[pin] else 0.0)}")
         lines.append("op")
         for port in cell.supply_ports:
             lines.append(f"let {supply_key(number, port)} = -i(vs_{port})")
@@ -33,11 +28,7 @@ def leakage_deck(kit, cell, corner, levels, states):
             lines.append(f"let {input_key(number, pin)} = -i(v_{pin})")
             lines.append(f"print {input_key(number, pin)}")
         lines.append("destroy all")
-
-    return spice.render(
-        "leakage.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit),
-        netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, supplies=supplies,
-        inputs=inputs, instance=instance, states="\n".join(lines))
+    return lines
 
 
 def state_leakage(printed, number, state, levels, vdd, deck):
@@ -60,15 +51,6 @@ def state_leakage(printed, number, state, levels, vdd, deck):
             "supply_power": supply_power, "input_power": input_power}
 
 
-def simulate_leakage(kit_name, corner, cell_short):
-    kit = load_kit(kit_name)
-    cell = read_cell(kit, cell_short)
-    levels = kit.supply_port_voltages(corner.vdd)
-    levels = {port: levels[port] for port in cell.supply_ports}
-    states = cell.leakage_states()
-    deck = leakage_deck(kit, cell, corner, levels, states)
-    result = spice.run_job(spice.Job(f"{corner.kit}_{corner.name}_{cell.name}_leakage", kit_name, deck))
-
-    printed = spice.printed_values(result.log)
-    return [state_leakage(printed, number, state, levels, corner.vdd, result.folder / "deck.sp")
-            for number, state in enumerate(states)]
+def measure_leakage(log, cell, states, levels, vdd, deck):
+    printed = spice.printed_values(log)
+    return [state_leakage(printed, number, state, levels, vdd, deck) for number, state in enumerate(states)]

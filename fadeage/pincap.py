@@ -1,25 +1,14 @@
 import numpy as np
 
 from fadeage import measure, spice
-from fadeage.arcs import cell_nodes, input_lines, merge_extremes, pwl_constant, pwl_ramp, ramp_of, ramp_start, thresholds_of
-from fadeage.cell import read_cell
-from fadeage.corner import netlist_path
-from fadeage.kit import load_kit
+from fadeage.arcs import cell_nodes, merge_extremes, pwl_constant, pwl_ramp, ramp_of, ramp_start
 from fadeage.raw import read_raw
 
 
-def simulate_pin_capacitance(kit_name, corner, cell_short, slew, load, stop):
-    """Charge that each input draws over a full swing, rise and fall, with the output switching."""
-    kit = load_kit(kit_name)
-    cell = read_cell(kit, cell_short)
-    thresholds = thresholds_of(kit)
-    levels = kit.supply_port_voltages(corner.vdd)
-    supplies = "\n".join(f"vs_{port} s_{port} 0 {spice.spice_number(levels[port])}" for port in cell.supply_ports)
-    nodes = [f"s_{port}" if port in cell.supply_ports else
-             (f"in_{port}" if port in cell.inputs else f"out_{port}") for port in cell.ports]
-    loads = "\n".join(f"cl_{output} out_{output} 0 {spice.spice_number(load)}" for output in cell.outputs)
+def capacitance_lines(cell, thresholds, vdd, slew, stop):
+    """A rising and a falling ramp on every input at one slew, the output switching; returns the lines
+    and, per run, the pin, its edge and the ramp start."""
     groups = cell.timing_groups()
-
     lines, plan = [], []
     for pin in cell.inputs:
         group = next(item for item in groups if item.related_pin == pin)
@@ -29,31 +18,28 @@ def simulate_pin_capacitance(kit_name, corner, cell_short, slew, load, stop):
             start = ramp_start(ramp)
             for other in cell.inputs:
                 if other == pin:
-                    lines.append(f"alter @v_{other}[pwl] = {pwl_ramp(start, ramp, rising, corner.vdd)}")
+                    lines.append(f"alter @v_{other}[pwl] = {pwl_ramp(start, ramp, rising, vdd)}")
                 else:
-                    lines.append(f"alter @v_{other}[pwl] = {pwl_constant(corner.vdd if side[other] else 0.0)}")
+                    lines.append(f"alter @v_{other}[pwl] = {pwl_constant(vdd if side[other] else 0.0)}")
             end = start + ramp + stop
             step = min(ramp, stop) / 200
             lines.append(f"tran {spice.spice_number(step)} {spice.spice_number(end)} 0 {spice.spice_number(step)}")
             lines.append(f"write cap{len(plan)}.raw")
             lines.append("destroy all")
             plan.append((pin, rising, start))
-    deck = spice.render(
-        "pincap.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit),
-        netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, supplies=supplies,
-        inputs=input_lines(cell), instance=f"xc1 {' '.join(nodes)} {cell.name}", loads=loads,
-        runs="\n".join(lines))
-    expects = [f"cap{number}.raw" for number in range(len(plan))]
-    result = spice.run_job(spice.Job(f"{corner.kit}_{corner.name}_{cell.name}_pincap", kit_name, deck, expects))
+    return lines, plan
 
+
+def measure_capacitance(folder, cell, vdd, plan):
+    """Charge that each input draws over a full swing, over the swing, and every node's extremes."""
     capacitance = {pin: {} for pin in cell.inputs}
     extremes = {}
     for number, (pin, rising, start) in enumerate(plan):
-        plot = read_raw(result.folder / f"cap{number}.raw")[0]
+        plot = read_raw(folder / f"cap{number}.raw")[0]
         time = plot.scale
         current = -np.asarray(plot.vector(f"i(v_{pin})"))
         charge = measure.supply_energy(time, current, 1.0, start, float(time[-1]))
-        swing = corner.vdd if rising else -corner.vdd
+        swing = vdd if rising else -vdd
         capacitance[pin]["rise" if rising else "fall"] = charge / swing
 
         nodes = cell_nodes(plot, 1)

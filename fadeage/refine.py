@@ -7,6 +7,7 @@ from fadeage import grid
 AXIS_LIMIT = 17
 PERCENT = 5.0
 FLOOR = 2e-12
+SHARE = 0.5
 
 GROW, CHECK, PROBE, PASSED, MISSED = "grow", "check", "probe", "passed", "missed"
 
@@ -38,6 +39,7 @@ class TableGrid:
     loads: list
     limit: int = AXIS_LIMIT
     phase: str = GROW
+    measured: bool = False
     checked: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     notes: list = field(default_factory=list)
@@ -65,7 +67,9 @@ class TableGrid:
     def wanted(self):
         """Every (slew, load) that the next step of this table reads."""
         points = {(slew, load) for slew in self.slews for load in self.loads}
-        if self.phase == CHECK:
+
+        # Once the table has grown, the centres of its open cells are run with the new grid points.
+        if self.phase == CHECK or (self.phase == GROW and self.measured):
             points |= {centre(key) for _, _, key in self.unchecked()}
         if self.phase == PROBE:
             for miss in self.misses:
@@ -91,18 +95,23 @@ class TableGrid:
     def grow(self, value):
         values = self.values(value)
         open_cells = {(i, j) for i, j, _ in self.unchecked()}
-        predicted = grid.predicted_misses(self.slews, self.loads, values, open_cells, PERCENT, FLOOR)
+        predicted = grid.predicted_misses(self.slews, self.loads, values, open_cells, PERCENT, FLOOR, SHARE)
         wanted_s, wanted_l = {}, {}
-        for i, j, along_s, along_l, weight in predicted:
-            if along_s:
-                middle = (self.slews[i] + self.slews[i + 1]) / 2
-                wanted_s[middle] = max(weight, wanted_s.get(middle, 0.0))
-            if along_l:
-                middle = (self.loads[j] + self.loads[j + 1]) / 2
-                wanted_l[middle] = max(weight, wanted_l.get(middle, 0.0))
+        for i, j, ratio_s, ratio_l in predicted:
+            for ratio, index, wanted, position in ((ratio_s, self.slews, wanted_s, i),
+                                                   (ratio_l, self.loads, wanted_l, j)):
+                points = grid.subdivision(index[position], index[position + 1], grid.halvings(ratio, SHARE), ratio)
+                for point, weight in points.items():
+                    wanted[point] = max(weight, wanted.get(point, 0.0))
+        speculated = self.measured
+        self.measured = True
         if self.add(wanted_s, wanted_l, f"{len(predicted)} cells predicted to miss"):
             return
+
+        # The centres were measured with this round's grid points, so the check needs no round of its own.
         self.phase = CHECK
+        if speculated:
+            self.check(value)
 
     def check(self, value):
         values = self.values(value)

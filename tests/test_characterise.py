@@ -140,10 +140,10 @@ def test_a_state_that_cannot_be_compared_fails():
 
 
 def fake_point(edge, slew, load):
-    """A smooth cell, but inv_4's falling delay bends sharply at 0.33 ns, which no 17-point axis resolves."""
+    """A smooth cell, but inv_4's falling delay turns sharply at 0.33 ns, which no 17-point axis resolves."""
     delay = 5e-11 + 0.3 * slew + 2e3 * load
     if edge.output_edge == "fall" and edge.pin == "A" and len(edge.side) == 0:
-        delay += 5e-10 * max(0.0, (slew - 3.3e-10) / 1e-9) ** 0.5
+        delay += 5e-9 * max(0.0, (slew - 3.3e-10) / 1e-9) ** 0.25
     transition = 1e-10 + 0.1 * slew + 2e3 * load
     return {"slew": slew, "load": load, "delay": delay, "transition": transition, "supply_energy": 1e-15,
             "t_input": 1e-9, "t_from": 0.0, "t_to": 1e-6, "done": delay + transition}
@@ -156,13 +156,12 @@ def fake_execute(work, label, executor, extra=(), log=print):
         plan.transients += len(runs)
     results = []
     for plan, function, arguments in extra:
+        assert function is characterise.simulate_statics
         cell = read_cell(load_kit(plan.kit), plan.cell)
-        if function is characterise.simulate_leakage:
-            results.append([{"when": state.when, "inputs": dict(state.inputs), "currents": {}, "input_currents": {},
-                             "power": 2e-12, "supply_power": 1e-12, "input_power": 1e-12}
-                            for state in cell.leakage_states()])
-        else:
-            results.append(({pin: {"rise": 1e-15, "fall": 1e-15} for pin in cell.inputs}, {}))
+        leakage = [{"when": state.when, "inputs": dict(state.inputs), "currents": {}, "input_currents": {},
+                    "power": 2e-12, "supply_power": 1e-12, "input_power": 1e-12} for state in cell.leakage_states()]
+        results.append((leakage, {pin: {"rise": 1e-15, "fall": 1e-15} for pin in cell.inputs}, {},
+                        spice.JobResult("statics", None, "", 1.0, 0.5)))
     return collected, results
 
 

@@ -4,7 +4,8 @@ from fadeage import corner as corner_module, spice
 from fadeage.cell import LeakageState, read_cell
 from fadeage.corner import CharacterisationError, Corner, netlist_path
 from fadeage.kit import load_kit
-from fadeage.leakage import simulate_leakage, state_leakage
+from fadeage.leakage import state_leakage
+from fadeage.statics import simulate_statics
 from fadeage.netlist import write_cell_netlist
 
 KIT = "ihp-sg13g2"
@@ -85,7 +86,10 @@ def every_source(kit, cell, corner, level):
 @pytest.mark.ngspice
 def test_leakage_counts_every_source(inverter):
     kit, cell, corner = inverter
-    measured = {item["inputs"]["A"]: item for item in simulate_leakage(KIT, corner, "inv_4")}
+    # the characterisation's own session, which also runs the pin capacitance transients
+    leakage, capacitance, _, _ = simulate_statics(KIT, corner, "inv_4", (100e-12, 1e-15, 2e-9))
+    assert set(capacitance["A"]) == {"rise", "fall"}
+    measured = {item["inputs"]["A"]: item for item in leakage}
     for level in (0, 1):
         item = measured[level]
         delivered = every_source(kit, cell, corner, level)

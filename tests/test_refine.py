@@ -20,7 +20,7 @@ def product_table(x, y, a, k):
 
 
 def test_predicted_errors_of_a_product_of_quadratics():
-    # Along x the cell [x0, x1] misses by a h^2 / 4 times q, judged on the larger of its two edges.
+    # Along x the cell [x0, x1] misses by a h^2 / 4 times q, on the mean of its two edges.
     x, y = [0.0, 1.0, 3.0, 4.0], [0.0, 2.0, 3.0]
     a, k = 0.3, 0.05
     along_1, along_2, centre = grid.predicted_errors(x, y, product_table(x, y, a, k))
@@ -29,28 +29,28 @@ def test_predicted_errors_of_a_product_of_quadratics():
     for i in range(3):
         for j in range(2):
             width_1, width_2 = x[i + 1] - x[i], y[j + 1] - y[j]
-            assert along_1[i, j] == close(NS * a * width_1**2 / 4 * max(q[j], q[j + 1]), 1e-9)
-            assert along_2[i, j] == close(NS * k * width_2**2 / 4 * max(p[i], p[i + 1]), 1e-9)
+            dp, dq = a * width_1**2 / 4, k * width_2**2 / 4
+            assert along_1[i, j] == close(NS * dp * (q[j] + q[j + 1]) / 2, 1e-9)
+            assert along_2[i, j] == close(NS * dq * (p[i] + p[i + 1]) / 2, 1e-9)
 
-            # the true centre error is p dq + q dp + dp dq, which the two axes bound from above
+            # the true centre error is p dq + q dp + dp dq, with p and q at the centre and q the mean
+            # of its edges, so the two axes add up to it and the product dp dq once more
             middle_p = 1 + a * ((x[i] + x[i + 1]) / 2) ** 2
             middle_q = 1 + k * ((y[j] + y[j + 1]) / 2) ** 2
-            dp, dq = a * width_1**2 / 4, k * width_2**2 / 4
             true = NS * (middle_p * dq + middle_q * dp + dp * dq)
             assert centre[i, j] - NS * middle_p * middle_q == close(true, 1e-9)
-            assert true <= along_1[i, j] + along_2[i, j] <= true + NS * (dp * dq + dp * abs(q[j + 1] - q[j])
-                                                                           + dq * abs(p[i + 1] - p[i]))
+            assert along_1[i, j] + along_2[i, j] == close(true + NS * dp * dq, 1e-9)
 
 
 def ratios_along_x(x, y, a, k):
     """Closed form of each cell's predicted x error over its 5% bound, for (1 + a x^2)(1 + k y^2).
 
-    The x error is a h^2 / 4 on the larger q of the cell's two edges, and the bound is 5% of the
+    The x error is a h^2 / 4 on the mean q of the cell's two edges, and the bound is 5% of the
     bilinear centre value, the mean of p over the x interval times the mean of q over the y one.
     """
     x, y = np.asarray(x, float), np.asarray(y, float)
     p, q = 1 + a * x**2, 1 + k * y**2
-    error = a * np.diff(x)[:, None] ** 2 / 4 * np.maximum(q[:-1], q[1:])[None, :]
+    error = a * np.diff(x)[:, None] ** 2 / 4 * ((q[:-1] + q[1:]) / 2)[None, :]
     centre = ((p[:-1] + p[1:]) / 2)[:, None] * ((q[:-1] + q[1:]) / 2)[None, :]
     return error / (0.05 * centre)
 
@@ -71,17 +71,15 @@ def curvature_at(x, y, k, target):
 def test_half_the_bound_along_the_first_axis(scale, flagged):
     x, y, k = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], 0.05
     a = curvature_at(x, y, k, scale * 0.5)
-    worst = np.unravel_index(np.argmax(ratios_along_x(x, y, a, k)), (3, 2))
+    ratios = ratios_along_x(x, y, a, k)
 
-    # the premise: one cell decides, and the load axis stays well inside its half-bound
-    assert np.sort(ratios_along_x(x, y, a, k).ravel())[-2] < 0.49
+    # the premise: the load axis stays well inside its half-bound
     assert ratios_along_x(y, x, k, a).max() < 0.4
     found = grid.predicted_misses(x, y, product_table(x, y, a, k))
-    if flagged:
-        assert [(i, j, along_1, along_2) for i, j, along_1, along_2, _ in found] == [(*worst, True, False)]
-        assert found[0][4] == close(scale / 2, 1e-6)
-    else:
-        assert found == []
+    expected = {(i, j) for i in range(3) for j in range(2) if ratios[i, j] > 0.5}
+    assert {(i, j) for i, j, _, _ in found} == expected and bool(expected) == flagged
+    for i, j, ratio_1, ratio_2 in found:
+        assert ratio_1 == close(ratios[i, j], 1e-9) and ratio_2 < 0.4
 
 
 @pytest.mark.parametrize("scale, flagged", [(1.01, True), (0.99, False)])
@@ -89,12 +87,12 @@ def test_half_the_bound_along_the_second_axis(scale, flagged):
     # the same table turned, so the curvature lies along the loads
     x, y, k = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], 0.05
     a = curvature_at(x, y, k, scale * 0.5)
-    worst = np.unravel_index(np.argmax(ratios_along_x(x, y, a, k)), (3, 2))
+    ratios = ratios_along_x(x, y, a, k)
     found = grid.predicted_misses(y, x, product_table(x, y, a, k).T)
-    if flagged:
-        assert [(i, j, along_1, along_2) for i, j, along_1, along_2, _ in found] == [(worst[1], worst[0], False, True)]
-    else:
-        assert found == []
+    expected = {(j, i) for i in range(3) for j in range(2) if ratios[i, j] > 0.5}
+    assert {(i, j) for i, j, _, _ in found} == expected and bool(expected) == flagged
+    for i, j, ratio_1, ratio_2 in found:
+        assert ratio_2 == close(ratios[j, i], 1e-9) and ratio_1 < 0.4
 
 
 def test_the_floor_governs_a_small_value():
@@ -121,6 +119,26 @@ def test_only_the_given_cells_are_judged():
 def test_a_garbled_table_is_refused(values):
     with pytest.raises(grid.GridError):
         grid.predicted_errors([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], values)
+
+
+@pytest.mark.parametrize("ratio, count", [(0.0, 0), (0.5, 0), (0.50001, 1), (2.0, 1), (2.00001, 2), (8.0, 2), (8.00001, 3)])
+def test_halvings_quarter_the_error_each(ratio, count):
+    assert grid.halvings(ratio, 0.5) == count
+
+
+@pytest.mark.parametrize("ratio", [-1e-9, float("nan")])
+def test_halvings_refuse_a_ratio_that_cannot_be_judged(ratio):
+    with pytest.raises(grid.GridError):
+        grid.halvings(ratio, 0.5)
+
+
+def test_a_subdivision_weighs_its_coarse_points_first():
+    assert grid.subdivision(0.0, 8.0, 2, 1.0) == {4.0: 1.0, 2.0: 0.25, 6.0: 0.25}
+    assert grid.subdivision(1.0, 3.0, 0, 1.0) == {}
+
+    # at the axis limit the midpoint is kept before the quarter points
+    index, limited = grid.choose_points([0.0, 8.0, 9.0], grid.subdivision(0.0, 8.0, 2, 3.0), 4)
+    assert index == [0.0, 4.0, 8.0, 9.0] and limited
 
 
 def test_an_axis_of_two_points_has_no_second_difference():

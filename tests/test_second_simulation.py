@@ -4,8 +4,7 @@ import pytest
 from fadeage import arcs, corner as corner_module, spice
 from fadeage.cell import read_cell
 from fadeage.corner import Corner, netlist_path
-from fadeage.leakage import simulate_leakage
-from fadeage.pincap import simulate_pin_capacitance
+from fadeage.statics import simulate_leakage, simulate_pin_capacitance
 from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 from fadeage.raw import read_raw

@@ -1,4 +1,4 @@
-* fadeage input pin capacitance: ${cell} at ${vdd} V, ${temp} C
+* fadeage leakage and input pin capacitance: ${cell} at ${vdd} V, ${temp} C
 
 * models
 ${models}
@@ -6,10 +6,10 @@ ${models}
 .temp ${temp}
 .options ${options}
 
-* supplies
+* one source for every supply port
 ${supplies}
 
-* inputs, each a pwl source that every run sets again
+* one driver for every input, a pwl source that every run sets again
 ${inputs}
 
 * cell under test and its output load
@@ -19,6 +19,7 @@ ${loads}
 .control
 set num_threads=1
 set filetype=binary
-${runs}
+${leakage}
+${capacitance}
 .endc
 .end

@@ -19,19 +19,37 @@ voltage source in series with every gate. A fresh cell has 0 V in those sources,
 carries its threshold shift there.
 
 Characterisation runs ngspice decks written from the templates in `fadeage/decks/`. Every run has its
-own folder under `build/runs/` and one thread. A local process pool runs the jobs, one worker per core,
-and prints a progress line as each finishes. One arc transient drives seven copies of the cell with
-seven loads from one straight ramp, and also gives the internal energy from each copy's own supply and
-each node's lowest and highest voltage. Separate decks measure leakage per input state and the charge
-each input draws over a full swing. A failed run is an error that names its deck.
+own folder under `build/runs/` and one thread. A local process pool runs the jobs, one worker for each
+core that the process may use (`os.sched_getaffinity`, so `taskset` limits it), and prints a progress
+line as each finishes and one per refinement round. One arc transient drives seven copies of the cell
+with seven loads from one straight ramp, and also gives the internal energy from each copy's own supply
+and each node's lowest and highest voltage. Separate decks measure leakage per input state and the
+charge each input draws over a full swing. Leakage is the power from every source of the deck, the
+supply ports and the input drivers, and the report gives both shares.
 
-The index grids follow the architecture. At the shipped corner they are the kit's own index points. At
-a low supply the loads run from 0.5 fF to 0.5 pF and the slews from a tenth of the cell's fastest output
-slew to ten times its slowest. Wherever a run at the midpoint of a grid cell misses the table's bilinear
-value by more than 5% or 2 ps, runs at the midpoints of the cell's edges tell which axis needs a point,
-and we add it, up to 17 points on an axis and four rounds. What stays missed is listed in
-`reports/KIT.md`, which `make report` writes with its figures. The Liberty writer copies units and
-thresholds from the kit's shipped Liberty header and takes cell area from the kit's LEF.
+A session is one ngspice process over many transients. Loading the sky130 models costs about 10 s of CPU
+time and the IHP models well under a second, so a sky130 session holds every run that a stage asks of a
+cell and corner, and an IHP session holds ten (`transients_per_session` in `kits/KIT.toml`). Every
+session records its CPU time from the operating system, and the report adds it up per cell and corner.
+
+A failed run is an error that names its deck. ngspice exits 0 in batch mode after most failed commands,
+so every line of its error log fails the run unless it is on a short list of harmless notes, and its
+output log is searched for the messages of failed measures and commands. No control line may hold more
+than 800 words, well inside ngspice's own limit. One failure is known and handled: now and then ngspice
+aborts a transient with a timestep too small on a breakpoint long after the output settled, and that
+transient is run once more with half the largest step. A second abort fails.
+
+The index grids follow the architecture. Every table (timing group, output edge and quantity) carries
+its own index. At the shipped corner it starts from the kit's own index points of the cell. At a low
+supply it starts with seven loads over the kit's load range of the cell and seven slews from a tenth of
+the cell's fastest output transition to its slowest output transition at the largest load. A table
+gains the midpoint of every grid cell whose second differences predict a bilinear error of more than
+half the bound of 5% or 2 ps. When none does, one run at the midpoint of every grid cell checks the
+table, and a cell that misses is probed at its edge midpoints to learn which axis needs a point. An
+axis holds at most 17 points and the refinement at most twelve rounds. A table that still misses is
+not written: its cell leaves that corner's library, the run prints the row for `signoff/pending` with
+the worst measured error, and `reports/KIT.md` lists it. The Liberty writer copies units and thresholds
+from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 
 | Step | Module | Output |
 |---|---|---|
@@ -39,8 +57,10 @@ thresholds from the kit's shipped Liberty header and takes cell area from the ki
 | cell | `fadeage/cell.py` | transistors, function, arcs, leakage states |
 | netlist | `fadeage/netlist.py` | `build/netlist/CORNER/CELL.sp` |
 | ngspice | `fadeage/spice.py`, `fadeage/decks/` | `build/runs/NAME/` |
+| arcs, leakage, pin capacitance | `fadeage/arcs.py`, `fadeage/leakage.py`, `fadeage/pincap.py` | measured points |
+| grids | `fadeage/grid.py`, `fadeage/refine.py` | the index of every table |
 | characterise | `fadeage/characterise.py` | `build/characterise/KIT/CORNER/CELL.json` |
-| Liberty | `fadeage/liberty.py`, `fadeage/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` |
+| Liberty | `fadeage/liberty.py`, `fadeage/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` and the rows of cells left out |
 
 Today the flow covers inv_4 and nand3_1 of both kits, fresh, at 25 C, at the shipped supply (1.80 V
 and 1.20 V) and at one low supply per kit (0.60 V and 0.31 V). Those low supplies are provisional until
