@@ -315,5 +315,5 @@ runs named in each row.
      - A transient whose raw file ends before its stop time, and whose abort ngspice reported, is run
        again in a new session with its largest step halved. A second abort fails the point. Every arc
        session closes on an operating point, so its exit code reflects the commands.
-     - tests/test_aborted_runs.py on the recorded run, in the middle and at the end of a session, and
+     - tests/test_sessions.py on the recorded run, in the middle and at the end of a session, and
        on an abort that ngspice did not report.

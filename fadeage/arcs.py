@@ -59,6 +59,7 @@ class Run:
     step: float
     attempt: int = 0
     halvings: int = 0
+    vdd: float | None = None
 
 
 def edges_of(cell):
@@ -175,6 +176,10 @@ def hint_times(start, ramp, first, stop, growth=HINT_GROWTH):
         growth = max(growth, HINT_GROWTH) ** 1.1
 
 
+def supply_of(run, vdd):
+    return vdd if run.vdd is None else run.vdd
+
+
 def run_lines(cell, runs, vdd, thresholds, prefix):
     lines = [save_line(cell, COPIES)]
     for number, run in enumerate(runs):
@@ -182,19 +187,22 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         ramp = ramp_of(thresholds, run.slew, edge.input_rising)
         start = ramp_start(ramp)
         side = dict(edge.side)
+        level = supply_of(run, vdd)
+        for copy in range(1, COPIES + 1):
+            lines.append(f"alter vdd{copy} = {spice.spice_number(level)}")
         for pin in cell.inputs:
             if pin == edge.pin:
-                lines.append(f"alter @v_{pin}[pwl] = {pwl_ramp(start, ramp, edge.input_rising, vdd)}")
+                lines.append(f"alter @v_{pin}[pwl] = {pwl_ramp(start, ramp, edge.input_rising, level)}")
             else:
-                lines.append(f"alter @v_{pin}[pwl] = {pwl_constant(vdd if side[pin] else 0.0)}")
+                lines.append(f"alter @v_{pin}[pwl] = {pwl_constant(level if side[pin] else 0.0)}")
         loads = padded(run.loads)
         for copy, load in enumerate(loads, start=1):
             for output in cell.outputs:
                 lines.append(f"alter cl_{output}_{copy} = {spice.spice_number(load)}")
         hints = hint_times(start, ramp, run.step, run.stop)
-        levels = [index % 2 for index in range(len(hints))]
+        marks = [index % 2 for index in range(len(hints))]
         lines.append("alter @v_hint[pwl] = [ " + " ".join(
-            f"{spice.spice_number(time)} {level}" for time, level in zip(hints, levels)) + " ]")
+            f"{spice.spice_number(time)} {mark}" for time, mark in zip(hints, marks)) + " ]")
         tail = max(run.stop / TAIL_STEPS, run.step) / 2**run.halvings
         lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "
                      f"{spice.spice_number(tail)}")
@@ -227,6 +235,7 @@ def cell_nodes(plot, copy):
 def measure_run(cell, corner, run, plot, thresholds):
     time = plot.scale
     edge = run.edge
+    vdd = supply_of(run, corner.vdd)
     ramp = ramp_of(thresholds, run.slew, edge.input_rising)
     start = ramp_start(ramp)
     v_in = plot.voltage(f"in_{edge.pin}")
@@ -234,10 +243,10 @@ def measure_run(cell, corner, run, plot, thresholds):
     extremes = {}
     for copy, load in enumerate(run.loads, start=1):
         v_out = plot.voltage(f"out_{edge.output}_{copy}")
-        result = measure.measure_edge(time, v_in, v_out, corner.vdd, edge.input_rising,
+        result = measure.measure_edge(time, v_in, v_out, vdd, edge.input_rising,
                                       edge.output_edge == "rise", thresholds, start)
         current = -np.asarray(plot.vector(f"i(vdd{copy})"))
-        supplied = measure.supply_energy(time, current, corner.vdd, start, float(time[-1]))
+        supplied = measure.supply_energy(time, current, vdd, start, float(time[-1]))
         points.append({"slew": run.slew, "load": load, "delay": result.delay,
                        "transition": result.transition, "supply_energy": supplied,
                        "t_input": result.t_input, "t_from": start, "t_to": float(time[-1]),
@@ -270,19 +279,26 @@ def internal_energy(point, edge, vdd, leakage):
 
 
 def simulate_runs(kit_name, corner, cell_short, runs, label):
-    """Worker: one ngspice session over a list of runs, measured; incomplete runs come back unmeasured."""
+    """Worker: one ngspice session over a list of runs, each measured with its node extremes; runs that
+    did not finish come back unmeasured, those that never crossed and those that ngspice aborted apart.
+
+    The corner gives the netlist and the temperature. A run that names its own supply is run at it,
+    so one session can serve every supply of a cell whose netlist is the same.
+    """
     kit = load_kit(kit_name)
     cell = read_cell(kit, cell_short)
     thresholds = thresholds_of(kit)
+    supplies = sorted({supply_of(run, corner.vdd) for run in runs})
     deck = spice.render(
-        "arc.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit),
+        "arc.sp", cell=cell.name, vdd=" and ".join(f"{value:g}" for value in supplies), temp=corner.temp,
+        models=spice.model_lines(kit),
         netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, inputs=input_lines(cell, hint=True),
         copies=copy_lines(cell, kit, corner.vdd, COPIES),
         runs=run_lines(cell, runs, corner.vdd, thresholds, "run"))
     expects = [f"run{number}.raw" for number in range(len(runs))]
     result = spice.run_job(spice.Job(label, kit_name, deck, expects, tolerated=ABORTED))
 
-    measured, incomplete, aborted, extremes = [], [], [], {}
+    measured, incomplete, aborted = [], [], []
     for number, run in enumerate(runs):
         plots = read_raw(result.folder / f"run{number}.raw")
         # the deck prints the stop time to nine digits, which ngspice then ends on
@@ -298,8 +314,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
             raise CharacterisationError(
                 f"{cell.name} {edge_text(run.edge)} slew {run.slew:.4g} s at {corner.name}: {error} "
                 f"(deck {result.folder / 'deck.sp'})") from None
-        measured.append((run, points))
-        merge_extremes(extremes, nodes)
+        measured.append((run, points, nodes))
 
     # every abort must be one that ngspice reported, and every report one abort
     reported = [line for line in result.tolerated if "Timestep too small" in line]
@@ -311,7 +326,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
     # The deck rebuilds every waveform, so only the deck and its log stay.
     for number in range(len(runs)):
         (result.folder / f"run{number}.raw").unlink()
-    return measured, incomplete, aborted, extremes, result
+    return measured, incomplete, aborted, result
 
 
 def edge_text(edge):

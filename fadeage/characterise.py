@@ -2,7 +2,7 @@ import json
 import math
 import sys
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
@@ -90,9 +90,9 @@ class CellPlan:
     def supply_leakage(self):
         return {state_key(item["inputs"]): item["supply_power"] for item in self.leakage}
 
-    def account(self, result):
-        self.wall_seconds += result.seconds
-        self.cpu_seconds += result.cpu_seconds
+    def account(self, result, share=1.0):
+        self.wall_seconds += share * result.seconds
+        self.cpu_seconds += share * result.cpu_seconds
         self.sessions += 1
 
 
@@ -141,12 +141,13 @@ def runs_for(plan, thresholds):
                 for first in range(0, len(loads), COPIES):
                     group_loads = loads[first:first + COPIES]
                     stop, step = stop_for(plan, edge, slew, group_loads, thresholds)
-                    runs.append(Run(edge, slew, group_loads, stop, step))
+                    runs.append(Run(edge, slew, group_loads, stop, step, vdd=plan.corner.vdd))
     return runs
 
 
 def session_counts(work, workers):
-    """Sessions per plan: as few as each kit's transients per session allow, and enough to fill the workers."""
+    """Sessions per group of runs: as few as each kit's transients per session allow, and enough to
+    fill the workers."""
     counts, sizes = [], []
     for plan, runs in work:
         per_session = load_kit(plan.kit).transients_per_session
@@ -166,57 +167,82 @@ def deal(runs, count):
     return [runs[part::count] for part in range(count)]
 
 
+def session_key(plan):
+    """Plans whose cell netlists are the same apart from their comments, at one temperature, share
+    sessions: a fresh cell at two supplies loads the models once."""
+    kit = load_kit(plan.kit)
+    text = netlist_path(plan.corner, kit.cell_name(plan.cell)).read_text()
+    body = tuple(line for line in text.splitlines() if not line.startswith("*"))
+    return (plan.kit, plan.cell, plan.corner.temp, body)
+
+
 def execute(work, label, executor, extra=(), log=print):
     """Run every plan's runs, rerunning incomplete ones with four times the stop time.
 
     extra holds (plan, function, arguments) tasks that share the first pass. Returns the measured
-    runs per plan and the results of the extra tasks in order.
+    runs per plan and the results of the extra tasks in order. A session that serves several plans
+    books its time to each in proportion to its runs.
     """
-    work = [(plan, runs) for plan, runs in work if runs]
+    owners = {}
+    groups = {}
+    for plan, runs in work:
+        for run in runs:
+            owners[id(run)] = plan
+        if runs:
+            groups.setdefault(session_key(plan), []).extend(runs)
     collected = {}
     extra_results = []
     workers = spice.workers()
     attempt = 0
-    while work or (attempt == 0 and extra):
-        tasks, owners = [], []
+    while groups or (attempt == 0 and extra):
+        tasks, kinds = [], []
         if attempt == 0:
             for plan, function, arguments in extra:
                 tasks.append((function, arguments))
-                owners.append((plan, "extra"))
-        for (plan, runs), count in zip(work, session_counts(work, workers) if work else []):
-            for part, group in enumerate(deal(runs, count)):
-                name = f"{plan.label}_{label}{attempt}_{part}"
-                tasks.append((simulate_runs, (plan.kit, plan.corner, plan.cell, group, name)))
-                owners.append((plan, "runs"))
+                kinds.append("extra")
+        grouped = [(owners[id(runs[0])], runs) for runs in groups.values()]
+        for (first, runs), count in zip(grouped, session_counts(grouped, workers) if grouped else []):
+            for part, session in enumerate(deal(runs, count)):
+                name = f"{first.kit}_{first.cell}_{label}{attempt}_{part}"
+                tasks.append((simulate_runs, (first.kit, first.corner, first.cell, session, name)))
+                kinds.append(session)
         results = spice.run_all(tasks, f"{label} pass {attempt + 1}", executor)
 
         retry = {}
-        for (plan, kind), result in zip(owners, results):
-            if kind == "extra":
+        for kind, result in zip(kinds, results):
+            if isinstance(kind, str):
                 extra_results.append(result)
                 continue
-            measured, incomplete, aborted, extremes, job = result
-            plan.account(job)
-            plan.transients += len(measured) + len(incomplete) + len(aborted)
-            collected.setdefault(id(plan), []).extend(measured)
-            merge_extremes(plan.extremes, extremes)
+            measured, incomplete, aborted, job = result
+            served = [owners[id(run)] for run in kind]
+            for plan in {id(plan): plan for plan in served}.values():
+                plan.account(job, served.count(plan) / len(served))
+                plan.transients += served.count(plan)
+            for run, points, nodes in measured:
+                plan = owners[id(run)]
+                collected.setdefault(id(plan), []).append((run, points))
+                merge_extremes(plan.extremes, nodes)
             for run, reason in incomplete:
+                plan = owners[id(run)]
                 if run.attempt >= RERUNS:
                     raise CharacterisationError(
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
                         f"never crossed after {RERUNS} reruns: {reason}")
-                longer = Run(run.edge, run.slew, run.loads, run.stop * 4, run.step, run.attempt + 1, run.halvings)
-                retry.setdefault(id(plan), (plan, []))[1].append(longer)
+                longer = replace(run, stop=run.stop * 4, attempt=run.attempt + 1)
+                owners[id(longer)] = plan
+                retry.setdefault(session_key(plan), []).append(longer)
             for run, reason in aborted:
+                plan = owners[id(run)]
                 if run.halvings >= HALVINGS:
                     raise CharacterisationError(
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
                         f"was aborted by ngspice {HALVINGS + 1} times (deck {job.folder / 'deck.sp'}): {reason}")
                 plan.notes.append(f"{edge_text(run.edge)} at slew {run.slew:.4g} s was aborted by ngspice "
                                   f"({reason}) and run again with half the largest step")
-                finer = Run(run.edge, run.slew, run.loads, run.stop, run.step, run.attempt, run.halvings + 1)
-                retry.setdefault(id(plan), (plan, []))[1].append(finer)
-        work = list(retry.values())
+                finer = replace(run, halvings=run.halvings + 1)
+                owners[id(finer)] = plan
+                retry.setdefault(session_key(plan), []).append(finer)
+        groups = retry
         attempt += 1
     return collected, extra_results
 
@@ -308,7 +334,7 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
         for plan in plans:
             first = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) / STEPS_PER_TRANSITION
             stop = PILOT_STOP["shipped" if plan.corner.shipped else "low"]
-            pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads, stop, first)
+            pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads, stop, first, vdd=plan.corner.vdd)
                                       for edge in plan.edges]))
         collected, _ = execute(pilot_runs, "pilot", executor)
         for plan in plans:

@@ -133,7 +133,7 @@ def test_internal_energy_matches_ngspice_measures(inverter, output_edge):
     start = arcs.ramp_start(ramp)
     stop = start + ramp + 2e-6
     run = arcs.Run(edge, slew, [load], stop, 1e-9)
-    measured, incomplete, aborted, _, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs")
+    measured, incomplete, aborted, _ = arcs.simulate_runs(KIT, corner, "inv_4", [run], "energy_runs")
     assert not incomplete and not aborted
     ours = arcs.internal_energy(measured[0][1][0], edge, VDD, leakage)
     reference = measured_by_ngspice(kit, cell, load, ramp, start, stop, output_edge == "rise")

@@ -1,0 +1,106 @@
+import pytest
+
+from fadeage import arcs, characterise, corner as corner_module, spice
+from fadeage.cell import read_cell
+from fadeage.corner import Corner, netlist_path
+from fadeage.kit import load_kit
+from fadeage.netlist import write_cell_netlist
+
+# A run of the first CI build that ngspice 45 aborts with a timestep too small at 2.00146 ns, long
+# after the output settled: sky130 nand3_1 at 1.80 V, A falling, Y rising.
+SLEW = 2.4235175028e-10
+LOADS = [8.9429e-16, 2.30473e-15, 4.630275e-15, 7.249065e-15, 1.193297e-14, 1.868199e-14, 3.07532e-14]
+STOP = 2.66144656e-09
+STEP = 1.17014687e-11
+
+
+@pytest.fixture
+def nand3(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
+    kit = load_kit("sky130")
+    cell = read_cell(kit, "nand3_1")
+    corner = Corner("sky130", 1.8, 25)
+    write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
+    edge = next(item for item in arcs.edges_of(cell) if item.pin == "A" and item.output_edge == "rise")
+    return corner, edge
+
+
+@pytest.mark.ngspice
+def test_an_aborted_transient_comes_back_and_runs_with_half_the_step(nand3):
+    corner, edge = nand3
+    aborting = arcs.Run(edge, SLEW, LOADS, STOP, STEP)
+    finer = arcs.Run(edge, SLEW, LOADS, STOP, STEP, halvings=1)
+
+    # the abort comes back in the middle of a session and at its end
+    runs = [finer, aborting, arcs.Run(edge, SLEW, LOADS, STOP, STEP, halvings=1), aborting]
+    measured, incomplete, aborted, _ = arcs.simulate_runs("sky130", corner, "nand3_1", runs, "aborts")
+    assert incomplete == [] and [run for run, _ in aborted] == [aborting, aborting]
+    assert "stopped at 2.00146e-09 s" in aborted[0][1]
+
+    # the run after an abort measures as the same run before it
+    before, after = (point["delay"] for point in measured[0][1]), (point["delay"] for point in measured[1][1])
+    assert list(before) == list(after)
+    assert [run.halvings for run, _, _ in measured] == [1, 1]
+
+
+@pytest.mark.ngspice
+def test_an_abort_that_ngspice_did_not_report_fails(nand3, monkeypatch):
+    corner, edge = nand3
+    original = spice.run_job
+
+    def forgetful(job, runs=None):
+        result = original(job, runs)
+        result.tolerated = result.tolerated[1:]
+        return result
+    monkeypatch.setattr(spice, "run_job", forgetful)
+    with pytest.raises(arcs.CharacterisationError, match="reported 0 transients aborted, and 1 raw files end early"):
+        arcs.simulate_runs("sky130", corner, "nand3_1", [arcs.Run(edge, SLEW, LOADS, STOP, STEP)], "forgetful")
+
+
+@pytest.fixture
+def inverter(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
+    kit = load_kit("ihp-sg13g2")
+    cell = read_cell(kit, "inv_4")
+    corners = [Corner("ihp-sg13g2", vdd, 25) for vdd in (1.2, 0.31)]
+    for corner in corners:
+        write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
+    return kit, cell, corners
+
+
+@pytest.mark.ngspice
+def test_one_session_serves_both_supplies_of_a_cell(inverter):
+    kit, cell, (shipped, low) = inverter
+    edge = next(item for item in arcs.edges_of(cell) if item.output_edge == "fall")
+    fast = arcs.Run(edge, 50e-12, [1e-15, 20e-15], 2e-9, 5e-12, vdd=1.2)
+    slow = arcs.Run(edge, 20e-9, [1e-15, 20e-15], 3e-6, 1e-9, vdd=0.31)
+
+    shared, _, _, _ = arcs.simulate_runs(kit.name, shipped, "inv_4", [fast, slow], "shared")
+    alone_fast, _, _, _ = arcs.simulate_runs(kit.name, shipped, "inv_4", [fast], "alone_fast")
+    alone_slow, _, _, _ = arcs.simulate_runs(kit.name, low, "inv_4", [slow], "alone_slow")
+
+    for (_, points, nodes), (_, alone, alone_nodes) in zip(shared, alone_fast + alone_slow):
+        assert [point["delay"] for point in points] == pytest.approx([point["delay"] for point in alone],
+                                                                     rel=1e-9, abs=0)
+        assert nodes == alone_nodes
+
+    # each run keeps the node extremes of its own supply
+    assert max(high for _, high in shared[1][2].values()) < 0.5 < max(high for _, high in shared[0][2].values())
+
+
+def test_only_netlists_equal_but_for_their_comments_share_sessions(inverter, tmp_path):
+    kit, cell, (shipped, low) = inverter
+    plans = [characterise.CellPlan(kit.name, corner, "inv_4", []) for corner in (shipped, low)]
+    assert characterise.session_key(plans[0]) == characterise.session_key(plans[1])
+
+    aged = Corner("ihp-sg13g2", 0.31, 25, age="10y")
+    device = cell.transistors[0].name
+    write_cell_netlist(cell, kit, netlist_path(aged, cell.name), shifts={device: 0.02}, corner=aged.name)
+    assert characterise.session_key(characterise.CellPlan(kit.name, aged, "inv_4", [])) != \
+        characterise.session_key(plans[1])
+    hot = Corner("ihp-sg13g2", 0.31, 75)
+    write_cell_netlist(cell, kit, netlist_path(hot, cell.name), corner=hot.name)
+    assert characterise.session_key(characterise.CellPlan(kit.name, hot, "inv_4", [])) != \
+        characterise.session_key(plans[1])
