@@ -60,6 +60,7 @@ class Run:
     attempt: int = 0
     halvings: int = 0
     vdd: float | None = None
+    owner: str = ""
 
 
 def edges_of(cell):

@@ -183,13 +183,12 @@ def execute(work, label, executor, extra=(), log=print):
     runs per plan and the results of the extra tasks in order. A session that serves several plans
     books its time to each in proportion to its runs.
     """
-    owners = {}
+    # runs come back from the workers as copies, so each names its plan
+    owners = {plan.label: plan for plan, _ in work}
     groups = {}
     for plan, runs in work:
-        for run in runs:
-            owners[id(run)] = plan
         if runs:
-            groups.setdefault(session_key(plan), []).extend(runs)
+            groups.setdefault(session_key(plan), []).extend(replace(run, owner=plan.label) for run in runs)
     collected = {}
     extra_results = []
     workers = spice.workers()
@@ -200,7 +199,7 @@ def execute(work, label, executor, extra=(), log=print):
             for plan, function, arguments in extra:
                 tasks.append((function, arguments))
                 kinds.append("extra")
-        grouped = [(owners[id(runs[0])], runs) for runs in groups.values()]
+        grouped = [(owners[runs[0].owner], runs) for runs in groups.values()]
         for (first, runs), count in zip(grouped, session_counts(grouped, workers) if grouped else []):
             for part, session in enumerate(deal(runs, count)):
                 name = f"{first.kit}_{first.cell}_{label}{attempt}_{part}"
@@ -214,25 +213,24 @@ def execute(work, label, executor, extra=(), log=print):
                 extra_results.append(result)
                 continue
             measured, incomplete, aborted, job = result
-            served = [owners[id(run)] for run in kind]
+            served = [owners[run.owner] for run in kind]
             for plan in {id(plan): plan for plan in served}.values():
                 plan.account(job, served.count(plan) / len(served))
                 plan.transients += served.count(plan)
             for run, points, nodes in measured:
-                plan = owners[id(run)]
+                plan = owners[run.owner]
                 collected.setdefault(id(plan), []).append((run, points))
                 merge_extremes(plan.extremes, nodes)
             for run, reason in incomplete:
-                plan = owners[id(run)]
+                plan = owners[run.owner]
                 if run.attempt >= RERUNS:
                     raise CharacterisationError(
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
                         f"never crossed after {RERUNS} reruns: {reason}")
                 longer = replace(run, stop=run.stop * 4, attempt=run.attempt + 1)
-                owners[id(longer)] = plan
                 retry.setdefault(session_key(plan), []).append(longer)
             for run, reason in aborted:
-                plan = owners[id(run)]
+                plan = owners[run.owner]
                 if run.halvings >= HALVINGS:
                     raise CharacterisationError(
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
@@ -240,7 +238,6 @@ def execute(work, label, executor, extra=(), log=print):
                 plan.notes.append(f"{edge_text(run.edge)} at slew {run.slew:.4g} s was aborted by ngspice "
                                   f"({reason}) and run again with half the largest step")
                 finer = replace(run, halvings=run.halvings + 1)
-                owners[id(finer)] = plan
                 retry.setdefault(session_key(plan), []).append(finer)
         groups = retry
         attempt += 1

@@ -7,6 +7,7 @@ from fadeage.arcs import hint_times, padded, pwl_ramp
 from fadeage.cell import read_cell
 from fadeage.corner import Corner
 from fadeage.kit import load_kit
+from fadeage.netlist import write_cell_netlist
 
 
 def test_hints_start_fine_and_grow_after_the_ramp():
@@ -195,3 +196,46 @@ def test_every_table_passes_on_a_smooth_cell(tmp_path, monkeypatch):
     # the shipped corner starts from the kit's own index
     slews, loads = liberty.read_cell_index(load_kit("ihp-sg13g2").shipped_liberty, "sg13g2_nand3_1")
     assert plan.start_slews == slews and plan.start_loads == loads
+
+
+def fake_session(kit, corner, cell, runs, label):
+    """Stands in for an ngspice session in a pool worker: a run whose slew is 2 ns never crosses on its
+    first attempt, and every other run measures its supply as its delay."""
+    measured, incomplete = [], []
+    for run in runs:
+        if run.slew == 2e-9 and run.attempt == 0:
+            incomplete.append((run, "no crossing"))
+            continue
+        points = [dict(fake_point(run.edge, run.slew, load), delay=run.vdd) for load in run.loads]
+        measured.append((run, points, {"Y": (0.0, run.vdd)}))
+    return measured, incomplete, [], spice.JobResult(label, None, "", 2.0, float(len(runs)))
+
+
+def test_sessions_shared_by_two_supplies_come_back_to_their_plans(tmp_path, monkeypatch):
+    from concurrent.futures import ProcessPoolExecutor
+
+    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise, "simulate_runs", fake_session)
+    kit = load_kit("ihp-sg13g2")
+    cell = read_cell(kit, "inv_4")
+    plans = []
+    for vdd in (1.2, 0.31):
+        corner = Corner(kit.name, vdd, 25)
+        write_cell_netlist(cell, kit, corner_module.netlist_path(corner, cell.name), corner=corner.name)
+        plans.append(characterise.CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell)))
+    edge = plans[0].edges[0]
+    work = [(plan, [arcs.Run(edge, slew, [1e-15], 1e-6, 1e-12, vdd=plan.corner.vdd) for slew in (1e-9, 2e-9, 3e-9)])
+            for plan in plans]
+
+    with ProcessPoolExecutor(max_workers=1) as executor:
+        collected, _ = characterise.execute(work, "test", executor)
+    for plan in plans:
+        runs = collected[id(plan)]
+        assert sorted(run.slew for run, _ in runs) == [1e-9, 2e-9, 3e-9]
+        assert all(point["delay"] == plan.corner.vdd for _, points in runs for point in points)
+        assert plan.extremes == {"Y": (0.0, plan.corner.vdd)}
+        assert [run.attempt for run, _ in runs if run.slew == 2e-9] == [1]
+
+    # one session of six runs and one rerun of two, each booked half to either plan
+    assert [plan.transients for plan in plans] == [4, 4]
+    assert [plan.cpu_seconds for plan in plans] == [pytest.approx(4.0, rel=1e-12)] * 2
