@@ -12,10 +12,10 @@ from fadeage.raw import read_raw
 COPIES = 7
 STEPS_PER_TRANSITION = 4
 
-# The largest step is a 200th of the stop time. Against a 2000th, on inv_4 and nand3_1 of both kits
-# at both supplies, it cut transient CPU time by a third to a half and moved no delay by more than
-# 0.43% (sky130 nand3_1 at 1.80 V, 1.5 ns and 0.5 fF, 27.00 ps against 27.12 ps).
-TAIL_STEPS = 200
+# The largest step is a 100th of the stop time. Against a 2000th, on inv_4 and nand3_1 of both kits
+# at both supplies, it cut transient CPU time by about half and moved no delay by more than 0.44%
+# (sky130 nand3_1 A falling at 1.80 V, 1.5 ns and 0.5 fF) and no transition by more than 0.41%.
+TAIL_STEPS = 100
 
 # Now and then ngspice aborts a transient with a timestep too small on one of our hints, long after
 # the output settled (once in about a thousand transients, on a sky130 nand3_1 at 1.80 V with the
