@@ -195,16 +195,20 @@ def execute(work, label, executor, extra=(), log=print):
     attempt = 0
     while groups or (attempt == 0 and extra):
         tasks, kinds = [], []
-        if attempt == 0:
-            for plan, function, arguments in extra:
-                tasks.append((function, arguments))
-                kinds.append("extra")
         grouped = [(owners[runs[0].owner], runs) for runs in groups.values()]
         for (first, runs), count in zip(grouped, session_counts(grouped, workers) if grouped else []):
             for part, session in enumerate(deal(runs, count)):
                 name = f"{first.kit}_{first.cell}_{label}{attempt}_{part}"
                 tasks.append((simulate_runs, (first.kit, first.corner, first.cell, session, name)))
                 kinds.append(session)
+
+        # the longest sessions start first, so that none runs alone at the end of the pass
+        order = sorted(range(len(tasks)), key=lambda index: -len(kinds[index]))
+        tasks, kinds = [tasks[index] for index in order], [kinds[index] for index in order]
+        if attempt == 0:
+            for plan, function, arguments in extra:
+                tasks.append((function, arguments))
+                kinds.append("extra")
         results = spice.run_all(tasks, f"{label} pass {attempt + 1}", executor)
 
         retry = {}

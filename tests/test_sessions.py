@@ -7,7 +7,8 @@ from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 
 # A run of the first CI build that ngspice 45 aborts with a timestep too small at 2.00146 ns, long
-# after the output settled: sky130 nand3_1 at 1.80 V, A falling, Y rising.
+# after the output settled: sky130 nand3_1 at 1.80 V, A falling, Y rising, with the largest step a
+# 200th of the stop time, as it was then.
 SLEW = 2.4235175028e-10
 LOADS = [8.9429e-16, 2.30473e-15, 4.630275e-15, 7.249065e-15, 1.193297e-14, 1.868199e-14, 3.07532e-14]
 STOP = 2.66144656e-09
@@ -16,6 +17,7 @@ STEP = 1.17014687e-11
 
 @pytest.fixture
 def nand3(tmp_path, monkeypatch):
+    monkeypatch.setattr(arcs, "TAIL_STEPS", 200)
     monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
     monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
     kit = load_kit("sky130")
