@@ -9,7 +9,7 @@ step lands.
 The first and second review tables hold rows DR1 to DR17 of the Design review of the architecture. The
 figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
 on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
-ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, and B1 to B4
+ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, and B1 to B5
 came up while we built the first cells.
 
 First review
@@ -317,3 +317,14 @@ runs named in each row.
        session closes on an operating point, so its exit code reflects the commands.
      - tests/test_sessions.py on the recorded run, in the middle and at the end of a session, and
        on an abort that ngspice did not report.
+   * - B5
+     - Sessions that serve both fresh supplies of a cell, which halve the sky130 model loads, would merge
+       the node extremes of the two supplies, so the shipped corner's overshoot would widen the span that
+       the device tables take from the low supply. Runs also come back from the pool's workers as copies,
+       so a run could not be matched to its corner by identity.
+     - medium
+     - Only netlists that are equal but for their comments, at one temperature, share a session. Each run
+       carries its supply and the name of its corner, and comes back with its own node extremes. A shared
+       session books its CPU time to each corner in proportion to its runs.
+     - tests/test_sessions.py on one session at 1.20 V and 0.31 V against two, and on which netlists
+       share; tests/test_characterise.py on a shared session through a process pool.

@@ -214,7 +214,9 @@ def grid_section(records):
              "bound of 5% or 2 ps, one run at every cell midpoint then checks it, and a cell that still misses "
              f"is probed at its edge midpoints. An axis holds at most {AXIS_LIMIT} points.", "",
              "The measured points include the check and probe runs. The ngspice CPU time is the operating "
-             "system's count for every session of the cell and corner, model loading included.", ""]
+             "system's count for every session of the cell and corner, model loading included. The fresh "
+             "corners of a cell share their sessions, and a shared session counts once for each corner and "
+             "books its CPU time to each in proportion to its transients.", ""]
     rows = []
     for _, record in records:
         sizes = [(len(table["slews"]), len(table["loads"])) for table in record["tables"]]

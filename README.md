@@ -29,8 +29,10 @@ supply ports and the input drivers, and the report gives both shares.
 
 A session is one ngspice process over many transients. Loading the sky130 models costs about 10 s of CPU
 time and the IHP models well under a second, so a sky130 session holds every run that a stage asks of a
-cell and corner, and an IHP session holds ten (`transients_per_session` in `kits/KIT.toml`). Every
-session records its CPU time from the operating system, and the report adds it up per cell and corner.
+cell, and an IHP session holds ten (`transients_per_session` in `kits/KIT.toml`). The fresh corners of a
+cell have the same netlist, so one session serves both supplies, each run setting its own. Every session
+records its CPU time from the operating system, and the report adds it up per cell and corner. The
+largest sessions of a stage start first.
 
 A failed run is an error that names its deck. ngspice exits 0 in batch mode after most failed commands,
 so every line of its error log fails the run unless it is on a short list of harmless notes, and its
@@ -74,6 +76,15 @@ and `PDK_ROOT` naming the folder that holds sky130A and ihp-sg13g2.
 The main job characterises the default cells of both kits, writes their Liberty and runs sign-off on it:
 
     make all
+
+On this machine, limited to two cores with `taskset -c 0,1`, the characterisation took 8.5 min of wall time
+and 16 min of CPU time (`taskset -c 0,1 python -m fadeage run` at commit c8e7378), and signoff took under half a minute for both
+kits. The build folder then holds about 30 MB, most of it the decks and logs of the ngspice runs.
+
+When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
+left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out`. Signoff fails on a missing cell
+until that row is on the list. `make pending` prints the list and fails on any row that holds an accuracy
+figure open.
 
 The tests build the same libraries, run pytest, run `signoff run` on both configurations and print the
 pending list:

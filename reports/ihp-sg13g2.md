@@ -6,31 +6,60 @@ We characterised inv_4 and nand3_1 of sg13g2_stdcell in ngspice at 2 corners, wi
 
 ## Grids
 
-Each grid started with 7 slews and 7 loads and gained points where a midpoint run missed the bilinear table value. The measured points include those midpoint and probe runs, so they outnumber the grid points.
+Every table (timing group, output edge and quantity) carries its own index. At the shipped corner it starts from the kit's own index points of the cell. At a low supply it starts with 7 slews from a tenth of the cell's fastest output transition to its slowest output transition at the largest load, and 7 loads over the kit's load range of the cell. A table gains the midpoint of every cell whose second differences predict more than half the bound of 5% or 2 ps, one run at every cell midpoint then checks it, and a cell that still misses is probed at its edge midpoints. An axis holds at most 17 points.
 
-| Corner | Cell | Grid (slews x loads) | Slew range (ns) | Load range (fF) | Measured points | ngspice time (s) | Midpoint misses after the last round |
-|---|---|---|---|---|---|---|---|
-| tt_0v31_25C_fresh | inv_4 | 17 x 17 | 0.4915 to 11485 | 0.5000 to 500.0 | 1360 | 85.04 | 10 in round 4, grid at its 17-point limit |
-| tt_0v31_25C_fresh | nand3_1 | 17 x 17 | 1.521 to 161276 | 0.5000 to 500.0 | 4548 | 866.7 | 123 in round 4, grid at its 17-point limit |
-| tt_1v20_25C_fresh | inv_4 | 8 x 11 | 0.01860 to 2.507 | 1.000 to 1200 | 406 | 52.01 | 0 in round 4 |
-| tt_1v20_25C_fresh | nand3_1 | 8 x 10 | 0.01860 to 2.507 | 1.000 to 300.0 | 1062 | 281.7 | 0 in round 4 |
+The measured points include the check and probe runs. The ngspice CPU time is the operating system's count for every session of the cell and corner, model loading included. The fresh corners of a cell share their sessions, and a shared session counts once for each corner and books its CPU time to each in proportion to its transients.
+
+| Corner | Cell | Start slews (ns) | Start loads (fF) | Tables passed | Largest grid | Measured points | Transients | Sessions | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0v31_25C_fresh | inv_4 | 0.5385 to 2742 | 1.000 to 1200 | 4 of 4 | 17 x 14 | 1135 | 258 | 44 | 58 |
+| tt_0v31_25C_fresh | nand3_1 | 1.710 to 9723 | 1.000 to 300.0 | 12 of 12 | 17 x 12 | 2175 | 472 | 77 | 272 |
+| tt_1v20_25C_fresh | inv_4 | 0.01860 to 2.507 | 1.000 to 1200 | 4 of 4 | 9 x 12 | 510 | 161 | 47 | 37 |
+| tt_1v20_25C_fresh | nand3_1 | 0.01860 to 2.507 | 1.000 to 300.0 | 12 of 12 | 9 x 9 | 908 | 255 | 78 | 154 |
+
+Grid of each table, slews by loads:
+
+| Corner | Cell | Arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| tt_0v31_25C_fresh | inv_4 | A to Y | 17 x 14 | 12 x 11 | 17 x 14 | 14 x 13 |
+| tt_0v31_25C_fresh | nand3_1 | A to Y | 17 x 12 | 11 x 7 | 17 x 11 | 12 x 8 |
+| tt_0v31_25C_fresh | nand3_1 | B to Y | 17 x 11 | 11 x 7 | 16 x 10 | 13 x 8 |
+| tt_0v31_25C_fresh | nand3_1 | C to Y | 17 x 11 | 11 x 7 | 16 x 10 | 12 x 8 |
+| tt_1v20_25C_fresh | inv_4 | A to Y | 9 x 12 | 9 x 11 | 8 x 10 | 8 x 10 |
+| tt_1v20_25C_fresh | nand3_1 | A to Y | 9 x 9 | 7 x 9 | 8 x 9 | 7 x 9 |
+| tt_1v20_25C_fresh | nand3_1 | B to Y | 8 x 9 | 7 x 9 | 8 x 9 | 7 x 8 |
+| tt_1v20_25C_fresh | nand3_1 | C to Y | 8 x 8 | 7 x 8 | 8 x 9 | 7 x 7 |
+
+## Tables that missed their bound
+
+Every table met the bound of 5% or 2 ps at the midpoint of every grid cell, so no cell was left out of a library.
 
 ## Leakage
 
-Leakage power per input state, summed over the supply ports.
+Leakage is the static power that every source of the deck delivers into the cell. The total counts the supply ports and the input drivers and is the value the Liberty carries. The input drivers' share is gate current, and a driver held at 0 V delivers no power whatever its current.
 
-| Cell | State | tt_0v31_25C_fresh (pW) | tt_1v20_25C_fresh (pW) |
-|---|---|---|---|
-| inv_4 | `!A` | 8.333 | 160.9 |
-| inv_4 | `A` | 24.11 | 216.4 |
-| nand3_1 | `!A&!B&!C` | 0.7640 | 66.67 |
-| nand3_1 | `!A&!B&C` | 0.9526 | 47.18 |
-| nand3_1 | `!A&B&!C` | 0.9511 | 43.35 |
-| nand3_1 | `!A&B&C` | 2.082 | 40.66 |
-| nand3_1 | `A&!B&!C` | 0.9310 | 46.75 |
-| nand3_1 | `A&!B&C` | 1.879 | 38.31 |
-| nand3_1 | `A&B&!C` | 1.817 | 37.94 |
-| nand3_1 | `A&B&C` | 18.08 | 162.3 |
+| Corner | Cell | State | Total (pW) | From the input drivers (pW) |
+|---|---|---|---|---|
+| tt_0v31_25C_fresh | inv_4 | `!A` | 8.333 | 0 |
+| tt_0v31_25C_fresh | inv_4 | `A` | 24.25 | 0.1481 |
+| tt_0v31_25C_fresh | nand3_1 | `!A&!B&!C` | 0.7640 | 0 |
+| tt_0v31_25C_fresh | nand3_1 | `!A&!B&C` | 0.9557 | 0.003104 |
+| tt_0v31_25C_fresh | nand3_1 | `!A&B&!C` | 0.9536 | 0.002451 |
+| tt_0v31_25C_fresh | nand3_1 | `!A&B&C` | 2.088 | 0.006216 |
+| tt_0v31_25C_fresh | nand3_1 | `A&!B&!C` | 0.9311 | 0.00007354 |
+| tt_0v31_25C_fresh | nand3_1 | `A&!B&C` | 1.882 | 0.003229 |
+| tt_0v31_25C_fresh | nand3_1 | `A&B&!C` | 1.817 | 0.0004250 |
+| tt_0v31_25C_fresh | nand3_1 | `A&B&C` | 18.19 | 0.1109 |
+| tt_1v20_25C_fresh | inv_4 | `!A` | 160.9 | 0 |
+| tt_1v20_25C_fresh | inv_4 | `A` | 320.1 | 103.7 |
+| tt_1v20_25C_fresh | nand3_1 | `!A&!B&!C` | 66.67 | 0 |
+| tt_1v20_25C_fresh | nand3_1 | `!A&!B&C` | 71.46 | 24.28 |
+| tt_1v20_25C_fresh | nand3_1 | `!A&B&!C` | 49.85 | 6.498 |
+| tt_1v20_25C_fresh | nand3_1 | `!A&B&C` | 89.21 | 48.55 |
+| tt_1v20_25C_fresh | nand3_1 | `A&!B&!C` | 46.75 | 0.001303 |
+| tt_1v20_25C_fresh | nand3_1 | `A&!B&C` | 62.59 | 24.28 |
+| tt_1v20_25C_fresh | nand3_1 | `A&B&!C` | 37.95 | 0.006014 |
+| tt_1v20_25C_fresh | nand3_1 | `A&B&C` | 238.6 | 76.30 |
 
 ## Input pin capacitance
 
@@ -38,8 +67,8 @@ Leakage power per input state, summed over the supply ports.
 |---|---|---|---|---|
 | tt_0v31_25C_fresh | inv_4 | A | 10.38 | 10.38 |
 | tt_0v31_25C_fresh | nand3_1 | A | 3.177 | 3.178 |
-| tt_0v31_25C_fresh | nand3_1 | B | 3.092 | 3.006 |
-| tt_0v31_25C_fresh | nand3_1 | C | 3.066 | 2.958 |
+| tt_0v31_25C_fresh | nand3_1 | B | 3.093 | 3.004 |
+| tt_0v31_25C_fresh | nand3_1 | C | 3.066 | 2.954 |
 | tt_1v20_25C_fresh | inv_4 | A | 12.66 | 12.66 |
 | tt_1v20_25C_fresh | nand3_1 | A | 3.749 | 3.749 |
 | tt_1v20_25C_fresh | nand3_1 | B | 3.694 | 3.601 |
@@ -51,15 +80,15 @@ The lowest and highest voltage any node of the cell reached in the transient run
 
 | Corner | Cell | Lowest (V) | Node | Highest (V) | Node |
 |---|---|---|---|---|---|
-| tt_0v31_25C_fresh | inv_4 | -0.1883 | `Y` | 0.4980 | `Y` |
-| tt_0v31_25C_fresh | nand3_1 | -0.08901 | `net2` | 0.3843 | `Y` |
-| tt_1v20_25C_fresh | inv_4 | -0.09431 | `Y` | 1.326 | `Y` |
-| tt_1v20_25C_fresh | nand3_1 | -0.1269 | `Y` | 1.348 | `Y` |
+| tt_0v31_25C_fresh | inv_4 | -0.1717 | `Y` | 0.4820 | `Y` |
+| tt_0v31_25C_fresh | nand3_1 | -0.08896 | `net2` | 0.3764 | `Y` |
+| tt_1v20_25C_fresh | inv_4 | -0.09309 | `Y` | 1.325 | `Y` |
+| tt_1v20_25C_fresh | nand3_1 | -0.1263 | `Y` | 1.348 | `Y` |
 
-Over the whole kit the nodes run from -0.1883 V (`Y` of inv_4 at tt_0v31_25C_fresh) to 1.348 V (`Y` of nand3_1 at tt_1v20_25C_fresh). The device tables of a later step take their span from the extremes at the low supplies.
+Over the whole kit the nodes run from -0.1717 V (`Y` of inv_4 at tt_0v31_25C_fresh) to 1.348 V (`Y` of nand3_1 at tt_1v20_25C_fresh). The device tables of a later step take their span from the extremes at the low supplies.
 
 ## Delay against load
 
-The figure shows, for every cell, output edge and corner, the delay against load at the first, middle and last grid slew. At each grid point it takes the slowest side state, as the Liberty does. Delay can be negative at large slews and small loads, so its axis is linear.
+The figure shows, for every cell, output edge and corner, the delay against load at the first, middle and last slew of each delay table's own grid. At each grid point it takes the slowest side state, as the Liberty does. Delay can be negative at large slews and small loads, so its axis is linear.
 
 ![Delay against load for ihp-sg13g2](ihp-sg13g2_delay.png)

@@ -6,31 +6,64 @@ We characterised inv_4 and nand3_1 of sky130_fd_sc_hd in ngspice at 2 corners, w
 
 ## Grids
 
-Each grid started with 7 slews and 7 loads and gained points where a midpoint run missed the bilinear table value. The measured points include those midpoint and probe runs, so they outnumber the grid points.
+Every table (timing group, output edge and quantity) carries its own index. At the shipped corner it starts from the kit's own index points of the cell. At a low supply it starts with 7 slews from a tenth of the cell's fastest output transition to its slowest output transition at the largest load, and 7 loads over the kit's load range of the cell. A table gains the midpoint of every cell whose second differences predict more than half the bound of 5% or 2 ps, one run at every cell midpoint then checks it, and a cell that still misses is probed at its edge midpoints. An axis holds at most 17 points.
 
-| Corner | Cell | Grid (slews x loads) | Slew range (ns) | Load range (fF) | Measured points | ngspice time (s) | Midpoint misses after the last round |
-|---|---|---|---|---|---|---|---|
-| tt_0v60_25C_fresh | inv_4 | 17 x 14 | 0.2175 to 42541 | 0.5000 to 500.0 | 1222 | 441.7 | 13 in round 4, grid at its 17-point limit |
-| tt_0v60_25C_fresh | nand3_1 | 17 x 17 | 2.080 to 169983 | 0.5000 to 500.0 | 4146 | 1085 | 10 in round 4, grid at its 17-point limit |
-| tt_1v80_25C_fresh | inv_4 | 10 x 13 | 0.01000 to 1.500 | 0.5000 to 563.1 | 542 | 242.3 | 0 in round 4 |
-| tt_1v80_25C_fresh | nand3_1 | 9 x 10 | 0.01000 to 1.500 | 0.5000 to 146.5 | 1092 | 342.3 | 0 in round 4 |
+The measured points include the check and probe runs. The ngspice CPU time is the operating system's count for every session of the cell and corner, model loading included. The fresh corners of a cell share their sessions, and a shared session counts once for each corner and books its CPU time to each in proportion to its transients.
+
+| Corner | Cell | Start slews (ns) | Start loads (fF) | Tables passed | Largest grid | Measured points | Transients | Sessions | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0v60_25C_fresh | inv_4 | 0.2175 to 4788 | 0.5000 to 563.1 | 3 of 4 | 17 x 12 | 910 | 223 | 8 | 124 |
+| tt_0v60_25C_fresh | nand3_1 | 2.080 to 5021 | 0.5000 to 146.5 | 12 of 12 | 13 x 10 | 1550 | 360 | 9 | 135 |
+| tt_1v80_25C_fresh | inv_4 | 0.01000 to 1.500 | 0.5000 to 563.1 | 4 of 4 | 13 x 17 | 649 | 131 | 5 | 73 |
+| tt_1v80_25C_fresh | nand3_1 | 0.01000 to 1.500 | 0.5000 to 146.5 | 12 of 12 | 12 x 12 | 1199 | 288 | 7 | 102 |
+
+Grid of each table, slews by loads:
+
+| Corner | Cell | Arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| tt_0v60_25C_fresh | inv_4 | A to Y | 11 x 8 | 13 x 11 | 16 x 12 | 17 x 12 |
+| tt_0v60_25C_fresh | nand3_1 | A to Y | 8 x 7 | 9 x 8 | 13 x 10 | 13 x 10 |
+| tt_0v60_25C_fresh | nand3_1 | B to Y | 8 x 7 | 9 x 7 | 13 x 10 | 13 x 9 |
+| tt_0v60_25C_fresh | nand3_1 | C to Y | 8 x 7 | 9 x 7 | 12 x 9 | 13 x 8 |
+| tt_1v80_25C_fresh | inv_4 | A to Y | 8 x 11 | 13 x 17 | 8 x 10 | 8 x 11 |
+| tt_1v80_25C_fresh | nand3_1 | A to Y | 8 x 10 | 12 x 12 | 8 x 8 | 8 x 7 |
+| tt_1v80_25C_fresh | nand3_1 | B to Y | 8 x 7 | 12 x 11 | 8 x 8 | 7 x 7 |
+| tt_1v80_25C_fresh | nand3_1 | C to Y | 8 x 7 | 11 x 10 | 8 x 8 | 7 x 7 |
+
+## Tables that missed their bound
+
+A table that still misses at the axis limit is not written, and its cell leaves that corner's library. Each such cell stands on signoff/pending with the worst miss below.
+
+| Corner | Cell | Table | Grid | Cells missing | Worst error (ps) | ngspice (ps) | At slew (ns) | At load (fF) |
+|---|---|---|---|---|---|---|---|---|
+| tt_0v60_25C_fresh | inv_4 | fall_transition of A to Y | 17 x 12 | 1 | 478.2 | 9427 | 49.60 | 8.096 |
 
 ## Leakage
 
-Leakage power per input state, summed over the supply ports.
+Leakage is the static power that every source of the deck delivers into the cell. The total counts the supply ports and the input drivers and is the value the Liberty carries. The input drivers' share is gate current, and a driver held at 0 V delivers no power whatever its current.
 
-| Cell | State | tt_0v60_25C_fresh (pW) | tt_1v80_25C_fresh (pW) |
-|---|---|---|---|
-| inv_4 | `!A` | 0.09457 | 0.9000 |
-| inv_4 | `A` | 0.02860 | 10.91 |
-| nand3_1 | `!A&!B&!C` | 0.01420 | 0.05932 |
-| nand3_1 | `!A&!B&C` | 0.01457 | 0.06212 |
-| nand3_1 | `!A&B&!C` | 0.01670 | 0.08106 |
-| nand3_1 | `!A&B&C` | 0.02364 | 0.2251 |
-| nand3_1 | `A&!B&!C` | 0.02609 | 0.1010 |
-| nand3_1 | `A&!B&C` | 0.03223 | 0.2169 |
-| nand3_1 | `A&B&!C` | 0.04400 | 0.2524 |
-| nand3_1 | `A&B&C` | 0.02145 | 8.184 |
+| Corner | Cell | State | Total (pW) | From the input drivers (pW) |
+|---|---|---|---|---|
+| tt_0v60_25C_fresh | inv_4 | `!A` | 0.09457 | 0 |
+| tt_0v60_25C_fresh | inv_4 | `A` | 0.02860 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `!A&!B&!C` | 0.01420 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `!A&!B&C` | 0.01457 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `!A&B&!C` | 0.01670 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `!A&B&C` | 0.02364 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `A&!B&!C` | 0.02609 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `A&!B&C` | 0.03223 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `A&B&!C` | 0.04400 | 0 |
+| tt_0v60_25C_fresh | nand3_1 | `A&B&C` | 0.02145 | 0 |
+| tt_1v80_25C_fresh | inv_4 | `!A` | 0.9000 | 0 |
+| tt_1v80_25C_fresh | inv_4 | `A` | 10.91 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `!A&!B&!C` | 0.05932 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `!A&!B&C` | 0.06212 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `!A&B&!C` | 0.08106 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `!A&B&C` | 0.2251 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `A&!B&!C` | 0.1010 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `A&!B&C` | 0.2169 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `A&B&!C` | 0.2524 | 0 |
+| tt_1v80_25C_fresh | nand3_1 | `A&B&C` | 8.184 | 0 |
 
 ## Input pin capacitance
 
@@ -38,8 +71,8 @@ Leakage power per input state, summed over the supply ports.
 |---|---|---|---|---|
 | tt_0v60_25C_fresh | inv_4 | A | 5.736 | 5.736 |
 | tt_0v60_25C_fresh | nand3_1 | A | 1.434 | 1.434 |
-| tt_0v60_25C_fresh | nand3_1 | B | 1.393 | 1.340 |
-| tt_0v60_25C_fresh | nand3_1 | C | 1.385 | 1.329 |
+| tt_0v60_25C_fresh | nand3_1 | B | 1.393 | 1.338 |
+| tt_0v60_25C_fresh | nand3_1 | C | 1.385 | 1.327 |
 | tt_1v80_25C_fresh | inv_4 | A | 8.226 | 8.226 |
 | tt_1v80_25C_fresh | nand3_1 | A | 2.056 | 2.056 |
 | tt_1v80_25C_fresh | nand3_1 | B | 2.030 | 1.992 |
@@ -53,13 +86,13 @@ The lowest and highest voltage any node of the cell reached in the transient run
 |---|---|---|---|---|---|
 | tt_0v60_25C_fresh | inv_4 | -0.2540 | `Y` | 0.8792 | `Y` |
 | tt_0v60_25C_fresh | nand3_1 | -0.1378 | `a_193_47#` | 0.7146 | `Y` |
-| tt_1v80_25C_fresh | inv_4 | -0.3309 | `Y` | 2.210 | `Y` |
+| tt_1v80_25C_fresh | inv_4 | -0.3298 | `Y` | 2.206 | `Y` |
 | tt_1v80_25C_fresh | nand3_1 | -0.3461 | `Y` | 2.203 | `Y` |
 
-Over the whole kit the nodes run from -0.3461 V (`Y` of nand3_1 at tt_1v80_25C_fresh) to 2.210 V (`Y` of inv_4 at tt_1v80_25C_fresh). The device tables of a later step take their span from the extremes at the low supplies.
+Over the whole kit the nodes run from -0.3461 V (`Y` of nand3_1 at tt_1v80_25C_fresh) to 2.206 V (`Y` of inv_4 at tt_1v80_25C_fresh). The device tables of a later step take their span from the extremes at the low supplies.
 
 ## Delay against load
 
-The figure shows, for every cell, output edge and corner, the delay against load at the first, middle and last grid slew. At each grid point it takes the slowest side state, as the Liberty does. Delay can be negative at large slews and small loads, so its axis is linear.
+The figure shows, for every cell, output edge and corner, the delay against load at the first, middle and last slew of each delay table's own grid. At each grid point it takes the slowest side state, as the Liberty does. Delay can be negative at large slews and small loads, so its axis is linear.
 
 ![Delay against load for sky130](sky130_delay.png)
