@@ -1,12 +1,10 @@
 import pytest
 
-from fadeage import corner as corner_module, spice
-from fadeage.cell import LeakageState, read_cell
-from fadeage.corner import CharacterisationError, Corner, netlist_path
-from fadeage.kit import load_kit
+from fadeage import spice
+from fadeage.cell import LeakageState
+from fadeage.corner import CharacterisationError, netlist_path
 from fadeage.leakage import state_leakage
 from fadeage.statics import simulate_statics
-from fadeage.netlist import write_cell_netlist
 
 KIT = "ihp-sg13g2"
 VDD = 1.20
@@ -45,14 +43,8 @@ def test_missing_value_names_the_deck(tmp_path, missing):
 # Second simulation over every source
 
 @pytest.fixture
-def inverter(tmp_path, monkeypatch):
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
-    kit = load_kit(KIT)
-    cell = read_cell(kit, "inv_4")
-    corner = Corner(KIT, VDD, TEMP)
-    write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
-    return kit, cell, corner
+def inverter(cell_netlist):
+    return cell_netlist(KIT, "inv_4", VDD, TEMP)
 
 
 def shown_sources(log):

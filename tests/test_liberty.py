@@ -10,7 +10,6 @@ from fadeage.kit import KitError, load_kit
 from fadeage.lef import LefError, cell_area
 from fadeage.liberty import (
     CellData,
-    Header,
     LibertyError,
     LibraryData,
     PinData,

@@ -1,13 +1,9 @@
 import numpy as np
 import pytest
 
-from fadeage import arcs, corner as corner_module, spice
-from fadeage.cell import read_cell
+from fadeage import arcs, spice
 from fadeage.corner import Corner, netlist_path
 from fadeage.statics import simulate_leakage, simulate_pin_capacitance
-from fadeage.kit import load_kit
-from fadeage.netlist import write_cell_netlist
-from fadeage.raw import read_raw
 
 KIT = "ihp-sg13g2"
 VDD = 0.31
@@ -15,14 +11,8 @@ TEMP = 25
 
 
 @pytest.fixture
-def inverter(tmp_path, monkeypatch):
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
-    kit = load_kit(KIT)
-    cell = read_cell(kit, "inv_4")
-    corner = Corner(KIT, VDD, TEMP)
-    write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
-    return kit, cell, corner
+def inverter(cell_netlist):
+    return cell_netlist(KIT, "inv_4", VDD, TEMP)
 
 
 def device_level_leakage(kit, cell, inputs):

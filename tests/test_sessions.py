@@ -1,9 +1,7 @@
 import pytest
 
-from fadeage import arcs, characterise, corner as corner_module, spice
-from fadeage.cell import read_cell
+from fadeage import arcs, characterise, spice
 from fadeage.corner import Corner, netlist_path
-from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 
 # A run of the first CI build that ngspice 45 aborts with a timestep too small at 2.00146 ns, long
@@ -16,14 +14,9 @@ STEP = 1.17014687e-11
 
 
 @pytest.fixture
-def nand3(tmp_path, monkeypatch):
+def nand3(cell_netlist, monkeypatch):
     monkeypatch.setattr(arcs, "TAIL_STEPS", 200)
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
-    kit = load_kit("sky130")
-    cell = read_cell(kit, "nand3_1")
-    corner = Corner("sky130", 1.8, 25)
-    write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
+    _, cell, corner = cell_netlist("sky130", "nand3_1", 1.8)
     edge = next(item for item in arcs.edges_of(cell) if item.pin == "A" and item.output_edge == "rise")
     return corner, edge
 
@@ -61,15 +54,10 @@ def test_an_abort_that_ngspice_did_not_report_fails(nand3, monkeypatch):
 
 
 @pytest.fixture
-def inverter(tmp_path, monkeypatch):
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
-    kit = load_kit("ihp-sg13g2")
-    cell = read_cell(kit, "inv_4")
-    corners = [Corner("ihp-sg13g2", vdd, 25) for vdd in (1.2, 0.31)]
-    for corner in corners:
-        write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
-    return kit, cell, corners
+def inverter(cell_netlist):
+    kit, cell, shipped = cell_netlist("ihp-sg13g2", "inv_4", 1.2)
+    _, _, low = cell_netlist("ihp-sg13g2", "inv_4", 0.31)
+    return kit, cell, [shipped, low]
 
 
 @pytest.mark.ngspice

@@ -77,9 +77,9 @@ The main job characterises the default cells of both kits, writes their Liberty 
 
     make all
 
-On this machine, limited to two cores with `taskset -c 0,1`, the characterisation took 8.5 min of wall time
-and 16 min of CPU time (`taskset -c 0,1 python -m fadeage run` at commit c8e7378), and signoff took under half a minute for both
-kits. The build folder then holds about 30 MB, most of it the decks and logs of the ngspice runs.
+On this machine, limited to two cores with `taskset -c 0,1`, the characterisation took 7.5 min of wall time
+and 14 min of ngspice CPU time, and signoff 25 s for both kits (`.ci/run` on a clean clone of commit
+36232df). The build folder then holds about 30 MB, most of it the decks and logs of the ngspice runs.
 
 When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
 left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out`. Signoff fails on a missing cell
