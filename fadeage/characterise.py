@@ -25,9 +25,6 @@ STOP_FACTOR = 3.0
 # A first guess only: a pilot that has not crossed is run again with four times the stop.
 PILOT_STOP = {"shipped": 1e-6, "low": 1e-3}
 
-__all__ = ["Corner", "CellPlan", "characterise"]
-
-
 def table_name(group, output_edge, quantity):
     return f"g{group}_{output_edge}_{quantity}"
 
@@ -176,7 +173,7 @@ def session_key(plan):
     return (plan.kit, plan.cell, plan.corner.temp, body)
 
 
-def execute(work, label, executor, extra=(), log=print):
+def execute(work, label, executor, extra=()):
     """Run every plan's runs, rerunning incomplete ones with four times the stop time.
 
     extra holds (plan, function, arguments) tasks that share the first pass. Returns the measured
@@ -256,7 +253,7 @@ def store(plan, measured):
 
 # the grids
 
-def start_grids(plan, thresholds):
+def start_grids(plan):
     """The kit's own index at the shipped corner; at a low supply the kit's load range and a slew
     axis from a tenth of the fastest output transition to the slowest one at the largest load."""
     kit = load_kit(plan.kit)
@@ -328,7 +325,7 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
                 plans.append(CellPlan(corner.kit, corner, short, edges_of(cell)))
         thresholds = {plan.kit: thresholds_of(load_kit(plan.kit)) for plan in plans}
         for plan in plans:
-            start_grids(plan, thresholds[plan.kit])
+            start_grids(plan)
 
         # pilot at the fastest kit slew
         pilot_runs = []

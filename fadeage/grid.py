@@ -156,13 +156,14 @@ def subdivision(low, high, count, weight):
     """The points that halve [low, high] count times, each weighted by the error it removes.
 
     The midpoint weighs weight, the quarter points weight / 4, and so on, so that an axis limit
-    keeps the coarse points first.
+    keeps the coarse points first. The midpoint is (low + high) / 2 to the last bit, as the check
+    and the probes place it, so that a point already run there is not run again a hair away.
     """
     points = {}
     for level in range(1, count + 1):
         parts = 2**level
         for k in range(1, parts, 2):
-            points[low + (high - low) * k / parts] = weight / 4 ** (level - 1)
+            points[(low * (parts - k) + high * k) / parts] = weight / 4 ** (level - 1)
     return points
 
 

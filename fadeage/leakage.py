@@ -51,6 +51,6 @@ def state_leakage(printed, number, state, levels, vdd, deck):
             "supply_power": supply_power, "input_power": input_power}
 
 
-def measure_leakage(log, cell, states, levels, vdd, deck):
+def measure_leakage(log, states, levels, vdd, deck):
     printed = spice.printed_values(log)
     return [state_leakage(printed, number, state, levels, vdd, deck) for number, state in enumerate(states)]

@@ -9,6 +9,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from fadeage.characterise import GRID_POINTS
+from fadeage.grid import GridError
+from fadeage.library import LibraryError, point_lookup, slowest_tables
 from fadeage.refine import AXIS_LIMIT
 from fadeage.kit import ROOT, KitError, load_kit
 
@@ -22,7 +24,7 @@ LIBERTY_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
 EDGE_KEYS = ("group", "output_edge", "state", "pin", "output", "key")
 LEAKAGE_KEYS = ("when", "power", "input_power")
 CAPACITANCE_KEYS = ("rise", "fall")
-POINT_KEYS = ("slew", "load", "delay", "transition", "edge")
+POINT_KEYS = ("slew", "load", "delay", "transition", "energy", "edge")
 
 
 SLEW_STYLES = (("first", "-"), ("middle", "--"), ("last", ":"))
@@ -140,10 +142,7 @@ def slowest_delays(record, path):
     Returns a dict keyed by (group, output_edge) of (pin, output, slews, loads, delay table) with
     slews along the first axis. Check and probe runs off the grid are left out.
     """
-    lookup = {}
-    for point in record["points"]:
-        lookup[(point["edge"], point["slew"], point["load"])] = point["delay"]
-
+    lookup = point_lookup(record)
     tables = {}
     for table in record["tables"]:
         if table["quantity"] != "delay":
@@ -152,16 +151,11 @@ def slowest_delays(record, path):
         states = [edge for edge in record["edges"] if edge["group"] == group and edge["output_edge"] == output_edge]
         if not states:
             raise ReportError(f"{path}: table {table['name']} has no side state among the edges")
-        slews, loads = table["slews"], table["loads"]
-        delay = np.empty((len(slews), len(loads)))
-        for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                found = [lookup.get((edge["key"], slew, load)) for edge in states]
-                if any(value is None for value in found):
-                    raise ReportError(f"{path}: table {table['name']} lacks the grid point "
-                                      f"{slew:.4g} s, {load:.4g} F")
-                delay[i, j] = max(found)
-        tables[(group, output_edge)] = (states[0]["pin"], states[0]["output"], slews, loads, delay)
+        try:
+            delay, _, _ = slowest_tables(record, lookup, states, table["slews"], table["loads"])
+        except (LibraryError, GridError) as error:
+            raise ReportError(f"{path}: table {table['name']}: {error}") from None
+        tables[(group, output_edge)] = (states[0]["pin"], states[0]["output"], table["slews"], table["loads"], delay)
     return tables
 
 

@@ -34,7 +34,7 @@ def simulate_statics(kit_name, corner, cell_short, capacitance=None):
     expects = [f"cap{number}.raw" for number in range(len(plan))]
     result = spice.run_job(spice.Job(name, kit_name, deck, expects))
 
-    leakage = measure_leakage(result.log, cell, states, levels, corner.vdd, result.folder / "deck.sp")
+    leakage = measure_leakage(result.log, states, levels, corner.vdd, result.folder / "deck.sp")
     measured, extremes = measure_capacitance(result.folder, cell, corner.vdd, plan) if capacitance else ({}, {})
     for number in range(len(plan)):
         (result.folder / f"cap{number}.raw").unlink()

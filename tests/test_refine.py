@@ -132,6 +132,15 @@ def test_halvings_refuse_a_ratio_that_cannot_be_judged(ratio):
         grid.halvings(ratio, 0.5)
 
 
+def test_a_subdivision_midpoint_is_the_checked_centre_to_the_last_bit():
+    # here low + (high - low) / 2 falls one bit away from (low + high) / 2
+    low, high = 2.18e-10, 1.15e-09
+    assert low + (high - low) / 2 != (low + high) / 2
+    points = grid.subdivision(low, high, 2, 1.0)
+    assert (low + high) / 2 in points
+    assert refine.centre((low, high, 1.0, 3.0))[0] in points
+
+
 def test_a_subdivision_weighs_its_coarse_points_first():
     assert grid.subdivision(0.0, 8.0, 2, 1.0) == {4.0: 1.0, 2.0: 0.25, 6.0: 0.25}
     assert grid.subdivision(1.0, 3.0, 0, 1.0) == {}

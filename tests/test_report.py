@@ -178,7 +178,7 @@ def test_missing_grid_point_fails(tmp_path):
     record = make_record("tt_1v80_25C_fresh", 1.8)
     record["points"] = [point for point in record["points"]
                         if not (point["edge"] == "g0_rise_s1" and point["slew"] == SLEWS[1])]
-    with pytest.raises(ReportError, match="nand3_1.json: table g0_rise_delay lacks the grid point"):
+    with pytest.raises(ReportError, match="nand3_1.json: table g0_rise_delay: nand3_1 g0_rise_s1 lacks the point"):
         report.slowest_delays(record, tmp_path / "nand3_1.json")
 
 
