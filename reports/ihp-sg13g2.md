@@ -12,10 +12,10 @@ The measured points include the check and probe runs. The ngspice CPU time is th
 
 | Corner | Cell | Start slews (ns) | Start loads (fF) | Tables passed | Largest grid | Measured points | Transients | Sessions | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0v31_25C_fresh | inv_4 | 0.5385 to 2742 | 1.000 to 1200 | 4 of 4 | 17 x 14 | 1135 | 258 | 44 | 58 |
-| tt_0v31_25C_fresh | nand3_1 | 1.710 to 9723 | 1.000 to 300.0 | 12 of 12 | 17 x 12 | 2175 | 472 | 77 | 272 |
-| tt_1v20_25C_fresh | inv_4 | 0.01860 to 2.507 | 1.000 to 1200 | 4 of 4 | 9 x 12 | 510 | 161 | 47 | 37 |
-| tt_1v20_25C_fresh | nand3_1 | 0.01860 to 2.507 | 1.000 to 300.0 | 12 of 12 | 9 x 9 | 908 | 255 | 78 | 154 |
+| tt_0v31_25C_fresh | inv_4 | 0.5385 to 2742 | 1.000 to 1200 | 4 of 4 | 17 x 14 | 1147 | 258 | 44 | 63 |
+| tt_0v31_25C_fresh | nand3_1 | 1.710 to 9723 | 1.000 to 300.0 | 12 of 12 | 17 x 12 | 2183 | 471 | 73 | 319 |
+| tt_1v20_25C_fresh | inv_4 | 0.01860 to 2.507 | 1.000 to 1200 | 4 of 4 | 9 x 12 | 459 | 150 | 46 | 36 |
+| tt_1v20_25C_fresh | nand3_1 | 0.01860 to 2.507 | 1.000 to 300.0 | 12 of 12 | 9 x 9 | 853 | 227 | 74 | 161 |
 
 Grid of each table, slews by loads:
 

@@ -12,10 +12,10 @@ The measured points include the check and probe runs. The ngspice CPU time is th
 
 | Corner | Cell | Start slews (ns) | Start loads (fF) | Tables passed | Largest grid | Measured points | Transients | Sessions | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0v60_25C_fresh | inv_4 | 0.2175 to 4788 | 0.5000 to 563.1 | 3 of 4 | 17 x 12 | 910 | 223 | 8 | 124 |
-| tt_0v60_25C_fresh | nand3_1 | 2.080 to 5021 | 0.5000 to 146.5 | 12 of 12 | 13 x 10 | 1550 | 360 | 9 | 135 |
-| tt_1v80_25C_fresh | inv_4 | 0.01000 to 1.500 | 0.5000 to 563.1 | 4 of 4 | 13 x 17 | 649 | 131 | 5 | 73 |
-| tt_1v80_25C_fresh | nand3_1 | 0.01000 to 1.500 | 0.5000 to 146.5 | 12 of 12 | 12 x 12 | 1199 | 288 | 7 | 102 |
+| tt_0v60_25C_fresh | inv_4 | 0.2175 to 4788 | 0.5000 to 563.1 | 3 of 4 | 17 x 12 | 909 | 222 | 8 | 131 |
+| tt_0v60_25C_fresh | nand3_1 | 2.080 to 5021 | 0.5000 to 146.5 | 12 of 12 | 13 x 10 | 1550 | 360 | 9 | 151 |
+| tt_1v80_25C_fresh | inv_4 | 0.01000 to 1.500 | 0.5000 to 563.1 | 4 of 4 | 13 x 17 | 640 | 129 | 5 | 77 |
+| tt_1v80_25C_fresh | nand3_1 | 0.01000 to 1.500 | 0.5000 to 146.5 | 12 of 12 | 12 x 12 | 1180 | 281 | 7 | 113 |
 
 Grid of each table, slews by loads:
 
