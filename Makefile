@@ -1,12 +1,31 @@
 # fadeage: characterisation, Liberty and sign-off
 
+SHELL := /bin/bash
 PYTHON ?= .venv/bin/python
 KITS ?= sky130 ihp-sg13g2
-CONFIGS = signoff/fadeage-sky130.toml signoff/fadeage-ihp-sg13g2.toml
+CI_CONFIGS = signoff/fadeage-sky130.toml signoff/fadeage-ihp-sg13g2.toml
+FULL_CONFIGS = signoff/fadeage-sky130-full.toml signoff/fadeage-ihp-sg13g2-full.toml
+CONFIGS ?= $(CI_CONFIGS)
+SCHEDULER ?=
+SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: all venv run liberty report test unit signoff pending samples clean
+.PHONY: all venv run full liberty report test unit signoff signoff-full mapping mapping-full pending samples clean
 
-all: run report signoff
+# the main job: the full scope, its mapping, its reports and both full sign-off runs, each part timed.
+# Every part after the characterisation runs even when an earlier one failed, and make fails at the end.
+all: venv
+	@mkdir -p build/full; rm -f build/full/parts.txt; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory full || exit 1; \
+	echo "part full: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
+	failed=""; \
+	for part in mapping-full report signoff-full; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$part || failed="$$failed $$part"; \
+	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	if [ -n "$$failed" ]; then echo "make all: failed parts:$$failed"; exit 1; fi
 
 venv: .venv/.installed
 
@@ -16,41 +35,60 @@ venv: .venv/.installed
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-# characterise the default cells of both kits and write Liberty
+# the ci sample of both kits, into build/liberty
 run: venv
-	$(PYTHON) -m fadeage run --kits $(KITS)
+	$(PYTHON) -m fadeage run --scope ci --kits $(KITS) $(SCHEDULER_OPTION)
+
+# every cell of both kits, into build/full/liberty
+full: venv
+	$(PYTHON) -m fadeage run --scope full --kits $(KITS) $(SCHEDULER_OPTION)
 
 liberty: venv
-	$(PYTHON) -m fadeage liberty --kits $(KITS)
+	$(PYTHON) -m fadeage liberty --scope ci --kits $(KITS)
 
-# reports/KIT.md and its figures from the last build
+# reports/KIT.md and its figures from the full scope's last build
 report: venv
-	$(PYTHON) -m fadeage.report --build build --out reports
+	$(PYTHON) -m fadeage.report --build build/full --out reports
 
 unit: venv
 	$(PYTHON) -m pytest -q
 
+# every configuration is run, and a failure is reported once all have run
 signoff:
-	@mkdir -p build; for config in $(CONFIGS); do \
+	@mkdir -p build; failed=""; \
+	for config in $(CONFIGS); do \
+	    out=build/signoff-$$(basename $$config .toml).out; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).out || exit 1; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
-	done
+	    signoff run $$config 2>&1 | tee $$out; code=$${PIPESTATUS[0]}; \
+	    if [ $$code -ne 0 ] || ! tail -n 1 $$out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; then \
+	        failed="$$failed $$config"; \
+	    fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed for:$$failed"; exit 1; fi
+
+signoff-full:
+	@$(MAKE) --no-print-directory signoff CONFIGS="$(FULL_CONFIGS)"
+
+mapping: venv
+	$(PYTHON) -m fadeage.mapping build/liberty/*/*.lib --out build/mapping
+
+mapping-full: venv
+	$(PYTHON) -m fadeage.mapping build/full/liberty/*/*.lib --out build/full/mapping
 
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: build, unit tests, both sign-off runs, and the pending list, each part timed
+# the test command: the ci sample, unit tests, mapping and both ci sign-off runs, each part timed
 test: venv
 	@mkdir -p build; set -e; \
-	for part in run unit signoff; do \
+	for part in run unit mapping signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \
 	done; \
 	$(MAKE) --no-print-directory pending
 
-# refresh the committed Liberty samples from the last build
+# refresh the committed Liberty samples from the last ci build
 samples:
 	cp build/liberty/sky130/*.lib build/liberty/ihp-sg13g2/*.lib liberty/
 

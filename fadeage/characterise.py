@@ -29,12 +29,12 @@ def table_name(group, output_edge, quantity):
     return f"g{group}_{output_edge}_{quantity}"
 
 
-def slowest_state(points):
-    """Index of the point of largest delay; a tie goes to the lower state number."""
-    delays = [point["delay"] for point in points]
-    if not delays or not all(math.isfinite(delay) for delay in delays):
-        raise CharacterisationError(f"side state delays {delays} cannot be compared")
-    return int(np.argmax(delays))
+def worst_value(points, quantity):
+    """The largest value of a quantity over the side states of one point, as the library writes it."""
+    values = [point[quantity] for point in points]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise CharacterisationError(f"side state values {values} of {quantity} cannot be compared")
+    return max(values)
 
 
 @dataclass
@@ -70,7 +70,7 @@ class CellPlan:
         return sorted({(edge.group, edge.output_edge) for edge in self.edges})
 
     def value(self, group, output_edge, quantity):
-        """value(slew, load): the quantity of the slowest side state at a measured point."""
+        """value(slew, load): the largest value of the quantity over the side states at a measured point."""
         states = self.states(group, output_edge)
 
         def lookup(slew, load):
@@ -81,7 +81,7 @@ class CellPlan:
                     raise CharacterisationError(f"{self.cell} {edge_text(edge)} has no run at slew {slew:.4g} s, "
                                                 f"load {load:.4g} F at {self.corner.name}")
                 measured.append(point)
-            return measured[slowest_state(measured)][quantity]
+            return worst_value(measured, quantity)
         return lookup
 
     def supply_leakage(self):
@@ -195,7 +195,7 @@ def execute(work, label, executor, extra=()):
         grouped = [(owners[runs[0].owner], runs) for runs in groups.values()]
         for (first, runs), count in zip(grouped, session_counts(grouped, workers) if grouped else []):
             for part, session in enumerate(deal(runs, count)):
-                name = f"{first.kit}_{first.cell}_{label}{attempt}_{part}"
+                name = f"{first.corner.run_prefix}{first.kit}_{first.cell}_{label}{attempt}_{part}"
                 tasks.append((simulate_runs, (first.kit, first.corner, first.cell, session, name)))
                 kinds.append(session)
 
@@ -307,10 +307,11 @@ def advance(plan):
                 raise CharacterisationError(f"{plan.label} {table.name} is in {table.phase} after the last round")
 
 
-def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
+def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, origin=None):
     """Characterise cells at every corner, all corners sharing each stage of the pool.
 
-    Returns one plan per corner and cell with every measured point, also saved as JSON.
+    Returns one plan per corner and cell with every measured point, also saved as JSON with the
+    run (command and commit) that made it.
     """
     own = executor is None
     executor = executor or spice.make_executor()
@@ -375,7 +376,7 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr):
                               f"{plan.cpu_seconds:.0f} s of ngspice CPU time; "
                               + (f"tables missing the bound: {', '.join(missed)}" if missed else "every table met the bound"))
             log(f"{plan.label}: {plan.notes[-1]}")
-            save(plan)
+            save(plan, origin)
         return plans
     finally:
         if own:
@@ -394,7 +395,7 @@ def fmt(values):
     return "[" + ", ".join(f"{value:.3g}" for value in values) + "]"
 
 
-def save(plan):
+def save(plan, origin=None):
     folder = results_folder(plan.corner)
     folder.mkdir(parents=True, exist_ok=True)
     leakage = plan.supply_leakage()
@@ -409,7 +410,8 @@ def save(plan):
         tables.append(dict(table.to_json(), group=int(group[1:]), output_edge=output_edge, quantity=quantity))
     record = {
         "kit": plan.kit, "corner": plan.corner.name, "vdd": plan.corner.vdd, "temp": plan.corner.temp,
-        "cell": plan.cell, "start_slews": plan.start_slews, "start_loads": plan.start_loads,
+        "cell": plan.cell, "scope": plan.corner.scope, "run": origin or {},
+        "start_slews": plan.start_slews, "start_loads": plan.start_loads,
         "edges": [dict(asdict(edge), key=edge.key) for edge in plan.edges], "tables": tables,
         "leakage": plan.leakage, "capacitance": plan.capacitance,
         "extremes": {name: list(value) for name, value in sorted(plan.extremes.items())},

@@ -1,49 +1,55 @@
 import argparse
+import shlex
 import sys
 import time
 
 from fadeage import spice
 from fadeage.cell import compare_with_verilog, read_cell
 from fadeage.characterise import characterise
-from fadeage.corner import Corner
 from fadeage.kit import KitError, kit_names, load_kit
 from fadeage.library import write_corner
-
-FIRST_CELLS = ("inv_4", "nand3_1")
-
-
-def corners_of(kit, which):
-    corners = []
-    if "shipped" in which:
-        corners.append(Corner(kit.name, kit.shipped_vdd, kit.shipped_temp))
-    if "low" in which:
-        for vdd in kit.raw.get("supplies", {}).get("low", []):
-            corners.append(Corner(kit.name, float(vdd), kit.shipped_temp))
-    return corners
+from fadeage.scope import SCOPES, corners_of, scope_cells, source_commit
 
 
-def command_run(arguments):
-    command = "fadeage run " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "fadeage run"
+def command_text(arguments):
+    return " ".join(["fadeage", *(shlex.quote(item) for item in arguments)])
+
+
+def chosen_scope(arguments):
+    """The scope of a run: --cells makes a run of chosen cells, written apart from both scopes."""
+    if arguments.cells and arguments.scope:
+        raise KitError("give either --scope or --cells, not both")
+    return "cells" if arguments.cells else (arguments.scope or "ci")
+
+
+def command_run(arguments, command):
+    scope = chosen_scope(arguments)
     kits = [load_kit(name) for name in arguments.kits]
-    for kit in kits:
-        unknown = [cell for cell in arguments.cells if cell not in kit.cells]
-        if unknown:
-            raise KitError(f"kit {kit.name} has no cell {', '.join(unknown)} among {', '.join(kit.cells)}")
+    cells = {kit.name: scope_cells(scope, kit, arguments.cells) for kit in kits}
 
     # function against the kit's Verilog
     for kit in kits:
-        for short in arguments.cells:
+        for short in cells[kit.name]:
             compare_with_verilog(read_cell(kit, short), kit)
-        print(f"{kit.name}: switch-level function matches the kit Verilog for {', '.join(arguments.cells)}")
+        print(f"{kit.name}: switch-level function matches the kit Verilog for {', '.join(cells[kit.name])}")
+
+    # every corner of both kits shares each stage of the pool
+    corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners, scope)]
+    for kit in kits:
+        print(f"{kit.name}: {scope} scope, {len(cells[kit.name])} cells at "
+              f"{', '.join(corner.name for corner in corners if corner.kit == kit.name)}")
+    short_names = {tuple(names) for names in cells.values()}
+    if len(short_names) != 1:
+        raise KitError(f"the kits' cells differ in this scope: {cells}")
 
     executor = spice.make_executor(arguments.scheduler)
     started = time.monotonic()
+    origin = {"command": command, "commit": source_commit()}
     try:
-        corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners)]
-        characterise(corners, arguments.cells, executor)
+        characterise(corners, list(short_names.pop()), executor, origin=origin)
         left_out = []
         for corner in corners:
-            path, missed = write_corner(corner, arguments.cells, command)
+            path, missed = write_corner(corner, cells[corner.kit], command)
             left_out += missed
             print(f"wrote {path} after {(time.monotonic() - started) / 60:.1f} min")
     finally:
@@ -60,13 +66,14 @@ def report_left_out(left_out):
         print(f"  {item.row()}")
 
 
-def command_liberty(arguments):
-    command = "fadeage liberty " + " ".join(sys.argv[2:])
+def command_liberty(arguments, command):
+    scope = chosen_scope(arguments)
     for name in arguments.kits:
         kit = load_kit(name)
+        cells = scope_cells(scope, kit, arguments.cells)
         left_out = []
-        for corner in corners_of(kit, arguments.corners):
-            path, missed = write_corner(corner, arguments.cells, command)
+        for corner in corners_of(kit, arguments.corners, scope):
+            path, missed = write_corner(corner, cells, command)
             left_out += missed
             print(f"wrote {path}")
         report_left_out(left_out)
@@ -80,7 +87,11 @@ def parser():
                            ("liberty", "write Liberty from the stored characterisation")):
         sub = commands.add_parser(name, help=helptext)
         sub.add_argument("--kits", nargs="+", default=kit_names(), metavar="KIT")
-        sub.add_argument("--cells", nargs="+", default=list(FIRST_CELLS), metavar="CELL")
+        sub.add_argument("--scope", choices=SCOPES,
+                         help="ci: the fixed sample in build/; full: every cell in build/full/ (default ci)")
+        sub.add_argument("--cells", nargs="+", default=[], metavar="CELL",
+                         help="chosen cells instead of a scope, written under build/cells/ with their names "
+                              "in the library's")
         sub.add_argument("--corners", nargs="+", default=["shipped", "low"], choices=["shipped", "low"])
         if name == "run":
             sub.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
@@ -88,11 +99,13 @@ def parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser().parse_args(argv)
+    command = command_text(argv)
     try:
         if arguments.command == "run":
-            return command_run(arguments)
-        return command_liberty(arguments)
+            return command_run(arguments, command)
+        return command_liberty(arguments, command)
     except (KitError, RuntimeError, ValueError) as error:
         print(f"fadeage: {error}", file=sys.stderr)
         return 1

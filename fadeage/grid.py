@@ -210,10 +210,13 @@ def choose_points(index, wanted, limit):
 
 
 def slowest_side_state(delays, transitions):
-    """Pointwise, the side state with the largest delay and that same state's transition.
+    """Pointwise, the largest delay and the largest transition over the side states.
 
-    Returns the delay table, the transition table and the chosen state per point. A tie goes to
-    the lower state number.
+    Returns the delay table, the transition table and the state of the largest delay per point (a
+    tie goes to the lower state number). The transition is the largest of all states and not that
+    of the slowest state: two states of a21oi_1's B1 arc differ by under 1 ps in delay and by a
+    quarter in fall transition, so the slowest state's transition jumps between them from point
+    to point and no grid can hold it within the bound.
     """
     if len(delays) == 0 or len(delays) != len(transitions):
         raise GridError(f"{len(delays)} delay tables and {len(transitions)} transition tables")
@@ -227,6 +230,4 @@ def slowest_side_state(delays, transitions):
         raise GridError("a side state table holds non-finite values")
 
     state = np.argmax(delays, axis=0)
-    delay = np.take_along_axis(delays, state[None], axis=0)[0]
-    transition = np.take_along_axis(transitions, state[None], axis=0)[0]
-    return delay, transition, state
+    return delays.max(axis=0), transitions.max(axis=0), state

@@ -81,8 +81,11 @@ def load_kit(name, check_files=True):
     path = KIT_DIR / f"{name}.toml"
     if name not in kit_names():
         raise KitError(f"unknown kit '{name}'; the kits are {', '.join(kit_names())}")
-    with open(path, "rb") as handle:
-        raw = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            raw = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path} does not parse as TOML: {error}") from None
 
     try:
         kit = Kit(

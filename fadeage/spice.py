@@ -5,11 +5,12 @@ import string
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, Future, InvalidStateError, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from fadeage.kit import ROOT, load_kit, pdk_root
+from fadeage.progress import HEARTBEAT_SECONDS, Progress
 
 DECK_DIR = Path(__file__).resolve().parent / "decks"
 RUN_DIR = ROOT / "build" / "runs"
@@ -198,37 +199,118 @@ def workers():
     return os.cpu_count() or 1
 
 
-def make_executor(scheduler=None):
-    if scheduler:
+# A scheduler on our own network answers well within a second. Dask's default of 30 s would only
+# delay the message when the address is wrong. The same time bounds the wait for a first worker.
+CONNECT_SECONDS = 15
+
+
+class DaskExecutor:
+    """The executor of a Dask client, which closes the client when it shuts down."""
+
+    def __init__(self, client, address):
+        self.client = client
+        self.address = address
+
+        # Dask gives identical calls one key and runs them once, so a job run again would not run.
+        self.executor = client.get_executor(pure=False)
+
+    def submit(self, function, *arguments, **keywords):
+        sent = self.executor.submit(function, *arguments, **keywords)
+        answer = Future()
+        answer.add_done_callback(lambda _: self.cancel(answer, sent))
+        sent.add_done_callback(lambda _: self.settle(answer, sent))
+        return answer
+
+    @staticmethod
+    def cancel(answer, sent):
+        if answer.cancelled():
+            sent.cancel()
+
+    def settle(self, answer, sent):
+        # Dask cancels every job when it loses the scheduler, and the CancelledError of such a job
+        # would escape run_all's count of failures, so the job fails with a SpiceError instead.
         try:
-            from distributed import Client
-        except ImportError:
-            raise SpiceError("a Dask scheduler was given but the package 'distributed' is not installed") from None
-        return Client(scheduler).get_executor()
+            if sent.cancelled():
+                answer.set_exception(SpiceError(f"the Dask scheduler at {self.address} was lost "
+                                                f"with jobs still to run"))
+            elif sent.exception() is not None:
+                answer.set_exception(sent.exception())
+            else:
+                answer.set_result(sent.result())
+        except InvalidStateError:
+            pass
+
+    def shutdown(self, wait=True, cancel_futures=False):
+        try:
+            self.executor.shutdown(wait=wait and not cancel_futures)
+        finally:
+            self.client.close()
+
+
+def check_scheduler_address(address):
+    from distributed.comm.addressing import get_address_host_port
+
+    try:
+        _, port = get_address_host_port(address)
+    except ValueError as error:
+        raise SpiceError(f"'{address}' is not a Dask scheduler address like tcp://HOST:8786 ({error})") from None
+    if not 0 < port < 65536:
+        raise SpiceError(f"'{address}' is not a Dask scheduler address, as port {port} is out of range")
+
+
+def connect_scheduler(address):
+    try:
+        from distributed import Client
+    except ImportError:
+        raise SpiceError("a Dask scheduler was given but the package 'distributed' is not installed") from None
+    check_scheduler_address(address)
+
+    started = time.monotonic()
+    try:
+        client = Client(address, timeout=CONNECT_SECONDS, set_as_default=False)
+    except OSError:
+        raise SpiceError(f"no Dask scheduler answered at {address} "
+                         f"after {time.monotonic() - started:.0f} s") from None
+    except ValueError as error:
+        raise SpiceError(f"Dask refused the scheduler address {address} ({error})") from None
+
+    # Jobs sent to a scheduler without workers would wait for ever.
+    started = time.monotonic()
+    try:
+        client.wait_for_workers(1, timeout=CONNECT_SECONDS)
+    except OSError:
+        client.close()
+        raise SpiceError(f"the Dask scheduler at {address} had no worker after "
+                         f"{time.monotonic() - started:.0f} s") from None
+    return DaskExecutor(client, address)
+
+
+def make_executor(scheduler=None):
+    if scheduler is not None:
+        return connect_scheduler(scheduler)
     return ProcessPoolExecutor(max_workers=workers())
 
 
 def run_all(tasks, label, executor=None, stream=sys.stderr):
-    """Run (function, argument) pairs on the executor, with a progress line; return results in order."""
+    """Run (function, argument) pairs on the executor, with progress lines; return results in order."""
     own = executor is None
     executor = executor or make_executor()
-    started = time.monotonic()
+    progress = Progress(label, len(tasks), stream)
     results = [None] * len(tasks)
     failures = []
     try:
         futures = {executor.submit(function, *arguments): index for index, (function, arguments) in enumerate(tasks)}
-        for done, future in enumerate(as_completed(futures), start=1):
-            index = futures[future]
-            try:
-                results[index] = future.result()
-            except Exception as error:
-                failures.append(error)
-            print(
-                f"[{label}] {done}/{len(tasks)} done, {len(failures)} failed, "
-                f"{time.monotonic() - started:.0f} s",
-                file=stream,
-                flush=True,
-            )
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, timeout=HEARTBEAT_SECONDS, return_when=FIRST_COMPLETED)
+            if not finished:
+                progress.waiting()
+            for future in finished:
+                try:
+                    results[futures[future]] = future.result()
+                except Exception as error:
+                    failures.append(error)
+                progress.finished(failed=future.exception() is not None)
     finally:
         if own:
             executor.shutdown()

@@ -30,7 +30,7 @@ def simulate_statics(kit_name, corner, cell_short, capacitance=None):
         netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, supplies=supplies,
         inputs=input_lines(cell), instance=f"xc1 {' '.join(nodes)} {cell.name}", loads=loads,
         leakage="\n".join(leakage_lines(cell, states, corner.vdd)), capacitance="\n".join(cap_lines))
-    name = f"{corner.kit}_{corner.name}_{cell.name}_{'statics' if capacitance else 'leakage'}"
+    name = f"{corner.run_prefix}{corner.kit}_{corner.name}_{cell.name}_{'statics' if capacitance else 'leakage'}"
     expects = [f"cap{number}.raw" for number in range(len(plan))]
     result = spice.run_job(spice.Job(name, kit_name, deck, expects))
 

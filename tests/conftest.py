@@ -2,7 +2,7 @@ import pytest
 
 from fadeage import corner as corner_module, spice
 from fadeage.cell import read_cell
-from fadeage.corner import Corner, netlist_path
+from fadeage.corner import Corner, netlist_path, scope_roots
 from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 
@@ -11,7 +11,7 @@ from fadeage.netlist import write_cell_netlist
 def cell_netlist(tmp_path, monkeypatch):
     """Build and run folders under tmp_path, and a function that writes a kit cell's netlist at a corner
     and returns the kit, the cell and the corner."""
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path / "build"))
     monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
 
     def write(kit_name, short, vdd, temp=25):

@@ -5,7 +5,7 @@ from liberty.parser import parse_liberty
 from fadeage import arcs, characterise, corner as corner_module, library, liberty, refine, spice
 from fadeage.arcs import hint_times, padded, pwl_ramp
 from fadeage.cell import read_cell
-from fadeage.corner import Corner
+from fadeage.corner import Corner, scope_roots
 from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 
@@ -128,16 +128,22 @@ def test_dealing_gives_every_run_once_and_mixes_neighbours():
     assert parts[0][:2] == [0, 3]
 
 
-@pytest.mark.parametrize("delays, expected", [([1.0, 2.0], 1), ([2.0, 1.0], 0), ([3.0, 3.0], 0)])
-def test_the_slowest_state_in_both_orders(delays, expected):
-    assert characterise.slowest_state([{"delay": value} for value in delays]) == expected
+@pytest.mark.parametrize("values, expected", [([1.0, 2.0], 2.0), ([2.0, 1.0], 2.0), ([3.0, 3.0], 3.0)])
+def test_the_worst_state_in_both_orders(values, expected):
+    assert characterise.worst_value([{"transition": value} for value in values], "transition") == expected
+
+
+def test_a_transition_follows_its_own_worst_state_and_not_the_slowest_delay():
+    points = [{"delay": 179.5, "transition": 252.3}, {"delay": 179.4, "transition": 313.8}]
+    assert characterise.worst_value(points, "delay") == 179.5
+    assert characterise.worst_value(points, "transition") == 313.8
 
 
 def test_a_state_that_cannot_be_compared_fails():
     with pytest.raises(arcs.CharacterisationError):
-        characterise.slowest_state([{"delay": 1.0}, {"delay": float("nan")}])
+        characterise.worst_value([{"delay": 1.0}, {"delay": float("nan")}], "delay")
     with pytest.raises(arcs.CharacterisationError):
-        characterise.slowest_state([])
+        characterise.worst_value([], "delay")
 
 
 def fake_point(edge, slew, load):
@@ -167,8 +173,7 @@ def fake_execute(work, label, executor, extra=(), log=print):
 
 
 def test_a_table_that_keeps_missing_leaves_its_cell_out(tmp_path, monkeypatch):
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
-    monkeypatch.setattr(library, "BUILD", tmp_path)
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path))
     monkeypatch.setattr(characterise, "execute", fake_execute)
     corner = Corner("sky130", 0.6, 25)
     plans = characterise.characterise([corner], ["inv_4", "nand3_1"], executor=object(), log=lambda text: None)
@@ -182,12 +187,12 @@ def test_a_table_that_keeps_missing_leaves_its_cell_out(tmp_path, monkeypatch):
     path, (item,) = library.write_corner(corner, ["inv_4", "nand3_1"], "test")
     cells = [str(group.args[0]).strip('"') for group in parse_liberty(path.read_text()).get_groups("cell")]
     assert cells == ["sky130_fd_sc_hd__nand3_1"]
-    row = library.left_out_path(corner).read_text()
+    row = library.left_out_path(corner, ["inv_4", "nand3_1"]).read_text()
     assert row.startswith("fadeage-sky130:liberty:sky130_fd_sc_hd__inv_4/tt_0v60_25C_fresh/present  cell_fall of A to Y")
 
 
 def test_every_table_passes_on_a_smooth_cell(tmp_path, monkeypatch):
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path))
     monkeypatch.setattr(characterise, "execute", fake_execute)
     (plan,) = characterise.characterise([Corner("ihp-sg13g2", 1.2, 25)], ["nand3_1"], executor=object(),
                                         log=lambda text: None)
@@ -214,7 +219,7 @@ def fake_session(kit, corner, cell, runs, label):
 def test_sessions_shared_by_two_supplies_come_back_to_their_plans(tmp_path, monkeypatch):
     from concurrent.futures import ProcessPoolExecutor
 
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path))
     monkeypatch.setattr(characterise, "simulate_runs", fake_session)
     kit = load_kit("ihp-sg13g2")
     cell = read_cell(kit, "inv_4")

@@ -59,7 +59,7 @@ def test_midpoints():
     assert list(midpoints(SLEWS)) == [1.5, 3.0]
 
 
-def test_slowest_side_state_in_both_orders():
+def test_the_largest_delay_and_transition_in_both_orders():
     slower = np.array([[5.0, 7.0], [-1.0, 9.0]])
     faster = np.array([[4.0, 6.5], [-3.0, 8.0]])
     sharp = np.full((2, 2), 1.0)
@@ -67,12 +67,12 @@ def test_slowest_side_state_in_both_orders():
 
     delay, transition, state = slowest_side_state([slower, faster], [sharp, blunt])
     assert np.array_equal(delay, slower)
-    assert np.array_equal(transition, sharp)
+    assert np.array_equal(transition, blunt)
     assert np.array_equal(state, np.zeros((2, 2), dtype=int))
 
     delay, transition, state = slowest_side_state([faster, slower], [blunt, sharp])
     assert np.array_equal(delay, slower)
-    assert np.array_equal(transition, sharp)
+    assert np.array_equal(transition, blunt)
     assert np.array_equal(state, np.ones((2, 2), dtype=int))
 
 
@@ -82,7 +82,7 @@ def test_slowest_side_state_point_by_point():
     delay, transition, state = slowest_side_state([first, second],
                                                   [np.array([[10.0, 20.0]]), np.array([[30.0, 40.0]])])
     assert delay.tolist() == [[5.0, 2.0]]
-    assert transition.tolist() == [[10.0, 40.0]]
+    assert transition.tolist() == [[30.0, 40.0]]
     assert state.tolist() == [[0, 1]]
 
     with pytest.raises(GridError):

@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 from fadeage import corner as corner_module, library
 from fadeage.cell import read_cell
 from fadeage.arcs import edges_of
-from fadeage.corner import Corner, results_folder
+from fadeage.corner import Corner, results_folder, scope_roots
 from fadeage.kit import load_kit
 
 KIT = "sky130"
@@ -28,7 +28,8 @@ def grids(edge_group, output_edge, quantity, pins):
 
 
 def record_for(cell, corner, short="mux2_1"):
-    """A characterisation record whose two A0 side states of mux2_1 swap places point by point."""
+    """A characterisation record whose two A0 side states of mux2_1 swap places point by point in delay,
+    while state 1 always has the larger transition and energy."""
     edges = edges_of(cell)
     pins = {edge.group: edge.pin for edge in edges}
     points = []
@@ -61,8 +62,7 @@ def record_for(cell, corner, short="mux2_1"):
 
 
 def store_record(tmp_path, monkeypatch, change=None, short="mux2_1"):
-    monkeypatch.setattr(corner_module, "BUILD", tmp_path)
-    monkeypatch.setattr(library, "BUILD", tmp_path)
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path))
     cell = read_cell(load_kit(KIT), short)
     corner = Corner(KIT, 0.6, 25)
     record = record_for(cell, corner, short)
@@ -95,14 +95,14 @@ def test_the_slowest_side_state_is_written_point_by_point(written):
     assert delays[1][1] == pytest.approx(3.1, rel=1e-6, abs=0)
     assert delays[2][2] == pytest.approx(5.1, rel=1e-6, abs=0)
 
-    # transition and energy come from the state that set the delay
+    # transition and energy are the largest of any state, here state 1 even where state 0 sets the delay
     transitions = arc.get_group("rise_transition").get_array("values")
-    assert transitions[0][0] == pytest.approx(0.21, rel=1e-6, abs=0)
+    assert transitions[0][0] == pytest.approx(0.31, rel=1e-6, abs=0)
     assert transitions[1][2] == pytest.approx(0.34, rel=1e-6, abs=0)
     power = [group for group in written.get_group("pin", "X").get_groups("internal_power")
              if plain(group["related_pin"]) == "A0"][0]
     energies = power.get_group("rise_power").get_array("values")
-    assert energies[0][0] == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert energies[0][0] == pytest.approx(2e-3, rel=1e-6, abs=0)
     assert energies[1][1] == pytest.approx(2e-3, rel=1e-6, abs=0)
 
 
@@ -172,7 +172,7 @@ def test_a_table_that_missed_leaves_its_cell_out(tmp_path, monkeypatch, reverse)
     assert item.key == "fadeage-sky130:liberty:sky130_fd_sc_hd__mux2_1/tt_0v60_25C_fresh/present"
 
     # the worst miss is the larger share of its bound, here the second
-    row = library.left_out_path(corner).read_text()
+    row = library.left_out_path(corner, ["mux2_1", "inv_4"]).read_text()
     assert row.startswith(item.key + "  cell_fall of A0 to X")
     assert "-210 ps (7.0% of 3000 ps) at slew 0.3 ns and load 2.5 fF" in row
     assert row.count("\n") == 1

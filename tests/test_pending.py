@@ -51,12 +51,12 @@ ACCURACY_PAIRS = [
     ("fadeage:solver_sigma", "fadeage:replay"),
     ("fadeage:solver_leakage", "fadeage:solver_tables"),
     ("fadeage:timed_paths", "fadeage:paths_timed"),
-    ("fadeage:mapping", "fadeage:sta"),
+    ("fadeage:sta:timed_paths", "fadeage:mapping:fadeage_sky130_tt_0v60_25C_fresh"),
     ("fadeage:sdf", "fadeage:sta_scripts"),
     ("fadeage:nand3_stress", "fadeage:nand3"),
     ("fadeage:drawn_mismatch", "fadeage:mismatch_draws"),
     ("fadeage:repeated_draws", "fadeage:montecarlo"),
-    ("fadeage:DR13:mapping", "fadeage:DR13"),
+    ("fadeage:DR13:sdf", "fadeage:DR13:mapping"),
 ]
 
 

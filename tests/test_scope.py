@@ -1,0 +1,73 @@
+import pytest
+
+from fadeage import cli
+from fadeage.corner import CharacterisationError, Corner, SCOPE_ROOTS
+from fadeage.kit import KitError, load_kit
+from fadeage.library import liberty_path
+from fadeage.scope import CI_SAMPLE, configuration_name, corners_of, library_name, scope_cells
+
+
+def test_the_ci_sample_is_the_four_cells_that_abc_maps():
+    kit = load_kit("sky130")
+    assert scope_cells("ci", kit) == ("inv_4", "buf_8", "nor2_2", "nand3_1")
+    assert scope_cells("full", kit) == kit.cells
+    assert len(scope_cells("full", load_kit("ihp-sg13g2"))) == 6
+    assert set(CI_SAMPLE) < set(kit.cells)
+
+
+def test_chosen_cells_must_exist_once():
+    kit = load_kit("ihp-sg13g2")
+    assert scope_cells("cells", kit, ["inv_4"]) == ("inv_4",)
+    with pytest.raises(KitError, match="no cell inv_3"):
+        scope_cells("cells", kit, ["inv_3"])
+    with pytest.raises(KitError, match="inv_4 is named twice"):
+        scope_cells("cells", kit, ["inv_4", "inv_4"])
+    with pytest.raises(KitError, match="at least one cell"):
+        scope_cells("cells", kit, [])
+    with pytest.raises(KitError, match="unknown scope"):
+        scope_cells("release", kit)
+
+
+def test_each_scope_writes_its_own_folder_and_names():
+    ci = Corner("sky130", 1.8, 25)
+    full = Corner("sky130", 1.8, 25, scope="full")
+    chosen = Corner("sky130", 1.8, 25, scope="cells")
+    assert liberty_path(ci, CI_SAMPLE) == SCOPE_ROOTS["ci"] / "liberty/sky130/fadeage_sky130_tt_1v80_25C_fresh.lib"
+    assert liberty_path(full, ["inv_4"]) == SCOPE_ROOTS["full"] / "liberty/sky130/fadeage_sky130_tt_1v80_25C_fresh.lib"
+    assert library_name(chosen, ["inv_4"]) == "fadeage_sky130_tt_1v80_25C_fresh_inv_4"
+    assert liberty_path(chosen, ["inv_4"]).parent == SCOPE_ROOTS["cells"] / "liberty/sky130"
+    assert [configuration_name(corner) for corner in (ci, full, chosen)] == [
+        "fadeage-sky130", "fadeage-sky130-full", "fadeage"]
+    with pytest.raises(CharacterisationError, match="unknown scope"):
+        Corner("sky130", 1.8, 25, scope="release")
+
+
+def test_corners_carry_their_scope():
+    kit = load_kit("ihp-sg13g2")
+    corners = corners_of(kit, ["shipped", "low"], "full")
+    assert [corner.name for corner in corners] == ["tt_1v20_25C_fresh", "tt_0v31_25C_fresh"]
+    assert {corner.scope for corner in corners} == {"full"}
+
+
+def test_a_run_of_chosen_cells_is_not_a_scope():
+    arguments = cli.parser().parse_args(["run", "--cells", "inv_4"])
+    assert cli.chosen_scope(arguments) == "cells"
+    assert cli.chosen_scope(cli.parser().parse_args(["run"])) == "ci"
+    assert cli.chosen_scope(cli.parser().parse_args(["run", "--scope", "full"])) == "full"
+    with pytest.raises(KitError, match="either --scope or --cells"):
+        cli.chosen_scope(cli.parser().parse_args(["run", "--scope", "full", "--cells", "inv_4"]))
+
+
+def test_a_garbled_kit_file_names_itself(tmp_path, monkeypatch, capsys):
+    from fadeage import kit as kit_module
+    (tmp_path / "sky130.toml").write_text('name = "sky130"\ncells = ["inv_4"\n')
+    monkeypatch.setattr(kit_module, "KIT_DIR", tmp_path)
+    with pytest.raises(KitError, match=r"sky130\.toml does not parse as TOML"):
+        load_kit("sky130")
+    assert cli.main(["liberty", "--kits", "sky130"]) == 1
+    assert "sky130.toml does not parse as TOML" in capsys.readouterr().err
+
+
+def test_two_scopes_never_share_a_run_folder():
+    prefixes = [Corner("sky130", 1.8, 25, scope=scope).run_prefix for scope in ("ci", "full", "cells")]
+    assert prefixes == ["", "full_", "cells_"]
