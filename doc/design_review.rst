@@ -9,8 +9,9 @@ step lands.
 The first and second review tables hold rows DR1 to DR17 of the Design review of the architecture. The
 figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
 on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
-ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, and B1 to B5
-came up while we built the first cells.
+ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, B1 to B5
+came up while we built the first cells, and B6 to B9 while we added the other four cells, the scopes and
+the mapping gate.
 
 First review
 ------------
@@ -328,3 +329,42 @@ runs named in each row.
        session books its CPU time to each corner in proportion to its runs.
      - tests/test_sessions.py on one session at 1.20 V and 0.31 V against two, and on which netlists
        share; tests/test_characterise.py on a shared session through a process pool.
+   * - B6
+     - The slowest side state's transition jumps from point to point. In IHP a21oi_1 at 1.20 V, B1 to Y
+       falling, the states A1 A2 = 00 and 10 differ by under 1 ps in delay (179.5 and 179.4 ps at 2.39
+       ns and 2.05 fF) and by a quarter in transition (252 and 314 ps). Taking the transition of the
+       slower state left the table 18.7% off between points on a 15x16 grid, and three mux2_1 tables
+       missed by 8 to 16% the same way (a run of the four new cells at commit 8a247de).
+     - high
+     - Delay, transition and energy each take their largest value over the side states at every point,
+       in the refinement and in the written tables alike.
+     - tests/test_grid.py and tests/test_characterise.py on unequal states in both orders and on the
+       a21oi_1 tie; tests/test_library.py on a mux2_1 record whose slowest state changes point by point.
+   * - B7
+     - The locked ci limits list inv_4 and nand3_1, while design review DR13 and the architecture's
+       scopes put inv_4, buf_8, nor2_2 and nand3_1 in the ci sample. Signoff fails a library holding cells
+       that its configuration does not list ("2 cells of the lib are not in library.cells, and so are
+       unchecked"), and an included file's cell list cannot be extended. The mapping gate also showed
+       that ABC maps the design onto inv_4, buf_8 and nor2_2 alone, so the four cells are not the
+       smallest set that maps.
+     - medium
+     - None in the project, since the lock is the specification's. The ci libraries hold the four cells
+       that the mapping gate needs, the listed item stands on signoff/pending for both ci configurations,
+       and the full configurations check buf_8 and nor2_2 in ``make all``.
+     - The pending rows ``fadeage-KIT:liberty:*/listed``; tests/test_mapping.py keeps the library without
+       nand3_1 as an expected failure.
+   * - B8
+     - A run of chosen cells (``--cells inv_4``) wrote its library under the name and path of the
+       scope's library, and the ci and full scopes would have shared ngspice run folders and results.
+     - medium
+     - Each scope has its own root (``build/`` for ci, ``build/full/`` for full, ``build/cells/`` for
+       chosen cells), its run folders carry the scope in their names, and a library of chosen cells adds
+       their names to its own.
+     - tests/test_scope.py.
+   * - B9
+     - sky130 inv_4 at 0.60 V misses its fall_transition bound (B3), so the ci library at 0.60 V holds
+       buf_8, nor2_2 and nand3_1 only, and ABC stops on it with status B.
+     - medium
+     - None yet. The library fails the mapping gate and stands on signoff/pending as
+       ``fadeage:mapping:fadeage_sky130_tt_0v60_25C_fresh`` until inv_4 passes.
+     - The mapping gate in CI.

@@ -221,15 +221,15 @@ def padded(loads):
 
 # measuring a finished run
 
-def cell_nodes(plot, copy):
-    prefix = f"v(xc{copy}."
+def cell_nodes(plot, copy, names):
+    """The voltages of a copy's inner nodes, every one of which the deck saved."""
+    saved = {name.lower(): name for name in plot.names}
     nodes = {}
-    for name in plot.names:
-        lower = name.lower()
-        if lower.startswith(prefix) and lower.endswith(")"):
-            inner = name[len(prefix):-1]
-            if "." not in inner:
-                nodes[inner] = plot.vectors[name]
+    for node in names:
+        vector = saved.get(f"v(xc{copy}.{node})".lower())
+        if vector is None:
+            raise CharacterisationError(f"the raw file of copy {copy} lacks inner node {node}")
+        nodes[node] = plot.vectors[vector]
     return nodes
 
 
@@ -253,7 +253,7 @@ def measure_run(cell, corner, run, plot, thresholds):
                        "t_input": result.t_input, "t_from": start, "t_to": float(time[-1]),
                        "done": result.t_last - result.t_input})
 
-        nodes = cell_nodes(plot, copy)
+        nodes = cell_nodes(plot, copy, cell.nodes)
         nodes[edge.output] = v_out
         for pin in cell.inputs:
             nodes[pin] = plot.voltage(f"in_{pin}")
@@ -337,5 +337,7 @@ def edge_text(edge):
 
 def merge_extremes(extremes, more):
     for name, (low, high) in more.items():
+        if not (math.isfinite(low) and math.isfinite(high) and low <= high):
+            raise CharacterisationError(f"node {name} has the extremes {low} and {high}")
         old = extremes.get(name, (low, high))
         extremes[name] = (min(old[0], low), max(old[1], high))

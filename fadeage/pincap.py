@@ -42,7 +42,7 @@ def measure_capacitance(folder, cell, vdd, plan):
         swing = vdd if rising else -vdd
         capacitance[pin]["rise" if rising else "fall"] = charge / swing
 
-        nodes = cell_nodes(plot, 1)
+        nodes = cell_nodes(plot, 1, cell.nodes)
         nodes.update({output: plot.voltage(f"out_{output}") for output in cell.outputs})
         nodes.update({name: plot.voltage(f"in_{name}") for name in cell.inputs})
         merge_extremes(extremes, measure.node_extremes(nodes))

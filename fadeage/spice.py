@@ -308,9 +308,10 @@ def run_all(tasks, label, executor=None, stream=sys.stderr):
             for future in finished:
                 try:
                     results[futures[future]] = future.result()
+                    progress.finished()
                 except Exception as error:
                     failures.append(error)
-                progress.finished(failed=future.exception() is not None)
+                    progress.finished(failed=True)
     finally:
         if own:
             executor.shutdown()

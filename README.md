@@ -20,18 +20,27 @@ carries its threshold shift there.
 
 Characterisation runs ngspice decks written from the templates in `fadeage/decks/`. Every run has its
 own folder under `build/runs/` and one thread. A local process pool runs the jobs, one worker for each
-core that the process may use (`os.sched_getaffinity`, so `taskset` limits it), and prints a progress
-line as each finishes and one per refinement round. One arc transient drives seven copies of the cell
+core that the process may use (`os.sched_getaffinity`, so `taskset` limits it). The same jobs can go to
+a Dask scheduler instead, as described below. Each pass of jobs prints how many of its jobs are done and
+a rough time left, at most every 15 s and at least every 30 s, and each refinement round prints how many
+tables are finished. One arc transient drives seven copies of the cell
 with seven loads from one straight ramp, and also gives the internal energy from each copy's own supply
 and each node's lowest and highest voltage. Separate decks measure leakage per input state and the
 charge each input draws over a full swing. Leakage is the power from every source of the deck, the
 supply ports and the input drivers, and the report gives both shares.
 
+Every sensitising side state of an arc is simulated. Its delay table holds the largest delay over the
+states at each point, as signoff expects of an arc without `when`, and its transition and energy tables
+hold the largest transition and energy over the states. The transition is not taken from the state of
+the slowest delay, because two states can tie in delay and differ by a quarter in transition (a21oi_1's
+B1 arc). mux2_1's select arc is non-unate and is written as two timing groups, one positive and one
+negative unate, each with a `when` on the data inputs.
+
 A session is one ngspice process over many transients. Loading the sky130 models costs about 10 s of CPU
 time and the IHP models well under a second, so a sky130 session holds every run that a stage asks of a
 cell, and an IHP session holds ten (`transients_per_session` in `kits/KIT.toml`). The fresh corners of a
 cell have the same netlist, so one session serves both supplies, each run setting its own. Every session
-records its CPU time from the operating system, and the report adds it up per cell and corner. The
+records its CPU time from the operating system, and `BUILD/timing.md` adds it up per cell and corner. The
 largest sessions of a stage start first.
 
 A failed run is an error that names its deck. ngspice exits 0 in batch mode after most failed commands,
@@ -63,10 +72,30 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 | grids | `fadeage/grid.py`, `fadeage/refine.py` | the index of every table |
 | characterise | `fadeage/characterise.py` | `build/characterise/KIT/CORNER/CELL.json` |
 | Liberty | `fadeage/liberty.py`, `fadeage/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` and the rows of cells left out |
+| mapping | `fadeage/mapping.py`, `sta/mapping.tcl`, `tests/cases/mapping_design.v` | `build/mapping/LIBRARY/` and `mapping.json` |
+| report | `fadeage/report.py` | `reports/KIT.md` and its figures |
 
-Today the flow covers inv_4 and nand3_1 of both kits, fresh, at 25 C, at the shipped supply (1.80 V
-and 1.20 V) and at one low supply per kit (0.60 V and 0.31 V). Those low supplies are provisional until
-the subthreshold fit sets them. Everything not built yet is listed in `signoff/pending`.
+## Scopes
+
+The architecture sets two scopes. They write to separate folders, so that neither stands in for the
+other.
+
+| Scope | Command | Cells of each kit | Written to | Judged by |
+|---|---|---|---|---|
+| ci | `fadeage run --scope ci` (`make run`, part of `make test`) | inv_4, buf_8, nor2_2, nand3_1 | `build/` | `signoff/fadeage-KIT.toml` |
+| full | `fadeage run --scope full` (`make full`, part of `make all`) | nand3_1, nor2_2, a21oi_1, mux2_1, inv_4, buf_8 | `build/full/` | `signoff/fadeage-KIT-full.toml` |
+
+Both scopes run today at 25 C, fresh, at the shipped supply (1.80 V and 1.20 V) and at one low supply
+per kit (0.60 V and 0.31 V). Those low supplies are provisional until the subthreshold fit sets them.
+A run of chosen cells, `fadeage run --cells inv_4`, writes under `build/cells/` and adds the cells'
+names to the library's name, so that it is never taken for a scope's library. Everything not built
+yet is listed in `signoff/pending`.
+
+The ci sample is the smallest set that the architecture found ABC to map. The mapping gate runs
+Yosys (`synth` and `abc -liberty`) on a 4-bit comparator and a 3-bit adder with every library written
+and fails unless every cell of the result is a library cell and OpenSTA reports a path through the
+mapped netlist with no warning. A library that ABC refuses stands on `signoff/pending` as
+`fadeage:mapping:LIBRARY`.
 
 ## On a fresh machine
 
@@ -106,7 +135,29 @@ The Liberty samples in `liberty/` are ci-scope files that `make samples` copies 
 says in its header which command generated it, and signoff's rebuilt check compares them with the files
 the tests have just built.
 
+## Running on a Dask cluster
+
+`fadeage run --scheduler ADDRESS`, or `make full SCHEDULER=ADDRESS`, sends the same ngspice jobs to a
+Dask scheduler instead of the local process pool. We start a scheduler and its workers from the
+project's virtual environment, with one thread a worker process, since every ngspice run uses one:
+
+    .venv/bin/dask scheduler --no-dashboard
+    .venv/bin/dask worker tcp://HOST:8786 --nthreads 1 --nworkers 4
+
+Every worker needs the project checkout at the same path as the machine that runs `fadeage`, with its
+virtual environment installed and `PDK_ROOT` naming the same kit folder. The workers import fadeage
+from that checkout, and their decks include the netlists that `fadeage run` writes under `build/` by
+absolute path, so workers on other machines need that folder on a shared file system. With the workers
+running, we start the full scope:
+
+    fadeage run --scope full --scheduler tcp://HOST:8786
+
+fadeage waits up to 15 s for the scheduler and up to 15 s more for its first worker. If either does not
+come, it stops with one line that names the address, and a lost scheduler fails the run the same way.
+An IHP inv_4 run through a scheduler and two workers gave a library equal to the local pool's apart
+from the command line in its header.
+
 ## Packages
 
-The Python packages are numpy, scipy, pandas, matplotlib and liberty-parser, with pytest for the tests.
-All of them are installed from PyPI into `.venv` by `make venv`.
+The Python packages are numpy, matplotlib, pillow, liberty-parser and distributed (for Dask), with
+pytest for the tests. All of them are installed from PyPI into `.venv` by `make venv`.
