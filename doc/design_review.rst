@@ -153,8 +153,8 @@ Second review
        nand3_1.
      - high
      - The ci sample is inv_4, buf_8, nor2_2 and nand3_1 of each kit, the smallest set that ABC maps.
-     - Not built yet. The Yosys mapping gate on every ci library comes in the next issue, and buf_8 and
-       nor2_2 are not characterised yet. The rows stand on signoff/pending.
+     - The mapping gate (``make mapping``) on every ci library in CI, and tests/test_mapping.py on a
+       library with one cell removed. The sky130 library at 0.60 V still fails, as B9 explains.
    * - DR14
      - The revised budget took its cut from an average of 8 CPU-minutes per cell-corner, but in the first
        CI run the four low-supply cell-corners took 2853 s against 1011 s for the four shipped ones. With

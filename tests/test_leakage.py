@@ -54,7 +54,9 @@ def shown_sources(log):
         words = line.split()
         if words[:1] == ["device"]:
             names = words[1:]
-        elif words[:1] in (["dc"], ["i"]) and len(words) == len(names) + 1:
+        elif words[:1] in (["dc"], ["i"]):
+            if len(words) != len(names) + 1:
+                raise AssertionError(f"cannot read the source table line {line!r}")
             for name, value in zip(names, words[1:]):
                 sources.setdefault(name, {})[words[0]] = float(value)
     return sources

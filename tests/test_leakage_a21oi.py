@@ -3,6 +3,7 @@ import pytest
 from fadeage import spice
 from fadeage.corner import netlist_path
 from fadeage.statics import simulate_leakage
+from test_leakage import shown_sources
 
 KIT = "ihp-sg13g2"
 VDD = 1.20
@@ -17,21 +18,6 @@ WHEN = "!A1&A2&B1"
 @pytest.fixture
 def a21oi(cell_netlist):
     return cell_netlist(KIT, "a21oi_1", VDD, TEMP)
-
-
-def shown_sources(log):
-    """Voltage and current of every voltage source in the tables of 'show v : dc i'."""
-    sources, names = {}, []
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["device"]:
-            names = words[1:]
-        elif words[:1] in (["dc"], ["i"]):
-            if len(words) != len(names) + 1:
-                raise AssertionError(f"cannot read the source table line {line!r}")
-            for name, value in zip(names, words[1:]):
-                sources.setdefault(name, {})[words[0]] = float(value)
-    return sources
 
 
 def every_source(kit, cell, corner):
