@@ -152,7 +152,7 @@ Second review
        with three cells and with four cells that held no buffer. It mapped with inv_4, buf_8, nor2_2 and
        nand3_1.
      - high
-     - The ci sample is inv_4, buf_8, nor2_2 and nand3_1 of each kit, the smallest set that ABC maps.
+     - The ci sample is inv_4, buf_8, nor2_2 and nand3_1 of each kit, which ABC maps (B7 found a smaller set).
      - The mapping gate (``make mapping``) on every ci library in CI, and tests/test_mapping.py on a
        library with one cell removed. The sky130 library at 0.60 V still fails, as B9 explains.
    * - DR14

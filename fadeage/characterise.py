@@ -206,7 +206,8 @@ def execute(work, label, executor, extra=()):
             for plan, function, arguments in extra:
                 tasks.append((function, arguments))
                 kinds.append("extra")
-        results = spice.run_all(tasks, f"{label} pass {attempt + 1}", executor)
+        weights = [len(kind) if isinstance(kind, list) else 1 for kind in kinds]
+        results = spice.run_all(tasks, f"{label.rstrip('_')} pass {attempt + 1}", executor, weights=weights)
 
         retry = {}
         for kind, result in zip(kinds, results):
@@ -358,7 +359,7 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
             work = [(plan, runs_for(plan, thresholds[plan.kit])) for plan in plans]
             if not any(runs for _, runs in work) and not extra:
                 break
-            collected, results = execute(work, f"round{round_number}_", executor, extra)
+            collected, results = execute(work, f"round{round_number + 1}_", executor, extra)
             for plan, (leakage, capacitance, extremes, job) in zip(plans, results):
                 plan.leakage, plan.capacitance = leakage, capacitance
                 merge_extremes(plan.extremes, extremes)

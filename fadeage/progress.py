@@ -15,25 +15,30 @@ def minutes(seconds):
 class Progress:
     """Progress of one pass of jobs: a count of what remains and a rough time left.
 
-    The estimate assumes the remaining jobs take as long on average as the finished ones. The
-    largest sessions start first, so it reads high early in a pass.
+    Each job has a weight, its number of transients, and the estimate assumes that the weight
+    still to come takes as long as the weight done so far. Jobs run side by side, so the estimate
+    reads high until the first jobs finish.
     """
 
-    def __init__(self, label, total, stream=sys.stderr, clock=time.monotonic):
+    def __init__(self, label, total, stream=sys.stderr, clock=time.monotonic, weights=None):
         self.label = label
         self.total = total
+        self.weights = list(weights) if weights is not None else [1] * total
+        if len(self.weights) != total or any(weight <= 0 for weight in self.weights):
+            raise ValueError(f"{label}: {total} jobs need as many positive weights, not {self.weights}")
         self.stream = stream
         self.clock = clock
         self.started = clock()
         self.printed = None
         self.done = 0
+        self.weight_done = 0
         self.failed = 0
 
     def line(self):
         elapsed = self.clock() - self.started
         text = f"[{self.label}] {self.done} of {self.total} jobs done, {self.failed} failed, {minutes(elapsed)}"
         if 0 < self.done < self.total:
-            left = elapsed * (self.total - self.done) / self.done
+            left = elapsed * (sum(self.weights) - self.weight_done) / self.weight_done
             text += f", about {minutes(left)} left"
         elif self.done == 0 and self.total:
             text += ", no job finished yet"
@@ -43,8 +48,9 @@ class Progress:
         print(self.line(), file=self.stream, flush=True)
         self.printed = self.clock()
 
-    def finished(self, failed=False):
+    def finished(self, index, failed=False):
         self.done += 1
+        self.weight_done += self.weights[index]
         self.failed += bool(failed)
         quiet = self.printed is not None and self.clock() - self.printed < QUIET_SECONDS
         if self.done == self.total or self.done == 1 or not quiet:

@@ -291,11 +291,13 @@ def make_executor(scheduler=None):
     return ProcessPoolExecutor(max_workers=workers())
 
 
-def run_all(tasks, label, executor=None, stream=sys.stderr):
-    """Run (function, argument) pairs on the executor, with progress lines; return results in order."""
+def run_all(tasks, label, executor=None, stream=sys.stderr, weights=None):
+    """Run (function, argument) pairs on the executor, with progress lines; return results in order.
+
+    weights, one a task, say how much work each is, for the estimate of the time left."""
     own = executor is None
     executor = executor or make_executor()
-    progress = Progress(label, len(tasks), stream)
+    progress = Progress(label, len(tasks), stream, weights=weights)
     results = [None] * len(tasks)
     failures = []
     try:
@@ -306,12 +308,13 @@ def run_all(tasks, label, executor=None, stream=sys.stderr):
             if not finished:
                 progress.waiting()
             for future in finished:
+                index = futures[future]
                 try:
-                    results[futures[future]] = future.result()
-                    progress.finished()
+                    results[index] = future.result()
+                    progress.finished(index)
                 except Exception as error:
                     failures.append(error)
-                    progress.finished(failed=True)
+                    progress.finished(index, failed=True)
     finally:
         if own:
             executor.shutdown()

@@ -19,7 +19,7 @@ VDD = 1.20
 CAPACITANCE = (100e-12, 1e-15, 2e-9)
 
 # short enough for the tests, long enough for a local scheduler
-CONNECT_SECONDS = 3
+CONNECT_SECONDS = 1
 
 
 def point_at(scope_roots, runs):

@@ -91,7 +91,7 @@ A run of chosen cells, `fadeage run --cells inv_4`, writes under `build/cells/` 
 names to the library's name, so that it is never taken for a scope's library. Everything not built
 yet is listed in `signoff/pending`.
 
-The ci sample is the smallest set that the architecture found ABC to map. The mapping gate runs
+The architecture chose the ci sample so that ABC maps it (design review DR13). The mapping gate runs
 Yosys (`synth` and `abc -liberty`) on a 4-bit comparator and a 3-bit adder with every library written
 and fails unless every cell of the result is a library cell and OpenSTA reports a path through the
 mapped netlist with no warning. A library that ABC refuses stands on `signoff/pending` as
@@ -102,34 +102,49 @@ mapped netlist with no warning. A library that ABC refuses stands on `signoff/pe
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff` on PATH, Python 3.11,
 and `PDK_ROOT` naming the folder that holds sky130A and ihp-sg13g2.
 
-The main job characterises the default cells of both kits, writes their Liberty and runs sign-off on it:
+The main job runs the full scope of both kits, maps the small design onto its libraries, writes
+`reports/KIT.md` and runs signoff on both full configurations:
 
     make all
 
-On this machine, limited to two cores with `taskset -c 0,1`, the characterisation took 7.5 min of wall time
-and 14 min of ngspice CPU time, and signoff 25 s for both kits (`.ci/run` on a clean clone of commit
-36232df). The build folder then holds about 30 MB, most of it the decks and logs of the ngspice runs.
+Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
+naming the parts that did. On this machine, limited to six cores with `taskset -c 2-7` while CI used
+the other two, `make all` on a fresh clone of commit c2bf9d7 took 11.8 min. The characterisation took
+10.2 min of wall time and 54 min of ngspice CPU time, the mapping 4 s, the reports 12 s and signoff 28 s
+for both configurations. The build folder then held 110 MB, of which 65 MB are the decks and logs of
+the ngspice runs and 34 MB signoff's own runs, and the virtual environment another 345 MB.
+`build/full/parts.txt` keeps the minutes of each part and `build/full/timing.md` the ngspice time of
+each cell and corner.
 
 When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
-left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out`. Signoff fails on a missing cell
-until that row is on the list. `make pending` prints the list and fails on any row that holds an accuracy
-figure open.
+left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out` (`build/full/liberty/KIT/` for
+the full scope). Signoff fails on a missing cell until that row is on the list. `make pending` prints
+the list and fails on any row that holds an accuracy figure open.
 
-The tests build the same libraries, run pytest, run `signoff run` on both configurations and print the
-pending list:
+The tests build the ci sample, run pytest, run the mapping gate on the ci libraries, run `signoff run`
+on both ci configurations and print the pending list:
 
     make test
+
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit c2bf9d7 took 14 min: 12.6 min for the
+characterisation (24 min of ngspice CPU time), 59 s for pytest, 4 s for the mapping and 18 s for
+signoff.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice and judges it, and
-`signoff/fadeage-sky130.toml` and `signoff/fadeage-ihp-sg13g2.toml` configure it for the two kits. Its
-last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
-on `signoff/pending` with its reason, and no release is cut while that list holds a row. Both
-configurations give signoff our input edge, a straight ramp, at 101 points, so that its re-simulation
-steps finely along slow ramps.
+`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice and judges it.
+`signoff/fadeage-sky130.toml` and `signoff/fadeage-ihp-sg13g2.toml` configure it for the ci libraries
+of the two kits, and `signoff/fadeage-sky130-full.toml` and `signoff/fadeage-ihp-sg13g2-full.toml` for
+the full scope's. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands on `signoff/pending` with its reason, and no release is cut while that
+list holds a row. Every configuration gives signoff our input edge, a straight ramp, at 101 points, so
+that its re-simulation steps finely along slow ramps.
+
+The locked ci limits list inv_4 and nand3_1 only, so the ci configurations leave buf_8 and nor2_2
+unchecked and stand OPEN on that item until the lock lists the four cells. The full configurations
+check every cell.
 
 The Liberty samples in `liberty/` are ci-scope files that `make samples` copies from the build. Each
 says in its header which command generated it, and signoff's rebuilt check compares them with the files
