@@ -19,7 +19,7 @@ from fadeage.raw import Plot
 KITS = ["sky130", "ihp-sg13g2"]
 NEW_CELLS = ["a21oi_1", "mux2_1", "buf_8"]
 
-# The inner node between the two stages of buf_8, read by hand from the kit netlists.
+# The inner node between the two stages of buf_8, as the kit netlists name it.
 BUFFER_NODE = {"sky130": "a_27_47#", "ihp-sg13g2": "net1"}
 
 SAME = {"rise": "rise", "fall": "fall"}
@@ -60,7 +60,7 @@ def test_mux2_select_arc_is_split_on_the_data_inputs(cells, kit):
     assert inverts.side_states == ({"A0": 1, "A1": 0},)
     assert inverts.input_edges == OPPOSITE
 
-    # the transistors agree with the hand analysis at both select levels
+    # the transistors agree with the expected function at both select levels
     for group, output_at_high_select in ((follows, 1), (inverts, 0)):
         side = group.side_states[0]
         assert cell.evaluate(dict(side, S=1))["X"] == output_at_high_select
