@@ -10,7 +10,7 @@ The first and second review tables hold rows DR1 to DR17 of the Design review of
 figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
 on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
 ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, B1 to B5
-came up while we built the first cells, and B6 to B9 while we added the other four cells, the scopes and
+came up while we built the first cells, and B6 to B10 while we added the other four cells, the scopes and
 the mapping gate.
 
 First review
@@ -362,9 +362,21 @@ runs named in each row.
        their names to its own.
      - tests/test_scope.py.
    * - B9
-     - sky130 inv_4 at 0.60 V misses its fall_transition bound (B3), so the ci library at 0.60 V holds
-       buf_8, nor2_2 and nand3_1 only, and ABC stops on it with status B.
-     - medium
-     - None yet. The library fails the mapping gate and stands on signoff/pending as
-       ``fadeage:mapping:fadeage_sky130_tt_0v60_25C_fresh`` until inv_4 passes.
-     - The mapping gate in CI.
+     - sky130 inv_4 at 0.60 V missed its fall_transition bound on a 17x12 grid (+478 ps, 5.1% of 9427
+       ps at 49.6 ns and 8.1 fF), so the ci library at 0.60 V held buf_8, nor2_2 and nand3_1 only, and
+       ABC stopped on it with status B. The full library without inv_4 failed the same way.
+     - high
+     - B10 mends the miss, and the library maps.
+     - The mapping gate in CI, and signoff's liberty and arcs checks on both 0.60 V libraries.
+   * - B10
+     - The growth rule added every halving that a cell's predicted error called for in one round. On
+       the coarse first grids of inv_4 at 0.60 V the output transition's knee, which runs diagonally
+       across four decades of slew, called for quarter points across the whole slew axis, including
+       the straight part from 1.9 to 4.8 us. The axis reached 17 points after two rounds, and the one
+       cell that later missed, at 32 to 67 ns, had no room for its point (B3, B9).
+     - high
+     - Each round adds only the midpoint of every cell and axis whose predicted error exceeds half the
+       bound, as the architecture sets it, and the next round judges the grown grid afresh. In the ci
+       scope every table of both kits then met the bound, with 3239 transients against 3488 before.
+     - tests/test_refine.py on a table whose predicted miss once called for two halvings; the ci
+       libraries that signoff re-simulates.

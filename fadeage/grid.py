@@ -142,31 +142,6 @@ def predicted_misses(index_1, index_2, values, cells=None, percent=5.0, floor=2e
     return found
 
 
-def halvings(ratio, share=0.5):
-    """How many times an interval is halved until a predicted error of ratio times the bound falls
-    within share of it; each halving quarters the error."""
-    if not ratio >= 0 or not share > 0:
-        raise GridError(f"a ratio of {ratio} or a share of {share} cannot be judged")
-    if ratio <= share:
-        return 0
-    return int(np.ceil(np.log(ratio / share) / np.log(4) - 1e-12))
-
-
-def subdivision(low, high, count, weight):
-    """The points that halve [low, high] count times, each weighted by the error it removes.
-
-    The midpoint weighs weight, the quarter points weight / 4, and so on, so that an axis limit
-    keeps the coarse points first. The midpoint is (low + high) / 2 to the last bit, as the check
-    and the probes place it, so that a point already run there is not run again a hair away.
-    """
-    points = {}
-    for level in range(1, count + 1):
-        parts = 2**level
-        for k in range(1, parts, 2):
-            points[(low * (parts - k) + high * k) / parts] = weight / 4 ** (level - 1)
-    return points
-
-
 def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12):
     """Which axes of a missed cell need a point, from runs at the midpoints of its four edges.
 

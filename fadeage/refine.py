@@ -96,13 +96,15 @@ class TableGrid:
         values = self.values(value)
         open_cells = {(i, j) for i, j, _ in self.unchecked()}
         predicted = grid.predicted_misses(self.slews, self.loads, values, open_cells, PERCENT, FLOOR, SHARE)
+        # One midpoint a cell and axis each round: a coarse grid's curvature placed several halvings
+        # where the table later proved straight, and an axis then ran out of points (B10).
         wanted_s, wanted_l = {}, {}
         for i, j, ratio_s, ratio_l in predicted:
             for ratio, index, wanted, position in ((ratio_s, self.slews, wanted_s, i),
                                                    (ratio_l, self.loads, wanted_l, j)):
-                points = grid.subdivision(index[position], index[position + 1], grid.halvings(ratio, SHARE), ratio)
-                for point, weight in points.items():
-                    wanted[point] = max(weight, wanted.get(point, 0.0))
+                if ratio > SHARE:
+                    middle = (index[position] + index[position + 1]) / 2
+                    wanted[middle] = max(ratio, wanted.get(middle, 0.0))
         speculated = self.measured
         self.measured = True
         if self.add(wanted_s, wanted_l, f"{len(predicted)} cells predicted to miss"):

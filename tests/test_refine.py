@@ -121,33 +121,11 @@ def test_a_garbled_table_is_refused(values):
         grid.predicted_errors([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], values)
 
 
-@pytest.mark.parametrize("ratio, count", [(0.0, 0), (0.5, 0), (0.50001, 1), (2.0, 1), (2.00001, 2), (8.0, 2), (8.00001, 3)])
-def test_halvings_quarter_the_error_each(ratio, count):
-    assert grid.halvings(ratio, 0.5) == count
-
-
-@pytest.mark.parametrize("ratio", [-1e-9, float("nan")])
-def test_halvings_refuse_a_ratio_that_cannot_be_judged(ratio):
-    with pytest.raises(grid.GridError):
-        grid.halvings(ratio, 0.5)
-
-
-def test_a_subdivision_midpoint_is_the_checked_centre_to_the_last_bit():
-    # here low + (high - low) / 2 falls one bit away from (low + high) / 2
-    low, high = 2.18e-10, 1.15e-09
-    assert low + (high - low) / 2 != (low + high) / 2
-    points = grid.subdivision(low, high, 2, 1.0)
-    assert (low + high) / 2 in points
-    assert refine.centre((low, high, 1.0, 3.0))[0] in points
-
-
-def test_a_subdivision_weighs_its_coarse_points_first():
-    assert grid.subdivision(0.0, 8.0, 2, 1.0) == {4.0: 1.0, 2.0: 0.25, 6.0: 0.25}
-    assert grid.subdivision(1.0, 3.0, 0, 1.0) == {}
-
-    # at the axis limit the midpoint is kept before the quarter points
-    index, limited = grid.choose_points([0.0, 8.0, 9.0], grid.subdivision(0.0, 8.0, 2, 3.0), 4)
+def test_the_limit_keeps_the_points_of_greatest_weight():
+    index, limited = grid.choose_points([0.0, 8.0, 9.0], {4.0: 3.0, 2.0: 0.75, 6.0: 0.75}, 4)
     assert index == [0.0, 4.0, 8.0, 9.0] and limited
+    index, limited = grid.choose_points([0.0, 8.0, 9.0], {4.0: 0.75, 2.0: 3.0}, 4)
+    assert index == [0.0, 2.0, 8.0, 9.0] and limited
 
 
 def test_an_axis_of_two_points_has_no_second_difference():
@@ -259,3 +237,23 @@ def test_the_worst_miss_is_the_largest_share_of_its_bound_in_either_order():
     assert table.worst() is large
     table.misses = [large, small]
     assert table.worst() is large
+
+
+def test_a_round_of_growth_adds_one_midpoint_a_cell_however_large_the_predicted_miss():
+    slews = [2.18e-10, 1.15e-09, 3.0e-09]
+    loads = [1e-15, 2e-15, 3e-15]
+
+    def value(slew, load):
+        # strongly bent along slew, straight along load
+        return NS * (1.0 + 50 * (slew / 1e-9) ** 2 + 0.3 * load / 1e-15)
+
+    table = refine.TableGrid("g0_fall_delay", slews, loads)
+    # a ratio over 2 once called for two halvings, the quarter points too
+    assert grid.predicted_misses(slews, loads, table.values(value))[0][2] > 2
+    table.advance(value)
+    assert table.slews == [slews[0], (slews[0] + slews[1]) / 2, slews[1], (slews[1] + slews[2]) / 2, slews[2]]
+    assert table.loads == loads
+
+    # the new points are the centres that the check runs, to the last bit
+    centres = {refine.centre(key)[0] for _, _, key in refine.TableGrid("x", slews, loads).cells()}
+    assert set(table.slews) - set(slews) == centres
