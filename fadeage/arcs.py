@@ -279,6 +279,15 @@ def internal_energy(point, edge, vdd, leakage):
         point["t_from"], point["t_to"], point["load"], vdd, edge.output_edge == "rise")
 
 
+def check_aborts(cell, corner, result, aborted):
+    """Every abort must be one that ngspice reported, and every report one abort."""
+    reported = [line for line in result.tolerated if "Timestep too small" in line]
+    if len(reported) != len(aborted) or len(result.tolerated) != 2 * len(aborted):
+        raise CharacterisationError(
+            f"{cell.name} at {corner.name}: ngspice reported {len(reported)} transients aborted, and "
+            f"{len(aborted)} raw files end early (deck {result.folder / 'deck.sp'})")
+
+
 def simulate_runs(kit_name, corner, cell_short, runs, label):
     """Worker: one ngspice session over a list of runs, each measured with its node extremes; runs that
     did not finish come back unmeasured, those that never crossed and those that ngspice aborted apart.
@@ -317,12 +326,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
                 f"(deck {result.folder / 'deck.sp'})") from None
         measured.append((run, points, nodes))
 
-    # every abort must be one that ngspice reported, and every report one abort
-    reported = [line for line in result.tolerated if "Timestep too small" in line]
-    if len(reported) != len(aborted) or len(result.tolerated) != 2 * len(aborted):
-        raise CharacterisationError(
-            f"{cell.name} at {corner.name}: ngspice reported {len(reported)} transients aborted, and "
-            f"{len(aborted)} raw files end early (deck {result.folder / 'deck.sp'})")
+    check_aborts(cell, corner, result, aborted)
 
     # The deck rebuilds every waveform, so only the deck and its log stay.
     for number in range(len(runs)):

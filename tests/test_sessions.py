@@ -1,7 +1,11 @@
+from dataclasses import replace
+
 import pytest
 
 from fadeage import arcs, characterise, spice
+from fadeage.cell import read_cell
 from fadeage.corner import Corner, netlist_path
+from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
 
 # A run of the first CI build that ngspice 45 aborts with a timestep too small at 2.00146 ns, long
@@ -22,10 +26,17 @@ def nand3(cell_netlist, monkeypatch):
 
 
 @pytest.mark.ngspice
-def test_an_aborted_transient_comes_back_and_runs_with_half_the_step(nand3):
+def test_an_aborted_transient_comes_back_and_runs_with_half_the_step(nand3, monkeypatch):
     corner, edge = nand3
     aborting = arcs.Run(edge, SLEW, LOADS, STOP, STEP)
     finer = arcs.Run(edge, SLEW, LOADS, STOP, STEP, halvings=1)
+    jobs = []
+    original = spice.run_job
+
+    def kept(job, runs=None):
+        jobs.append(original(job, runs))
+        return jobs[-1]
+    monkeypatch.setattr(spice, "run_job", kept)
 
     # the abort comes back in the middle of a session and at its end
     runs = [finer, aborting, arcs.Run(edge, SLEW, LOADS, STOP, STEP, halvings=1), aborting]
@@ -38,19 +49,15 @@ def test_an_aborted_transient_comes_back_and_runs_with_half_the_step(nand3):
     assert list(before) == list(after)
     assert [run.halvings for run, _, _ in measured] == [1, 1]
 
-
-@pytest.mark.ngspice
-def test_an_abort_that_ngspice_did_not_report_fails(nand3, monkeypatch):
-    corner, edge = nand3
-    original = spice.run_job
-
-    def forgetful(job, runs=None):
-        result = original(job, runs)
-        result.tolerated = result.tolerated[1:]
-        return result
-    monkeypatch.setattr(spice, "run_job", forgetful)
-    with pytest.raises(arcs.CharacterisationError, match="reported 0 transients aborted, and 1 raw files end early"):
-        arcs.simulate_runs("sky130", corner, "nand3_1", [arcs.Run(edge, SLEW, LOADS, STOP, STEP)], "forgetful")
+    # an abort that ngspice did not report fails, as does a report with no abort
+    cell = read_cell(load_kit("sky130"), "nand3_1")
+    (job,) = jobs
+    forgetful = replace(job, tolerated=job.tolerated[1:])
+    with pytest.raises(arcs.CharacterisationError, match="reported 1 transients aborted, and 2 raw files end early"):
+        arcs.check_aborts(cell, corner, forgetful, aborted)
+    with pytest.raises(arcs.CharacterisationError, match="reported 2 transients aborted, and 1 raw files end early"):
+        arcs.check_aborts(cell, corner, job, aborted[:1])
+    arcs.check_aborts(cell, corner, job, aborted)
 
 
 @pytest.fixture
