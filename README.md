@@ -108,12 +108,12 @@ The main job runs the full scope of both kits, maps the small design onto its li
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, limited to six cores with `taskset -c 2-7` while CI used
-the other two, `make all` on a fresh clone of commit c2bf9d7 took 11.8 min. The characterisation took
-10.2 min of wall time and 54 min of ngspice CPU time, the mapping 4 s, the reports 12 s and signoff 28 s
-for both configurations. The build folder then held 110 MB, of which 65 MB are the decks and logs of
-the ngspice runs and 34 MB signoff's own runs, and the virtual environment another 345 MB.
-`build/full/parts.txt` keeps the minutes of each part and `build/full/timing.md` the ngspice time of
+naming the parts that did. On this machine (8 cores), `make all` on a fresh clone of commit 78f9e28 took
+10.3 min, of which about a minute went to building the virtual environment. The characterisation took
+8.7 min of wall time and 58 min of ngspice CPU time, the mapping 4 s, the reports 16 s and signoff 26 s
+for both configurations. The build folder then held 106 MB, of which 60 MB are the decks and logs of the
+ngspice runs and 35 MB signoff's own runs, and the virtual environment another 345 MB.
+`build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
 each cell and corner.
 
 When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
@@ -126,8 +126,8 @@ on both ci configurations and print the pending list:
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit c2bf9d7 took 14 min: 12.6 min for the
-characterisation (24 min of ngspice CPU time), 59 s for pytest, 4 s for the mapping and 18 s for
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 78f9e28 took 14 min: 12.2 min for the
+characterisation (23 min of ngspice CPU time), 60 s for pytest, 3 s for the mapping and 24 s for
 signoff.
 
 `.ci/run` installs what the tests need and then runs `make test`.
