@@ -22,34 +22,39 @@ def chosen_scope(arguments):
     return "cells" if arguments.cells else (arguments.scope or "ci")
 
 
+def kit_cells(scope, kits, chosen):
+    """The scope's cells, which every kit must name alike, since all corners share one characterisation."""
+    cells = {scope_cells(scope, kit, chosen) for kit in kits}
+    if len(cells) != 1:
+        raise KitError(f"the kits name the cells of the {scope} scope differently")
+    return cells.pop()
+
+
 def command_run(arguments, command):
     scope = chosen_scope(arguments)
     kits = [load_kit(name) for name in arguments.kits]
-    cells = {kit.name: scope_cells(scope, kit, arguments.cells) for kit in kits}
+    cells = kit_cells(scope, kits, arguments.cells)
 
     # function against the kit's Verilog
     for kit in kits:
-        for short in cells[kit.name]:
+        for short in cells:
             compare_with_verilog(read_cell(kit, short), kit)
-        print(f"{kit.name}: switch-level function matches the kit Verilog for {', '.join(cells[kit.name])}")
+        print(f"{kit.name}: switch-level function matches the kit Verilog for {', '.join(cells)}")
 
     # every corner of both kits shares each stage of the pool
     corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners, scope)]
     for kit in kits:
-        print(f"{kit.name}: {scope} scope, {len(cells[kit.name])} cells at "
+        print(f"{kit.name}: {scope} scope, {len(cells)} cells at "
               f"{', '.join(corner.name for corner in corners if corner.kit == kit.name)}")
-    short_names = {tuple(names) for names in cells.values()}
-    if len(short_names) != 1:
-        raise KitError(f"the kits' cells differ in this scope: {cells}")
 
     executor = spice.make_executor(arguments.scheduler)
     started = time.monotonic()
     origin = {"command": command, "commit": source_commit()}
     try:
-        characterise(corners, list(short_names.pop()), executor, origin=origin)
+        characterise(corners, list(cells), executor, origin=origin)
         left_out = []
         for corner in corners:
-            path, missed = write_corner(corner, cells[corner.kit], command)
+            path, missed = write_corner(corner, cells, command)
             left_out += missed
             print(f"wrote {path} after {(time.monotonic() - started) / 60:.1f} min")
     finally:

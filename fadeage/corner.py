@@ -6,7 +6,6 @@ from fadeage.kit import ROOT, load_kit
 BUILD = ROOT / "build"
 
 
-
 def scope_roots(build):
     """The ci scope keeps the paths that the locked ci limits name. A run of chosen cells writes
     apart from both scopes, so it never stands in for a scope's library."""

@@ -184,25 +184,19 @@ def choose_points(index, wanted, limit):
     return sorted(list(index) + chosen), len(fresh) > room
 
 
-def slowest_side_state(delays, transitions):
-    """Pointwise, the largest delay and the largest transition over the side states.
+def largest_over_states(tables):
+    """Pointwise, the largest value of one quantity over the side states' tables.
 
-    Returns the delay table, the transition table and the state of the largest delay per point (a
-    tie goes to the lower state number). The transition is the largest of all states and not that
-    of the slowest state: two states of a21oi_1's B1 arc differ by under 1 ps in delay and by a
-    quarter in fall transition, so the slowest state's transition jumps between them from point
-    to point and no grid can hold it within the bound.
+    Delay, transition and energy each take their own largest value. The transition is not that of
+    the slowest state: two states of a21oi_1's B1 arc differ by under 1 ps in delay and by a quarter
+    in fall transition, so the slowest state's transition jumps between them from point to point
+    and no grid can hold it within the bound.
     """
-    if len(delays) == 0 or len(delays) != len(transitions):
-        raise GridError(f"{len(delays)} delay tables and {len(transitions)} transition tables")
-    tables = [np.asarray(values, dtype=float) for values in (*delays, *transitions)]
+    if len(tables) == 0:
+        raise GridError("no side state tables to compare")
+    tables = [np.asarray(values, dtype=float) for values in tables]
     if tables[0].ndim != 2 or any(values.shape != tables[0].shape for values in tables):
-        raise GridError("delay and transition tables must all be 2-D of one shape")
-    count = len(delays)
-    delays = np.array(tables[:count])
-    transitions = np.array(tables[count:])
-    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(transitions))):
+        raise GridError("side state tables must all be 2-D of one shape")
+    if not all(np.all(np.isfinite(values)) for values in tables):
         raise GridError("a side state table holds non-finite values")
-
-    state = np.argmax(delays, axis=0)
-    return delays.max(axis=0), transitions.max(axis=0), state
+    return np.max(tables, axis=0)

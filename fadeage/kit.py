@@ -7,6 +7,14 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_DIR = ROOT / "kits"
 
 
+def shown_path(path):
+    """A path as the reader knows it, relative to the project where it lies inside it."""
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(ROOT):
+        return path.relative_to(ROOT).as_posix()
+    return path.as_posix()
+
+
 class KitError(ValueError):
     pass
 

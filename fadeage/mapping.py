@@ -13,11 +13,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from fadeage.kit import ROOT
 from fadeage.liberty import plain
 from fadeage.pending import PROJECT, PendingError, read_pending
 from fadeage.scope import source_commit
 
-ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "tests" / "cases" / "mapping_design.v"
 TOP = "compare_add"
 STA_SCRIPT = ROOT / "sta" / "mapping.tcl"

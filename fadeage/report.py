@@ -18,7 +18,7 @@ from fadeage.corner import SCOPE_ROOTS
 from fadeage.grid import GridError
 from fadeage.library import LibraryError, point_lookup, slowest_tables
 from fadeage.refine import AXIS_LIMIT
-from fadeage.kit import ROOT, KitError, load_kit
+from fadeage.kit import ROOT, KitError, load_kit, shown_path
 
 RECORD_KEYS = ("kit", "corner", "vdd", "temp", "cell", "scope", "run", "start_slews", "start_loads", "edges",
                "tables", "leakage", "capacitance", "extremes", "notes", "rounds", "sessions", "transients",
@@ -65,14 +65,6 @@ def spoken_list(items):
     if len(items) < 2:
         return "".join(items)
     return ", ".join(items[:-1]) + " and " + items[-1]
-
-
-def shown_path(path):
-    """A path as the reader knows it, relative to the project where it lies inside it."""
-    path = Path(path)
-    if path.is_absolute() and path.is_relative_to(ROOT):
-        return path.relative_to(ROOT).as_posix()
-    return path.as_posix()
 
 
 # Reading the records

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from fadeage import grid
-from fadeage.grid import GridError, bilinear, log_grid, midpoints, slowest_side_state
+from fadeage.grid import GridError, bilinear, largest_over_states, log_grid, midpoints
 
 
 def close(value, rel=1e-12):
@@ -59,34 +59,29 @@ def test_midpoints():
     assert list(midpoints(SLEWS)) == [1.5, 3.0]
 
 
-def test_the_largest_delay_and_transition_in_both_orders():
+def test_the_largest_value_in_both_orders():
     slower = np.array([[5.0, 7.0], [-1.0, 9.0]])
     faster = np.array([[4.0, 6.5], [-3.0, 8.0]])
-    sharp = np.full((2, 2), 1.0)
-    blunt = np.full((2, 2), 2.0)
-
-    delay, transition, state = slowest_side_state([slower, faster], [sharp, blunt])
-    assert np.array_equal(delay, slower)
-    assert np.array_equal(transition, blunt)
-    assert np.array_equal(state, np.zeros((2, 2), dtype=int))
-
-    delay, transition, state = slowest_side_state([faster, slower], [blunt, sharp])
-    assert np.array_equal(delay, slower)
-    assert np.array_equal(transition, blunt)
-    assert np.array_equal(state, np.ones((2, 2), dtype=int))
+    assert np.array_equal(largest_over_states([slower, faster]), slower)
+    assert np.array_equal(largest_over_states([faster, slower]), slower)
 
 
-def test_slowest_side_state_point_by_point():
+def test_the_largest_value_point_by_point():
     first = np.array([[5.0, 1.0]])
     second = np.array([[3.0, 2.0]])
-    delay, transition, state = slowest_side_state([first, second],
-                                                  [np.array([[10.0, 20.0]]), np.array([[30.0, 40.0]])])
-    assert delay.tolist() == [[5.0, 2.0]]
-    assert transition.tolist() == [[30.0, 40.0]]
-    assert state.tolist() == [[0, 1]]
+    assert largest_over_states([first, second]).tolist() == [[5.0, 2.0]]
+    assert largest_over_states([second, first]).tolist() == [[5.0, 2.0]]
 
+
+@pytest.mark.parametrize("tables", [
+    [],
+    [np.array([[5.0, 1.0]]), np.zeros((2, 2))],
+    [np.array([[5.0, np.nan]]), np.array([[3.0, 2.0]])],
+    [np.array([5.0, 1.0])],
+])
+def test_side_state_tables_that_cannot_be_compared_fail(tables):
     with pytest.raises(GridError):
-        slowest_side_state([first], [np.zeros((2, 2))])
+        largest_over_states(tables)
 
 
 def probe_miss(i=0, j=0):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from fadeage import arcs, corner as corner_module, grid, library, spice
+from fadeage import arcs, corner as corner_module, library, spice
 from fadeage.arcs import edges_of, merge_extremes
 from fadeage.cell import read_cell
 from fadeage.characterise import CellPlan, worst_value
@@ -173,9 +173,6 @@ GRID_POINTS = {
     (1, 1): ([8e-9, 8e-9, 1e-9], [1e-10, 6e-10, 6e-10], [5e-15, 5e-15, 5e-15], (8e-9, 6e-10, 5e-15)),
 }
 
-# the state of the largest delay, a tie going to the lower state number
-GRID_SLOWEST = [[0, 2], [1, 0]]
-
 
 def grid_lookup(states, change=None):
     lookup = {}
@@ -193,10 +190,6 @@ def test_written_tables_take_the_largest_of_each_quantity(b1_fall):
         {"cell": "a21oi_1"}, grid_lookup(states), [{"key": edge.key} for edge in states], SLEWS, LOADS)
     for (i, j), (_, _, _, written) in GRID_POINTS.items():
         assert (delay[i, j], transition[i, j], energy[i, j]) == written
-
-    delays = [np.array([[GRID_POINTS[i, j][0][state] for j in range(2)] for i in range(2)]) for state in range(3)]
-    transitions = [np.array([[GRID_POINTS[i, j][1][state] for j in range(2)] for i in range(2)]) for state in range(3)]
-    assert grid.slowest_side_state(delays, transitions)[2].tolist() == GRID_SLOWEST
 
     # the refinement judges the same values that the library writes
     plan = CellPlan("ihp-sg13g2", Corner("ihp-sg13g2", 0.31, 25), "a21oi_1", edges)
@@ -472,6 +465,6 @@ def test_a_non_finite_energy_leaves_no_library(cells, tmp_path, monkeypatch):
         point = next(point for point in record["points"] if point["edge"].startswith("g3_"))
         point["energy"] = math.nan
     corner = stored_mux2(cell, spoil)
-    with pytest.raises(ValueError, match="not finite"):
+    with pytest.raises(ValueError, match="non-finite"):
         library.write_corner(corner, ["mux2_1"], "fadeage liberty --cells mux2_1")
     assert not list(tmp_path.glob("liberty/**/*.lib"))

@@ -71,3 +71,12 @@ def test_a_garbled_kit_file_names_itself(tmp_path, monkeypatch, capsys):
 def test_two_scopes_never_share_a_run_folder():
     prefixes = [Corner("sky130", 1.8, 25, scope=scope).run_prefix for scope in ("ci", "full", "cells")]
     assert prefixes == ["", "full_", "cells_"]
+
+
+def test_kits_that_name_a_scope_differently_fail():
+    from types import SimpleNamespace
+    first = SimpleNamespace(name="sky130", cells=("nand3_1", "inv_4"))
+    second = SimpleNamespace(name="ihp-sg13g2", cells=("inv_4", "nand3_1"))
+    assert cli.kit_cells("full", [first, first], []) == ("nand3_1", "inv_4")
+    with pytest.raises(KitError, match="name the cells of the full scope differently"):
+        cli.kit_cells("full", [first, second], [])

@@ -56,7 +56,7 @@ def small_signal_charge(kit, cell, pin, points=121, frequency=1e-3):
     """Charge over a full swing from C(V) = Im(Y)/omega at DC biases across the supply."""
     lines = ["* small-signal input capacitance", spice.model_lines(kit),
              f'.include "{netlist_path(Corner(KIT, VDD, TEMP), cell.name)}"', f".temp {TEMP}",
-             f".options {spice.OPTIONS}", f"vsupply rail 0 {VDD}", f"vin in 0 dc 0 ac 1"]
+             f".options {spice.OPTIONS}", f"vsupply rail 0 {VDD}", "vin in 0 dc 0 ac 1"]
     nodes = ["rail" if port in kit.power_ports else "0" if port in kit.ground_ports else
              "in" if port == pin else "out" for port in cell.ports]
     lines += [f"xc1 {' '.join(nodes)} {cell.name}", "cl out 0 0.5f", ".control", "set num_threads=1"]
