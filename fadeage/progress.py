@@ -16,8 +16,8 @@ class Progress:
     """Progress of one pass of jobs: a count of what remains and a rough time left.
 
     Each job has a weight, its number of transients, and the estimate assumes that the weight
-    still to come takes as long as the weight done so far. Jobs run side by side, so the estimate
-    reads high until the first jobs finish.
+    still to come takes as long as the weight done so far. It ignores that jobs run side by side
+    and that a sky130 transient costs more than an IHP one, so it can read high or low.
     """
 
     def __init__(self, label, total, stream=sys.stderr, clock=time.monotonic, weights=None):
