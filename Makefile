@@ -9,7 +9,7 @@ CONFIGS ?= $(CI_CONFIGS)
 SCHEDULER ?=
 SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: all venv run full liberty report test unit signoff signoff-full mapping mapping-full pending samples clean
+.PHONY: all venv run full tables tables-full liberty report test unit signoff signoff-full mapping mapping-full pending samples clean
 
 # the main job: the full scope, its mapping, its reports and both full sign-off runs, each part timed.
 # Every part after the characterisation runs even when an earlier one failed, and make fails at the end.
@@ -19,7 +19,7 @@ all: venv
 	$(MAKE) --no-print-directory full || exit 1; \
 	echo "part full: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
 	failed=""; \
-	for part in mapping-full report signoff-full; do \
+	for part in tables-full mapping-full report signoff-full; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || failed="$$failed $$part"; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
@@ -42,6 +42,15 @@ run: venv
 # every cell of both kits, into build/full/liberty
 full: venv
 	$(PYTHON) -m fadeage run --scope full --kits $(KITS) $(SCHEDULER_OPTION)
+
+# node extremes at the near-threshold supply, the device tables of the ci sample and their held-out check
+tables: venv
+	$(PYTHON) -m fadeage tables --scope ci --kits $(KITS) $(SCHEDULER_OPTION)
+	$(PYTHON) -m fadeage.heldout --scope ci
+
+tables-full: venv
+	$(PYTHON) -m fadeage tables --scope full --kits $(KITS) $(SCHEDULER_OPTION)
+	$(PYTHON) -m fadeage.heldout --scope full
 
 liberty: venv
 	$(PYTHON) -m fadeage liberty --scope ci --kits $(KITS)
@@ -78,10 +87,10 @@ mapping-full: venv
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: the ci sample, unit tests, mapping and both ci sign-off runs, each part timed
+# the test command: the ci sample, its device tables, unit tests, mapping and both ci sign-off runs, each part timed
 test: venv
 	@mkdir -p build; set -e; \
-	for part in run unit mapping signoff; do \
+	for part in run tables unit mapping signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \

@@ -10,8 +10,8 @@ The first and second review tables hold rows DR1 to DR17 of the Design review of
 figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
 on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
 ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, B1 to B5
-came up while we built the first cells, and B6 to B10 while we added the other four cells, the scopes and
-the mapping gate.
+came up while we built the first cells, B6 to B10 while we added the other four cells, the scopes and
+the mapping gate, and B11 to B13 while we built the device tables.
 
 First review
 ------------
@@ -52,8 +52,9 @@ First review
      - medium
      - The body axis spans -1.3 Vmax to +0.3 Vmax for n-type devices and its mirror image for p-type
        devices.
-     - Not built yet; the device tables step, whose test keeps every arc of every cell at Vmax inside its
-       tables. The row stands on signoff/pending.
+     - tests/test_tables.py keeps every node voltage that the ci sample reaches at the near-threshold
+       supply inside its geometry's written tables. The geometries refused under B11 have no tables, and
+       the test that asks for all of them stands as an expected failure.
    * - DR4
      - With every pin at probability 0.5 the nand3 stress ratios are the same in any pin order, so code
        that reads probabilities in port order instead of from the pin at each stack position would pass.
@@ -86,8 +87,9 @@ First review
      - high
      - IHP tables carry a length axis at -4, -2, 0, +2 and +4 sigma, and each sample interpolates its own
        length.
-     - Not built yet; the device tables step, whose test holds the per-sample replay error of single
-       devices under 1% across the drawn lengths. The row stands on signoff/pending.
+     - tests/test_heldout.py holds the IHP inv_4 lv_pmos 3 nm longer than nominal to ngspice within 1%
+       at 0.31 V, and the held-out list puts IHP lengths between the axis points. The same test on the
+       lv_nmos of XN0 stands as an expected failure while its table is refused (B11).
    * - DR8
      - signoff parses the models afresh for each check round (8.6 s per sky130 parse) and runs each fault
        on a clean and a patched copy. A draw fault that reruns 50 decks and a charge fault that rebuilds a
@@ -122,8 +124,9 @@ First review
      - high
      - I_d(Vgs, 0, Vbs) is a table of its own, and the remainder is compressed with asinh against a
        1e-18 A reference. A table with any non-finite entry is refused.
-     - Not built yet; the device tables step, whose tests hold bias points off the table grid at Vds
-       under 2 mV and nonzero Vbs to 0.5% or 1 fA and refuse a table with a NaN. The row stands on signoff/pending.
+     - tests/test_tables.py refuses a table holding a NaN. tests/test_heldout.py holds the held-out
+       points at Vds under 2 mV and nonzero Vbs to 0.5% or 1 fA. They pass on IHP and miss on the sky130
+       nfet by up to 1.65% (B13), which stands on signoff/pending.
    * - DR12
      - sky130 delvto mismatch carries a geometry factor (2.99 at W = 0.65 um, 4.15 at 0.42 um), so pooling
        every n-type instance against one kit sigma fails the 99.9% window on a clean run. Pooled across
@@ -185,8 +188,9 @@ Second review
      - high
      - Each geometry also gets an I_g table. The solver books gate current to the node that drives the
        gate, so its leakage and that of ngspice both count every source.
-     - Not built yet. The device tables and solver steps will cover it with the solver leakage gate at the
-       middle and near-threshold supplies. The row stands on signoff/pending.
+     - Every geometry has an I_g table. tests/test_heldout.py holds the gate current of the IHP inv_4
+       lv_pmos at 0.31 V, input low and high, to ngspice within 0.5% or 1 fA. The solver step adds its
+       leakage gate.
    * - DR17
      - The sigma gate's floor at the solver's time resolution widened the bound of 5% of the nominal delay
        wherever the delay is small. For IHP nand3_1, A rising, at 0.31 V, the last slew and 1 fF, the delay
@@ -253,7 +257,9 @@ the step that will cover it.
      - medium
      - Tables cover both signs of Vds for every geometry whose source and drain areas or perimeters
        differ. The exchange serves symmetric instances only.
-     - Not built yet; the device tables step. The row stands on signoff/pending.
+     - tests/test_heldout.py holds the drain and source charges of IHP inv_4 XP0 (ad 8.512e-13, as
+       1.187e-12) at Vds of +0.1 V and -0.1 V to ngspice, and the exchanged terminals miss. The same test
+       on XN0 stands as an expected failure while its table is refused (B11).
 
 Found while building the first cells
 ------------------------------------
@@ -380,3 +386,60 @@ runs named in each row.
        scope every table of both kits then met the bound, with 3239 transients against 3488 before.
      - tests/test_refine.py on a table whose predicted miss once called for two halvings; the ci
        libraries that signoff re-simulates.
+
+Found while building the device tables
+--------------------------------------
+
+The figures come from ``fadeage tables --scope ci`` under ``taskset -c 0,1`` and from small probes on the
+geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B11
+     - The AC capacitances of every IHP lv_nmos geometry of the ci sample are not the gradient of any
+       set of terminal charges. Integrated along Vgs, then Vds, then Vbs and along the reverse order, the
+       drain and source charges differ by 1.70 to 2.23% of the table's largest charge. For inv_4 XN0 the
+       difference is 2.12%, at Vgs = 0.60 V, Vds = -0.35 V and Vbs = 0.2 V. Halving every charge step
+       gives 2.03%, and 1 kHz, 1 MHz and 100 MHz give the same figure, so neither the grid nor the
+       frequency is the cause. The PSP instance carries internal nodes (SI, GP and NOI), through which
+       displacement current divides by bias-dependent conductances. The sky130 pfet_01v8_hvt table misses
+       by 1.18%, on the body terminal with its junction 0.6 V forward, and halving its steps leaves
+       1.10%. The IHP lv_pmos tables stay within 0.05 to 0.21%.
+     - high
+     - None in this step. As the architecture sets it, such a table is refused and not written. Each
+       refused geometry stands on signoff/pending with its measured difference, and the tables command
+       fails on a refusal that is not listed and on a listed geometry that passes. The solver step has
+       to choose between charges from the conservative part of the capacitances with the rest reported,
+       tables that keep the internal source node, and a narrower span.
+     - The tables part of CI. tests/test_tables.py refuses a table whose paths differ by just over 1%
+       and keeps one just under.
+   * - B12
+     - With four copies of the device at each bias point, a session that also runs the DC sweeps
+       evaluates every AC copy at every DC point. Loading the AC circuit into the same session instead
+       costs a second sky130 model parse of about 25 s, against 6.5 s in batch mode.
+     - medium
+     - One instance for each channel length and charge-grid gate voltage serves both analyses. The DC
+       sweeps step Vds and Vbs, with every gate offset by 0, 10, 20, 30 and 40 mV in turn, and the AC runs
+       move the excitation from gate to drain to body through a source in series with each bias source.
+       The source column of the capacitance matrix follows from the row sums, since a common shift of
+       all four terminals moves no charge.
+     - The tables part of CI, whose minutes the closing notes give.
+   * - B13
+     - The held-out check misses in two places. The gate current of every IHP lv_pmos changes sign near a
+       mirrored Vgs of 28 mV with a slope of about 7.5 fA/mV, and compressed against 1 fA it bends too
+       sharply within one 10 mV step for a cubic (inv_4 XP0 reads 8.2 fA against 16.5 fA). In the sky130
+       nfet the drain junction and the channel cross within one 0.1 V step of the body axis, and I_d
+       misses by up to 2.37% at 15 to 300 fA. Its Q_b misses by up to 0.94%, for the reason of B11.
+     - medium
+     - None in this step. A change of compression chosen now would be tuned on the held-out list, so it
+       comes with a fresh list. Each geometry that misses stands on signoff/pending with its worst
+       point, and the held-out command fails on a miss that is not listed.
+     - ``python -m fadeage.heldout`` in the tables part of CI and in ``make all``.
+

@@ -63,6 +63,43 @@ def command_run(arguments, command):
     return 0
 
 
+def command_tables(arguments, command):
+    from fadeage import tables
+    from fadeage.corner import SCOPE_ROOTS
+    from fadeage.nearthreshold import record_extremes
+
+    scope = arguments.scope or "ci"
+    kits = [load_kit(name) for name in arguments.kits]
+    cells = kit_cells(scope, kits, ())
+    origin = {"command": command, "commit": source_commit()}
+    executor = spice.make_executor(arguments.scheduler)
+    started = time.monotonic()
+    try:
+        for record in record_extremes({kit.name: cells for kit in kits}, scope, executor, origin):
+            low = min(value[0] for value in record["extremes"].values())
+            high = max(value[1] for value in record["extremes"].values())
+            print(f"{record['kit']} {record['cell']} at {record['vdd']:g} V: fastest slew {record['fastest_slew']:.3g} s "
+                  f"into {record['smallest_load']:.3g} F, nodes from {low:.3f} V to {high:.3f} V")
+        summaries = tables.build({kit.name: cells for kit in kits}, scope, SCOPE_ROOTS[scope], executor, origin)
+    finally:
+        executor.shutdown()
+    for kit_name, entries in summaries.items():
+        size = sum(entry["bytes"] for entry in entries)
+        cpu = sum(entry["ngspice_cpu_seconds"] for entry in entries)
+        refused = sum(1 for entry in entries if entry["refused"])
+        print(f"{kit_name}: {len(entries) - refused} of {len(entries)} geometries written, {size / 1e6:.1f} MB of tables, "
+              f"{cpu:.0f} s of ngspice CPU, worst charge path difference "
+              f"{100 * max(entry['path_mismatch'] for entry in entries):.3f}%")
+    print(f"tables done after {(time.monotonic() - started) / 60:.1f} min")
+
+    misses, failures = tables.judge(summaries, tables.listed_refusals(arguments.pending))
+    for line in misses:
+        print(line)
+    for line in failures:
+        print(f"fadeage: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def report_left_out(left_out):
     if not left_out:
         return
@@ -100,6 +137,12 @@ def parser():
         sub.add_argument("--corners", nargs="+", default=["shipped", "low"], choices=["shipped", "low"])
         if name == "run":
             sub.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
+    sub = commands.add_parser("tables", help="record node extremes at the near-threshold supply, then build the device tables")
+    sub.add_argument("--kits", nargs="+", default=kit_names(), metavar="KIT")
+    sub.add_argument("--scope", choices=SCOPES, help="ci: the sample's geometries in build/tables; full: every "
+                                                     "geometry in build/full/tables (default ci)")
+    sub.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
+    sub.add_argument("--pending", default="signoff/pending", help="the list of open items (default signoff/pending)")
     return top
 
 
@@ -110,6 +153,8 @@ def main(argv=None):
     try:
         if arguments.command == "run":
             return command_run(arguments, command)
+        if arguments.command == "tables":
+            return command_tables(arguments, command)
         return command_liberty(arguments, command)
     except (KitError, RuntimeError, ValueError) as error:
         print(f"fadeage: {error}", file=sys.stderr)

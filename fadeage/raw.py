@@ -138,12 +138,33 @@ def read_header(data, position):
         # one line per variable
         if key == "variables":
             count = parse_count(header, "no. variables")
-            for k in range(count):
-                line, position = next_line(data, position)
-                fields = decode(line).split()
-                if len(fields) < 3 or fields[0] != str(k):
-                    raise RawError(f"bad variable line {decode(line)[:60]!r}")
-                header["names"].append(fields[1])
+            header["names"], position = read_variables(data, position, count)
+
+
+# The plots of a long session repeat one list of variables, which is parsed once.
+LAST_VARIABLES = {"block": None, "names": None}
+
+
+def read_variables(data, position, count):
+    start = position
+    names = []
+    for k in range(count):
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise RawError("file ends inside the header")
+        if k == 0 and LAST_VARIABLES["block"] is not None:
+            block = LAST_VARIABLES["block"]
+            if len(LAST_VARIABLES["names"]) == count and data.startswith(block, start):
+                return list(LAST_VARIABLES["names"]), start + len(block)
+        line = data[position:end]
+        position = end + 1
+        fields = decode(line).split()
+        if len(fields) < 3 or fields[0] != str(k):
+            raise RawError(f"bad variable line {decode(line)[:60]!r}")
+        names.append(fields[1])
+    LAST_VARIABLES["block"] = data[start:position]
+    LAST_VARIABLES["names"] = tuple(names)
+    return names, position
 
 
 def next_line(data, position):

@@ -1,0 +1,699 @@
+import dataclasses
+import functools
+import json
+from itertools import product
+
+import numpy as np
+import pytest
+
+from fadeage import geometry as shapes
+from fadeage import tables
+from fadeage.corner import BUILD, netlist_path
+from fadeage.device import Device
+from fadeage.geometry import Geometry, GeometryError, Instance, Span
+from fadeage.hermite import SpanError
+from fadeage.kit import ROOT, KitError, load_kit
+from fadeage.nearthreshold import load_extremes, near_threshold_corner
+from fadeage.pending import read_pending
+from fadeage.scope import CI_SAMPLE
+from fadeage.tables import TableError
+
+KITS = ("sky130", "ihp-sg13g2")
+
+
+# Refusing tables
+
+def test_refuse_non_finite_names_count_and_first_index():
+    values = np.zeros((3, 4))
+    values[2, 0] = np.inf
+    values[1, 2] = np.nan
+    with pytest.raises(TableError, match=r"I_d holds 2 entries .* first at index \(1, 2\)"):
+        tables.refuse_non_finite(values, "I_d", "here")
+    tables.refuse_non_finite(np.zeros((3, 4)), "I_d", "here")
+
+
+def small_table():
+    grid = {"vgs": [-0.1, 0.0, 0.1], "vds": [0.0, 0.002, 0.004], "vbs": [-0.1, 0.0]}
+    charges = {"vgs": [-0.1, 0.0, 0.1], "vds": [0.0, 0.05], "vbs": [-0.1, 0.0]}
+    arrays = {f"i_{terminal}": np.ones((1, 3, 3, 2)) for terminal in tables.TERMINALS}
+    arrays.update({f"i_{terminal}_near": np.ones((1, 3, 2, 2)) for terminal in tables.TERMINALS})
+    arrays.update({f"q_{terminal}": np.ones((1, 3, 2, 2)) for terminal in tables.TERMINALS})
+    return {"kind": "n", "symmetric": True, "temp": 25.0, "lengths": [1.5e-7]}, grid, charges, arrays
+
+
+def test_load_reads_back_what_save_wrote(tmp_path):
+    meta, grid, charges, arrays = small_table()
+    tables.save(tmp_path / "table.npz", meta, grid, charges, arrays)
+    read_meta, read = tables.load(tmp_path / "table.npz")
+    assert read_meta == meta
+    assert read["charge_vds"].tolist() == [0.0, 0.05]
+    assert np.array_equal(read["i_d"], arrays["i_d"])
+
+
+def test_load_refuses_a_nan_current(tmp_path):
+    meta, grid, charges, arrays = small_table()
+    arrays["i_b"][0, 2, 1, 0] = np.nan
+    tables.save(tmp_path / "table.npz", meta, grid, charges, arrays)
+    with pytest.raises(TableError, match=r"i_b holds 1 entries .* \(0, 2, 1, 0\)"):
+        tables.load(tmp_path / "table.npz")
+
+
+# The arrays that Device reads, with i_s and q_s, which load also asks for. A file lacking
+# any of them should be refused when it is loaded, not fail later inside Device.
+READ_BY_DEVICE = ("i_d", "i_g", "i_b", "i_s", "i_d_near", "q_g", "q_d", "q_b", "q_s",
+                  "vgs", "vds", "vbs", "charge_vgs", "charge_vds", "charge_vbs")
+
+
+@pytest.mark.parametrize("name", READ_BY_DEVICE)
+def test_load_refuses_a_table_lacking_an_array(tmp_path, name):
+    meta, grid, charges, arrays = small_table()
+    path = tmp_path / "table.npz"
+    tables.save(path, meta, grid, charges, arrays)
+    with np.load(path) as data:
+        kept = {key: data[key] for key in data.files if key != name}
+    np.savez(path, **kept)
+    with pytest.raises(TableError, match=name):
+        tables.load(path)
+
+
+def test_load_refuses_a_table_without_description(tmp_path):
+    np.savez(tmp_path / "table.npz", i_d=np.zeros(2))
+    with pytest.raises(TableError, match="no description"):
+        tables.load(tmp_path / "table.npz")
+
+
+def test_load_refuses_a_garbled_description(tmp_path):
+    meta, grid, charges, arrays = small_table()
+    path = tmp_path / "table.npz"
+    tables.save(path, meta, grid, charges, arrays)
+    with np.load(path) as data:
+        kept = {key: data[key] for key in data.files}
+    kept["meta"] = np.array('{"kind": ')
+    np.savez(path, **kept)
+    with pytest.raises(TableError):
+        tables.load(path)
+
+
+def test_load_refuses_a_truncated_file(tmp_path):
+    meta, grid, charges, arrays = small_table()
+    path = tmp_path / "table.npz"
+    tables.save(path, meta, grid, charges, arrays)
+    path.write_bytes(path.read_bytes()[:200])
+    with pytest.raises(TableError):
+        tables.load(path)
+
+
+def test_load_refuses_a_missing_file(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        tables.load(tmp_path / "absent.npz")
+
+
+# Charges
+
+# Unequally spaced charge axes holding 0 V, as the charge grid does
+CHARGE_AXES = {"vgs": [-0.3, -0.15, 0.0, 0.05, 0.2, 0.45, 0.5],
+               "vds": [-0.1, 0.0, 0.08, 0.1, 0.35, 0.6],
+               "vbs": [-0.6, -0.5, -0.2, 0.0, 0.1]}
+
+# Charges in coulombs, of degree three at most in each voltage, so that each capacitance is
+# quadratic along the axis it is integrated on and the cubic Hermite integral is exact.
+CHARGE_COEFFICIENTS = {
+    "g": (2e-15, 0.5e-15, -0.3e-15, 0.2e-15, 0.1e-15, -0.4e-15),
+    "d": (-0.5e-15, 1.2e-15, 0.1e-15, -0.3e-15, 0.2e-15, 0.05e-15),
+    "b": (-0.8e-15, -0.2e-15, 0.9e-15, 0.15e-15, -0.1e-15, 0.3e-15),
+}
+
+
+def analytic_charge(terminal, vgs, vds, vbs):
+    """Q and its partial derivatives in Vgs, Vds and Vbs; the source charge balances the others."""
+    if terminal == "s":
+        parts = [analytic_charge(name, vgs, vds, vbs) for name in "gdb"]
+        return tuple(-sum(part[index] for part in parts) for index in range(4))
+    a, b, c, d, e, f = CHARGE_COEFFICIENTS[terminal]
+    charge = (a * vgs + b * vds + c * vbs + d * vgs ** 2 * vds + e * vgs * vds * vbs + f * vgs ** 3
+              + 0.5 * a * vbs ** 3 + 0.25 * b + 0.1 * c)
+    by_gate = a + 2 * d * vgs * vds + e * vds * vbs + 3 * f * vgs ** 2
+    by_drain = b + d * vgs ** 2 + e * vgs * vbs
+    by_body = c + e * vgs * vds + 1.5 * a * vbs ** 2
+    return charge, by_gate, by_drain, by_body
+
+
+def capacitance_of(axes):
+    """C[i][j] over the charge grid, the source column making every row sum to zero."""
+    vgs, vds, vbs = np.meshgrid(*(np.asarray(axes[axis]) for axis in shapes.AXES), indexing="ij")
+    shape = (4, 4) + vgs.shape
+    capacitance = np.zeros(shape)
+    for row, terminal in enumerate(tables.TERMINALS):
+        _, by_gate, by_drain, by_body = analytic_charge(terminal, vgs, vds, vbs)
+        capacitance[row, tables.TERMINALS.index("g")] = by_gate
+        capacitance[row, tables.TERMINALS.index("d")] = by_drain
+        capacitance[row, tables.TERMINALS.index("b")] = by_body
+        capacitance[row, tables.TERMINALS.index("s")] = -(by_gate + by_drain + by_body)
+    return capacitance
+
+
+def test_integrate_reproduces_the_charges_along_both_paths():
+    first, second = tables.integrate(capacitance_of(CHARGE_AXES), CHARGE_AXES)
+    grid = np.meshgrid(*(np.asarray(CHARGE_AXES[axis]) for axis in shapes.AXES), indexing="ij")
+    largest = 0.0
+    for terminal in tables.TERMINALS:
+        expected = analytic_charge(terminal, *grid)[0] - analytic_charge(terminal, 0.0, 0.0, 0.0)[0]
+        largest = max(largest, np.max(np.abs(expected)))
+        # rounding only: the charges are cubic along every path segment
+        assert np.max(np.abs(first[terminal] - expected)) < 1e-12 * np.max(np.abs(expected))
+        assert np.max(np.abs(second[terminal] - expected)) < 1e-12 * np.max(np.abs(expected))
+    assert largest > 1e-15
+    assert tables.check_paths(first, second, "here") < 1e-12
+
+
+def test_integrate_refuses_a_grid_without_zero():
+    axes = dict(CHARGE_AXES, vds=[0.05, 0.1, 0.3])
+    with pytest.raises(TableError, match="vds axis does not hold 0 V"):
+        tables.integrate(capacitance_of(axes), axes)
+
+
+def non_conservative(scale):
+    """The capacitances plus a term scale * Vds in dQ_d/dVgs, which has no charge. The first path
+    integrates the gate column only at Vds = 0 and misses it, the second gains scale * Vgs * Vds."""
+    capacitance = capacitance_of(CHARGE_AXES)
+    vds = np.asarray(CHARGE_AXES["vds"])[None, :, None]
+    capacitance[tables.TERMINALS.index("d"), tables.TERMINALS.index("g")] += scale * vds
+    return tables.integrate(capacitance, CHARGE_AXES)
+
+
+def test_check_paths_refuses_a_share_just_over_one_percent():
+    unit_share, _, _ = tables.path_mismatch(*non_conservative(1e-15))
+    assert unit_share > 1e-3
+
+    kept = tables.check_paths(*non_conservative(1e-15 * 0.0099 / unit_share), "here")
+    assert kept == pytest.approx(0.0099, rel=1e-6)
+    with pytest.raises(TableError, match=r"1\.01% of the largest charge"):
+        tables.check_paths(*non_conservative(1e-15 * 0.0101 / unit_share), "here")
+
+
+def test_path_mismatch_refuses_all_zero_charges():
+    zero = {terminal: np.zeros((2, 2, 2)) for terminal in tables.TERMINALS}
+    with pytest.raises(TableError, match="zero"):
+        tables.path_mismatch(zero, zero)
+
+
+def test_cumulative_is_exact_for_a_cubic_charge_on_a_non_uniform_axis():
+    points = np.array([-0.4, -0.35, -0.1, 0.0, 0.02, 0.15, 0.4, 0.45, 0.9])
+    charge = 3 * points ** 3 - 2 * points ** 2 + 0.7 * points + 5
+    capacitance = 9 * points ** 2 - 4 * points + 0.7
+    origin = 3
+    integral = tables.cumulative(capacitance, points, 0, origin)
+    assert integral[origin] == 0.0
+    assert np.max(np.abs(integral - (charge - 5))) < 1e-14
+    assert np.all(integral[:origin] != 0) and np.all(integral[origin + 1:] != 0)
+
+
+def test_cumulative_works_along_any_axis():
+    points = np.array([-0.2, 0.0, 0.1, 0.35])
+    line = 6 * points ** 2 + 1
+    values = np.broadcast_to(line[None, :, None], (2, 4, 3))
+    integral = tables.cumulative(values, points, 1, 1)
+    expected = 2 * points ** 3 + points
+    assert np.max(np.abs(integral - expected[None, :, None])) < 1e-15
+
+
+# The DC sweeps
+
+def expanded(start, stop, step):
+    """The points of an ngspice dc sweep from start towards stop."""
+    count = int(np.floor((stop - start) / step + 1e-9)) + 1
+    return [start + index * step for index in range(count)]
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 0.3), (-0.15, 0.26)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_sweep_segments_cover_the_vds_axis_and_the_two_near_points(low, high, sign):
+    axis = [value / 1000 for value in shapes.vds_axis(low, high, 2, 20, 20)]
+    segments = tables.sweep_segments(axis, sign)
+    points = []
+    for start, stop, step in segments:
+        swept = expanded(start, stop, step)
+        assert (stop - swept[-1]) / step == pytest.approx(0.25)
+        points += swept
+    expected = sorted(sign * value for value in axis + [-tables.DELTA, tables.DELTA])
+    assert len(points) == len(expected)
+    assert np.allclose(sorted(points), expected, rtol=0, atol=1e-12)
+    assert segments[-1] == pytest.approx((-sign * tables.DELTA, sign * 1.5 * tables.DELTA, sign * 2 * tables.DELTA))
+
+
+# Spans from node extremes
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+CELL = "sky130_fd_sc_hd__nand3_1"
+
+# The nand3_1 netlist as write_cell_netlist writes it, with aged gate sources.
+NAND3 = f"""* Generated by fadeage from the sky130_fd_sc_hd netlist. Edits are overwritten.
+* kit: sky130
+* cell: {CELL}
+* corner: tt_0v85_25C_aged
+.subckt {CELL} A B C VGND VNB VPB VPWR Y
+X0 VPWR X0_gate Y VPB {PFET} w=1e+06u l=150000u
+VX0_G X0_gate A dc 0.02
+X1 a_109_47# X1_gate a_193_47# VNB {NFET} w=650000u l=150000u
+VX1_G X1_gate B dc -0.02
+X2 VGND X2_gate a_109_47# VNB {NFET} w=650000u l=150000u
+VX2_G X2_gate C dc 0
+X3 a_193_47# X3_gate Y VNB {NFET} w=650000u l=150000u
+VX3_G X3_gate A dc -0.03
+X4 VPWR X4_gate Y VPB {PFET} w=1e+06u l=150000u
+VX4_G X4_gate C dc 0
+X5 Y X5_gate VPWR VPB {PFET} w=1e+06u l=150000u
+VX5_G X5_gate B dc 0
+.ends {CELL}
+"""
+
+N_SYMMETRIC = Geometry("sky130", NFET, "n", (("w", "650000u"), ("l", "150000u")))
+N_ASYMMETRIC = Geometry("sky130", NFET, "n", (("w", "650000u"), ("l", "150000u"), ("ad", "5.624e-13"),
+                                              ("as", "7.844e-13"), ("pd", "4.48e-06"), ("ps", "6.56e-06")))
+P_SYMMETRIC = Geometry("sky130", PFET, "p", (("w", "1e+06u"), ("l", "150000u")))
+
+EXTREMES = {"A": [0.0, 0.85], "B": [0.0, 0.85], "C": [0.0, 0.85], "Y": [-0.15, 1.05],
+            "a_109_47#": [-0.2, 0.9], "a_193_47#": [-0.1, 0.95]}
+SUPPLIES = {"VPWR": 0.85, "VPB": 0.85, "VGND": 0.0, "VNB": 0.0}
+
+
+@pytest.fixture
+def nand3(tmp_path):
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(NAND3)
+
+    def instance(name, geometry):
+        drain, gate, source, body, shift = {
+            "X0": ("VPWR", "X0_gate", "Y", "VPB", 0.02),
+            "X1": ("a_109_47#", "X1_gate", "a_193_47#", "VNB", -0.02),
+            "X3": ("a_193_47#", "X3_gate", "Y", "VNB", -0.03)}[name]
+        return Instance(geometry, CELL, name, drain, gate, source, body, shift, path)
+    return instance
+
+
+def assert_box(found, expected):
+    assert set(found) == set(expected)
+    for axis, (low, high) in expected.items():
+        assert found[axis] == pytest.approx((low, high), abs=1e-12), axis
+
+
+def test_symmetric_instance_takes_its_lower_terminal_as_source(nand3):
+    # The drain a_109_47# dips to -0.2 V, below the source's -0.1 V, and the gate is B less 20 mV.
+    box = shapes.instance_span(nand3("X1", N_SYMMETRIC), EXTREMES, SUPPLIES)
+    assert_box(box, {"vgs": (-0.02 - 0.9, 0.83 + 0.2), "vds": (0.0, 0.95 + 0.2), "vbs": (-0.9, 0.2)})
+
+
+def test_asymmetric_instance_keeps_both_signs_of_vds(nand3):
+    box = shapes.instance_span(nand3("X1", N_ASYMMETRIC), EXTREMES, SUPPLIES)
+    assert_box(box, {"vgs": (-0.02 - 0.95, 0.83 + 0.1), "vds": (-0.2 - 0.95, 0.9 + 0.1), "vbs": (-0.95, 0.1)})
+
+
+def test_p_type_instance_is_mirrored(nand3):
+    # Mirrored: drain VPWR at -0.85, source Y from -1.05 to 0.15, gate A plus 20 mV from -0.87 to -0.02.
+    box = shapes.instance_span(nand3("X0", P_SYMMETRIC), EXTREMES, SUPPLIES)
+    assert_box(box, {"vgs": (-0.87 + 0.85, -0.02 + 1.05), "vds": (0.0, 0.15 + 1.05), "vbs": (0.0, 0.2)})
+
+
+def record_of(extremes, cell="nand3_1", vdd=0.85):
+    return {"cell": cell, "corner": "tt_0v85_25C_aged", "vdd": vdd, "extremes": extremes}
+
+
+def test_spans_widen_join_and_reach_the_body_limits(nand3):
+    kit = load_kit("sky130", check_files=False)
+    higher = dict(EXTREMES, **{"a_193_47#": [-0.1, 1.1]})
+    entries = [(record_of(EXTREMES), [nand3("X1", N_SYMMETRIC), nand3("X3", N_SYMMETRIC), nand3("X0", P_SYMMETRIC)]),
+               (record_of(higher), [nand3("X1", N_ASYMMETRIC)])]
+    spans = shapes.spans_of(kit, entries, 0.85)
+
+    # X3 alone: vgs -0.98 to 0.97, vds 0 to 1.2, vbs -0.95 to 0.15; X1 as in the symmetric case.
+    # The body axis reaches -1.105 V and +0.255 V at least.
+    expected = {
+        N_SYMMETRIC.key: {"vgs": (-1.065, 1.115), "vds": (0.0, 1.285), "vbs": (-1.105, 0.285)},
+        P_SYMMETRIC.key: {"vgs": (-0.105, 1.115), "vds": (0.0, 1.285), "vbs": (-1.105, 0.285)},
+        N_ASYMMETRIC.key: {"vgs": (-1.205, 1.015), "vds": (-1.385, 1.085), "vbs": (-1.185, 0.255)},
+    }
+    assert set(spans) == set(expected)
+    for key, box in expected.items():
+        assert_box({axis: tuple(values) for axis, values in spans[key].as_dict().items()}, box)
+    assert len(spans[N_SYMMETRIC.key].sources) == 2
+
+
+def test_spans_refuse_a_record_without_its_instances(nand3):
+    kit = load_kit("sky130", check_files=False)
+    with pytest.raises(GeometryError, match="inv_4"):
+        shapes.spans_of(kit, [(record_of(EXTREMES, cell="inv_4"), [nand3("X1", N_SYMMETRIC)])], 0.85)
+
+
+def test_spans_refuse_a_node_without_extremes(nand3):
+    kit = load_kit("sky130", check_files=False)
+    lacking = {name: value for name, value in EXTREMES.items() if name != "Y"}
+    with pytest.raises(GeometryError, match="node Y of X3"):
+        shapes.spans_of(kit, [(record_of(lacking), [nand3("X3", N_SYMMETRIC)])], 0.85)
+
+
+def millivolts(axis):
+    values = np.asarray(axis) * 1000
+    assert np.all(np.abs(values - np.rint(values)) < 1e-9)
+    return np.rint(values).astype(int)
+
+
+SYMMETRIC_SPAN = Span(vgs=[-1.065, 1.115], vds=[0.0, 1.285], vbs=[-1.105, 0.285])
+ASYMMETRIC_SPAN = Span(vgs=[-1.205, 1.015], vds=[-1.385, 1.085], vbs=[-1.185, 0.255])
+
+
+@pytest.mark.parametrize("span", [SYMMETRIC_SPAN, ASYMMETRIC_SPAN], ids=["symmetric", "asymmetric"])
+@pytest.mark.parametrize("grid_of, steps", [(shapes.current_grid, {"vgs": 10, "vds": None, "vbs": 100}),
+                                            (shapes.charge_grid, {"vgs": 50, "vds": 50, "vbs": 100})],
+                         ids=["current", "charge"])
+def test_grids_are_aligned_hold_zero_and_cover_the_span(span, grid_of, steps):
+    grid = grid_of(span)
+    for axis in shapes.AXES:
+        values = millivolts(grid[axis])
+        low, high = (round(1000 * value, 6) for value in getattr(span, axis))
+        assert 0 in values, axis
+        assert np.all(np.diff(values) > 0), axis
+        assert values[0] <= low and values[-1] >= high, axis
+        step = steps[axis]
+        if step is None:
+            # 2 mV apart within 20 mV of zero, 20 mV apart beyond
+            fine = np.abs(values) < 20
+            assert np.all(values[fine] % 2 == 0) and np.all(values[~fine] % 20 == 0), axis
+            assert set(np.diff(values)) == {2, 20}, axis
+            step = 20
+        else:
+            assert np.all(values % step == 0), axis
+        assert values[0] > low - step and values[-1] < high + step, axis
+
+
+def test_vds_axis_is_fine_near_zero_and_coarse_beyond():
+    positive = shapes.vds_axis(0.0, 0.065, 2, 20, 20)
+    assert positive == list(range(0, 20, 2)) + [20, 40, 60, 80]
+    both = shapes.vds_axis(-0.041, 0.03, 2, 20, 20)
+    assert both == [-60, -40, -20] + list(range(-18, 20, 2)) + [20, 40]
+
+
+# Geometries and lengths
+
+def test_symmetric_needs_equal_areas_and_perimeters():
+    base = (("w", "2.96u"), ("l", "130.00n"), ("ng", "4"))
+    assert not Geometry("ihp-sg13g2", "sg13_lv_nmos", "n",
+                        base + (("ad", "5.624e-13"), ("as", "7.844e-13"), ("pd", "6e-06"), ("ps", "6e-06"))).symmetric
+    assert not Geometry("ihp-sg13g2", "sg13_lv_nmos", "n",
+                        base + (("ad", "5.624e-13"), ("as", "5.624e-13"), ("pd", "4.48e-06"), ("ps", "6.56e-06"))).symmetric
+    assert Geometry("ihp-sg13g2", "sg13_lv_nmos", "n",
+                    base + (("ad", "5.624e-13"), ("as", "5.624e-13"), ("pd", "4.48e-06"), ("ps", "4.48e-06"))).symmetric
+    assert N_SYMMETRIC.symmetric
+
+
+def test_length_sigma_reads_the_ihp_mismatch_file():
+    kit = load_kit("ihp-sg13g2")
+    assert shapes.length_sigma(kit, "n") == 2e-9
+    assert shapes.length_sigma(load_kit("sky130"), "n") is None
+
+
+def test_length_sigma_refuses_a_file_without_the_parameter(tmp_path):
+    kit = load_kit("ihp-sg13g2")
+    lacking = tmp_path / "mismatch.lib"
+    lacking.write_text(".param sg13g2_lv_pmos_dl_mm = 2e-9\n")
+    raw = json.loads(json.dumps(kit.raw))
+    raw["tables"]["length_sigma"]["file"] = str(lacking)
+    changed = dataclasses.replace(kit, raw=raw)
+    assert shapes.length_sigma(changed, "p") == 2e-9
+    with pytest.raises(KitError, match="sg13g2_lv_nmos_dl_mm"):
+        shapes.length_sigma(changed, "n")
+
+
+# Evaluating a synthetic table
+
+THERMAL = tables.thermal_voltage(25.0)
+SLOPE = 1.3
+LEAK = 1e-12
+
+
+def analytic_currents(vgs, vds, vbs):
+    """A subthreshold channel, a small body junction current that keeps I_d nonzero at Vds = 0,
+    and a gate current; the source current balances them."""
+    junction = 2e-15 * vbs
+    drain = LEAK * np.exp(vgs / (SLOPE * THERMAL)) * -np.expm1(-vds / THERMAL) + junction
+    gate = 1e-16 * (vgs + 0.2 * vds)
+    body = -junction + 3e-16 * vds
+    return {"d": drain, "g": gate, "b": body, "s": -(drain + gate + body)}
+
+
+def analytic_charges(vgs, vds, vbs):
+    charges = {terminal: analytic_charge(terminal, vgs, vds, vbs)[0] for terminal in "gdb"}
+    charges["s"] = -(charges["g"] + charges["d"] + charges["b"])
+    return charges
+
+
+CURRENT_AXES = {"vgs": np.round(np.arange(-0.2, 0.6001, 0.05), 6),
+                "vds": np.array([value / 1000 for value in shapes.vds_axis(-0.05, 0.5, 2, 20, 20)]),
+                "vbs": np.round(np.arange(-0.5, 0.2001, 0.1), 6)}
+TABLE_CHARGES = {"vgs": np.round(np.arange(-0.2, 0.6001, 0.1), 6), "vds": np.round(np.arange(-0.1, 0.5001, 0.1), 6),
+                 "vbs": np.round(np.arange(-0.5, 0.2001, 0.1), 6)}
+
+
+def synthetic_device(folder, kind="n", symmetric=True, negative=False):
+    grid = dict(CURRENT_AXES)
+    charges = dict(TABLE_CHARGES)
+    if not negative:
+        grid["vds"] = grid["vds"][grid["vds"] >= 0]
+        charges["vds"] = charges["vds"][charges["vds"] >= 0]
+    currents = analytic_currents(*np.meshgrid(grid["vgs"], grid["vds"], grid["vbs"], indexing="ij"))
+    near = analytic_currents(*np.meshgrid(grid["vgs"], [-tables.DELTA, tables.DELTA], grid["vbs"], indexing="ij"))
+    stored = analytic_charges(*np.meshgrid(charges["vgs"], charges["vds"], charges["vbs"], indexing="ij"))
+    arrays = {f"i_{terminal}": currents[terminal][None] for terminal in tables.TERMINALS}
+    arrays.update({f"i_{terminal}_near": near[terminal][None] for terminal in tables.TERMINALS})
+    arrays.update({f"q_{terminal}": stored[terminal][None] for terminal in tables.TERMINALS})
+    meta = {"kind": kind, "symmetric": symmetric, "lengths": [1.5e-7], "temp": 25.0, "delta": tables.DELTA}
+    path = folder / f"{kind}_{symmetric}_{negative}.npz"
+    tables.save(path, meta, grid, charges, arrays)
+    return Device(path)
+
+
+# Off-grid in every axis: the first Vds interval, the fine part, the coarse part and the last
+# interval of every axis, with Vbs on both sides of zero.
+OFF_GRID = [(0.013, 0.0007, -0.27), (-0.183, 0.0131, 0.04), (0.377, 0.071, -0.43), (0.588, 0.493, 0.173),
+            (0.221, 0.4999, -0.499), (-0.1999, 0.2573, 0.0)]
+
+# The remainder is exact in its transform, so the channel currents miss only by the junction term
+# (5e-5 at most). The gate and body currents cross zero inside the span, where asinh bends, and miss
+# by 2.2e-3 at most. Charges cubic in each voltage miss by 2.6e-19 C at most.
+CHANNEL_BOUND = 1e-4
+LEAKAGE_BOUND = 5e-3
+CHARGE_BOUND = 1e-18
+
+
+def terminal_voltages(vgs, vds, vbs, source=0.1):
+    return source + vds, source + vgs, source, source + vbs
+
+
+def test_device_reproduces_the_analytic_tables_off_grid(tmp_path):
+    device = synthetic_device(tmp_path)
+    for vgs, vds, vbs in OFF_GRID:
+        currents, charges = device.evaluate(*terminal_voltages(vgs, vds, vbs))
+        expected = analytic_currents(vgs, vds, vbs)
+        expected_charges = analytic_charges(vgs, vds, vbs)
+        for terminal in tables.TERMINALS:
+            bound = CHANNEL_BOUND if terminal in "ds" else LEAKAGE_BOUND
+            assert currents[terminal][0] == pytest.approx(expected[terminal], rel=bound, abs=1e-22), \
+                (terminal, vgs, vds, vbs)
+            assert charges[terminal][0] == pytest.approx(expected_charges[terminal], rel=0, abs=CHARGE_BOUND), \
+                (terminal, vgs, vds, vbs)
+
+
+def test_device_jacobian_matches_central_differences(tmp_path):
+    device = synthetic_device(tmp_path)
+    step = 1e-6
+    for point in [(0.013, 0.0007, -0.27), (0.377, 0.071, -0.43), (0.221, 0.31, 0.11)]:
+        voltages = np.array(terminal_voltages(*point))
+        currents, charges = device.evaluate(*voltages)
+        for column in range(4):
+            shift = np.zeros(4)
+            shift[column] = step
+            upper_currents, upper_charges = device.evaluate(*(voltages + shift))
+            lower_currents, lower_charges = device.evaluate(*(voltages - shift))
+            for terminal in tables.TERMINALS:
+                for found, upper, lower in ((currents, upper_currents, lower_currents),
+                                            (charges, upper_charges, lower_charges)):
+                    difference = (upper[terminal][0] - lower[terminal][0]) / (2 * step)
+                    scale = np.max(np.abs(found[terminal][1]))
+                    assert found[terminal][1][column] == pytest.approx(difference, rel=1e-5, abs=1e-6 * scale), \
+                        (terminal, column, point)
+
+
+def test_symmetric_device_exchanges_source_and_drain(tmp_path):
+    device = synthetic_device(tmp_path)
+    vd, vg, vs, vb = 0.12, 0.41, 0.35, -0.05
+    currents, charges = device.evaluate(vd, vg, vs, vb)
+    swapped_currents, swapped_charges = device.evaluate(vs, vg, vd, vb)
+    order = [2, 1, 0, 3]
+    for found, swapped in ((currents, swapped_currents), (charges, swapped_charges)):
+        for terminal, partner in zip("dgsb", "sgdb"):
+            assert found[terminal][0] == swapped[partner][0]
+            assert np.array_equal(found[terminal][1], swapped[partner][1][order])
+
+    # The drain is the lower terminal, so it carries the table's source current.
+    expected = analytic_currents(vg - vd, vs - vd, vb - vd)
+    assert currents["d"][0] == pytest.approx(expected["s"], rel=CHANNEL_BOUND)
+    assert currents["s"][0] == pytest.approx(expected["d"], rel=CHANNEL_BOUND)
+    assert currents["d"][0] < 0 < currents["s"][0]
+
+
+def test_asymmetric_device_keeps_its_source(tmp_path):
+    device = synthetic_device(tmp_path, symmetric=False, negative=True)
+    vd, vg, vs, vb = 0.12, 0.41, 0.15, -0.05
+    currents, _ = device.evaluate(vd, vg, vs, vb)
+    expected = analytic_currents(vg - vs, vd - vs, vb - vs)
+    for terminal in tables.TERMINALS:
+        bound = CHANNEL_BOUND if terminal in "ds" else LEAKAGE_BOUND
+        assert currents[terminal][0] == pytest.approx(expected[terminal], rel=bound), terminal
+
+    only_positive = synthetic_device(tmp_path, symmetric=False)
+    with pytest.raises(SpanError, match="Vds"):
+        only_positive.evaluate(vd, vg, vs, vb)
+
+
+def test_p_type_device_is_mirrored(tmp_path):
+    n_type = synthetic_device(tmp_path)
+    p_type = synthetic_device(tmp_path, kind="p")
+    voltages = np.array([0.45, 0.27, 0.05, 0.1])
+    for mirrored in (voltages, voltages[[2, 1, 0, 3]]):
+        currents, charges = n_type.evaluate(*mirrored)
+        p_currents, p_charges = p_type.evaluate(*-mirrored)
+        for found, p_found in ((currents, p_currents), (charges, p_charges)):
+            for terminal in tables.TERMINALS:
+                assert p_found[terminal][0] == -found[terminal][0]
+                assert np.array_equal(p_found[terminal][1], found[terminal][1])
+    p_currents, _ = p_type.evaluate(0.0, 0.0, 0.5, 0.5)
+    assert p_currents["s"][0] > 0 > p_currents["d"][0]
+
+
+@pytest.mark.parametrize("vgs, vds, vbs, name", [(0.6 + 1e-6, 0.2, 0.0, "Vgs"), (-0.2 - 1e-6, 0.2, 0.0, "Vgs"),
+                                                  (0.3, 0.5 + 1e-6, 0.0, "Vds"), (0.3, 0.2, -0.5 - 1e-6, "Vbs"),
+                                                  (0.3, 0.2, 0.2 + 1e-6, "Vbs")])
+def test_device_refuses_a_point_just_outside_the_span(tmp_path, vgs, vds, vbs, name):
+    device = synthetic_device(tmp_path)
+    with pytest.raises(SpanError, match=name):
+        device.evaluate(*terminal_voltages(vgs, vds, vbs))
+
+
+# DR3: the tables span every node voltage recorded at the near-threshold supply
+
+def refusals(kit_name):
+    """The reason the build gave for each geometry it refused, by file stem."""
+    path = tables.tables_folder(BUILD, kit_name) / "summary.json"
+    try:
+        entries = json.loads(path.read_text())["tables"]
+    except (OSError, ValueError, KeyError):
+        return {}
+    return {entry.get("file_stem"): entry.get("refused") for entry in entries if entry.get("refused")}
+
+
+@functools.lru_cache(maxsize=1)
+def near_threshold_coverage():
+    """Extremes outside their tables, and geometries of the ci sample without a written table."""
+    misses, missing, loaded, checked = [], [], {}, 0
+    for kit_name in KITS:
+        kit = load_kit(kit_name)
+        refused = refusals(kit_name)
+        corner = near_threshold_corner(kit, "ci")
+        supplies = kit.supply_port_voltages(corner.vdd)
+        for short in CI_SAMPLE:
+            try:
+                record = load_extremes(corner, short)
+                instances = shapes.instances_of(kit, [netlist_path(corner, kit.cell_name(short))])
+            except Exception as error:
+                misses.append(f"{kit_name} {short}: {error}")
+                continue
+            if record["vdd"] != corner.vdd:
+                misses.append(f"{kit_name} {short}: the record is at {record['vdd']} V, not {corner.vdd} V")
+            for instance in instances:
+                path = tables.tables_folder(BUILD, kit_name) / f"{instance.geometry.file_stem}.npz"
+                if path not in loaded:
+                    try:
+                        loaded[path] = tables.load(path)[1]
+                    except TableError as error:
+                        loaded[path] = None
+                        reason = refused.get(instance.geometry.file_stem)
+                        missing.append((f"{kit_name}:{instance.geometry.file_stem}",
+                                        f"{kit_name} {short} {instance.name} ({instance.geometry.key}): "
+                                        + (f"the build refused its table: {reason}" if reason else str(error))))
+                if loaded[path] is None:
+                    continue
+                box = shapes.instance_span(instance, record["extremes"], supplies)
+                for prefix, axis in product(("", "charge_"), shapes.AXES):
+                    points = loaded[path][prefix + axis]
+                    for value in box[axis]:
+                        checked += 1
+                        if not points[0] <= value <= points[-1]:
+                            misses.append(f"{kit_name} {short} {instance.name}: {axis} = {value:.4f} V is outside "
+                                          f"the {prefix}{axis} axis {points[0]:.4f} to {points[-1]:.4f} V of {path.name}")
+    return tuple(misses), tuple(missing), checked
+
+
+def listed_tables():
+    return {row.item for row in read_pending(ROOT / "signoff" / "pending")
+            if row.name == "fadeage" and row.check == "tables" and row.item}
+
+
+def test_written_tables_span_every_near_threshold_extreme():
+    misses, missing, checked = near_threshold_coverage()
+    unlisted = [line for item, line in missing if item not in listed_tables()]
+    assert not misses, "\n".join(misses)
+    assert not unlisted, "tables missing without a row on signoff/pending:\n" + "\n".join(unlisted)
+    assert checked > 0
+
+
+# Design review B11: the charge paths of every IHP lv_nmos geometry and of the sky130 pfet_01v8_hvt
+# differ by more than 1%, so those tables are refused and listed on signoff/pending.
+@pytest.mark.xfail(strict=True, reason="B11: six ci geometries have refused tables, listed on signoff/pending")
+def test_every_near_threshold_instance_has_tables():
+    misses, missing, _ = near_threshold_coverage()
+    assert not misses and not missing, "\n".join(list(misses) + [line for _, line in missing])
+
+
+# Refused tables against the pending list
+
+def summary(stem, refused, share):
+    return {"file_stem": stem, "refused": refused, "path_mismatch": share}
+
+
+def test_judge_lists_a_listed_refusal_and_fails_an_unlisted_one():
+    summaries = {"ihp-sg13g2": [summary("a", "paths differ by 1.2%", 0.012), summary("b", "paths differ by 2.1%", 0.021)]}
+    misses, failures = tables.judge(summaries, {"ihp-sg13g2:a": "B11"})
+    assert misses == ["ihp-sg13g2:a: listed miss, paths differ by 1.2%"]
+    assert len(failures) == 1 and "fadeage:tables:ihp-sg13g2:b" in failures[0]
+
+
+def test_judge_fails_a_listed_table_that_is_written_now():
+    summaries = {"sky130": [summary("c", None, 0.005)]}
+    misses, failures = tables.judge(summaries, {"sky130:c": "B11"})
+    assert not misses
+    assert len(failures) == 1 and "must leave signoff/pending" in failures[0]
+
+
+def test_judge_passes_a_written_unlisted_table():
+    assert tables.judge({"sky130": [summary("d", None, 0.0099)]}, {}) == ([], [])
+
+
+def test_listed_refusals_reads_only_the_tables_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("fadeage:tables:sky130:stem  refused\nfadeage:mapping:lib  refused\nfadeage:tables  step\n")
+    assert tables.listed_refusals(pending) == {"sky130:stem": "refused"}
+
+
+def test_near_threshold_extremes_must_exist_and_parse(tmp_path, monkeypatch):
+    from fadeage import corner as corner_module
+    from fadeage.spice import SpiceError
+
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", corner_module.scope_roots(tmp_path))
+    corner = near_threshold_corner(load_kit("sky130"), "ci")
+    with pytest.raises(SpiceError, match="is missing"):
+        load_extremes(corner, "inv_4")
+    path = tmp_path / "tables" / "extremes" / "sky130" / corner.name / "inv_4.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"extremes": ')
+    with pytest.raises(SpiceError, match="not a JSON record"):
+        load_extremes(corner, "inv_4")

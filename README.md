@@ -73,7 +73,50 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 | characterise | `fadeage/characterise.py` | `build/characterise/KIT/CORNER/CELL.json` |
 | Liberty | `fadeage/liberty.py`, `fadeage/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` and the rows of cells left out |
 | mapping | `fadeage/mapping.py`, `sta/mapping.tcl`, `tests/cases/mapping_design.v` | `build/mapping/LIBRARY/` and `mapping.json` |
+| near-threshold extremes | `fadeage/nearthreshold.py` | `build/tables/extremes/KIT/CORNER/CELL.json` |
+| device tables | `fadeage/geometry.py`, `fadeage/tables.py`, `fadeage/decks/tables.sp` | `build/tables/KIT/GEOMETRY.npz` and `summary.json` |
+| interpolation | `fadeage/hermite.py`, `fadeage/device.py` | currents and charges at any bias inside the span |
+| held-out check | `fadeage/heldout.py`, `tests/cases/held_out_bias.toml` | `build/tables/heldout.json` and `heldout.md` |
 | report | `fadeage/report.py` | `reports/KIT.md` and its figures |
+
+## Device tables
+
+Our own solver, a later step, replaces every transistor by tables of its currents and charges. A
+geometry is a model with every instance parameter of the written cell netlists, so IHP finger counts
+and diffusion areas are kept, and `fadeage tables` (`make tables`) builds each geometry's tables in one
+ngspice session of its own.
+
+The span comes from the node extremes that the characterisation records at the low supplies and from
+one more pair of transients per arc at the near-threshold supply, the architecture's planning value of
+0.85 V on sky130 and 0.53 V on IHP until the fit sets it. That pair runs the kit's first slew and then
+the fastest slew of the low-supply rule, both into the smallest load. For every instance, the extremes
+of its four terminals give a box of Vgs, Vds and Vbs, and the union of the boxes, widened by 0.1 Vmax, is
+its geometry's span. The body axis reaches at least -1.3 Vmax and +0.3 Vmax. The tables of p-type
+devices hold mirrored voltages and currents, so both kinds look alike to the code. An instance whose
+source and drain areas and perimeters are equal takes its lower channel terminal as the source, so its
+tables hold Vds of one sign. An instance whose diffusions differ, such as IHP inv_4 XN0, gets both signs.
+
+| Table | Axes | Grid |
+|---|---|---|
+| I_d, I_g, I_b, I_s | Vgs, Vds, Vbs | 10 mV in Vgs; 2 mV in Vds below 20 mV, then 20 mV; 0.1 V in Vbs |
+| Q_g, Q_d, Q_b, Q_s | Vgs, Vds, Vbs | 50 mV, 50 mV, 0.1 V |
+
+IHP tables also carry the channel length at -4, -2, 0, +2 and +4 sigma of the kit's length mismatch
+(2 nm, read from its mismatch file), and a sample between those lengths is interpolated along them.
+The session holds one instance per length and charge-grid gate voltage, each terminal through its own
+ammeter. DC sweeps of Vds and Vbs, repeated with the gates 0 to 40 mV higher, give the currents. AC
+runs at 1 MHz, with the excitation on the gate, the drain and the body in turn, give the capacitances
+C_ij = Im(Y_ij)/omega. The charges are integrated from them along Vgs, Vds and Vbs and along the reverse
+order, with zero charge at all terminals at 0 V. A table whose two paths differ by more than 1% of its
+largest charge is refused and not written (design review B11 lists the geometries), and so is a table
+with an entry that is not finite.
+
+Interpolation is tricubic Hermite with analytic derivatives. I_d at Vds = 0 is a table of its own,
+and the rest of I_d is divided by (1 - exp(-Vds/phi_t)) and compressed with asinh against 1e-18 A. At
+Vds = 0 that ratio is a limit, which we take as the mean of two sweeps at -0.5 mV and +0.5 mV. I_d at
+Vds = 0, I_g and I_b change sign inside the span, so they are compressed against 1 fA instead. An
+evaluation outside the span is an error. The held-out check compares the tables with direct ngspice
+values at the bias points of `tests/cases/held_out_bias.toml`, which no grid was chosen from.
 
 ## Scopes
 
