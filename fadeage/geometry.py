@@ -84,6 +84,7 @@ class Instance:
     body: str
     gate_shift: float
     netlist: Path
+    driver: str = ""
 
 
 def parse_parameters(text, where):
@@ -113,7 +114,7 @@ def instances_of(kit, netlist_paths):
             geometry = Geometry(kit.name, device.model, device.kind, parse_parameters(device.parameters, where))
             source = netlist.gate_source(device.name)
             found.append(Instance(geometry, netlist.cell, device.name, device.drain, device.gate, device.source,
-                                  device.body, source.value, Path(path)))
+                                  device.body, source.value, Path(path), source.outer))
     if not found:
         raise GeometryError(f"no transistor in the netlists of kit {kit.name}")
     return found
@@ -197,7 +198,7 @@ def node_range(instance, node, extremes, supplies):
     if node in supplies:
         return supplies[node], supplies[node]
     if node == instance.gate:
-        low, high = node_range(instance, driving_node(instance), extremes, supplies)
+        low, high = node_range(instance, instance.driver or driving_node(instance), extremes, supplies)
         return low + instance.gate_shift, high + instance.gate_shift
     # ngspice folds node names to lower case, so Sb and sb are one node
     found = [value for name, value in extremes.items() if name.lower() == node.lower()]

@@ -3,7 +3,6 @@ import math
 import time
 import zipfile
 import zlib
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -287,6 +286,10 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
         capacitance = read_ac(raw.read_raw(result.folder / "ac.raw"), geometry, lengths, charges, where)
     except (raw.RawError, KeyError) as error:
         raise TableError(f"{where}: {error}") from None
+
+    # The raw files hold tens of megabytes a geometry, all of it now in the arrays.
+    for name in ("dc.raw", "ac.raw"):
+        (result.folder / name).unlink()
 
     charge = {terminal: [] for terminal in TERMINALS}
     shares, reasons = [], []

@@ -168,11 +168,23 @@ def test_a_garbled_held_out_file_fails(tmp_path, text, words):
     assert heldout.main(["--held-out", str(path), "--kits", IHP]) == 1
 
 
-def test_the_committed_file_gives_every_geometry_of_both_scopes_its_points():
+def test_the_committed_file_gives_every_geometry_of_both_scopes_its_points(tmp_path, monkeypatch):
+    from fadeage import corner as corner_module
+    from fadeage.cell import read_cell
+    from fadeage.corner import netlist_path
+    from fadeage.netlist import write_cell_netlist
+    from fadeage.scope import corners_of, scope_cells
+
+    # every scope's cell netlists, written afresh, since CI builds the ci scope alone
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", corner_module.scope_roots(tmp_path))
     held = read_held_out()
     for kit_name in (SKY130, IHP):
         kit = load_kit(kit_name)
         for scope in ("ci", "full"):
+            for corner in corners_of(kit, ["low"], scope):
+                for short in scope_cells(scope, kit):
+                    cell = read_cell(kit, short)
+                    write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
             geometries = heldout.scope_geometries(kit, scope)
             for geometry, points in points_of(kit_name, geometries, held, "held_out_bias.toml", scope):
                 assert len(points) >= 12

@@ -151,11 +151,12 @@ The main job runs the full scope of both kits, maps the small design onto its li
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine (8 cores), `make all` on a fresh clone of commit 78f9e28 took
-10.3 min, of which about a minute went to building the virtual environment. The characterisation took
-8.7 min of wall time and 58 min of ngspice CPU time, the mapping 4 s, the reports 16 s and signoff 26 s
-for both configurations. The build folder then held 106 MB, of which 60 MB are the decks and logs of the
-ngspice runs and 35 MB signoff's own runs, and the virtual environment another 345 MB.
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 16c8b18 under
+`taskset -c 2-7` (six cores) took 15.8 min, of which about a minute went to building the virtual
+environment. The characterisation took 11.4 min, the device tables with their near-threshold transients
+and held-out check 2.8 min, the mapping 4 s, the reports 15 s and signoff 30 s for both configurations.
+The tables of the full scope hold 146 MB. That run kept the raw files of the table sessions, 393 MB,
+which the sessions now delete once they are read, and the virtual environment takes another 345 MB.
 `build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
 each cell and corner.
 
@@ -164,14 +165,15 @@ left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out` (`buil
 the full scope). Signoff fails on a missing cell until that row is on the list. `make pending` prints
 the list and fails on any row that holds an accuracy figure open.
 
-The tests build the ci sample, run pytest, run the mapping gate on the ci libraries, run `signoff run`
-on both ci configurations and print the pending list:
+The tests build the ci sample and its device tables, run pytest, run the mapping gate on the ci
+libraries, run `signoff run` on both ci configurations and print the pending list:
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 78f9e28 took 14 min: 12.2 min for the
-characterisation (23 min of ngspice CPU time), 60 s for pytest, 3 s for the mapping and 24 s for
-signoff.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 16c8b18 spent 13.8 min on the
+characterisation and 3.4 min on the device tables: 40 s for the near-threshold transients, 2.5 min for
+the twelve table sessions (275 s of ngspice CPU time) and 10 s for the held-out check. Its pytest took
+49 s.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
