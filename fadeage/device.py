@@ -26,7 +26,9 @@ def compressed(arrays, thermal):
         raise DeviceError("the Vds axis of the current tables does not hold 0 V")
     zero = int(zero[0])
     drain, near = arrays["i_d"], arrays["i_d_near"]
-    at_zero = drain[:, :, zero, :]
+    at_zero = arrays.get("i_d_zero", drain[:, :, zero, :])
+    if not np.array_equal(at_zero, drain[:, :, zero, :]):
+        raise DeviceError("the table of I_d at Vds = 0 differs from the Vds = 0 column of I_d")
 
     # the remainder over (1 - exp(-Vds/phi_t)), with its limit at Vds = 0 from the sweeps either side
     factor = -np.expm1(-vds / thermal)

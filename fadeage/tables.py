@@ -314,6 +314,7 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
                     python_seconds=time.process_time() - started)
 
     arrays = {f"i_{terminal}": currents[terminal] for terminal in TERMINALS}
+    arrays["i_d_zero"] = currents["d"][:, :, list(np.isclose(grid["vds"], 0.0, atol=1e-9)).index(True), :]
     arrays.update({f"i_{terminal}_near": near[terminal] for terminal in TERMINALS})
     arrays.update({f"q_{terminal}": np.array(charge[terminal]) for terminal in TERMINALS})
     arrays["capacitance"] = capacitance

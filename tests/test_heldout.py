@@ -412,13 +412,12 @@ def test_dr16_gate_current_of_the_lv_pmos_at_the_low_supply(tmp_path):
         assert passes(error_of(gate, float(currents["g"][0]), CURRENT_FLOOR)), (point, gate, float(currents["g"][0]))
 
 
-@pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason=XN0_REFUSED)
-def test_r5_asymmetric_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
-    device = ci_device(INV_4_XN0)
+def charges_follow_both_signs_and_the_exchange_misses(geometry, points, tmp_path):
+    """R5: an asymmetric device's drain and source charges at Vds of both signs against ngspice, and the
+    exchange of source and drain, which gives each the other's junction charge, missing at the second point."""
+    device = ci_device(geometry)
     assert device.symmetric is False
-    points = [Point(0.1, 0.2, 0.0, -0.05), Point(-0.1, 0.2, 0.0, -0.05)]
-    found = direct(INV_4_XN0, points, tmp_path, device.meta["temp"])
+    found = direct(geometry, points, tmp_path, device.meta["temp"])
     exchanged = copy.copy(device)
     exchanged.symmetric = True
     for point, values in zip(points, found):
@@ -427,11 +426,17 @@ def test_r5_asymmetric_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_
             name = f"Q_{terminal}"
             assert passes(error_of(values["direct"][name], float(charges[terminal][0]), CHARGE_FLOOR)), (point, name)
 
-    # Vds = -0.1 V served by exchanging source and drain gives each the other's junction charge
     _, charges = exchanged.evaluate(*points[1].voltages)
     for terminal in ("d", "s"):
         error = error_of(found[1]["direct"][f"Q_{terminal}"], float(charges[terminal][0]), CHARGE_FLOOR)
         assert not passes(error), (terminal, error)
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason=XN0_REFUSED)
+def test_r5_asymmetric_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
+    points = [Point(0.1, 0.2, 0.0, -0.05), Point(-0.1, 0.2, 0.0, -0.05)]
+    charges_follow_both_signs_and_the_exchange_misses(INV_4_XN0, points, tmp_path)
 
 
 # DR7 and R5 again on the p-type device of the same cell, whose table is written. XP0's diffusions
@@ -457,20 +462,5 @@ def test_dr7_a_longer_lv_pmos_follows_the_length_axis_within_one_percent(tmp_pat
 
 @pytest.mark.ngspice
 def test_r5_asymmetric_p_type_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
-    device = ci_device(INV_4_XP0)
-    assert device.symmetric is False
     points = [Point(-0.1, -0.2, 0.0, 0.05), Point(0.1, -0.2, 0.0, 0.05)]
-    found = direct(INV_4_XP0, points, tmp_path, device.meta["temp"])
-    exchanged = copy.copy(device)
-    exchanged.symmetric = True
-    for point, values in zip(points, found):
-        _, charges = device.evaluate(*point.voltages)
-        for terminal in ("d", "s"):
-            name = f"Q_{terminal}"
-            assert passes(error_of(values["direct"][name], float(charges[terminal][0]), CHARGE_FLOOR)), (point, name)
-
-    _, charges = exchanged.evaluate(*points[1].voltages)
-    for terminal in ("d", "s"):
-        error = error_of(found[1]["direct"][f"Q_{terminal}"], float(charges[terminal][0]), CHARGE_FLOOR)
-        assert not passes(error), (terminal, error)
-
+    charges_follow_both_signs_and_the_exchange_misses(INV_4_XP0, points, tmp_path)

@@ -99,6 +99,7 @@ tables hold Vds of one sign. An instance whose diffusions differ, such as IHP in
 | Table | Axes | Grid |
 |---|---|---|
 | I_d, I_g, I_b, I_s | Vgs, Vds, Vbs | 10 mV in Vgs; 2 mV in Vds below 20 mV, then 20 mV; 0.1 V in Vbs |
+| I_d at Vds = 0 | Vgs, Vbs | as above |
 | Q_g, Q_d, Q_b, Q_s | Vgs, Vds, Vbs | 50 mV, 50 mV, 0.1 V |
 
 IHP tables also carry the channel length at -4, -2, 0, +2 and +4 sigma of the kit's length mismatch
