@@ -11,7 +11,7 @@ figures in the first table come from the small ngspice, OpenSTA and numpy probes
 on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
 ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, B1 to B5
 came up while we built the first cells, B6 to B10 while we added the other four cells, the scopes and
-the mapping gate, and B11 to B13 while we built the device tables.
+the mapping gate, and B11 to B14 while we built the device tables.
 
 First review
 ------------
@@ -442,4 +442,12 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
        comes with a fresh list. Each geometry that misses stands on signoff/pending with its worst
        point, and the held-out command fails on a miss that is not listed.
      - ``python -m fadeage.heldout`` in the tables part of CI and in ``make all``.
+   * - B14
+     - The near-threshold transients ran in the tables part in sessions of their own, a pilot pass and a
+       fastest-slew pass of eight sessions each, and every sky130 session loaded the models again. They
+       took 40 s and 56 s of that part's 4 minutes in two CI runs, which left the part at 203 s and 238 s.
+     - medium
+     - ``fadeage run`` runs them with its pilot and its first round, in the sessions of the same cells,
+       since a fresh cell's netlist is the same at every supply. ``fadeage tables`` reads their extremes.
+     - The minutes per part of CI in the closing notes.
 

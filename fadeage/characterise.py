@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
-from fadeage import grid, liberty, refine, spice
+from fadeage import grid, liberty, nearthreshold, refine, spice
 from fadeage.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of, internal_energy, merge_extremes,
                           ramp_of, ramp_start, simulate_runs, state_key, thresholds_of)
 from fadeage.cell import read_cell
@@ -308,11 +308,12 @@ def advance(plan):
                 raise CharacterisationError(f"{plan.label} {table.name} is in {table.phase} after the last round")
 
 
-def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, origin=None):
+def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, origin=None, probes=()):
     """Characterise cells at every corner, all corners sharing each stage of the pool.
 
     Returns one plan per corner and cell with every measured point, also saved as JSON with the
-    run (command and commit) that made it.
+    run (command and commit) that made it. probes are plans at the near-threshold supply whose runs
+    share the pilot and the first round, for the node extremes of the device tables.
     """
     own = executor is None
     executor = executor or spice.make_executor()
@@ -325,7 +326,8 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
                 cell = read_cell(kit, short)
                 write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
                 plans.append(CellPlan(corner.kit, corner, short, edges_of(cell)))
-        thresholds = {plan.kit: thresholds_of(load_kit(plan.kit)) for plan in plans}
+        probes = list(probes)
+        thresholds = {plan.kit: thresholds_of(load_kit(plan.kit)) for plan in plans + probes}
         for plan in plans:
             start_grids(plan)
 
@@ -336,7 +338,10 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
             stop = PILOT_STOP["shipped" if plan.corner.shipped else "low"]
             pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads, stop, first, vdd=plan.corner.vdd)
                                       for edge in plan.edges]))
+        pilot_runs += [(probe, nearthreshold.pilot_runs(probe, thresholds[probe.kit])) for probe in probes]
         collected, _ = execute(pilot_runs, "pilot", executor)
+        probe_work = [(probe, nearthreshold.fastest_runs(probe, collected.get(id(probe), []), thresholds[probe.kit]))
+                      for probe in probes]
         for plan in plans:
             for run, points in collected.get(id(plan), []):
                 plan.pilot[run.edge.key] = points
@@ -357,6 +362,8 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
             extra.append((plan, simulate_statics, (plan.kit, plan.corner, plan.cell, capacitance)))
         for round_number in range(ROUND_LIMIT):
             work = [(plan, runs_for(plan, thresholds[plan.kit])) for plan in plans]
+            if round_number == 0:
+                work += probe_work
             if not any(runs for _, runs in work) and not extra:
                 break
             collected, results = execute(work, f"round{round_number + 1}_", executor, extra)
@@ -378,6 +385,12 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
                               + (f"tables missing the bound: {', '.join(missed)}" if missed else "every table met the bound"))
             log(f"{plan.label}: {plan.notes[-1]}")
             save(plan, origin)
+        for probe in probes:
+            record = nearthreshold.save(probe, origin)
+            low = min(value[0] for value in record["extremes"].values())
+            high = max(value[1] for value in record["extremes"].values())
+            log(f"{probe.label}: nodes from {low:.3f} V to {high:.3f} V at the fastest slew "
+                f"{record['fastest_slew']:.3g} s into {record['smallest_load']:.3g} F")
         return plans
     finally:
         if own:

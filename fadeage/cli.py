@@ -3,7 +3,7 @@ import shlex
 import sys
 import time
 
-from fadeage import spice
+from fadeage import nearthreshold, spice
 from fadeage.cell import compare_with_verilog, read_cell
 from fadeage.characterise import characterise
 from fadeage.kit import KitError, kit_names, load_kit
@@ -51,7 +51,8 @@ def command_run(arguments, command):
     started = time.monotonic()
     origin = {"command": command, "commit": source_commit()}
     try:
-        characterise(corners, list(cells), executor, origin=origin)
+        probes = nearthreshold.probe_plans(kits, cells, scope)
+        characterise(corners, list(cells), executor, origin=origin, probes=probes)
         left_out = []
         for corner in corners:
             path, missed = write_corner(corner, cells, command)
@@ -66,7 +67,6 @@ def command_run(arguments, command):
 def command_tables(arguments, command):
     from fadeage import tables
     from fadeage.corner import SCOPE_ROOTS
-    from fadeage.nearthreshold import record_extremes
 
     scope = arguments.scope or "ci"
     kits = [load_kit(name) for name in arguments.kits]
@@ -75,11 +75,6 @@ def command_tables(arguments, command):
     executor = spice.make_executor(arguments.scheduler)
     started = time.monotonic()
     try:
-        for record in record_extremes({kit.name: cells for kit in kits}, scope, executor, origin):
-            low = min(value[0] for value in record["extremes"].values())
-            high = max(value[1] for value in record["extremes"].values())
-            print(f"{record['kit']} {record['cell']} at {record['vdd']:g} V: fastest slew {record['fastest_slew']:.3g} s "
-                  f"into {record['smallest_load']:.3g} F, nodes from {low:.3f} V to {high:.3f} V")
         summaries = tables.build({kit.name: cells for kit in kits}, scope, SCOPE_ROOTS[scope], executor, origin)
     finally:
         executor.shutdown()
@@ -137,7 +132,7 @@ def parser():
         sub.add_argument("--corners", nargs="+", default=["shipped", "low"], choices=["shipped", "low"])
         if name == "run":
             sub.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
-    sub = commands.add_parser("tables", help="record node extremes at the near-threshold supply, then build the device tables")
+    sub = commands.add_parser("tables", help="build the device tables from the node extremes that `fadeage run` recorded")
     sub.add_argument("--kits", nargs="+", default=kit_names(), metavar="KIT")
     sub.add_argument("--scope", choices=SCOPES, help="ci: the sample's geometries in build/tables; full: every "
                                                      "geometry in build/full/tables (default ci)")

@@ -1,13 +1,15 @@
 import json
 
 from fadeage import spice
-from fadeage.arcs import STEPS_PER_TRANSITION, Run, edges_of, thresholds_of, ramp_of
+from fadeage.arcs import STEPS_PER_TRANSITION, Run, edges_of, ramp_of
 from fadeage.cell import read_cell
-from fadeage.characterise import PILOT_STOP, CellPlan, execute, low_supply_slews, start_grids, stop_for
 from fadeage.corner import Corner, netlist_path
 from fadeage.geometry import near_threshold
-from fadeage.kit import load_kit
 from fadeage.netlist import write_cell_netlist
+
+# Near threshold the smallest load settles within the shipped corner's pilot stop. A run that has not
+# crossed by then runs again with four times the stop.
+PROBE_STOP = 1e-6
 
 
 def extremes_folder(corner):
@@ -22,58 +24,60 @@ def near_threshold_corner(kit, scope):
     return Corner(kit.name, near_threshold(kit), kit.shipped_temp, scope=scope)
 
 
-def record_extremes(kit_cells, scope, executor=None, origin=None):
-    """At each kit's near-threshold supply, a pilot at the kit's first slew and then the fastest slew
-    of the low-supply rule, both into the smallest load, for every arc of every cell. Every node's extremes
-    over those transients are saved for the span of the device tables."""
+def probe_plans(kits, cells, scope):
+    """One plan for each cell at each kit's near-threshold supply, with its netlist written. The
+    characterisation runs these plans' transients in the sessions of the same cells, for their node
+    extremes alone."""
+    from fadeage.characterise import CellPlan, start_grids
+
     plans = []
-    for kit_name, cells in kit_cells.items():
-        kit = load_kit(kit_name)
+    for kit in kits:
         corner = near_threshold_corner(kit, scope)
         for short in cells:
             cell = read_cell(kit, short)
             write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
-            plan = CellPlan(kit_name, corner, short, edges_of(cell))
+            plan = CellPlan(kit.name, corner, short, edges_of(cell))
             start_grids(plan)
             plans.append(plan)
-    thresholds = {plan.kit: thresholds_of(load_kit(plan.kit)) for plan in plans}
+    return plans
 
-    # The smallest load alone gives the fastest output transition, and so the fastest slew. Near
-    # threshold it settles within the shipped corner's pilot stop, and a point that has not crossed
-    # by then runs again with four times the stop.
-    pilot = []
-    for plan in plans:
-        step = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) / STEPS_PER_TRANSITION
-        pilot.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads[:1], PILOT_STOP["shipped"], step, vdd=plan.corner.vdd)
-                             for edge in plan.edges]))
-    collected, _ = execute(pilot, "nearthreshold_pilot", executor)
 
-    fastest = []
-    for plan in plans:
-        for run, points in collected.get(id(plan), []):
-            plan.pilot[run.edge.key] = points
-        slew, load = low_supply_slews(plan)[0], plan.start_loads[0]
-        runs = []
-        for edge in plan.edges:
-            stop, step = stop_for(plan, edge, slew, [load], thresholds[plan.kit])
-            runs.append(Run(edge, slew, [load], stop, step, vdd=plan.corner.vdd))
-        fastest.append((plan, runs))
-        plan.start_slews = [slew]
-    execute(fastest, "nearthreshold_fastest", executor)
+def pilot_runs(plan, thresholds):
+    """The kit's first slew into the smallest load, which gives the fastest output transition."""
+    step = ramp_of(thresholds, plan.pilot_slew, True) / STEPS_PER_TRANSITION
+    return [Run(edge, plan.pilot_slew, plan.start_loads[:1], PROBE_STOP, step, vdd=plan.corner.vdd)
+            for edge in plan.edges]
 
-    written = []
-    for plan in plans:
-        path = extremes_path(plan.corner, plan.cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        record = {"kit": plan.kit, "corner": plan.corner.name, "vdd": plan.corner.vdd, "temp": plan.corner.temp,
-                  "cell": plan.cell, "scope": plan.corner.scope, "run": origin or {},
-                  "fastest_slew": plan.start_slews[0], "smallest_load": plan.start_loads[0],
-                  "transients": plan.transients, "ngspice_seconds": plan.wall_seconds,
-                  "ngspice_cpu_seconds": plan.cpu_seconds,
-                  "extremes": {name: list(value) for name, value in sorted(plan.extremes.items())}}
-        path.write_text(json.dumps(record, indent=1))
-        written.append(record)
-    return written
+
+def fastest_runs(plan, measured, thresholds):
+    """After the pilot, the fastest slew of the low-supply rule into the smallest load, for every arc."""
+    from fadeage.characterise import low_supply_slews, stop_for
+
+    for run, points in measured:
+        plan.pilot[run.edge.key] = points
+    missing = [edge.key for edge in plan.edges if edge.key not in plan.pilot]
+    if missing:
+        raise spice.SpiceError(f"{plan.label}: the near-threshold pilot measured no run of {', '.join(missing)}")
+    plan.start_slews = low_supply_slews(plan)[:1]
+    slew, load = plan.start_slews[0], plan.start_loads[0]
+    runs = []
+    for edge in plan.edges:
+        stop, step = stop_for(plan, edge, slew, [load], thresholds)
+        runs.append(Run(edge, slew, [load], stop, step, vdd=plan.corner.vdd))
+    return runs
+
+
+def save(plan, origin=None):
+    path = extremes_path(plan.corner, plan.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    record = {"kit": plan.kit, "corner": plan.corner.name, "vdd": plan.corner.vdd, "temp": plan.corner.temp,
+              "cell": plan.cell, "scope": plan.corner.scope, "run": origin or {},
+              "fastest_slew": plan.start_slews[0], "smallest_load": plan.start_loads[0],
+              "transients": plan.transients, "ngspice_seconds": plan.wall_seconds,
+              "ngspice_cpu_seconds": plan.cpu_seconds,
+              "extremes": {name: list(value) for name, value in sorted(plan.extremes.items())}}
+    path.write_text(json.dumps(record, indent=1))
+    return record
 
 
 def load_extremes(corner, cell):
@@ -81,6 +85,7 @@ def load_extremes(corner, cell):
     try:
         return json.loads(path.read_text())
     except OSError:
-        raise spice.SpiceError(f"no node extremes at the near-threshold supply for {cell}: {path} is missing") from None
+        raise spice.SpiceError(f"no node extremes at the near-threshold supply for {cell}: {path} is missing; "
+                               f"`fadeage run` records them") from None
     except json.JSONDecodeError as error:
         raise spice.SpiceError(f"{path} is not a JSON record ({error})") from None

@@ -89,7 +89,9 @@ ngspice session of its own.
 The span comes from the node extremes that the characterisation records at the low supplies and from
 one more pair of transients per arc at the near-threshold supply, the architecture's planning value of
 0.85 V on sky130 and 0.53 V on IHP until the fit sets it. That pair runs the kit's first slew and then
-the fastest slew of the low-supply rule, both into the smallest load. For every instance, the extremes
+the fastest slew of the low-supply rule, both into the smallest load. `fadeage run` runs them in the
+sessions of the same cells, with its pilot and its first round, and writes their extremes to
+`build/tables/extremes/`, so `fadeage tables` needs a characterisation run first. For every instance, the extremes
 of its four terminals give a box of Vgs, Vds and Vbs, and the union of the boxes, widened by 0.1 Vmax, is
 its geometry's span. The body axis reaches at least -1.3 Vmax and +0.3 Vmax. The tables of p-type
 devices hold mirrored voltages and currents, so both kinds look alike to the code. An instance whose
