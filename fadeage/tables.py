@@ -76,11 +76,11 @@ def session_deck(kit, geometry, lengths, grid, charges, temp):
             saves.append(".save " + " ".join(f"i(vm{terminal}_{tag})" for terminal in TERMINALS))
 
     vbs = grid["vbs"]
+    body_step = vbs[1] - vbs[0]
     dc = []
     for offset in GATE_OFFSETS:
         dc.append(f"alter vgoff dc = {number(sign * offset / 1000)}")
         for start, stop, step in sweep_segments(grid["vds"], sign):
-            body_step = vbs[1] - vbs[0]
             dc.append(f"dc vd {number(start)} {number(stop)} {number(step)} "
                       f"vb {number(sign * vbs[0])} {number(sign * (vbs[-1] + body_step / 4))} {number(sign * body_step)}")
             dc.append("write dc.raw")
@@ -131,15 +131,15 @@ def read_dc(plots, geometry, lengths, grid, charges, where):
     segments = len(sweep_segments(grid["vds"], sign))
     if len(plots) != len(GATE_OFFSETS) * segments:
         raise TableError(f"{where}: dc.raw holds {len(plots)} plots, not {len(GATE_OFFSETS) * segments}")
-    for number_, plot in enumerate(plots):
-        offset = GATE_OFFSETS[number_ // segments] / 1000
+    for plot_number, plot in enumerate(plots):
+        offset = GATE_OFFSETS[plot_number // segments] / 1000
         gate = plot.voltage("g_0")
         if not np.allclose(gate * sign, charges["vgs"][0] + offset, atol=1e-9):
-            raise TableError(f"{where}: plot {number_ + 1} of dc.raw has its first gate at {gate[0]:.6g} V, "
+            raise TableError(f"{where}: plot {plot_number + 1} of dc.raw has its first gate at {gate[0]:.6g} V, "
                              f"not at {sign * (charges['vgs'][0] + offset):.6g} V")
         drain = plot.voltage("d")
         body = lookup(body_index, plot.voltage("b"), sign, where)
-        last = number_ % segments == segments - 1
+        last = plot_number % segments == segments - 1
         columns = lookup(near_index if last else drain_index, drain, sign, where)
 
         # An ammeter's current flows out of the terminal that it measures.
@@ -417,6 +417,9 @@ def plan_tables(kit, cells, scope):
         lengths, sigma = shapes.lengths_of(kit, geometry)
         charges = shapes.charge_grid(span)
         grid = shapes.current_grid(span)
+
+        # The session sweeps each charge-grid gate voltage and four 10 mV steps above it, which covers the
+        # span on the same 10 mV lattice and reaches 40 mV past the charge grid's last gate.
         grid["vgs"] = [round(value + offset / 1000, 6) for value in charges["vgs"] for offset in GATE_OFFSETS]
         plans.append({"geometry": geometry, "lengths": lengths, "sigma": sigma, "grid": grid, "charges": charges,
                       "span": dict(span.as_dict(), sources=span.sources), "temp": temp})

@@ -319,6 +319,36 @@ def direct(geometry, points, tmp_path, temp=25.0):
     return found["values"]
 
 
+# The tests on inv_4 XP0 share one ngspice session over all their points.
+XP0_VALUES = {}
+LONGER = NOMINAL_LENGTH + 3e-9
+DR7_POINTS = [Point(-IHP_SUPPLY, -IHP_SUPPLY, 0.0, 0.0, LONGER), Point(-IHP_SUPPLY, -0.15, 0.0, 0.0, LONGER)]
+DR16_POINTS = [Point(0.0, -IHP_SUPPLY, 0.0, 0.0), Point(-IHP_SUPPLY, 0.0, 0.0, 0.0)]
+R5_XP0_POINTS = [Point(-0.1, -0.2, 0.0, 0.05), Point(0.1, -0.2, 0.0, 0.05)]
+
+
+def nominal_of(points):
+    return [Point(*point.voltages) for point in points]
+
+
+def longest_lines():
+    """XP0's held-out points at the largest Vds, where the line of the charge integral is longest."""
+    return sorted(read_held_out()[IHP][INV_4_XP0.key], key=lambda point: -abs(point.vd - point.vs))[:3]
+
+
+def xp0_points():
+    points = DR7_POINTS + nominal_of(DR7_POINTS) + DR16_POINTS + R5_XP0_POINTS + longest_lines()
+    return list(dict.fromkeys(points))
+
+
+def xp0_direct(points, tmp_path_factory):
+    if not XP0_VALUES:
+        wanted = xp0_points()
+        found = direct(INV_4_XP0, wanted, tmp_path_factory.mktemp("xp0"), 25.0)
+        XP0_VALUES.update(zip(wanted, found))
+    return [XP0_VALUES[point] for point in points]
+
+
 def tiny_drain_points(geometry, device):
     points = read_held_out()[geometry.kit][geometry.key]
     chosen = []
@@ -364,12 +394,9 @@ def test_dr11_points_at_tiny_vds_with_body_bias_are_within_the_bound(geometry):
 
 # The held-out command checks every point's quadrature in CI. Here one IHP geometry shows the check.
 @pytest.mark.ngspice
-def test_halving_the_gauss_legendre_nodes_moves_no_charge_by_a_tenth_of_its_bound(tmp_path):
-    geometry = INV_4_XP0
-
-    # the held-out points at the largest Vds, where the line is longest
-    points = sorted(read_held_out()[geometry.kit][geometry.key], key=lambda point: -abs(point.vd - point.vs))[:3]
-    for point, values in zip(points, direct(geometry, points, tmp_path)):
+def test_halving_the_gauss_legendre_nodes_moves_no_charge_by_a_tenth_of_its_bound(tmp_path_factory):
+    points = longest_lines()
+    for point, values in zip(points, xp0_direct(points, tmp_path_factory)):
         shares = compare_point(Stand(VALUES), point, values)["quadrature"]
         assert set(shares) == {"Q_d", "Q_g", "Q_b", "Q_s"}
         assert max(shares.values()) <= heldout.QUADRATURE_SHARE, (point, shares)
@@ -400,24 +427,24 @@ def test_dr7_a_longer_lv_nmos_follows_the_length_axis_within_one_percent(tmp_pat
 
 
 @pytest.mark.ngspice
-def test_dr16_gate_current_of_the_lv_pmos_at_the_low_supply(tmp_path):
+def test_dr16_gate_current_of_the_lv_pmos_at_the_low_supply(tmp_path_factory):
     device = ci_device(INV_4_XP0)
 
     # inv_4 at 0.31 V with the source at VDD: A low (on, output high) and A high (off, output low)
-    points = [Point(0.0, -IHP_SUPPLY, 0.0, 0.0), Point(-IHP_SUPPLY, 0.0, 0.0, 0.0)]
-    for point, values in zip(points, direct(INV_4_XP0, points, tmp_path, device.meta["temp"])):
+    points = DR16_POINTS
+    for point, values in zip(points, xp0_direct(points, tmp_path_factory)):
         currents, _ = device.evaluate(*point.voltages)
         gate = values["direct"]["I_g"]
         assert abs(gate) > 10 * CURRENT_FLOOR
         assert passes(error_of(gate, float(currents["g"][0]), CURRENT_FLOOR)), (point, gate, float(currents["g"][0]))
 
 
-def charges_follow_both_signs_and_the_exchange_misses(geometry, points, tmp_path):
+def charges_follow_both_signs_and_the_exchange_misses(geometry, points, measure):
     """R5: an asymmetric device's drain and source charges at Vds of both signs against ngspice, and the
     exchange of source and drain, which gives each the other's junction charge, missing at the second point."""
     device = ci_device(geometry)
     assert device.symmetric is False
-    found = direct(geometry, points, tmp_path, device.meta["temp"])
+    found = measure(points)
     exchanged = copy.copy(device)
     exchanged.symmetric = True
     for point, values in zip(points, found):
@@ -436,20 +463,19 @@ def charges_follow_both_signs_and_the_exchange_misses(geometry, points, tmp_path
 @pytest.mark.xfail(strict=True, reason=XN0_REFUSED)
 def test_r5_asymmetric_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
     points = [Point(0.1, 0.2, 0.0, -0.05), Point(-0.1, 0.2, 0.0, -0.05)]
-    charges_follow_both_signs_and_the_exchange_misses(INV_4_XN0, points, tmp_path)
+    charges_follow_both_signs_and_the_exchange_misses(
+        INV_4_XN0, points, lambda wanted: direct(INV_4_XN0, wanted, tmp_path))
 
 
 # DR7 and R5 again on the p-type device of the same cell, whose table is written. XP0's diffusions
 # differ too (ad 8.512e-13, as 1.187e-12). The XN0 cases above stay as listed misses.
 
 @pytest.mark.ngspice
-def test_dr7_a_longer_lv_pmos_follows_the_length_axis_within_one_percent(tmp_path):
+def test_dr7_a_longer_lv_pmos_follows_the_length_axis_within_one_percent(tmp_path_factory):
     device = ci_device(INV_4_XP0)
-    length = NOMINAL_LENGTH + 3e-9
-    assert not np.any(np.isclose(device.lengths, length, rtol=0, atol=0.5e-9))
-    points = [Point(-IHP_SUPPLY, -IHP_SUPPLY, 0.0, 0.0, length), Point(-IHP_SUPPLY, -0.15, 0.0, 0.0, length)]
-    nominal = [Point(*point.voltages) for point in points]
-    found = direct(INV_4_XP0, points + nominal, tmp_path, device.meta["temp"])
+    assert not np.any(np.isclose(device.lengths, LONGER, rtol=0, atol=0.5e-9))
+    points = DR7_POINTS
+    found = xp0_direct(points + nominal_of(points), tmp_path_factory)
     moved = []
     for point, values, at_nominal in zip(points, found, found[2:]):
         currents, _ = device.evaluate(*point.voltages, length=point.length)
@@ -461,6 +487,6 @@ def test_dr7_a_longer_lv_pmos_follows_the_length_axis_within_one_percent(tmp_pat
 
 
 @pytest.mark.ngspice
-def test_r5_asymmetric_p_type_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
-    points = [Point(-0.1, -0.2, 0.0, 0.05), Point(0.1, -0.2, 0.0, 0.05)]
-    charges_follow_both_signs_and_the_exchange_misses(INV_4_XP0, points, tmp_path)
+def test_r5_asymmetric_p_type_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path_factory):
+    charges_follow_both_signs_and_the_exchange_misses(
+        INV_4_XP0, R5_XP0_POINTS, lambda wanted: xp0_direct(wanted, tmp_path_factory))

@@ -591,6 +591,16 @@ def refusals(kit_name):
     return {entry.get("file_stem"): entry.get("refused") for entry in entries if entry.get("refused")}
 
 
+def table_axes(path):
+    """The axes of a written table, read alone, since the arrays run to tens of megabytes."""
+    names = [prefix + axis for prefix in ("", "charge_") for axis in shapes.AXES]
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            return {name: data[name] for name in names}
+    except (OSError, KeyError, ValueError) as error:
+        raise TableError(f"cannot read the axes of {path}: {error}") from None
+
+
 @functools.lru_cache(maxsize=1)
 def near_threshold_coverage():
     """Extremes outside their tables, and geometries of the ci sample without a written table."""
@@ -613,7 +623,7 @@ def near_threshold_coverage():
                 path = tables.tables_folder(BUILD, kit_name) / f"{instance.geometry.file_stem}.npz"
                 if path not in loaded:
                     try:
-                        loaded[path] = tables.load(path)[1]
+                        loaded[path] = table_axes(path)
                     except TableError as error:
                         loaded[path] = None
                         reason = refused.get(instance.geometry.file_stem)

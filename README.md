@@ -154,12 +154,12 @@ The main job runs the full scope of both kits, maps the small design onto its li
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, `make all` on a fresh clone of commit 16c8b18 under
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 04264d5 under
 `taskset -c 2-7` (six cores) took 15.8 min, of which about a minute went to building the virtual
-environment. The characterisation took 11.4 min, the device tables with their near-threshold transients
-and held-out check 2.8 min, the mapping 4 s, the reports 15 s and signoff 30 s for both configurations.
-The tables of the full scope hold 146 MB. That run kept the raw files of the table sessions, 393 MB,
-which the sessions now delete once they are read, and the virtual environment takes another 345 MB.
+environment. The characterisation, with the near-threshold transients, took 11.7 min, the device
+tables with their held-out check 2.2 min, the mapping 3 s, the reports 15 s and signoff 31 s for both
+configurations. The build folder then held 259 MB, of which the tables of the full scope are 153 MB,
+and the virtual environment another 345 MB.
 `build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
 each cell and corner.
 
@@ -173,10 +173,10 @@ libraries, run `signoff run` on both ci configurations and print the pending lis
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 16c8b18 spent 13.8 min on the
-characterisation and 3.4 min on the device tables: 40 s for the near-threshold transients, 2.5 min for
-the twelve table sessions (275 s of ngspice CPU time) and 10 s for the held-out check. Its pytest took
-49 s.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 04264d5 took 19 min. The
+characterisation with the near-threshold transients took 14.2 min, and the device tables 3.2 min: 3.0 min
+for the twelve table sessions (327 s of ngspice CPU time) and 14 s for the held-out check. pytest took
+60 s, the mapping 3 s and signoff 15 s.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
