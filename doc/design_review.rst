@@ -411,7 +411,9 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
        frequency is the cause. The PSP instance carries internal nodes (SI, GP and NOI), through which
        displacement current divides by bias-dependent conductances. The sky130 pfet_01v8_hvt table misses
        by 1.18%, on the body terminal with its junction 0.6 V forward, and halving its steps leaves
-       1.10%. The IHP lv_pmos tables stay within 0.05 to 0.21%.
+       1.10%. The IHP lv_pmos tables stay within 0.05 to 0.21%. The full scope adds two refusals, IHP
+       lv_nmos w=0.55 um at 2.21% and sky130 pfet_01v8_hvt w=0.42 um at 1.34%, and over its wider span
+       IHP lv_nmos w=0.74 um reaches 3.50%.
      - high
      - None in this step. As the architecture sets it, such a table is refused and not written. Each
        refused geometry stands on signoff/pending with its measured difference, and the tables command
