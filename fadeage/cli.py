@@ -8,6 +8,7 @@ from fadeage.cell import compare_with_verilog, read_cell
 from fadeage.characterise import characterise
 from fadeage.kit import KitError, kit_names, load_kit
 from fadeage.library import write_corner
+from fadeage.pending import listed_items
 from fadeage.scope import SCOPES, corners_of, scope_cells, source_commit
 
 
@@ -87,7 +88,7 @@ def command_tables(arguments, command):
               f"{100 * max(entry['path_mismatch'] for entry in entries):.3f}%")
     print(f"tables done after {(time.monotonic() - started) / 60:.1f} min")
 
-    misses, failures = tables.judge(summaries, tables.listed_refusals(arguments.pending))
+    misses, failures = tables.judge(summaries, listed_items(arguments.pending, tables.CHECK))
     for line in misses:
         print(line)
     for line in failures:

@@ -16,6 +16,9 @@ CHARGE_VGS_STEP = 50
 CHARGE_VDS_STEP = 50
 CHARGE_VBS_STEP = 100
 
+# Gate offsets, in millivolts, that the DC sweeps add to each charge-grid gate voltage.
+GATE_OFFSETS = tuple(range(0, CHARGE_VGS_STEP, VGS_STEP))
+
 # the body axis in units of the near-threshold supply, for n-type devices
 BODY_LOW = -1.3
 BODY_HIGH = 0.3
@@ -84,7 +87,7 @@ class Instance:
     body: str
     gate_shift: float
     netlist: Path
-    driver: str = ""
+    driver: str
 
 
 def parse_parameters(text, where):
@@ -198,7 +201,7 @@ def node_range(instance, node, extremes, supplies):
     if node in supplies:
         return supplies[node], supplies[node]
     if node == instance.gate:
-        low, high = node_range(instance, instance.driver or driving_node(instance), extremes, supplies)
+        low, high = node_range(instance, instance.driver, extremes, supplies)
         return low + instance.gate_shift, high + instance.gate_shift
     # ngspice folds node names to lower case, so Sb and sb are one node
     found = [value for name, value in extremes.items() if name.lower() == node.lower()]
@@ -208,11 +211,6 @@ def node_range(instance, node, extremes, supplies):
         raise GeometryError(f"{instance.netlist}: node {node} of {instance.name} has two differing records of extremes")
     low, high = found[0]
     return float(low), float(high)
-
-
-def driving_node(instance):
-    netlist = parse_cell_netlist(instance.netlist)
-    return netlist.gate_source(instance.name).outer
 
 
 def instance_span(instance, extremes, supplies):
@@ -288,7 +286,10 @@ def vds_axis(low, high, fine_step, fine_end, step):
 
 
 def current_grid(span):
-    return {"vgs": [value / 1000 for value in aligned(*span.vgs, VGS_STEP)],
+    """The session sweeps each charge-grid gate voltage and the 10 mV steps above it, which covers the span
+    on the 10 mV lattice and reaches 40 mV past the charge grid's last gate."""
+    gates = aligned(*span.vgs, CHARGE_VGS_STEP)
+    return {"vgs": [(gate + offset) / 1000 for gate in gates for offset in GATE_OFFSETS],
             "vds": [value / 1000 for value in vds_axis(*span.vds, VDS_FINE_STEP, VDS_FINE_END, VDS_STEP)],
             "vbs": [value / 1000 for value in aligned(*span.vbs, VBS_STEP)]}
 

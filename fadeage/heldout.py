@@ -17,7 +17,7 @@ from fadeage.corner import SCOPE_ROOTS, netlist_path
 from fadeage.device import Device
 from fadeage.hermite import SpanError
 from fadeage.kit import ROOT, KitError, kit_names, load_kit, shown_path
-from fadeage.pending import PROJECT, PendingError, read_pending
+from fadeage.pending import PROJECT, PendingError, listed_items
 from fadeage.scope import SCOPES, corners_of, scope_cells, source_commit
 
 HELD_OUT = ROOT / "tests" / "cases" / "held_out_bias.toml"
@@ -226,19 +226,7 @@ def read_currents(plots, count, where):
     if along.size != 1 or not math.isclose(along[0], 1.0, abs_tol=1e-12):
         raise HeldOutError(f"{where}: the operating point is not at the held-out points (v(t) = {along})")
 
-    # An ammeter's + node is the device terminal, so current into the device is minus its current.
-    return -np.real(ammeters(plot, count, where))
-
-
-def ammeters(plot, count, where):
-    """Every ammeter's one value as (point, terminal)."""
-    position = {name.lower(): index for index, name in enumerate(plot.names)}
-    wanted = [f"i(vm{terminal}_{index})" for index in range(count) for terminal in tables.TERMINALS]
-    missing = [name for name in wanted if name not in position]
-    if missing:
-        raise HeldOutError(f"{where}: a plot lacks the vector {missing[0]}")
-    values = np.array([plot.vectors[plot.names[position[name]]][0] for name in wanted])
-    return values.reshape(count, len(tables.TERMINALS))
+    return np.real(tables.ammeter_currents(plot, [str(index) for index in range(count)], where)[..., 0])
 
 
 def read_capacitances(plots, count, steps, where):
@@ -253,7 +241,8 @@ def read_capacitances(plots, count, steps, where):
         frequency = np.real(plot.scale)
         if frequency.size != 1 or not math.isclose(frequency[0], tables.FREQUENCY, rel_tol=1e-9):
             raise HeldOutError(f"{where}: plot {number + 1} of ac.raw is not at {tables.FREQUENCY:g} Hz")
-        capacitance[:, step, :, column] = np.imag(-ammeters(plot, count, where)) / omega
+        currents = tables.ammeter_currents(plot, [str(index) for index in range(count)], where)[..., 0]
+        capacitance[:, step, :, column] = np.imag(currents) / omega
     return capacitance
 
 
@@ -274,7 +263,7 @@ def direct_values(kit_name, entries, temp, name, nodes=NODES, runs=None):
     try:
         currents = read_currents(raw.read_raw(result.folder / "op.raw"), count, where)
         capacitance = read_capacitances(raw.read_raw(result.folder / "ac.raw"), count, sum(counts), where)
-    except (raw.RawError, KeyError) as error:
+    except (raw.RawError, KeyError, tables.TableError) as error:
         raise HeldOutError(f"{where}: {error}") from None
     if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(capacitance))):
         raise HeldOutError(f"{where}: a current or capacitance is not finite")
@@ -347,10 +336,6 @@ def judge(kit_name, geometry, records, listed):
         return "pass", ""
     reason = f"{len(missed)} of {len(records)} points miss (points {', '.join(str(index) for index in missed)})"
     return ("miss" if item in listed else "fail"), reason
-
-
-def listed_geometries(pending_path):
-    return {row.item for row in read_pending(pending_path) if row.name == PROJECT and row.check == CHECK}
 
 
 # summaries
@@ -432,8 +417,8 @@ def run(scope, kit_list, held_out_path, pending_path, executor=None, log=print):
     """Every geometry of the scope against its held-out points. Returns the result and the exit code."""
     held = read_held_out(held_out_path)
     try:
-        listed = listed_geometries(pending_path)
-        refused = tables.listed_refusals(pending_path)
+        listed = listed_items(pending_path, CHECK)
+        refused = listed_items(pending_path, tables.CHECK)
     except PendingError as error:
         raise HeldOutError(str(error)) from None
     root = SCOPE_ROOTS[scope]

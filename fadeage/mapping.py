@@ -15,7 +15,7 @@ from liberty.parser import parse_liberty
 
 from fadeage.kit import ROOT
 from fadeage.liberty import plain
-from fadeage.pending import PROJECT, PendingError, read_pending
+from fadeage.pending import PROJECT, PendingError, listed_items
 from fadeage.scope import source_commit
 
 DESIGN = ROOT / "tests" / "cases" / "mapping_design.v"
@@ -220,10 +220,6 @@ def judge(result, listed):
     return result
 
 
-def listed_libraries(pending_path):
-    return {row.item for row in read_pending(pending_path) if row.name == PROJECT and row.check == CHECK}
-
-
 def summary_line(result):
     if result.status == "pass":
         return f"{result.library}: pass, {describe(result.cells)}"
@@ -266,7 +262,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        listed = listed_libraries(arguments.pending)
+        listed = listed_items(arguments.pending, CHECK)
     except PendingError as error:
         print(f"mapping: {error}", file=sys.stderr)
         return 1

@@ -67,6 +67,11 @@ def read_pending(path):
     return rows
 
 
+def listed_items(path, check):
+    """The items of the project's own rows of one check, such as the libraries of fadeage:mapping:LIBRARY."""
+    return {row.item for row in read_pending(path) if row.name == PROJECT and row.check == check and row.item}
+
+
 def words(text):
     return [word for word in re.split(r"[^a-z0-9]+", text.lower()) if word]
 

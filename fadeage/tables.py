@@ -25,8 +25,7 @@ DELTA = 0.5e-3
 # Charges integrated along two paths may differ by this share of the largest charge of the table.
 PATH_SHARE = 0.01
 
-# The Vgs of the DC tables: each charge-grid gate voltage and four steps of 10 mV above it.
-GATE_OFFSETS = (0, 10, 20, 30, 40)
+GATE_OFFSETS = shapes.GATE_OFFSETS
 
 
 class TableError(RuntimeError):
@@ -142,8 +141,8 @@ def read_dc(plots, geometry, lengths, grid, charges, where):
         last = plot_number % segments == segments - 1
         columns = lookup(near_index if last else drain_index, drain, sign, where)
 
-        # An ammeter's current flows out of the terminal that it measures.
-        flowing = -sign * np.real(stacked(plot, lengths, charges, where))
+        flowing = sign * np.real(ammeter_currents(plot, instance_tags(lengths, charges), where))
+        flowing = flowing.reshape(len(lengths), len(charges["vgs"]), len(TERMINALS), -1)
         rows = lookup(gate_index, sign * (np.asarray(charges["vgs"]) + offset), sign, where)
         for position, terminal in enumerate(TERMINALS):
             target = near[terminal] if last else currents[terminal]
@@ -172,7 +171,8 @@ def read_ac(plots, geometry, lengths, charges, where):
                 frequency = np.real(plot.scale)
                 if frequency.size != 1 or not math.isclose(frequency[0], FREQUENCY, rel_tol=1e-9):
                     raise TableError(f"{where}: an AC plot of ac.raw is not at {FREQUENCY:g} Hz")
-                current = -stacked(plot, lengths, charges, where)[..., 0]
+                current = ammeter_currents(plot, instance_tags(lengths, charges), where)[..., 0]
+                current = current.reshape(len(lengths), len(charges["vgs"]), len(TERMINALS))
                 capacitance[:, :, column, :, drain, body] = np.moveaxis(np.imag(current), 2, 1) / omega
     source = TERMINALS.index("s")
     capacitance[:, :, source] = -sum(capacitance[:, :, TERMINALS.index(name)] for name in EXCITED)
@@ -180,16 +180,20 @@ def read_ac(plots, geometry, lengths, charges, where):
     return capacitance
 
 
-def stacked(plot, lengths, charges, where):
-    """Every ammeter's vector as (length, charge-grid gate, terminal, point)."""
+def instance_tags(lengths, charges):
+    return [f"{length}_{gate}" for length in range(len(lengths)) for gate in range(len(charges["vgs"]))]
+
+
+def ammeter_currents(plot, tags, where):
+    """The current into every terminal of each tagged instance, as (instance, terminal, point). An
+    ammeter's + node is the device terminal, so the current into the device is minus the ammeter's."""
     position = {name.lower(): index for index, name in enumerate(plot.names)}
-    wanted = [f"i(vm{terminal}_{length}_{gate})" for length in range(len(lengths))
-              for gate in range(len(charges["vgs"])) for terminal in TERMINALS]
+    wanted = [f"i(vm{terminal}_{tag})" for tag in tags for terminal in TERMINALS]
     missing = [name for name in wanted if name not in position]
     if missing:
         raise TableError(f"{where}: a plot lacks the vector {missing[0]}")
     values = np.stack([plot.vectors[plot.names[position[name]]] for name in wanted])
-    return values.reshape(len(lengths), len(charges["vgs"]), len(TERMINALS), -1)
+    return -values.reshape(len(tags), len(TERMINALS), -1)
 
 
 def refuse_non_finite(values, name, where):
@@ -417,10 +421,6 @@ def plan_tables(kit, cells, scope):
         lengths, sigma = shapes.lengths_of(kit, geometry)
         charges = shapes.charge_grid(span)
         grid = shapes.current_grid(span)
-
-        # The session sweeps each charge-grid gate voltage and four 10 mV steps above it, which covers the
-        # span on the same 10 mV lattice and reaches 40 mV past the charge grid's last gate.
-        grid["vgs"] = [round(value + offset / 1000, 6) for value in charges["vgs"] for offset in GATE_OFFSETS]
         plans.append({"geometry": geometry, "lengths": lengths, "sigma": sigma, "grid": grid, "charges": charges,
                       "span": dict(span.as_dict(), sources=span.sources), "temp": temp})
     return plans
@@ -463,12 +463,6 @@ def build(kit_cells, scope, root, executor=None, origin=None, log=print):
 # refused tables and the pending list
 
 CHECK = "tables"
-
-
-def listed_refusals(pending_path):
-    from fadeage.pending import PROJECT, read_pending
-    return {row.item: row.reason for row in read_pending(pending_path)
-            if row.name == PROJECT and row.check == CHECK and row.item}
 
 
 def judge(summaries, listed):

@@ -13,6 +13,7 @@ from fadeage.heldout import (
     judge, kind_summary, load_device, passes, points_of, read_held_out,
 )
 from fadeage.hermite import SpanError
+from fadeage.pending import listed_items
 from fadeage.kit import load_kit
 
 IHP = "ihp-sg13g2"
@@ -227,7 +228,7 @@ def test_the_pending_rows_name_kit_and_geometry_file_stem(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"fadeage:heldout:{IHP}:{INV_4_XN0.file_stem}  I_g misses near its crossing\n"
                     f"fadeage:mapping:{IHP}:{INV_4_XP0.file_stem}  another check\n")
-    assert heldout.listed_geometries(path) == {f"{IHP}:{INV_4_XN0.file_stem}"}
+    assert listed_items(path, heldout.CHECK) == {f"{IHP}:{INV_4_XN0.file_stem}"}
 
 
 @pytest.fixture

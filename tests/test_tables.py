@@ -14,7 +14,8 @@ from fadeage.geometry import Geometry, GeometryError, Instance, Span
 from fadeage.hermite import SpanError
 from fadeage.kit import ROOT, KitError, load_kit
 from fadeage.nearthreshold import load_extremes, near_threshold_corner
-from fadeage.pending import read_pending
+from fadeage.netlist import parse_cell_netlist
+from fadeage.pending import listed_items
 from fadeage.scope import CI_SAMPLE
 from fadeage.tables import TableError
 
@@ -288,7 +289,8 @@ def nand3(tmp_path):
             "X0": ("VPWR", "X0_gate", "Y", "VPB", 0.02),
             "X1": ("a_109_47#", "X1_gate", "a_193_47#", "VNB", -0.02),
             "X3": ("a_193_47#", "X3_gate", "Y", "VNB", -0.03)}[name]
-        return Instance(geometry, CELL, name, drain, gate, source, body, shift, path)
+        driver = parse_cell_netlist(path).gate_source(name).outer
+        return Instance(geometry, CELL, name, drain, gate, source, body, shift, path, driver)
     return instance
 
 
@@ -383,7 +385,12 @@ def test_grids_are_aligned_hold_zero_and_cover_the_span(span, grid_of, steps):
             step = 20
         else:
             assert np.all(values % step == 0), axis
-        assert values[0] > low - step and values[-1] < high + step, axis
+        below = above = step
+        if grid_of is shapes.current_grid and axis == "vgs":
+            # the charge grid's gates and the offsets above each, as the session sweeps them
+            below = shapes.CHARGE_VGS_STEP
+            above = shapes.CHARGE_VGS_STEP + shapes.GATE_OFFSETS[-1]
+        assert values[0] > low - below and values[-1] < high + above, axis
 
 
 def test_vds_axis_is_fine_near_zero_and_coarse_beyond():
@@ -643,14 +650,9 @@ def near_threshold_coverage():
     return tuple(misses), tuple(missing), checked
 
 
-def listed_tables():
-    return {row.item for row in read_pending(ROOT / "signoff" / "pending")
-            if row.name == "fadeage" and row.check == "tables" and row.item}
-
-
 def test_written_tables_span_every_near_threshold_extreme():
     misses, missing, checked = near_threshold_coverage()
-    unlisted = [line for item, line in missing if item not in listed_tables()]
+    unlisted = [line for item, line in missing if item not in listed_items(ROOT / "signoff" / "pending", tables.CHECK)]
     assert not misses, "\n".join(misses)
     assert not unlisted, "tables missing without a row on signoff/pending:\n" + "\n".join(unlisted)
     assert checked > 0
@@ -688,10 +690,11 @@ def test_judge_passes_a_written_unlisted_table():
     assert tables.judge({"sky130": [summary("d", None, 0.0099)]}, {}) == ([], [])
 
 
-def test_listed_refusals_reads_only_the_tables_rows(tmp_path):
+def test_listed_refusals_are_only_the_tables_rows_with_an_item(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("fadeage:tables:sky130:stem  refused\nfadeage:mapping:lib  refused\nfadeage:tables  step\n")
-    assert tables.listed_refusals(pending) == {"sky130:stem": "refused"}
+    pending.write_text("fadeage:tables:sky130:stem  refused\nfadeage:mapping:lib  refused\nfadeage:tables  step\n"
+                       "fadeage-sky130:tables:other  not ours\n")
+    assert listed_items(pending, tables.CHECK) == {"sky130:stem"}
 
 
 def test_near_threshold_extremes_must_exist_and_parse(tmp_path, monkeypatch):
