@@ -46,11 +46,11 @@ full: venv
 # node extremes at the near-threshold supply, the device tables of the ci sample and their held-out check
 tables: venv
 	$(PYTHON) -m fadeage tables --scope ci --kits $(KITS) $(SCHEDULER_OPTION)
-	$(PYTHON) -m fadeage.heldout --scope ci
+	$(PYTHON) -m fadeage.device.heldout --scope ci
 
 tables-full: venv
 	$(PYTHON) -m fadeage tables --scope full --kits $(KITS) $(SCHEDULER_OPTION)
-	$(PYTHON) -m fadeage.heldout --scope full
+	$(PYTHON) -m fadeage.device.heldout --scope full
 
 liberty: venv
 	$(PYTHON) -m fadeage liberty --scope ci --kits $(KITS)
@@ -79,10 +79,10 @@ signoff-full:
 	@$(MAKE) --no-print-directory signoff CONFIGS="$(FULL_CONFIGS)"
 
 mapping: venv
-	$(PYTHON) -m fadeage.mapping build/liberty/*/*.lib --out build/mapping
+	$(PYTHON) -m fadeage.liberty.mapping build/liberty/*/*.lib --out build/mapping
 
 mapping-full: venv
-	$(PYTHON) -m fadeage.mapping build/full/liberty/*/*.lib --out build/full/mapping
+	$(PYTHON) -m fadeage.liberty.mapping build/full/liberty/*/*.lib --out build/full/mapping
 
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending

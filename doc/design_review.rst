@@ -443,7 +443,7 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
      - None in this step. A change of compression chosen now would be tuned on the held-out list, so it
        comes with a fresh list. Each geometry that misses stands on signoff/pending with its worst
        point, and the held-out command fails on a miss that is not listed.
-     - ``python -m fadeage.heldout`` in the tables part of CI and in ``make all``.
+     - ``python -m fadeage.device.heldout`` in the tables part of CI and in ``make all``.
    * - B14
      - The near-threshold transients ran in the tables part in sessions of their own, a pilot pass and a
        fastest-slew pass of eight sessions each, and every sky130 session loaded the models again. They

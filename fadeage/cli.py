@@ -3,13 +3,13 @@ import shlex
 import sys
 import time
 
-from fadeage import nearthreshold, spice
-from fadeage.cell import compare_with_verilog, read_cell
-from fadeage.characterise import characterise
+from fadeage import spice
+from fadeage.characterise import characterise, nearthreshold
 from fadeage.kit import KitError, kit_names, load_kit
-from fadeage.library import write_corner
+from fadeage.kit.cell import compare_with_verilog, read_cell
+from fadeage.kit.scope import SCOPES, corners_of, scope_cells, source_commit
+from fadeage.liberty.library import write_corner
 from fadeage.pending import listed_items
-from fadeage.scope import SCOPES, corners_of, scope_cells, source_commit
 
 
 def command_text(arguments):
@@ -66,8 +66,8 @@ def command_run(arguments, command):
 
 
 def command_tables(arguments, command):
-    from fadeage import tables
-    from fadeage.corner import SCOPE_ROOTS
+    from fadeage.device import tables
+    from fadeage.kit.corner import SCOPE_ROOTS
 
     scope = arguments.scope or "ci"
     kits = [load_kit(name) for name in arguments.kits]

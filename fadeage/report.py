@@ -12,13 +12,13 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import FuncFormatter, LogLocator, NullLocator
 from PIL import Image
 
-from fadeage.cell import any_of, minterm
-from fadeage.characterise import GRID_POINTS
-from fadeage.corner import SCOPE_ROOTS
-from fadeage.grid import GridError
-from fadeage.library import LibraryError, point_lookup, slowest_tables
-from fadeage.refine import AXIS_LIMIT
+from fadeage.characterise.grid import GridError
+from fadeage.characterise.plan import GRID_POINTS
+from fadeage.characterise.refine import AXIS_LIMIT
 from fadeage.kit import ROOT, KitError, load_kit, shown_path
+from fadeage.kit.cell import any_of, minterm
+from fadeage.kit.corner import SCOPE_ROOTS
+from fadeage.liberty.library import LibraryError, point_lookup, slowest_tables
 
 RECORD_KEYS = ("kit", "corner", "vdd", "temp", "cell", "scope", "run", "start_slews", "start_loads", "edges",
                "tables", "leakage", "capacitance", "extremes", "notes", "rounds", "sessions", "transients",
@@ -163,7 +163,7 @@ def read_mapping(build):
     path = mapping_path(build)
     if not path.is_file():
         raise ReportError(f"{path} is missing, so there are no mapping counts to report "
-                          "(python -m fadeage.mapping writes it)")
+                          "(python -m fadeage.liberty.mapping writes it)")
     try:
         data = json.loads(path.read_text())
     except (OSError, ValueError) as error:

@@ -1,4 +1,4 @@
-# The caller sets liberty, netlist and top first, as the run.tcl that fadeage.mapping
+# The caller sets liberty, netlist and top first, as the run.tcl that fadeage.liberty.mapping
 # writes into each library's folder does.
 
 read_liberty $liberty

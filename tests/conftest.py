@@ -1,10 +1,10 @@
 import pytest
 
-from fadeage import corner as corner_module, spice
-from fadeage.cell import read_cell
-from fadeage.corner import Corner, netlist_path, scope_roots
-from fadeage.kit import load_kit
-from fadeage.netlist import write_cell_netlist
+from fadeage import spice
+from fadeage.kit import corner as corner_module, load_kit
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import Corner, netlist_path, scope_roots
+from fadeage.kit.netlist import write_cell_netlist
 
 
 @pytest.fixture

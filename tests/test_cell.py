@@ -2,8 +2,8 @@ import itertools
 
 import pytest
 
-from fadeage.cell import CellError, VerilogError, compare_with_verilog, read_cell, read_netlist_text
 from fadeage.kit import load_kit
+from fadeage.kit.cell import CellError, VerilogError, compare_with_verilog, read_cell, read_netlist_text
 
 KITS = ["sky130", "ihp-sg13g2"]
 CELLS = ["nand3_1", "nor2_2", "a21oi_1", "mux2_1", "inv_4", "buf_8"]

@@ -2,12 +2,15 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from fadeage import arcs, characterise, corner as corner_module, library, liberty, refine, spice
-from fadeage.arcs import hint_times, padded, pwl_ramp
-from fadeage.cell import read_cell
-from fadeage.corner import Corner, scope_roots
-from fadeage.kit import load_kit
-from fadeage.netlist import write_cell_netlist
+from fadeage import characterise, liberty, spice
+from fadeage.characterise import arcs, refine
+from fadeage.characterise.arcs import hint_times, padded, pwl_ramp
+from fadeage.characterise.plan import CellPlan, worst_value
+from fadeage.kit import corner as corner_module, load_kit
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import Corner, scope_roots
+from fadeage.kit.netlist import write_cell_netlist
+from fadeage.liberty import library
 
 
 def test_hints_start_fine_and_grow_after_the_ramp():
@@ -130,20 +133,20 @@ def test_dealing_gives_every_run_once_and_mixes_neighbours():
 
 @pytest.mark.parametrize("values, expected", [([1.0, 2.0], 2.0), ([2.0, 1.0], 2.0), ([3.0, 3.0], 3.0)])
 def test_the_worst_state_in_both_orders(values, expected):
-    assert characterise.worst_value([{"transition": value} for value in values], "transition") == expected
+    assert worst_value([{"transition": value} for value in values], "transition") == expected
 
 
 def test_a_transition_follows_its_own_worst_state_and_not_the_slowest_delay():
     points = [{"delay": 179.5, "transition": 252.3}, {"delay": 179.4, "transition": 313.8}]
-    assert characterise.worst_value(points, "delay") == 179.5
-    assert characterise.worst_value(points, "transition") == 313.8
+    assert worst_value(points, "delay") == 179.5
+    assert worst_value(points, "transition") == 313.8
 
 
 def test_a_state_that_cannot_be_compared_fails():
     with pytest.raises(arcs.CharacterisationError):
-        characterise.worst_value([{"delay": 1.0}, {"delay": float("nan")}], "delay")
+        worst_value([{"delay": 1.0}, {"delay": float("nan")}], "delay")
     with pytest.raises(arcs.CharacterisationError):
-        characterise.worst_value([], "delay")
+        worst_value([], "delay")
 
 
 def fake_point(edge, slew, load):
@@ -227,7 +230,7 @@ def test_sessions_shared_by_two_supplies_come_back_to_their_plans(tmp_path, monk
     for vdd in (1.2, 0.31):
         corner = Corner(kit.name, vdd, 25)
         write_cell_netlist(cell, kit, corner_module.netlist_path(corner, cell.name), corner=corner.name)
-        plans.append(characterise.CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell)))
+        plans.append(CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell)))
     edge = plans[0].edges[0]
     work = [(plan, [arcs.Run(edge, slew, [1e-15], 1e-6, 1e-12, vdd=plan.corner.vdd) for slew in (1e-9, 2e-9, 3e-9)])
             for plan in plans]

@@ -8,8 +8,9 @@ import uuid
 import pytest
 from distributed import Client, LocalCluster
 
-from fadeage import corner as corner_module, spice
-from fadeage.statics import simulate_statics
+from fadeage import spice
+from fadeage.characterise.statics import simulate_statics
+from fadeage.kit import corner as corner_module
 
 KIT = "ihp-sg13g2"
 CELL = "inv_4"

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from fadeage import grid
-from fadeage.grid import GridError, bilinear, largest_over_states, log_grid, midpoints
+from fadeage.characterise import grid
+from fadeage.characterise.grid import GridError, bilinear, largest_over_states, log_grid, midpoints
 
 
 def close(value, rel=1e-12):

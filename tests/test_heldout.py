@@ -4,17 +4,16 @@ import json
 import numpy as np
 import pytest
 
-from fadeage import heldout, spice, tables
-from fadeage.corner import BUILD
-from fadeage.device import Device
-from fadeage.geometry import Geometry
-from fadeage.heldout import (
-    CHARGE_FLOOR, CURRENT_FLOOR, QUANTITIES, RELATIVE, HeldOutError, Point, compare_point, error_of, floor_of,
-    judge, kind_summary, load_device, passes, points_of, read_held_out,
-)
-from fadeage.hermite import SpanError
-from fadeage.pending import listed_items
+from fadeage import spice
+from fadeage.device import Device, heldout, tables
+from fadeage.device.geometry import Geometry
+from fadeage.device.heldout import (CHARGE_FLOOR, CURRENT_FLOOR, QUANTITIES, RELATIVE, HeldOutError, Point,
+                                    compare_point, error_of, floor_of, judge, kind_summary, load_device, passes,
+                                    points_of, read_held_out)
+from fadeage.device.hermite import SpanError
 from fadeage.kit import load_kit
+from fadeage.kit.corner import BUILD
+from fadeage.pending import listed_items
 
 IHP = "ihp-sg13g2"
 SKY130 = "sky130"
@@ -170,11 +169,11 @@ def test_a_garbled_held_out_file_fails(tmp_path, text, words):
 
 
 def test_the_committed_file_gives_every_geometry_of_both_scopes_its_points(tmp_path, monkeypatch):
-    from fadeage import corner as corner_module
-    from fadeage.cell import read_cell
-    from fadeage.corner import netlist_path
-    from fadeage.netlist import write_cell_netlist
-    from fadeage.scope import corners_of, scope_cells
+    from fadeage.kit import corner as corner_module
+    from fadeage.kit.cell import read_cell
+    from fadeage.kit.corner import netlist_path
+    from fadeage.kit.netlist import write_cell_netlist
+    from fadeage.kit.scope import corners_of, scope_cells
 
     # every scope's cell netlists, written afresh, since CI builds the ci scope alone
     monkeypatch.setattr(corner_module, "SCOPE_ROOTS", corner_module.scope_roots(tmp_path))
@@ -370,7 +369,7 @@ SKY130_DR11_MISS = ("sky130 nfet w=650000u: I_d misses at |Vds| under 2 mV with 
 def reported(geometry):
     """The records of one geometry in the held-out report that the ci tables part writes."""
     path = BUILD / "tables" / "heldout.json"
-    assert path.is_file(), f"{path} is missing; `python -m fadeage.heldout --scope ci` writes it"
+    assert path.is_file(), f"{path} is missing; `python -m fadeage.device.heldout --scope ci` writes it"
     entry = json.loads(path.read_text())["kits"][geometry.kit][geometry.file_stem]
     assert entry["points"], f"the held-out report has no points of {geometry.key}: {entry['reason']}"
     return entry["points"]

@@ -3,7 +3,7 @@ from itertools import product
 import numpy as np
 import pytest
 
-from fadeage.hermite import Hermite, SpanError, weights
+from fadeage.device.hermite import Hermite, SpanError, weights
 
 # Non-uniform axes shaped like the device tables: Vds is dense near zero.
 VGS = np.array([0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0])

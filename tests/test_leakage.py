@@ -1,10 +1,10 @@
 import pytest
 
 from fadeage import spice
-from fadeage.cell import LeakageState
-from fadeage.corner import CharacterisationError, netlist_path
-from fadeage.leakage import state_leakage
-from fadeage.statics import simulate_statics
+from fadeage.characterise.leakage import state_leakage
+from fadeage.characterise.statics import simulate_statics
+from fadeage.kit.cell import LeakageState
+from fadeage.kit.corner import CharacterisationError, netlist_path
 
 KIT = "ihp-sg13g2"
 VDD = 1.20

@@ -1,8 +1,8 @@
 import pytest
 
 from fadeage import spice
-from fadeage.corner import netlist_path
-from fadeage.statics import simulate_leakage
+from fadeage.characterise.statics import simulate_leakage
+from fadeage.kit.corner import netlist_path
 from test_leakage import shown_sources
 
 KIT = "ihp-sg13g2"

@@ -7,20 +7,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from fadeage.kit import KitError, load_kit
-from fadeage.lef import LefError, cell_area
-from fadeage.liberty import (
-    CellData,
-    LibertyError,
-    LibraryData,
-    PinData,
-    SigmaTable,
-    Table,
-    TimingGroup,
-    plain,
-    read_cell_index,
-    read_header,
-    write_library,
-)
+from fadeage.kit.lef import LefError, cell_area
+from fadeage.liberty import (CellData, LibertyError, LibraryData, PinData, SigmaTable, Table, TimingGroup, plain,
+                             read_cell_index, read_header, write_library)
 
 KITS = ("sky130", "ihp-sg13g2")
 

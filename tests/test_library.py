@@ -3,11 +3,11 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from fadeage import corner as corner_module, library
-from fadeage.cell import read_cell
-from fadeage.arcs import edges_of
-from fadeage.corner import Corner, results_folder, scope_roots
-from fadeage.kit import load_kit
+from fadeage.characterise.arcs import edges_of
+from fadeage.kit import corner as corner_module, load_kit
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import Corner, results_folder, scope_roots
+from fadeage.liberty import library
 
 KIT = "sky130"
 SLEWS = [1e-10, 2e-10, 4e-10]

@@ -7,12 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from fadeage import mapping
-from fadeage.liberty import group_end
-from fadeage.mapping import (
-    MappingError, Result, foreign_cells, judge, library_cells, main, map_library, mapped_counts, sta_failure,
-    yosys_failure,
-)
+from fadeage.liberty import group_end, mapping
+from fadeage.liberty.mapping import (MappingError, Result, foreign_cells, judge, library_cells, main, map_library,
+                                     mapped_counts, sta_failure, yosys_failure)
 
 SAMPLES = Path(__file__).resolve().parents[1] / "liberty"
 CI_CELLS = ("inv_4", "buf_8", "nor2_2", "nand3_1")
@@ -91,7 +88,7 @@ def test_a_relative_output_folder_maps_as_make_gives_it(tmp_path, monkeypatch):
     assert main([str(sample(IHP)), "--out", "out", "--pending", str(pending(tmp_path))]) == 0
     data = json.loads((tmp_path / "out" / "mapping.json").read_text())
     assert data["libraries"][IHP]["status"] == "pass"
-    assert data["command"].startswith("python -m fadeage.mapping ") and data["commit"]
+    assert data["command"].startswith("python -m fadeage.liberty.mapping ") and data["commit"]
 
 
 # libraries that must fail

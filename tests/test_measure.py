@@ -1,9 +1,8 @@
 import numpy as np
 import pytest
 
-from fadeage.measure import (EdgeResult, MeasurementError, NotCrossed, Thresholds, internal_energy,
-                             measure_edge, node_extremes, output_crossing, ramp_for_slew,
-                             supply_energy)
+from fadeage.spice.measure import (EdgeResult, MeasurementError, NotCrossed, Thresholds, internal_energy, measure_edge,
+                                   node_extremes, output_crossing, ramp_for_slew, supply_energy)
 
 
 def close(value, rel=1e-12):

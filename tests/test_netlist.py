@@ -1,8 +1,8 @@
 import pytest
 
-from fadeage.cell import read_cell
 from fadeage.kit import load_kit
-from fadeage.netlist import NetlistError, parse_cell_netlist, write_cell_netlist
+from fadeage.kit.cell import read_cell
+from fadeage.kit.netlist import NetlistError, parse_cell_netlist, write_cell_netlist
 
 KITS = ["sky130", "ihp-sg13g2"]
 

@@ -5,16 +5,18 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from fadeage import arcs, corner as corner_module, library, spice
-from fadeage.arcs import edges_of, merge_extremes
-from fadeage.cell import read_cell
-from fadeage.characterise import CellPlan, worst_value
-from fadeage.corner import CharacterisationError, Corner, netlist_path, results_folder, scope_roots
-from fadeage.grid import GridError
-from fadeage.kit import load_kit
-from fadeage.measure import MeasurementError
-from fadeage.netlist import write_cell_netlist
-from fadeage.raw import Plot
+from fadeage import spice
+from fadeage.characterise import arcs
+from fadeage.characterise.plan import CellPlan, worst_value
+from fadeage.characterise.arcs import edges_of, merge_extremes
+from fadeage.characterise.grid import GridError
+from fadeage.kit import corner as corner_module, load_kit
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import CharacterisationError, Corner, netlist_path, results_folder, scope_roots
+from fadeage.kit.netlist import write_cell_netlist
+from fadeage.liberty import library
+from fadeage.spice.measure import MeasurementError
+from fadeage.spice.raw import Plot
 
 KITS = ["sky130", "ihp-sg13g2"]
 NEW_CELLS = ["a21oi_1", "mux2_1", "buf_8"]

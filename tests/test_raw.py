@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from fadeage.raw import Plot, RawError, read_raw
+from fadeage.spice.raw import Plot, RawError, read_raw
 
 
 def close(value, rel=1e-12):

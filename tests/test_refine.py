@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from fadeage import grid, refine
-from fadeage.refine import CHECK, GROW, MISSED, PASSED, PROBE, RefineError, TableGrid
+from fadeage.characterise import grid, refine
+from fadeage.characterise.refine import CHECK, GROW, MISSED, PASSED, PROBE, RefineError, TableGrid
 
 NS = 1e-9
 

@@ -106,7 +106,7 @@ def write_build(root, change=None):
         libraries[library(corner)] = mapping_entry(liberty, "fail" if missed else "pass")
 
     (build / "mapping").mkdir()
-    write_mapping(build, {"command": "python -m fadeage.mapping build/full/liberty/sky130/x.lib --out build/full/mapping",
+    write_mapping(build, {"command": "python -m fadeage.liberty.mapping build/full/liberty/sky130/x.lib --out build/full/mapping",
                           "commit": "9e8d7c6b5a4f", "design": "tests/cases/mapping_design.v", "top": "compare_add",
                           "libraries": libraries})
     return build

@@ -1,10 +1,10 @@
 import pytest
 
 from fadeage import cli
-from fadeage.corner import CharacterisationError, Corner, SCOPE_ROOTS
 from fadeage.kit import KitError, load_kit
-from fadeage.library import liberty_path
-from fadeage.scope import CI_SAMPLE, configuration_name, corners_of, library_name, scope_cells
+from fadeage.kit.corner import SCOPE_ROOTS, CharacterisationError, Corner
+from fadeage.kit.scope import CI_SAMPLE, configuration_name, corners_of, library_name, scope_cells
+from fadeage.liberty.library import liberty_path
 
 
 def test_the_ci_sample_is_the_four_cells_that_abc_maps():

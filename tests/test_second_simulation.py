@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from fadeage import arcs, spice
-from fadeage.corner import Corner, netlist_path
-from fadeage.statics import simulate_leakage, simulate_pin_capacitance
+from fadeage import spice
+from fadeage.characterise import arcs
+from fadeage.characterise.statics import simulate_leakage, simulate_pin_capacitance
+from fadeage.kit.corner import Corner, netlist_path
 
 KIT = "ihp-sg13g2"
 VDD = 0.31

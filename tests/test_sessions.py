@@ -2,11 +2,13 @@ from dataclasses import replace
 
 import pytest
 
-from fadeage import arcs, characterise, spice
-from fadeage.cell import read_cell
-from fadeage.corner import Corner, netlist_path
+from fadeage import characterise, spice
+from fadeage.characterise import arcs
+from fadeage.characterise.plan import CellPlan
 from fadeage.kit import load_kit
-from fadeage.netlist import write_cell_netlist
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import Corner, netlist_path
+from fadeage.kit.netlist import write_cell_netlist
 
 # A run of the first CI build that ngspice 45 aborts with a timestep too small at 2.00146 ns, long
 # after the output settled: sky130 nand3_1 at 1.80 V, A falling, Y rising, with the largest step a
@@ -89,15 +91,15 @@ def test_one_session_serves_both_supplies_of_a_cell(inverter):
 
 def test_only_netlists_equal_but_for_their_comments_share_sessions(inverter, tmp_path):
     kit, cell, (shipped, low) = inverter
-    plans = [characterise.CellPlan(kit.name, corner, "inv_4", []) for corner in (shipped, low)]
+    plans = [CellPlan(kit.name, corner, "inv_4", []) for corner in (shipped, low)]
     assert characterise.session_key(plans[0]) == characterise.session_key(plans[1])
 
     aged = Corner("ihp-sg13g2", 0.31, 25, age="10y")
     device = cell.transistors[0].name
     write_cell_netlist(cell, kit, netlist_path(aged, cell.name), shifts={device: 0.02}, corner=aged.name)
-    assert characterise.session_key(characterise.CellPlan(kit.name, aged, "inv_4", [])) != \
+    assert characterise.session_key(CellPlan(kit.name, aged, "inv_4", [])) != \
         characterise.session_key(plans[1])
     hot = Corner("ihp-sg13g2", 0.31, 75)
     write_cell_netlist(cell, kit, netlist_path(hot, cell.name), corner=hot.name)
-    assert characterise.session_key(characterise.CellPlan(kit.name, hot, "inv_4", [])) != \
+    assert characterise.session_key(CellPlan(kit.name, hot, "inv_4", [])) != \
         characterise.session_key(plans[1])

@@ -6,18 +6,16 @@ from itertools import product
 import numpy as np
 import pytest
 
-from fadeage import geometry as shapes
-from fadeage import tables
-from fadeage.corner import BUILD, netlist_path
-from fadeage.device import Device
-from fadeage.geometry import Geometry, GeometryError, Instance, Span
-from fadeage.hermite import SpanError
+from fadeage.characterise.nearthreshold import load_extremes, near_threshold_corner
+from fadeage.device import Device, geometry as shapes, tables
+from fadeage.device.geometry import Geometry, GeometryError, Instance, Span
+from fadeage.device.hermite import SpanError
+from fadeage.device.tables import TableError
 from fadeage.kit import ROOT, KitError, load_kit
-from fadeage.nearthreshold import load_extremes, near_threshold_corner
-from fadeage.netlist import parse_cell_netlist
+from fadeage.kit.corner import BUILD, netlist_path
+from fadeage.kit.netlist import parse_cell_netlist
+from fadeage.kit.scope import CI_SAMPLE
 from fadeage.pending import listed_items
-from fadeage.scope import CI_SAMPLE
-from fadeage.tables import TableError
 
 KITS = ("sky130", "ihp-sg13g2")
 
@@ -698,7 +696,7 @@ def test_listed_refusals_are_only_the_tables_rows_with_an_item(tmp_path):
 
 
 def test_near_threshold_extremes_must_exist_and_parse(tmp_path, monkeypatch):
-    from fadeage import corner as corner_module
+    from fadeage.kit import corner as corner_module
     from fadeage.spice import SpiceError
 
     monkeypatch.setattr(corner_module, "SCOPE_ROOTS", corner_module.scope_roots(tmp_path))

@@ -8,10 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from fadeage import geometry as shapes  # noqa: E402
-from fadeage.corner import netlist_path  # noqa: E402
+from fadeage.device import geometry as shapes  # noqa: E402
 from fadeage.kit import load_kit  # noqa: E402
-from fadeage.scope import corners_of  # noqa: E402
+from fadeage.kit.corner import netlist_path  # noqa: E402
+from fadeage.kit.scope import corners_of  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().with_suffix(".toml")
 SUMMARIES = (ROOT / "build" / "tables", ROOT / "build" / "full" / "tables")

@@ -1,11 +1,12 @@
 import json
 
 from fadeage import spice
-from fadeage.arcs import STEPS_PER_TRANSITION, Run, edges_of, ramp_of
-from fadeage.cell import read_cell
-from fadeage.corner import Corner, netlist_path
-from fadeage.geometry import near_threshold
-from fadeage.netlist import write_cell_netlist
+from fadeage.characterise.arcs import STEPS_PER_TRANSITION, Run, edges_of, ramp_of
+from fadeage.characterise.plan import CellPlan, low_supply_slews, start_grids, stop_for
+from fadeage.kit import near_threshold
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import Corner, netlist_path
+from fadeage.kit.netlist import write_cell_netlist
 
 # Near threshold the smallest load settles within the shipped corner's pilot stop. A run that has not
 # crossed by then runs again with four times the stop.
@@ -28,8 +29,6 @@ def probe_plans(kits, cells, scope):
     """One plan for each cell at each kit's near-threshold supply, with its netlist written. The
     characterisation runs these plans' transients in the sessions of the same cells, for their node
     extremes alone."""
-    from fadeage.characterise import CellPlan, start_grids
-
     plans = []
     for kit in kits:
         corner = near_threshold_corner(kit, scope)
@@ -51,8 +50,6 @@ def pilot_runs(plan, thresholds):
 
 def fastest_runs(plan, measured, thresholds):
     """After the pilot, the fastest slew of the low-supply rule into the smallest load, for every arc."""
-    from fadeage.characterise import low_supply_slews, stop_for
-
     for run, points in measured:
         plan.pilot[run.edge.key] = points
     missing = [edge.key for edge in plan.edges if edge.key not in plan.pilot]

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fadeage.kit import KitError, expand
-from fadeage.netlist import parse_cell_netlist, spice_number
+from fadeage.kit.netlist import parse_cell_netlist, spice_number
 
 # starting grids of the architecture's device tables, in millivolts
 VGS_STEP = 10
@@ -165,17 +165,6 @@ def lengths_of(kit, geometry):
 def kit_length_unit(kit):
     """sky130 instances give lengths in micrometres without a unit (l=0.15 means 0.15 um)."""
     return float(kit.raw.get("tables", {}).get("length_unit", 1.0))
-
-
-def near_threshold(kit):
-    try:
-        value = float(kit.raw["tables"]["near_threshold"])
-    except (KeyError, TypeError, ValueError):
-        raise KitError(f"kit {kit.name} sets no near_threshold supply under [tables]") from None
-    if not 0 < value < kit.nominal_supply:
-        raise KitError(f"kit {kit.name}: the near-threshold supply {value} V is not between 0 and "
-                       f"the nominal {kit.nominal_supply} V")
-    return value
 
 
 # spans

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 KIT_DIR = ROOT / "kits"
 
 
@@ -137,3 +137,14 @@ def load_kit(name, check_files=True):
         if missing:
             raise KitError(f"kit {name}: missing files: {', '.join(missing)}")
     return kit
+
+
+def near_threshold(kit):
+    try:
+        value = float(kit.raw["tables"]["near_threshold"])
+    except (KeyError, TypeError, ValueError):
+        raise KitError(f"kit {kit.name} sets no near_threshold supply under [tables]") from None
+    if not 0 < value < kit.nominal_supply:
+        raise KitError(f"kit {kit.name}: the near-threshold supply {value} V is not between 0 and "
+                       f"the nominal {kit.nominal_supply} V")
+    return value

@@ -2,123 +2,29 @@ import json
 import math
 import sys
 import time
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, replace
 
-import numpy as np
-
-from fadeage import grid, liberty, nearthreshold, refine, spice
-from fadeage.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of, internal_energy, merge_extremes,
-                          ramp_of, ramp_start, simulate_runs, state_key, thresholds_of)
-from fadeage.cell import read_cell
-from fadeage.corner import CharacterisationError, Corner, netlist_path, results_folder
+from fadeage import spice
+from fadeage.characterise import nearthreshold, refine
+from fadeage.characterise.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of, internal_energy,
+                                       merge_extremes, ramp_of, simulate_runs, thresholds_of)
+from fadeage.characterise.plan import STOP_FACTOR, CellPlan, low_supply_slews, start_grids, stop_for, table_name
+from fadeage.characterise.statics import simulate_statics
 from fadeage.kit import load_kit
-from fadeage.netlist import write_cell_netlist
-from fadeage.statics import simulate_statics
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import CharacterisationError, netlist_path, results_folder
+from fadeage.kit.netlist import write_cell_netlist
 
-GRID_POINTS = 7
 QUANTITIES = ("delay", "transition")
 ROUND_LIMIT = 12
 RERUNS = 3
 HALVINGS = 1
-STOP_FACTOR = 3.0
 
 # A first guess only: a pilot that has not crossed is run again with four times the stop.
 PILOT_STOP = {"shipped": 1e-6, "low": 1e-3}
 
-def table_name(group, output_edge, quantity):
-    return f"g{group}_{output_edge}_{quantity}"
-
-
-def worst_value(points, quantity):
-    """The largest value of a quantity over the side states of one point, as the library writes it."""
-    values = [point[quantity] for point in points]
-    if not values or not all(math.isfinite(value) for value in values):
-        raise CharacterisationError(f"side state values {values} of {quantity} cannot be compared")
-    return max(values)
-
-
-@dataclass
-class CellPlan:
-    kit: str
-    corner: Corner
-    cell: str
-    edges: list
-    tables: dict = field(default_factory=dict)
-    pilot: dict = field(default_factory=dict)
-    points: dict = field(default_factory=dict)
-    leakage: list = field(default_factory=list)
-    capacitance: dict = field(default_factory=dict)
-    extremes: dict = field(default_factory=dict)
-    notes: list = field(default_factory=list)
-    pilot_slew: float = 0.0
-    start_slews: list = field(default_factory=list)
-    start_loads: list = field(default_factory=list)
-    wall_seconds: float = 0.0
-    cpu_seconds: float = 0.0
-    sessions: int = 0
-    transients: int = 0
-    rounds: int = 0
-
-    @property
-    def label(self):
-        return f"{self.kit}_{self.corner.name}_{self.cell}"
-
-    def states(self, group, output_edge):
-        return [edge for edge in self.edges if edge.group == group and edge.output_edge == output_edge]
-
-    def arcs(self):
-        return sorted({(edge.group, edge.output_edge) for edge in self.edges})
-
-    def value(self, group, output_edge, quantity):
-        """value(slew, load): the largest value of the quantity over the side states at a measured point."""
-        states = self.states(group, output_edge)
-
-        def lookup(slew, load):
-            measured = []
-            for edge in states:
-                point = self.points.get((edge.key, slew, load))
-                if point is None:
-                    raise CharacterisationError(f"{self.cell} {edge_text(edge)} has no run at slew {slew:.4g} s, "
-                                                f"load {load:.4g} F at {self.corner.name}")
-                measured.append(point)
-            return worst_value(measured, quantity)
-        return lookup
-
-    def supply_leakage(self):
-        return {state_key(item["inputs"]): item["supply_power"] for item in self.leakage}
-
-    def account(self, result, share=1.0):
-        self.wall_seconds += share * result.seconds
-        self.cpu_seconds += share * result.cpu_seconds
-        self.sessions += 1
-
 
 # planning the runs
-
-def stop_for(plan, edge, slew, loads, thresholds):
-    """Stop time and step from the measured runs of the same edge nearest in slew and load.
-
-    The pilot saw every starting load at one slew, so there is always a neighbour. A run is
-    stopped a few times its neighbours' completion time after the ramp, and stepped at a quarter
-    of the fastest output transition expected in it.
-    """
-    seen = list(plan.pilot[edge.key])
-    seen += [point for (key, _, _), point in plan.points.items() if key == edge.key]
-    ramp = ramp_of(thresholds, slew, edge.input_rising)
-    start = ramp_start(ramp)
-
-    slowest, fastest = 0.0, math.inf
-    for load in loads:
-        distance = [abs(math.log(point["slew"] / slew)) + abs(math.log(point["load"] / load)) for point in seen]
-        nearest = [seen[index] for index in np.argsort(distance)[:4]]
-        scale = max(1.0, load / max(point["load"] for point in nearest))
-        slowest = max(slowest, scale * max(point["done"] for point in nearest))
-        fastest = min(fastest, min(point["transition"] for point in nearest))
-
-    stop = start + 1.5 * ramp + STOP_FACTOR * max(slowest, 0.0) + 1e-12
-    step = min(fastest, ramp) / STEPS_PER_TRANSITION
-    return stop, step
-
 
 def runs_for(plan, thresholds):
     """Runs for every point that some unfinished table of the plan still needs, seven loads a run."""
@@ -253,27 +159,6 @@ def store(plan, measured):
 
 
 # the grids
-
-def start_grids(plan):
-    """The kit's own index at the shipped corner; at a low supply the kit's load range and a slew
-    axis from a tenth of the fastest output transition to the slowest one at the largest load."""
-    kit = load_kit(plan.kit)
-    shipped_slews, shipped_loads = liberty.read_cell_index(kit.shipped_liberty, kit.cell_name(plan.cell))
-    plan.pilot_slew = float(shipped_slews[0])
-    if plan.corner.shipped:
-        plan.start_slews = [float(value) for value in shipped_slews]
-        plan.start_loads = [float(value) for value in shipped_loads]
-    else:
-        plan.start_loads = [float(value) for value in
-                            grid.log_grid(float(shipped_loads[0]), float(shipped_loads[-1]), GRID_POINTS)]
-
-
-def low_supply_slews(plan):
-    points = [point for points in plan.pilot.values() for point in points]
-    fastest = min(point["transition"] for point in points)
-    largest = max(point["load"] for point in points)
-    slowest = max(point["transition"] for point in points if point["load"] == largest)
-    return [float(value) for value in grid.log_grid(fastest / 10, slowest, GRID_POINTS)]
 
 
 def open_tables(plan):

@@ -1,7 +1,7 @@
 import numpy as np
 
-from fadeage import tables
-from fadeage.hermite import Hermite, SpanError, weights
+from fadeage.device import tables
+from fadeage.device.hermite import Hermite, SpanError, weights
 
 # The drain current's remainder is compressed against this current, as the architecture sets it.
 REMAINDER_REFERENCE = 1e-18

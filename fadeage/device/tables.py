@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from fadeage import geometry as shapes
-from fadeage import raw, spice
-from fadeage.kit import load_kit, shown_path
+from fadeage import spice
+from fadeage.device import geometry as shapes
+from fadeage.kit import load_kit, near_threshold, shown_path
+from fadeage.spice import raw
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 FREQUENCY = 1e6
@@ -384,15 +385,15 @@ def tables_folder(root, kit_name):
 
 def span_entries(kit, cells, scope):
     """(record, instances) for every cell at the kit's low supplies and at its near-threshold supply."""
-    from fadeage.corner import netlist_path, results_folder
-    from fadeage.nearthreshold import load_extremes, near_threshold_corner
-    from fadeage.scope import corners_of
+    from fadeage.characterise.nearthreshold import load_extremes, near_threshold_corner
+    from fadeage.kit.corner import netlist_path, results_folder
+    from fadeage.kit.scope import corners_of
 
     entries = []
     for corner in corners_of(kit, ["low"], scope) + [near_threshold_corner(kit, scope)]:
         for short in cells:
             netlist = netlist_path(corner, kit.cell_name(short))
-            if corner.vdd == shapes.near_threshold(kit):
+            if corner.vdd == near_threshold(kit):
                 record = load_extremes(corner, short)
             else:
                 path = results_folder(corner) / f"{short}.json"
@@ -408,7 +409,7 @@ def span_entries(kit, cells, scope):
 
 def plan_tables(kit, cells, scope):
     entries = span_entries(kit, cells, scope)
-    vmax = shapes.near_threshold(kit)
+    vmax = near_threshold(kit)
     spans = shapes.spans_of(kit, entries, vmax)
     geometries = shapes.geometries_of([instance for _, instances in entries for instance in instances])
     temps = {record["temp"] for record, _ in entries}

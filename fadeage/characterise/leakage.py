@@ -1,6 +1,6 @@
 from fadeage import spice
-from fadeage.arcs import pwl_constant
-from fadeage.corner import CharacterisationError
+from fadeage.characterise.arcs import pwl_constant
+from fadeage.kit.corner import CharacterisationError
 
 
 def supply_key(number, port):

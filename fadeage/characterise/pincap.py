@@ -1,8 +1,9 @@
 import numpy as np
 
-from fadeage import measure, spice
-from fadeage.arcs import cell_nodes, merge_extremes, pwl_constant, pwl_ramp, ramp_of, ramp_start
-from fadeage.raw import read_raw
+from fadeage import spice
+from fadeage.characterise.arcs import cell_nodes, merge_extremes, pwl_constant, pwl_ramp, ramp_of, ramp_start
+from fadeage.spice import measure
+from fadeage.spice.raw import read_raw
 
 
 def capacitance_lines(cell, thresholds, vdd, slew, stop):

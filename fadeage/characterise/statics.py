@@ -1,10 +1,10 @@
 from fadeage import spice
-from fadeage.arcs import input_lines, thresholds_of
-from fadeage.cell import read_cell
-from fadeage.corner import netlist_path
+from fadeage.characterise.arcs import input_lines, thresholds_of
+from fadeage.characterise.leakage import leakage_lines, measure_leakage
+from fadeage.characterise.pincap import capacitance_lines, measure_capacitance
 from fadeage.kit import load_kit
-from fadeage.leakage import leakage_lines, measure_leakage
-from fadeage.pincap import capacitance_lines, measure_capacitance
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import netlist_path
 
 
 def simulate_statics(kit_name, corner, cell_short, capacitance=None):

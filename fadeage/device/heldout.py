@@ -11,14 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from fadeage import geometry as shapes
-from fadeage import raw, spice, tables
-from fadeage.corner import SCOPE_ROOTS, netlist_path
-from fadeage.device import Device
-from fadeage.hermite import SpanError
+from fadeage import spice
+from fadeage.device import Device, geometry as shapes, tables
+from fadeage.device.hermite import SpanError
 from fadeage.kit import ROOT, KitError, kit_names, load_kit, shown_path
+from fadeage.kit.corner import SCOPE_ROOTS, netlist_path
+from fadeage.kit.scope import SCOPES, corners_of, scope_cells, source_commit
 from fadeage.pending import PROJECT, PendingError, listed_items
-from fadeage.scope import SCOPES, corners_of, scope_cells, source_commit
+from fadeage.spice import raw
 
 HELD_OUT = ROOT / "tests" / "cases" / "held_out_bias.toml"
 CHECK = "heldout"
@@ -488,7 +488,7 @@ def write_reports(result, root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fadeage.heldout",
+    parser = argparse.ArgumentParser(prog="python -m fadeage.device.heldout",
                                      description="Compare the device tables with direct ngspice values at the held-out bias points.")
     parser.add_argument("--scope", choices=SCOPES, default="ci")
     parser.add_argument("--kits", nargs="+", default=kit_names(), metavar="KIT")
@@ -509,7 +509,7 @@ def main(argv=None):
         print(f"heldout: {error}", file=sys.stderr)
         return 1
 
-    result["command"] = " ".join(["python -m fadeage.heldout", *(shlex.quote(str(item)) for item in argv)])
+    result["command"] = " ".join(["python -m fadeage.device.heldout", *(shlex.quote(str(item)) for item in argv)])
     result["seconds"] = time.monotonic() - started
     paths = write_reports(result, SCOPE_ROOTS[arguments.scope])
     for kit_name, geometries in result["kits"].items():

@@ -14,9 +14,9 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from fadeage.kit import ROOT
+from fadeage.kit.scope import source_commit
 from fadeage.liberty import plain
 from fadeage.pending import PROJECT, PendingError, listed_items
-from fadeage.scope import source_commit
 
 DESIGN = ROOT / "tests" / "cases" / "mapping_design.v"
 TOP = "compare_add"
@@ -229,7 +229,7 @@ def summary_line(result):
 
 
 def command_text(argv):
-    return " ".join(["python -m fadeage.mapping", *(shlex.quote(str(item)) for item in argv)])
+    return " ".join(["python -m fadeage.liberty.mapping", *(shlex.quote(str(item)) for item in argv)])
 
 
 def report(results, command):
@@ -252,7 +252,7 @@ def report(results, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fadeage.mapping",
+    parser = argparse.ArgumentParser(prog="python -m fadeage.liberty.mapping",
                                      description="Map a small design onto each library with Yosys and read it in OpenSTA.")
     parser.add_argument("libraries", nargs="+", type=Path, metavar="LIB.lib")
     parser.add_argument("--out", required=True, type=Path, metavar="FOLDER")

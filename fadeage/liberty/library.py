@@ -3,12 +3,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from fadeage import grid, liberty
-from fadeage.cell import read_cell
-from fadeage.corner import results_folder
+from fadeage import liberty
+from fadeage.characterise import grid
 from fadeage.kit import load_kit, shown_path
-from fadeage.lef import cell_area
-from fadeage.scope import configuration_name, library_name
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import results_folder
+from fadeage.kit.lef import cell_area
+from fadeage.kit.scope import configuration_name, library_name
 
 LIBERTY_NAMES = {
     ("delay", "rise"): "cell_rise",

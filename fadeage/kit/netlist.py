@@ -3,8 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from fadeage.cell import CellError, parse_transistor, spice_lines, subcircuit
 from fadeage.kit import load_kit
+from fadeage.kit.cell import CellError, parse_transistor, spice_lines, subcircuit
 
 
 class NetlistError(ValueError):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from fadeage import grid
+from fadeage.characterise import grid
 
 AXIS_LIMIT = 17
 PERCENT = 5.0

@@ -1,7 +1,7 @@
 import subprocess
 
-from fadeage.corner import Corner
 from fadeage.kit import ROOT, KitError
+from fadeage.kit.corner import Corner
 
 # The ci sample of the architecture's Scopes table, chosen so that ABC maps it (design review DR13).
 CI_SAMPLE = ("inv_4", "buf_8", "nor2_2", "nand3_1")

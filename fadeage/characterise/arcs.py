@@ -3,11 +3,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from fadeage import liberty, measure, spice
-from fadeage.cell import read_cell
-from fadeage.corner import CharacterisationError, netlist_path
+from fadeage import liberty, spice
 from fadeage.kit import load_kit
-from fadeage.raw import read_raw
+from fadeage.kit.cell import read_cell
+from fadeage.kit.corner import CharacterisationError, netlist_path
+from fadeage.spice import measure
+from fadeage.spice.raw import read_raw
 
 COPIES = 7
 STEPS_PER_TRANSITION = 4

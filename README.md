@@ -18,7 +18,7 @@ own solver read: a subcircuit with the kit cell's name and port order, the kit's
 voltage source in series with every gate. A fresh cell has 0 V in those sources, and an aged cell
 carries its threshold shift there.
 
-Characterisation runs ngspice decks written from the templates in `fadeage/decks/`. Every run has its
+Characterisation runs ngspice decks written from the templates in `fadeage/spice/decks/`. Every run has its
 own folder under `build/runs/` and one thread. A local process pool runs the jobs, one worker for each
 core that the process may use (`os.sched_getaffinity`, so `taskset` limits it). The same jobs can go to
 a Dask scheduler instead, as described below. Each pass of jobs prints how many of its jobs are done and
@@ -64,19 +64,20 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 
 | Step | Module | Output |
 |---|---|---|
-| kit | `fadeage/kit.py` | the kit facts of `kits/KIT.toml` |
-| cell | `fadeage/cell.py` | transistors, function, arcs, leakage states |
-| netlist | `fadeage/netlist.py` | `build/netlist/CORNER/CELL.sp` |
-| ngspice | `fadeage/spice.py`, `fadeage/decks/` | `build/runs/NAME/` |
-| arcs, leakage, pin capacitance | `fadeage/arcs.py`, `fadeage/leakage.py`, `fadeage/pincap.py` | measured points |
-| grids | `fadeage/grid.py`, `fadeage/refine.py` | the index of every table |
-| characterise | `fadeage/characterise.py` | `build/characterise/KIT/CORNER/CELL.json` |
-| Liberty | `fadeage/liberty.py`, `fadeage/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` and the rows of cells left out |
-| mapping | `fadeage/mapping.py`, `sta/mapping.tcl`, `tests/cases/mapping_design.v` | `build/mapping/LIBRARY/` and `mapping.json` |
-| near-threshold extremes | `fadeage/nearthreshold.py` | `build/tables/extremes/KIT/CORNER/CELL.json` |
-| device tables | `fadeage/geometry.py`, `fadeage/tables.py`, `fadeage/decks/tables.sp` | `build/tables/KIT/GEOMETRY.npz` and `summary.json` |
-| interpolation | `fadeage/hermite.py`, `fadeage/device.py` | currents and charges at any bias inside the span |
-| held-out check | `fadeage/heldout.py`, `tests/cases/held_out_bias.toml` | `build/tables/heldout.json` and `heldout.md` |
+| kit | `fadeage/kit/__init__.py` | the kit facts of `kits/KIT.toml` |
+| cell | `fadeage/kit/cell.py` | transistors, function, arcs, leakage states |
+| netlist | `fadeage/kit/netlist.py` | `build/netlist/CORNER/CELL.sp` |
+| corners and scopes | `fadeage/kit/corner.py`, `fadeage/kit/scope.py` | build folders and the corners of a scope |
+| ngspice | `fadeage/spice/`, `fadeage/spice/decks/` | `build/runs/NAME/` |
+| arcs, leakage, pin capacitance | `fadeage/characterise/arcs.py`, `leakage.py`, `pincap.py`, `statics.py` | measured points |
+| grids | `fadeage/characterise/grid.py`, `refine.py`, `plan.py` | the index of every table |
+| characterise | `fadeage/characterise/__init__.py` | `build/characterise/KIT/CORNER/CELL.json` |
+| near-threshold extremes | `fadeage/characterise/nearthreshold.py` | `build/tables/extremes/KIT/CORNER/CELL.json` |
+| Liberty | `fadeage/liberty/__init__.py`, `fadeage/liberty/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` and the rows of cells left out |
+| mapping | `fadeage/liberty/mapping.py`, `sta/mapping.tcl`, `tests/cases/mapping_design.v` | `build/mapping/LIBRARY/` and `mapping.json` |
+| device tables | `fadeage/device/geometry.py`, `fadeage/device/tables.py`, `fadeage/spice/decks/tables.sp` | `build/tables/KIT/GEOMETRY.npz` and `summary.json` |
+| interpolation | `fadeage/device/hermite.py`, `fadeage/device/__init__.py` | currents and charges at any bias inside the span |
+| held-out check | `fadeage/device/heldout.py`, `tests/cases/held_out_bias.toml` | `build/tables/heldout.json` and `heldout.md` |
 | report | `fadeage/report.py` | `reports/KIT.md` and its figures |
 
 ## Device tables

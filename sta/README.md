@@ -1,6 +1,6 @@
 # OpenSTA scripts
 
-`mapping.tcl` is the OpenSTA half of the mapping gate. `python -m fadeage.mapping` writes a `run.tcl`
+`mapping.tcl` is the OpenSTA half of the mapping gate. `python -m fadeage.liberty.mapping` writes a `run.tcl`
 into each library's folder that sets `liberty`, `netlist` and `top` and then sources this script, so
 a run can be repeated by hand with `sta -no_init -exit run.tcl` in that folder. The script reads the
 library and the netlist that Yosys mapped, links the design and reports its longest path.
