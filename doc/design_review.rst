@@ -355,10 +355,10 @@ runs named in each row.
        smallest set that maps.
      - medium
      - None in the project, since the lock is the specification's. The ci libraries hold the four cells
-       that the mapping gate needs, the listed item stands on signoff/pending for both ci configurations,
-       and the full configurations check buf_8 and nor2_2 in ``make all``.
-     - The pending rows ``fadeage-KIT:liberty:*/listed``; tests/test_mapping.py keeps the library without
-       nand3_1 as an expected failure.
+       that the mapping gate needs. The lock now lists all four in the ci limits, and the pending rows
+       that stood for the two unchecked cells are gone.
+     - signoff's liberty and arcs checks on all four cells of both ci configurations in CI;
+       tests/test_mapping.py keeps the library without nand3_1 as an expected failure.
    * - B8
      - A run of chosen cells (``--cells inv_4``) wrote its library under the name and path of the
        scope's library, and the ci and full scopes would have shared ngspice run folders and results.

@@ -191,9 +191,8 @@ everything that failed stands on `signoff/pending` with its reason, and no relea
 list holds a row. Every configuration gives signoff our input edge, a straight ramp, at 101 points, so
 that its re-simulation steps finely along slow ramps.
 
-The locked ci limits list inv_4 and nand3_1 only, so the ci configurations leave buf_8 and nor2_2
-unchecked and stand OPEN on that item until the lock lists the four cells. The full configurations
-check every cell.
+The locked ci limits list the four cells of the ci sample, and the full configurations list all six,
+so signoff checks every cell that a library holds.
 
 The Liberty samples in `liberty/` are ci-scope files that `make samples` copies from the build. Each
 says in its header which command generated it, and signoff's rebuilt check compares them with the files
