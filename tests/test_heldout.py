@@ -1,19 +1,22 @@
 import copy
+import importlib.util
 import json
+import math
 
 import numpy as np
 import pytest
 
 from fadeage import spice
 from fadeage.device import Device, heldout, tables
-from fadeage.device.geometry import Geometry
-from fadeage.device.heldout import (CHARGE_FLOOR, CURRENT_FLOOR, QUANTITIES, RELATIVE, HeldOutError, Point,
-                                    compare_point, error_of, floor_of, judge, kind_summary, load_device, passes,
-                                    points_of, read_held_out)
+from fadeage.device.geometry import Geometry, lengths_of
+from fadeage.device.heldout import (CAPACITANCE_FLOOR, CAPACITANCES, CURRENT_FLOOR, CURRENTS, RELATIVE,
+                                    HeldOutError, Point, compare_point, error_of, floor_of, geometry_summary, judge,
+                                    kind_summary, load_device, passes, points_of, read_held_out, worst_miss)
 from fadeage.device.hermite import SpanError
-from fadeage.kit import load_kit
+from fadeage.kit import ROOT, load_kit
 from fadeage.kit.corner import BUILD
 from fadeage.pending import listed_items
+from fadeage.spice import raw
 
 IHP = "ihp-sg13g2"
 SKY130 = "sky130"
@@ -29,9 +32,29 @@ SKY130_INV_4_N = Geometry(SKY130, "sky130_fd_pr__nfet_01v8", "n", (("w", "650000
 
 IHP_SUPPLY = 0.31
 NOMINAL_LENGTH = 130e-9
+OMEGA = 2 * math.pi * tables.FREQUENCY
+
+
+def script():
+    """tests/cases/held_out_bias.py, which writes both lists."""
+    path = ROOT / "tests" / "cases" / "held_out_bias.py"
+    spec = importlib.util.spec_from_file_location("held_out_bias", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # stand-ins for the tables
+
+# a MOS-like matrix in aF, rows and columns d, g, s, b, with C_dg unlike C_gd and C_sd below the floor
+MATRIX = np.array([[292.0, -171.0, 13.1, -134.1],
+                   [-160.6, 566.9, -179.9, -226.4],
+                   [0.16, -175.3, 324.0, -148.86],
+                   [-131.56, -220.6, -157.2, 509.36]]) * 1e-18
+VALUES = {"I_d": 2e-9, "I_g": 3e-13, "I_b": -4e-14, "I_s": -2.0003e-9,
+          **{name: float(value) for name, value in zip(CAPACITANCES, MATRIX.ravel())}}
+POINT = Point(0.1, 0.2, 0.0, -0.05)
+
 
 class Stand:
     """Evaluates to fixed values, as a Device would, or raises the span error of a point outside it."""
@@ -40,115 +63,172 @@ class Stand:
         self.values = values
         self.outside = outside
 
-    def evaluate(self, vd, vg, vs, vb, length=None):
+    def check(self):
         if self.outside:
             raise SpanError("Vgs = 0.9 V is outside the table span -0.05 V to 0.7 V")
-        pick = lambda prefix: {terminal: (np.array(self.values[f"{prefix}_{terminal}"]), None)
-                               for terminal in tables.TERMINALS}
-        return pick("I"), pick("Q")
+
+    def evaluate(self, vd, vg, vs, vb, length=None, charges=True):
+        self.check()
+        return {terminal: (np.array(self.values[f"I_{terminal}"]), None) for terminal in tables.TERMINALS}, None
+
+    def capacitance(self, vd, vg, vs, vb, length=None):
+        self.check()
+        matrix = np.array([[self.values[f"C_{row}{column}"] for column in tables.TERMINALS]
+                           for row in tables.TERMINALS])
+        return matrix, np.zeros_like(matrix)
 
 
-VALUES = {"I_d": 2e-9, "I_g": 3e-13, "I_b": -4e-14, "I_s": -2.0003e-9,
-          "Q_d": -5e-16, "Q_g": 2e-15, "Q_b": -1e-15, "Q_s": -5e-16}
-POINT = Point(0.1, 0.2, 0.0, -0.05)
-
-
-def measured(changes=None, halved=None):
-    direct = dict(VALUES, **(changes or {}))
-    return {"direct": direct, "halved": dict({name: direct[name] for name in direct if name.startswith("Q")},
-                                             **(halved or {}))}
+def measured(changes=None):
+    return dict(VALUES, **(changes or {}))
 
 
 # the bound
 
+@pytest.mark.parametrize("quantity", ["I_d", "C_gg", "C_bb"])
 @pytest.mark.parametrize("share, expected", [(0.00499, True), (0.00501, False)])
-def test_the_relative_bound_holds_just_inside_and_fails_just_past(share, expected):
-    direct = 2e-9
-    for interpolated in (direct * (1 + share), direct * (1 - share)):
-        assert passes(error_of(direct, interpolated, CURRENT_FLOOR)) is expected
+def test_the_relative_bound_holds_just_inside_and_fails_just_past(quantity, share, expected):
+    direct = VALUES[quantity]
+    assert abs(direct) * RELATIVE > floor_of(quantity)
+    for table in (direct * (1 + share), direct * (1 - share)):
+        assert passes(error_of(direct, table, floor_of(quantity))) is expected
 
 
-@pytest.mark.parametrize("quantity, floor", [("I_g", 1e-15), ("I_d", 1e-15), ("Q_d", 1e-18), ("Q_s", 1e-18)])
+@pytest.mark.parametrize("quantity, floor", [("I_g", 1e-15), ("I_d", 1e-15), ("C_sd", 1e-18), ("C_gb", 1e-18)])
 @pytest.mark.parametrize("share, expected", [(0.99, True), (1.01, False)])
 def test_the_floor_holds_just_inside_and_fails_just_past(quantity, floor, share, expected):
     assert floor_of(quantity) == floor
+    assert CAPACITANCE_FLOOR == 1e-18 and CURRENT_FLOOR == 1e-15
+
     # A direct value of 0.1 floor has a relative bound far below the floor.
     for direct in (0.1 * floor, -0.1 * floor):
         assert passes(error_of(direct, direct + share * floor, floor_of(quantity))) is expected
         assert passes(error_of(direct, direct - share * floor, floor_of(quantity))) is expected
 
 
-def test_a_miss_in_a_judged_quantity_misses_and_one_in_a_reported_quantity_does_not():
+def test_every_capacitance_is_judged_and_i_b_and_i_s_are_only_reported():
     record = compare_point(Stand(VALUES), POINT, measured({"I_b": -4e-14 * 1.5, "I_s": -2.0003e-9 * 1.5}))
     assert record["misses"] == []
     assert record["error"]["I_b"] > RELATIVE and record["error"]["I_s"] > RELATIVE
 
-    for quantity in ("I_d", "I_g", "Q_d", "Q_g", "Q_b", "Q_s"):
-        record = compare_point(Stand(VALUES), POINT, measured({quantity: VALUES[quantity] * 1.006}))
+    assert len(CAPACITANCES) == 16
+    for quantity in ("I_d", "I_g") + CAPACITANCES:
+        # past both the relative bound and the floor, which C_sd at 0.16 aF needs
+        changed = VALUES[quantity] * 1.006 + math.copysign(1.01 * floor_of(quantity), VALUES[quantity])
+        record = compare_point(Stand(VALUES), POINT, measured({quantity: changed}))
         assert record["misses"] == [quantity]
+
+
+def test_a_transposed_or_doubled_matrix_misses():
+    transposed = dict(VALUES, **{f"C_{row}{column}": VALUES[f"C_{column}{row}"]
+                                  for row in tables.TERMINALS for column in tables.TERMINALS})
+    record = compare_point(Stand(transposed), POINT, measured())
+    assert {"C_dg", "C_gd", "C_ds", "C_sd", "C_bg", "C_gb"} <= set(record["misses"])
+    assert not {"C_dd", "C_gg", "C_ss", "C_bb"} & set(record["misses"])
+
+    doubled = dict(VALUES, **{name: 2 * VALUES[name] for name in CAPACITANCES})
+    record = compare_point(Stand(doubled), POINT, measured())
+    assert set(record["misses"]) == set(CAPACITANCES) - {"C_sd"}
 
 
 def test_a_point_outside_the_span_is_a_miss_that_names_the_span():
     record = compare_point(Stand(VALUES, outside=True), POINT, measured())
     assert "outside the table span" in record["span_error"]
     assert record["misses"]
-    status, reason = judge(IHP, INV_4_XN0, [record], set())
-    assert status == "fail" and "1 of 1 points miss" in reason
+    status, reason = judge(IHP, INV_4_XN0, {"placed": [record], "drawn": []}, set())
+    assert status == "fail" and "point 0 of the placed list lies outside the tables" in reason
+
+
+# reading the session
+
+def ac_plot(excited, matrix, voltages=None):
+    """An AC plot as ngspice writes it, with one point at the given excitation. An ammeter's current is minus
+    the current into the device."""
+    count = len(matrix)
+    names = ["frequency"] + [f"v({terminal}ac)" for terminal in tables.TERMINALS]
+    vectors = {"frequency": np.array([tables.FREQUENCY + 0j])}
+    for terminal in tables.TERMINALS:
+        vectors[f"v({terminal}ac)"] = np.array([complex(terminal == excited)])
+    column = tables.TERMINALS.index(excited)
+    for index in range(count):
+        for row, terminal in enumerate(tables.TERMINALS):
+            name = f"i(vm{terminal}_{index})"
+            names.append(name)
+            vectors[name] = np.array([-1j * OMEGA * matrix[index][row][column]])
+    return raw.Plot("held-out", "AC Analysis", names, vectors)
+
+
+def test_each_ac_plot_fills_the_column_of_its_excited_terminal():
+    matrices = np.array([MATRIX, MATRIX.T * 2])
+    plots = [ac_plot(terminal, matrices) for terminal in tables.TERMINALS]
+    found = heldout.read_capacitances(plots, 2, "test")
+    assert found == pytest.approx(matrices, rel=1e-12, abs=0)
+
+    # plots out of order, or too few, fail
+    with pytest.raises(HeldOutError, match="not driven at terminal d alone"):
+        heldout.read_capacitances(plots[1:] + plots[:1], 2, "test")
+    with pytest.raises(HeldOutError, match="holds 3 plots, not 4"):
+        heldout.read_capacitances(plots[:3], 2, "test")
+
+
+def test_an_operating_point_away_from_its_bias_fails():
+    names = ["v(d_0)", "v(g_0)", "v(s_0)", "v(b_0)"] + [f"i(vm{terminal}_0)" for terminal in tables.TERMINALS]
+    vectors = dict(zip(names, [np.array([value]) for value in (0.1, 0.2, 0.0, -0.05, -1e-9, 0.0, 1e-9, 0.0)]))
+    plot = raw.Plot("held-out", "Operating Point", names, vectors)
+    geometry = INV_4_XN0
+    currents = heldout.read_currents([plot], [(geometry, POINT)], "test")
+    assert currents[0] == pytest.approx([1e-9, 0.0, -1e-9, 0.0])
+    with pytest.raises(HeldOutError, match="terminal b of point 0 is at -0.05 V, not at its -0.06 V"):
+        heldout.read_currents([plot], [(geometry, Point(0.1, 0.2, 0.0, -0.06))], "test")
 
 
 # worst and median
 
 def summary_of(errors):
-    points = [{"error": dict.fromkeys(QUANTITIES, 0.0) | {"I_d": error}, "misses": []} for error in errors]
-    return kind_summary({"kits": {IHP: {"stem": {"points": points}}}})[IHP]["I_d"]
+    records = [{"error": dict.fromkeys(CURRENTS + CAPACITANCES, 0.0) | {"I_d": error}, "misses": []}
+               for error in errors]
+    result = {"kits": {IHP: {"stem": {"lists": {"drawn": records}}}}}
+    return kind_summary(result, "drawn")[IHP]["I_d"], geometry_summary(records)
 
 
 def test_the_worst_and_median_do_not_depend_on_the_order():
-    for errors in ([0.001, 0.006], [0.006, 0.001]):
-        count, worst, median, missed = summary_of(errors)
-        assert (count, missed) == (2, 1)
+    for errors in ([0.001, 0.006, 0.002], [0.006, 0.002, 0.001]):
+        (count, worst, median, missed), geometry = summary_of(errors)
+        assert (count, missed) == (3, 1)
         assert worst == (0.006, f"stem point {errors.index(0.006)} I_d")
-        assert median == pytest.approx(0.0035)
+        assert median == pytest.approx(0.002)
+        assert geometry["worst"] == 0.006 and geometry["worst_at"] == f"point {errors.index(0.006)} I_d"
+
+        # the 18 judged values of a point, two currents and sixteen capacitances
+        assert geometry["values"] == 3 * 18
 
 
-# Gauss-Legendre
-
-def test_halving_the_nodes_may_move_a_charge_by_a_tenth_of_its_bound():
-    bound = RELATIVE * abs(VALUES["Q_g"])
-    inside = compare_point(Stand(VALUES), POINT, measured(halved={"Q_g": VALUES["Q_g"] + 0.099 * bound}))
-    past = compare_point(Stand(VALUES), POINT, measured(halved={"Q_g": VALUES["Q_g"] - 0.101 * bound}))
-    assert inside["quadrature_failures"] == []
-    assert past["quadrature_failures"] == ["Q_g"]
-
-    # below the floor the tenth is of 1 aC
-    tiny = dict(VALUES, Q_b=1e-20)
-    past = compare_point(Stand(tiny), POINT, measured({"Q_b": 1e-20}, halved={"Q_b": 1e-20 + 0.11 * CHARGE_FLOOR}))
-    assert past["quadrature_failures"] == ["Q_b"]
+def missing(quantity, error):
+    direct = VALUES[quantity]
+    table = direct * (1 + error)
+    record = compare_point(Stand(dict(VALUES, **{quantity: table})), POINT, measured())
+    assert record["misses"] == [quantity]
+    return record
 
 
-def test_the_line_integral_of_a_constant_capacitance_is_exact():
-    # one point, both node counts, Q_i = sum_j C_ij V_j for any count, with C_ij unlike C_ji as in a MOS device
-    capacitance = np.array([[1, -1, 0, 0], [-2, 3, -1, 0], [0, -1, 2, -1], [1, -1, -1, 1]], dtype=float) * 1e-15
-    voltages = np.array([[0.2, 0.3, 0.0, -0.1]])
-    for count in (heldout.NODES, heldout.NODES // 2):
-        nodes, weights = heldout.gauss_legendre(count)
-        assert weights.sum() == pytest.approx(1.0) and 0 < nodes.min() and nodes.max() < 1
-        charges = heldout.line_charges(np.broadcast_to(capacitance, (1, count, 4, 4)), voltages, weights)
-        assert charges[0] == pytest.approx(capacitance @ voltages[0], rel=1e-12, abs=0)
-
-    # a capacitance linear in t integrates to its midpoint value
-    nodes, weights = heldout.gauss_legendre(heldout.NODES)
-    sloped = capacitance[None, None] * (1 + nodes)[None, :, None, None]
-    charges = heldout.line_charges(sloped, voltages, weights)
-    assert charges[0] == pytest.approx(1.5 * capacitance @ voltages[0], rel=1e-12, abs=0)
+def test_the_worst_miss_is_the_largest_on_either_list_in_either_order():
+    small, large = missing("I_g", 0.01), missing("C_dg", 0.03)
+    for lists in ({"placed": [small], "drawn": [large]}, {"placed": [large], "drawn": [small]}):
+        name, index, record, quantity = worst_miss(lists)
+        assert (name, quantity) == ([key for key, value in lists.items() if value == [large]][0], "C_dg")
+        status, reason = judge(IHP, INV_4_XN0, lists, set())
+        assert status == "fail"
+        assert f"the worst is C_dg at point 0 of the {name} list" in reason
+        assert f"tables give {VALUES['C_dg'] * 1.03:.3g} F against {VALUES['C_dg']:.3g} F from ngspice" in reason
 
 
-# the held-out file
+# the held-out files
 
-def test_a_missing_held_out_file_fails(tmp_path):
+def test_a_missing_held_out_file_fails(tmp_path, capsys):
     with pytest.raises(HeldOutError, match="cannot read the held-out points"):
         read_held_out(tmp_path / "absent.toml")
-    assert heldout.main(["--held-out", str(tmp_path / "absent.toml"), "--kits", IHP]) == 1
+    for option in ("--placed", "--drawn"):
+        assert heldout.main([option, str(tmp_path / "absent.toml"), "--kits", IHP]) == 1
+        assert f"cannot read the held-out points {tmp_path / 'absent.toml'}" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, words", [
@@ -160,24 +240,25 @@ def test_a_missing_held_out_file_fails(tmp_path):
     ('[ihp-sg13g2."x"]\nvd = 0.1', "one list of points"),
     ("", "hold no kit"),
 ])
-def test_a_garbled_held_out_file_fails(tmp_path, text, words):
+@pytest.mark.parametrize("option", ["--placed", "--drawn"])
+def test_a_garbled_held_out_file_fails(tmp_path, capsys, text, words, option):
     path = tmp_path / "held.toml"
     path.write_text(text)
     with pytest.raises(HeldOutError, match=words):
         read_held_out(path)
-    assert heldout.main(["--held-out", str(path), "--kits", IHP]) == 1
+    assert heldout.main([option, str(path), "--kits", IHP]) == 1
+    assert str(path) in capsys.readouterr().err
 
 
-def test_the_committed_file_gives_every_geometry_of_both_scopes_its_points(tmp_path, monkeypatch):
+def write_scope_netlists(tmp_path, monkeypatch):
+    """Every scope's cell netlists, written afresh, since CI builds the ci scope alone."""
     from fadeage.kit import corner as corner_module
     from fadeage.kit.cell import read_cell
     from fadeage.kit.corner import netlist_path
     from fadeage.kit.netlist import write_cell_netlist
     from fadeage.kit.scope import corners_of, scope_cells
 
-    # every scope's cell netlists, written afresh, since CI builds the ci scope alone
     monkeypatch.setattr(corner_module, "SCOPE_ROOTS", corner_module.scope_roots(tmp_path))
-    held = read_held_out()
     for kit_name in (SKY130, IHP):
         kit = load_kit(kit_name)
         for scope in ("ci", "full"):
@@ -185,11 +266,44 @@ def test_the_committed_file_gives_every_geometry_of_both_scopes_its_points(tmp_p
                 for short in scope_cells(scope, kit):
                     cell = read_cell(kit, short)
                     write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
+
+
+def test_the_committed_lists_give_every_geometry_of_both_scopes_its_points(tmp_path, monkeypatch):
+    write_scope_netlists(tmp_path, monkeypatch)
+    writer = script()
+    placed, drawn = read_held_out(heldout.PLACED), read_held_out(heldout.DRAWN)
+    for kit_name in (SKY130, IHP):
+        kit = load_kit(kit_name)
+        count = len(writer.POINTS[kit_name])
+        supply = writer.low_supply(kit)
+        for scope in ("ci", "full"):
             geometries = heldout.scope_geometries(kit, scope)
-            for geometry, points in points_of(kit_name, geometries, held, "held_out_bias.toml", scope):
-                assert len(points) >= 12
-    first = heldout.HELD_OUT.read_text().splitlines()[0]
-    assert "Generated by tests/cases/held_out_bias.py" in first and "Do not edit by hand" in first
+            for geometry, points in points_of(kit_name, geometries, placed, "held_out_bias.toml", scope):
+                assert len(points) == count
+            for geometry, points in points_of(kit_name, geometries, drawn, "held_out_bias_drawn.toml", scope):
+                assert len(points) == count
+
+                # the rules of the placed points, a quarter at |Vds| under 2 mV with Vbs not zero, IHP lengths
+                lengths, _ = lengths_of(kit, geometry)
+                for point in points:
+                    fields = point.as_dict()
+                    assert writer.problems_of(kit, geometry, fields, supply, {}, lengths) == []
+                    assert ("length" in fields) is (len(lengths) > 1)
+                tabled = [writer.table_voltages(geometry, *point.voltages) for point in points]
+                tiny = [1 for _, vds, vbs in tabled if abs(vds) < 0.002 and vbs != 0]
+                assert len(tiny) >= count / 4
+
+    for path in (heldout.PLACED, heldout.DRAWN):
+        first = path.read_text().splitlines()[0]
+        assert "Generated by tests/cases/held_out_bias.py" in first and "Do not edit by hand" in first
+
+
+def test_both_lists_are_what_the_script_writes_and_the_drawn_one_is_its_seed():
+    writer = script()
+    placed, drawn = writer.both_lists({})
+    assert writer.toml_text(placed) == heldout.PLACED.read_text()
+    assert writer.toml_text(drawn, writer.DRAWN_HEADER) == heldout.DRAWN.read_text()
+    assert f"numpy.random.default_rng({writer.SEED})" in heldout.DRAWN.read_text().splitlines()[1]
 
 
 def test_a_geometry_without_points_fails():
@@ -212,15 +326,20 @@ def test_a_missing_or_garbled_table_file_fails(tmp_path):
 
 # listed and unlisted geometries
 
-@pytest.mark.parametrize("missed, listed, expected", [
-    (False, False, "pass"), (False, True, "fail"), (True, True, "miss"), (True, False, "fail")])
-def test_listed_and_unlisted_geometries(missed, listed, expected):
-    records = [{"misses": ["I_d"] if missed else []}, {"misses": []}]
+@pytest.mark.parametrize("placed, drawn, listed, expected", [
+    (False, False, False, "pass"), (False, False, True, "fail"),
+    (True, False, True, "miss"), (False, True, True, "miss"),
+    (True, False, False, "fail"), (False, True, False, "fail")])
+def test_listed_and_unlisted_geometries(placed, drawn, listed, expected):
+    lists = {"placed": [missing("I_d", 0.01) if placed else compare_point(Stand(VALUES), POINT, measured())],
+             "drawn": [missing("C_gd", 0.01) if drawn else compare_point(Stand(VALUES), POINT, measured())]}
     rows = {f"{IHP}:{INV_4_XN0.file_stem}"} if listed else set()
-    status, reason = judge(IHP, INV_4_XN0, records, rows)
+    status, reason = judge(IHP, INV_4_XN0, lists, rows)
     assert status == expected
-    if missed is False and listed:
+    if not (placed or drawn) and listed:
         assert f"fadeage:heldout:{IHP}:{INV_4_XN0.file_stem} must leave the pending list" in reason
+    if placed or drawn:
+        assert f"of the {'placed' if placed else 'drawn'} list" in reason
 
 
 def test_the_pending_rows_name_kit_and_geometry_file_stem(tmp_path):
@@ -232,16 +351,20 @@ def test_the_pending_rows_name_kit_and_geometry_file_stem(tmp_path):
 
 @pytest.fixture
 def one_geometry(tmp_path, monkeypatch):
-    """run() over one IHP geometry of two points whose tables are stand-ins and whose ngspice values are given."""
-    held = tmp_path / "held.toml"
-    held.write_text(f'["{IHP}"."{INV_4_XN0.key}"]\npoints = [{{ vd = 0.1, vg = 0.2, vs = 0.0, vb = -0.05 }}, '
-                    f'{{ vd = 0.2, vg = 0.1, vs = 0.0, vb = -0.05 }}]\n')
+    """run() over one IHP geometry with two points on each list, whose tables are stand-ins and whose ngspice
+    values are given, the placed list's first."""
+    held = {}
+    for name in heldout.LISTS:
+        held[name] = tmp_path / f"{name}.toml"
+        held[name].write_text(f'["{IHP}"."{INV_4_XN0.key}"]\npoints = [{{ vd = 0.1, vg = 0.2, vs = 0.0, vb = -0.05 }}, '
+                              f'{{ vd = 0.2, vg = 0.1, vs = 0.0, vb = -0.05 }}]\n')
     monkeypatch.setattr(heldout, "scope_geometries", lambda kit, scope: [INV_4_XN0])
     monkeypatch.setattr(heldout, "load_device", lambda kit_name, geometry, root: Stand(VALUES))
     monkeypatch.setattr(heldout, "table_temperature", lambda kit_name, devices: 25.0)
 
-    def run(direct, rows=""):
-        sessions = [{"values": [direct, measured()], "deck": "deck.sp", "ngspice_seconds": 1.0, "ngspice_cpu_seconds": 1.0}]
+    def run(placed, drawn=None, rows=""):
+        values = [placed, measured(), drawn or measured(), measured()]
+        sessions = [{"values": values, "deck": "deck.sp", "ngspice_seconds": 1.0, "ngspice_cpu_seconds": 1.0}]
         monkeypatch.setattr(spice, "run_all", lambda tasks, label, executor=None: sessions)
         pending = tmp_path / "pending"
         pending.write_text(rows)
@@ -250,25 +373,23 @@ def one_geometry(tmp_path, monkeypatch):
 
 
 def test_the_command_fails_on_an_unlisted_miss_and_on_a_listed_pass(one_geometry):
-    row = f"fadeage:heldout:{IHP}:{INV_4_XN0.file_stem}  I_d misses\n"
-    missing = measured({"I_d": 2e-9 * 1.01})
+    row = f"fadeage:heldout:{IHP}:{INV_4_XN0.file_stem}  C_dg misses\n"
+    off = measured({"C_dg": VALUES["C_dg"] * 1.01})
     assert one_geometry(measured())[1] == 0
-    assert one_geometry(missing)[1] == 1
-    assert one_geometry(missing, row)[1] == 0
-    result, code = one_geometry(measured(), row)
+    assert one_geometry(off)[1] == 1
+    assert one_geometry(measured(), off)[1] == 1
+    assert one_geometry(off, rows=row)[1] == 0
+    result, code = one_geometry(measured(), off, rows=row)
+    assert code == 0 and result["kits"][IHP][INV_4_XN0.file_stem]["status"] == "miss"
+    result, code = one_geometry(measured(), rows=row)
     assert code == 1 and "must leave the pending list" in result["kits"][IHP][INV_4_XN0.file_stem]["reason"]
-
-    # a quadrature that moves with the node count fails even a listed geometry
-    moved = measured(halved={"Q_d": VALUES["Q_d"] * 1.001})
-    result, code = one_geometry(moved, row)
-    assert code == 1 and "halving the Gauss-Legendre nodes" in result["kits"][IHP][INV_4_XN0.file_stem]["reason"]
 
 
 def test_a_geometry_without_tables_fails_even_when_listed(one_geometry, monkeypatch):
     def absent(kit_name, geometry, root):
         raise HeldOutError(f"no device tables for {geometry.key}")
     monkeypatch.setattr(heldout, "load_device", absent)
-    result, code = one_geometry(measured(), f"fadeage:heldout:{IHP}:{INV_4_XN0.file_stem}  listed\n")
+    result, code = one_geometry(measured(), rows=f"fadeage:heldout:{IHP}:{INV_4_XN0.file_stem}  listed\n")
     entry = result["kits"][IHP][INV_4_XN0.file_stem]
     assert code == 1 and entry["status"] == "fail" and entry["reason"].startswith("no device tables")
 
@@ -279,30 +400,68 @@ def test_a_refused_table_passes_only_when_its_refusal_is_listed(one_geometry, mo
     monkeypatch.setattr(heldout, "load_device", refused)
     monkeypatch.setattr(heldout, "refusal", lambda kit_name, geometry, root: ", as the table build refused it")
     row = f"fadeage:tables:{IHP}:{INV_4_XN0.file_stem}  refused\n"
-    result, code = one_geometry(measured(), row)
+    result, code = one_geometry(measured(), rows=row)
     assert code == 0 and result["kits"][IHP][INV_4_XN0.file_stem]["status"] == "refused"
     result, code = one_geometry(measured())
     assert code == 1 and result["kits"][IHP][INV_4_XN0.file_stem]["status"] == "fail"
 
     # a listed refusal with no refusal in the build's summary is a missing table, which fails
     monkeypatch.setattr(heldout, "refusal", lambda kit_name, geometry, root: "")
-    assert one_geometry(measured(), row)[1] == 1
+    assert one_geometry(measured(), rows=row)[1] == 1
 
 
-def test_the_report_lists_the_misses(one_geometry):
-    result, _ = one_geometry(measured({"I_g": 3e-13 * 1.02}))
+def test_the_report_gives_each_list_and_geometry_and_lists_the_misses(one_geometry):
+    result, _ = one_geometry(measured({"I_g": 3e-13 * 1.02}), measured({"C_gd": VALUES["C_gd"] * 1.03}))
     text = heldout.markdown(result)
-    assert f"| {IHP} | I_g | yes | 2 | 1.96% |" in text
-    assert f"| {IHP} | {INV_4_XN0.file_stem} | 0 | I_g |" in text
-    assert "The specification gives no floor for charge, so that floor is ours." in text
+
+    # C_gd of 165 aF is below the floor over the relative bound, 200 aF, so its error is over 200 aF
+    assert f"| placed | {IHP} | I_g | yes | 2 | 1.96% |" in text
+    assert f"| drawn | {IHP} | C | yes | 32 | 2.41% |" in text
+    assert f"| placed | {IHP} | {INV_4_XN0.file_stem} | 0 | I_g |" in text
+    assert f"| drawn | {IHP} | {INV_4_XN0.file_stem} | 0 | C_gd |" in text
+    assert f"| {IHP} | {INV_4_XN0.file_stem} | fail | 1.96% at point 0 I_g | 0% | 2.41% at point 0 C_gd | 0% |" in text
+    assert "The specification gives no floor for capacitance, so that floor is ours." in text
+    assert "1e-18 F for a capacitance" in text
     json.dumps(result)
 
+
+# with ngspice
 
 @pytest.mark.ngspice
 def test_an_ngspice_failure_fails(tmp_path):
     wrong = Geometry(IHP, "sg13_lv_nmos_absent", "n", (("w", "1u"), ("l", "130n")))
     with pytest.raises(spice.SpiceError, match="ngspice run heldout_failure failed"):
         heldout.direct_values(IHP, [(wrong, POINT)], 25.0, "heldout_failure", runs=tmp_path)
+
+
+# Five capacitors, two resistors and a current-controlled current source that sends half the current of the
+# 4 fF gate-body capacitor from drain to source, so that C_dg is +1 fF while C_gd is -1 fF.
+HAND_NETWORK = """.subckt hand_network d g s b w=1u l=130n
+cdg d g 1f
+cgs g s 2f
+cdb d b 3f
+csb s b 5f
+vsense g gx dc 0
+cgb gx b 4f
+fdrain d s vsense 0.5
+rds d s 1meg
+rgb g b 10meg
+.ends hand_network"""
+HAND_MATRIX = np.array([[4, 1, 0, -5], [-1, 7, -2, -4], [0, -4, 7, -3], [-3, -4, -5, 12]]) * 1e-15
+
+
+@pytest.mark.ngspice
+def test_a_capacitor_network_gives_the_matrix_and_currents_worked_by_hand(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "model_lines", lambda kit: HAND_NETWORK)
+    network = Geometry(IHP, "hand_network", "n", (("w", "1u"), ("l", "130n")))
+    point = Point(0.2, 0.3, 0.05, -0.1)
+    found = heldout.direct_values(IHP, [(network, point), (network, POINT)], 25.0, "heldout_hand",
+                                  runs=tmp_path)["values"]
+    for values, (vd, vg, vs, vb) in zip(found, (point.voltages, POINT.voltages)):
+        matrix = np.array([values[name] for name in CAPACITANCES]).reshape(4, 4)
+        assert matrix == pytest.approx(HAND_MATRIX, rel=1e-6, abs=1e-22)
+        drain, gate = (vd - vs) / 1e6, (vg - vb) / 1e7
+        assert [values[name] for name in CURRENTS] == pytest.approx([drain, gate, -drain, -gate], rel=1e-6, abs=0)
 
 
 # on the ci tables with ngspice
@@ -319,6 +478,16 @@ def direct(geometry, points, tmp_path, temp=25.0):
     return found["values"]
 
 
+def matrix_of(values):
+    return np.array([values[name] for name in CAPACITANCES]).reshape(4, 4)
+
+
+def matrix_misses(table, values):
+    """The entries of a table matrix past the bound against the direct values."""
+    return [name for name, found in zip(CAPACITANCES, np.asarray(table).ravel())
+            if not passes(error_of(values[name], float(found), CAPACITANCE_FLOOR))]
+
+
 # The tests on inv_4 XP0 share one ngspice session over all their points.
 XP0_VALUES = {}
 LONGER = NOMINAL_LENGTH + 3e-9
@@ -326,19 +495,16 @@ DR7_POINTS = [Point(-IHP_SUPPLY, -IHP_SUPPLY, 0.0, 0.0, LONGER), Point(-IHP_SUPP
 DR16_POINTS = [Point(0.0, -IHP_SUPPLY, 0.0, 0.0), Point(-IHP_SUPPLY, 0.0, 0.0, 0.0)]
 R5_XP0_POINTS = [Point(-0.1, -0.2, 0.0, 0.05), Point(0.1, -0.2, 0.0, 0.05)]
 
+# on at 0.525 V, in saturation and off the charge grid, where C_dg is about a third larger than C_gd
+SATURATED = Point(-0.325, -0.525, 0.0, 0.05)
+
 
 def nominal_of(points):
     return [Point(*point.voltages) for point in points]
 
 
-def longest_lines():
-    """XP0's held-out points at the largest Vds, where the line of the charge integral is longest."""
-    return sorted(read_held_out()[IHP][INV_4_XP0.key], key=lambda point: -abs(point.vd - point.vs))[:3]
-
-
 def xp0_points():
-    points = DR7_POINTS + nominal_of(DR7_POINTS) + DR16_POINTS + R5_XP0_POINTS + longest_lines()
-    return list(dict.fromkeys(points))
+    return list(dict.fromkeys(DR7_POINTS + nominal_of(DR7_POINTS) + DR16_POINTS + R5_XP0_POINTS + [SATURATED]))
 
 
 def xp0_direct(points, tmp_path_factory):
@@ -349,126 +515,23 @@ def xp0_direct(points, tmp_path_factory):
     return [XP0_VALUES[point] for point in points]
 
 
-def tiny_drain_points(geometry, device):
-    points = read_held_out()[geometry.kit][geometry.key]
-    chosen = []
-    for point in points:
-        _, vds, vbs, _ = device.table_voltages(point.vd, point.vg, point.vs, point.vb)
-        if abs(vds) < 0.002 and vbs != 0:
-            chosen.append(point)
-    assert len(chosen) >= 2
-    return chosen
-
-
-# Measured on the ci tables: the first of these points misses by 1.10% (15.3 fA direct,
-# 17.5 fA interpolated at Vgs 0.137 V, Vds 1.3 mV, Vbs -0.137 V) and the exchanged one by 1.65%.
-SKY130_DR11_MISS = ("sky130 nfet w=650000u: I_d misses at |Vds| under 2 mV with Vbs -0.137 V by 1.10% of 15.3 fA "
-                    "and with the drain below the source by 1.65% of 295 fA")
-
-
-def reported(geometry):
-    """The records of one geometry in the held-out report that the ci tables part writes."""
-    path = BUILD / "tables" / "heldout.json"
-    assert path.is_file(), f"{path} is missing; `python -m fadeage.device.heldout --scope ci` writes it"
-    entry = json.loads(path.read_text())["kits"][geometry.kit][geometry.file_stem]
-    assert entry["points"], f"the held-out report has no points of {geometry.key}: {entry['reason']}"
-    return entry["points"]
-
-
-# DR11 reads the comparisons of the held-out run in the ci tables part, so that the sky130 models are
-# not loaded once more here.
-@pytest.mark.parametrize("geometry", [
-    pytest.param(SKY130_INV_4_N, id="sky130", marks=pytest.mark.xfail(strict=True, reason=SKY130_DR11_MISS)),
-    pytest.param(INV_4_XP0, id="ihp")])
-def test_dr11_points_at_tiny_vds_with_body_bias_are_within_the_bound(geometry):
-    device = ci_device(geometry)
-    points = read_held_out()[geometry.kit][geometry.key]
-    records = reported(geometry)
-    assert len(records) == len(points)
-    chosen = [record for point, record in zip(points, records) if point in tiny_drain_points(geometry, device)]
-    assert len(chosen) >= 2
-    for record in chosen:
-        assert "span_error" not in record
-        assert record["misses"] == [], {name: record["error"][name] for name in record["misses"]}
-
-
-# The held-out command checks every point's quadrature in CI. Here one IHP geometry shows the check.
 @pytest.mark.ngspice
-def test_halving_the_gauss_legendre_nodes_moves_no_charge_by_a_tenth_of_its_bound(tmp_path_factory):
-    points = longest_lines()
-    for point, values in zip(points, xp0_direct(points, tmp_path_factory)):
-        shares = compare_point(Stand(VALUES), point, values)["quadrature"]
-        assert set(shares) == {"Q_d", "Q_g", "Q_b", "Q_s"}
-        assert max(shares.values()) <= heldout.QUADRATURE_SHARE, (point, shares)
-
-
-# The ci table build refuses every IHP lv_nmos geometry on its charge path check (2.02% for inv_4 XN0),
-# so build/tables holds no table of XN0. On a copy built without that refusal both tests below passed:
-# I_d within 0.005% at +3 nm, and the charges within 0.011% while the exchange missed by 3.1% and 6.0%.
-XN0_REFUSED = "the ci tables of IHP inv_4 XN0 are refused by their charge path check, so none is written"
-
-
-@pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason=XN0_REFUSED)
-def test_dr7_a_longer_lv_nmos_follows_the_length_axis_within_one_percent(tmp_path):
-    device = ci_device(INV_4_XN0)
-    length = NOMINAL_LENGTH + 3e-9
-    assert not np.any(np.isclose(device.lengths, length, rtol=0, atol=0.5e-9))
-    points = [Point(IHP_SUPPLY, IHP_SUPPLY, 0.0, 0.0, length), Point(IHP_SUPPLY, 0.15, 0.0, 0.0, length)]
-    nominal = [Point(*point.voltages) for point in points]
-    found = direct(INV_4_XN0, points + nominal, tmp_path, device.meta["temp"])
-    for point, values, at_nominal in zip(points, found, found[2:]):
-        currents, _ = device.evaluate(*point.voltages, length=point.length)
-        drain = float(currents["d"][0])
-        assert drain == pytest.approx(values["direct"]["I_d"], rel=0.01, abs=0)
-
-        # 3 nm moves I_d by far more than the 1% bound, so the length axis is what meets it
-        assert abs(at_nominal["direct"]["I_d"] / values["direct"]["I_d"] - 1) > 0.03
-
-
-@pytest.mark.ngspice
-def test_dr16_gate_current_of_the_lv_pmos_at_the_low_supply(tmp_path_factory):
+def test_c_gd_and_c_dg_of_the_lv_pmos_in_saturation_each_follow_ngspice(tmp_path_factory):
     device = ci_device(INV_4_XP0)
+    values, = xp0_direct([SATURATED], tmp_path_factory)
+    gate_drain, drain_gate = values["C_gd"], values["C_dg"]
 
-    # inv_4 at 0.31 V with the source at VDD: A low (on, output high) and A high (off, output low)
-    points = DR16_POINTS
-    for point, values in zip(points, xp0_direct(points, tmp_path_factory)):
-        currents, _ = device.evaluate(*point.voltages)
-        gate = values["direct"]["I_g"]
-        assert abs(gate) > 10 * CURRENT_FLOOR
-        assert passes(error_of(gate, float(currents["g"][0]), CURRENT_FLOOR)), (point, gate, float(currents["g"][0]))
-
-
-def charges_follow_both_signs_and_the_exchange_misses(geometry, points, measure):
-    """R5: an asymmetric device's drain and source charges at Vds of both signs against ngspice, and the
-    exchange of source and drain, which gives each the other's junction charge, missing at the second point."""
-    device = ci_device(geometry)
-    assert device.symmetric is False
-    found = measure(points)
-    exchanged = copy.copy(device)
-    exchanged.symmetric = True
-    for point, values in zip(points, found):
-        _, charges = device.evaluate(*point.voltages)
-        for terminal in ("d", "s"):
-            name = f"Q_{terminal}"
-            assert passes(error_of(values["direct"][name], float(charges[terminal][0]), CHARGE_FLOOR)), (point, name)
-
-    _, charges = exchanged.evaluate(*points[1].voltages)
-    for terminal in ("d", "s"):
-        error = error_of(found[1]["direct"][f"Q_{terminal}"], float(charges[terminal][0]), CHARGE_FLOOR)
-        assert not passes(error), (terminal, error)
+    # a swap of row and column would move either by far more than the bound
+    assert abs(gate_drain - drain_gate) > 20 * RELATIVE * max(abs(gate_drain), abs(drain_gate))
+    matrix, _ = device.capacitance(*SATURATED.voltages)
+    matrix = np.asarray(matrix)
+    rows = tables.TERMINALS
+    for name, found in (("C_gd", matrix[rows.index("g"), rows.index("d")]),
+                        ("C_dg", matrix[rows.index("d"), rows.index("g")])):
+        assert passes(error_of(values[name], float(found), CAPACITANCE_FLOOR)), (name, values[name], float(found))
 
 
-@pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason=XN0_REFUSED)
-def test_r5_asymmetric_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
-    points = [Point(0.1, 0.2, 0.0, -0.05), Point(-0.1, 0.2, 0.0, -0.05)]
-    charges_follow_both_signs_and_the_exchange_misses(
-        INV_4_XN0, points, lambda wanted: direct(INV_4_XN0, wanted, tmp_path))
-
-
-# DR7 and R5 again on the p-type device of the same cell, whose table is written. XP0's diffusions
-# differ too (ad 8.512e-13, as 1.187e-12). The XN0 cases above stay as listed misses.
+# DR7, DR16 and R5 on the p-type device of inv_4, XP0, whose diffusions differ (ad 8.512e-13, as 1.187e-12).
 
 @pytest.mark.ngspice
 def test_dr7_a_longer_lv_pmos_follows_the_length_axis_within_one_percent(tmp_path_factory):
@@ -478,15 +541,132 @@ def test_dr7_a_longer_lv_pmos_follows_the_length_axis_within_one_percent(tmp_pat
     found = xp0_direct(points + nominal_of(points), tmp_path_factory)
     moved = []
     for point, values, at_nominal in zip(points, found, found[2:]):
-        currents, _ = device.evaluate(*point.voltages, length=point.length)
-        assert float(currents["d"][0]) == pytest.approx(values["direct"]["I_d"], rel=0.01, abs=0)
-        moved.append(abs(at_nominal["direct"]["I_d"] / values["direct"]["I_d"] - 1))
+        currents, _ = device.evaluate(*point.voltages, length=point.length, charges=False)
+        assert float(currents["d"][0]) == pytest.approx(values["I_d"], rel=0.01, abs=0)
+        moved.append(abs(at_nominal["I_d"] / values["I_d"] - 1))
 
     # below threshold 3 nm moves I_d by more than the bound, so the length axis is what meets it
     assert max(moved) > 0.01, moved
 
 
 @pytest.mark.ngspice
-def test_r5_asymmetric_p_type_charges_at_both_signs_of_vds_and_the_exchange_misses(tmp_path_factory):
-    charges_follow_both_signs_and_the_exchange_misses(
+def test_dr16_gate_current_of_the_lv_pmos_at_the_low_supply(tmp_path_factory):
+    device = ci_device(INV_4_XP0)
+
+    # inv_4 at 0.31 V with the source at VDD: A low (on, output high) and A high (off, output low)
+    points = DR16_POINTS
+    for point, values in zip(points, xp0_direct(points, tmp_path_factory)):
+        currents, _ = device.evaluate(*point.voltages, charges=False)
+        gate = values["I_g"]
+        assert abs(gate) > 10 * CURRENT_FLOOR
+        assert passes(error_of(gate, float(currents["g"][0]), CURRENT_FLOOR)), (point, gate, float(currents["g"][0]))
+
+
+def matrices_follow_both_signs_and_the_exchange_misses(geometry, points, measure):
+    """R5: an asymmetric device's capacitance matrix at Vds of both signs against ngspice, and the exchange
+    of source and drain, which gives each the other's junction, missing in the drain and source rows at the
+    second point."""
+    device = ci_device(geometry)
+    assert device.symmetric is False
+    found = measure(points)
+    for point, values in zip(points, found):
+        matrix, _ = device.capacitance(*point.voltages)
+        assert matrix_misses(matrix, values) == [], point
+
+    exchanged = copy.copy(device)
+    exchanged.symmetric = True
+    matrix, _ = exchanged.capacitance(*points[1].voltages)
+    wrong = matrix_misses(matrix, found[1])
+    assert {"C_dd", "C_ss"} <= set(wrong), wrong
+
+
+@pytest.mark.ngspice
+def test_r5_asymmetric_p_type_capacitances_at_both_signs_of_vds_and_the_exchange_misses(tmp_path_factory):
+    matrices_follow_both_signs_and_the_exchange_misses(
         INV_4_XP0, R5_XP0_POINTS, lambda wanted: xp0_direct(wanted, tmp_path_factory))
+
+
+# DR7 and R5 on the n-type device of the same cell, in a session of its own.
+
+@pytest.mark.ngspice
+def test_dr7_a_longer_lv_nmos_follows_the_length_axis_within_one_percent(tmp_path):
+    device = ci_device(INV_4_XN0)
+    length = NOMINAL_LENGTH + 3e-9
+    assert not np.any(np.isclose(device.lengths, length, rtol=0, atol=0.5e-9))
+    points = [Point(IHP_SUPPLY, IHP_SUPPLY, 0.0, 0.0, length), Point(IHP_SUPPLY, 0.15, 0.0, 0.0, length)]
+    found = direct(INV_4_XN0, points + nominal_of(points), tmp_path, device.meta["temp"])
+    for point, values, at_nominal in zip(points, found, found[2:]):
+        currents, _ = device.evaluate(*point.voltages, length=point.length, charges=False)
+        assert float(currents["d"][0]) == pytest.approx(values["I_d"], rel=0.01, abs=0)
+
+        # 3 nm moves I_d by far more than the 1% bound, so the length axis is what meets it
+        assert abs(at_nominal["I_d"] / values["I_d"] - 1) > 0.03
+
+
+@pytest.mark.ngspice
+def test_r5_asymmetric_capacitances_at_both_signs_of_vds_and_the_exchange_misses(tmp_path):
+    points = [Point(0.1, 0.2, 0.0, -0.05), Point(-0.1, 0.2, 0.0, -0.05)]
+    matrices_follow_both_signs_and_the_exchange_misses(
+        INV_4_XN0, points, lambda wanted: direct(INV_4_XN0, wanted, tmp_path))
+
+
+# DR11 reads the comparisons of the held-out run in the ci tables part, so that the sky130 models are
+# not loaded once more here.
+
+def reported(geometry):
+    """{list: records} of one geometry in the held-out report that the ci tables part writes."""
+    path = BUILD / "tables" / "heldout.json"
+    assert path.is_file(), f"{path} is missing; `python -m fadeage.device.heldout --scope ci` writes it"
+    entry = json.loads(path.read_text())["kits"][geometry.kit][geometry.file_stem]
+    assert entry["lists"], f"the held-out report has no points of {geometry.key}: {entry['reason']}"
+    return entry["lists"]
+
+
+def tiny_drain_records(geometry):
+    """The records of both lists at |Vds| under 2 mV with Vbs not zero, in table voltages."""
+    device = ci_device(geometry)
+    chosen = []
+    for name, records in reported(geometry).items():
+        for record in records:
+            point = record["point"]
+            _, vds, vbs, _ = device.table_voltages(point["vd"], point["vg"], point["vs"], point["vb"])
+            if abs(vds) < 0.002 and vbs != 0:
+                assert "span_error" not in record, record["span_error"]
+                chosen.append((name, record))
+    assert {name for name, _ in chosen} == set(heldout.LISTS)
+    assert len(chosen) >= 5
+    return chosen
+
+
+def tiny_drain_misses(geometry, kinds):
+    return {f"{name} {record['point']}": {quantity: round(100 * record["error"][quantity], 2)
+                                          for quantity in record["misses"] if heldout.KIND_OF[quantity] in kinds}
+            for name, record in tiny_drain_records(geometry)
+            if any(heldout.KIND_OF[quantity] in kinds for quantity in record["misses"])}
+
+
+# Measured on the ci tables. The nfet's junction current turns within one 0.1 V step of the body axis
+# (B13), and ngspice's sky130 junction capacitances step where a junction's bias crosses 0 V: C_bs of this
+# nfet at Vgs 0.263 V and Vds 0 is -1.244e-16 F at Vbs -0.1 mV and -1.006e-16 F at 0 V. A cubic across
+# the body axis follows neither.
+SKY130_DR11_CURRENTS = ("sky130 nfet w=650000u: I_d misses at 4 of the 7 points at |Vds| under 2 mV with body "
+                        "bias, worst at drawn point 2 (vd -1.58 mV, vg -14.3 mV, vb +58.4 mV) with -8.97e-15 A "
+                        "from the tables against -5.14e-14 A from ngspice")
+SKY130_DR11_CAPACITANCES = ("sky130 nfet w=650000u: the capacitance matrix misses at 6 of the 7 points at |Vds| "
+                            "under 2 mV with body bias, worst C_bd at placed point 2 with -1.163e-16 F from the "
+                            "tables against -1.241e-16 F from ngspice, near the step of the junction capacitances "
+                            "at 0 V")
+
+
+@pytest.mark.parametrize("geometry", [
+    pytest.param(SKY130_INV_4_N, id="sky130", marks=pytest.mark.xfail(strict=True, reason=SKY130_DR11_CURRENTS)),
+    pytest.param(INV_4_XP0, id="ihp")])
+def test_dr11_currents_at_tiny_vds_with_body_bias_are_within_the_bound(geometry):
+    assert tiny_drain_misses(geometry, ("I_d", "I_g")) == {}
+
+
+@pytest.mark.parametrize("geometry", [
+    pytest.param(SKY130_INV_4_N, id="sky130", marks=pytest.mark.xfail(strict=True, reason=SKY130_DR11_CAPACITANCES)),
+    pytest.param(INV_4_XP0, id="ihp")])
+def test_dr11_capacitances_at_tiny_vds_with_body_bias_are_within_the_bound(geometry):
+    assert tiny_drain_misses(geometry, ("C",)) == {}

@@ -20,26 +20,27 @@ from fadeage.kit.scope import SCOPES, corners_of, scope_cells, source_commit
 from fadeage.pending import PROJECT, PendingError, listed_items
 from fadeage.spice import raw
 
-HELD_OUT = ROOT / "tests" / "cases" / "held_out_bias.toml"
+# The hand-placed list and the list drawn from a fixed seed, both written by tests/cases/held_out_bias.py.
+PLACED = ROOT / "tests" / "cases" / "held_out_bias.toml"
+DRAWN = ROOT / "tests" / "cases" / "held_out_bias_drawn.toml"
+LISTS = {"placed": PLACED, "drawn": DRAWN}
 CHECK = "heldout"
 
 # The specification's bound: 0.5% of the direct value, or 1 fA for a current.
 RELATIVE = 0.005
 CURRENT_FLOOR = 1e-15
 
-# The specification gives no floor for charge. This one is ours.
-CHARGE_FLOOR = 1e-18
-
-# Gauss-Legendre nodes of the charge's line integral. The session also integrates with half as many,
-# and a charge that moves by more than this share of its bound fails the check.
-NODES = 24
-QUADRATURE_SHARE = 0.1
+# The specification gives no floor for capacitance. This one is ours, fixed before any result was seen.
+CAPACITANCE_FLOOR = 1e-18
 
 VOLTAGES = ("vd", "vg", "vs", "vb")
-QUANTITIES = ("I_d", "I_g", "I_b", "I_s", "Q_d", "Q_g", "Q_b", "Q_s")
-KIND_OF = {"I_d": "I_d", "I_g": "I_g", "I_b": "I_b", "I_s": "I_s", "Q_d": "Q", "Q_g": "Q", "Q_b": "Q", "Q_s": "Q"}
-JUDGED = ("I_d", "I_g", "Q")
+CURRENTS = tuple(f"I_{terminal}" for terminal in tables.TERMINALS)
+CAPACITANCES = tuple(f"C_{row}{column}" for row in tables.TERMINALS for column in tables.TERMINALS)
+QUANTITIES = CURRENTS + CAPACITANCES
+KIND_OF = {**{name: name for name in CURRENTS}, **{name: "C" for name in CAPACITANCES}}
+JUDGED = ("I_d", "I_g", "C")
 REPORTED = ("I_b", "I_s")
+UNIT = {"I": "A", "C": "F"}
 
 
 class HeldOutError(RuntimeError):
@@ -67,10 +68,10 @@ class Point:
         return found
 
 
-# the held-out file
+# the held-out files
 
-def read_held_out(path=HELD_OUT):
-    """{kit: {geometry key: [Point]}} from the held-out file."""
+def read_held_out(path):
+    """{kit: {geometry key: [Point]}} from one held-out file."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -183,100 +184,88 @@ def table_temperature(kit_name, devices):
 
 # the ngspice session
 
-def gauss_legendre(count):
-    """Nodes and weights on 0 to 1."""
-    nodes, weights = np.polynomial.legendre.leggauss(count)
-    return (nodes + 1) / 2, weights / 2
-
-
-def node_counts(nodes):
-    return (nodes, nodes // 2)
-
-
-def session_deck(kit, entries, temp, nodes=NODES):
-    """One instance per (geometry, point) with biases scaled by v(t), an operating point at t = 1,
-    then AC at every Gauss-Legendre node of both counts with each terminal excited in turn."""
+def session_deck(kit, entries, temp):
+    """One instance per (geometry, point) at its bias, an operating point, then one AC analysis a terminal."""
     unit = shapes.kit_length_unit(kit)
     instances, saves = [], []
     for index, (geometry, point) in enumerate(entries):
         for terminal, value in zip(tables.TERMINALS, point.voltages):
-            instances.append(f"e{terminal}_{index} {terminal}b_{index} {terminal}ac t 0 {spice.spice_number(value)}")
+            instances.append(f"v{terminal}_{index} {terminal}b_{index} {terminal}ac dc {spice.spice_number(value)}")
             instances.append(f"vm{terminal}_{index} {terminal}_{index} {terminal}b_{index} dc 0")
         instances.append(f"x{index} d_{index} g_{index} s_{index} b_{index} {geometry.model} "
                          f"{geometry.instance_parameters(point.length, unit)}")
-        saves.append(".save " + " ".join(f"i(vm{terminal}_{index})" for terminal in tables.TERMINALS))
+        saves.append(".save " + " ".join(f"i(vm{terminal}_{index}) v({terminal}_{index})"
+                                         for terminal in tables.TERMINALS))
 
-    steps = np.concatenate([gauss_legendre(count)[0] for count in node_counts(nodes)])
-    ac = [f"foreach along {' '.join(f'{value:.15g}' for value in steps)}", "alter vt dc = $along"]
+    ac = []
     for terminal in tables.TERMINALS:
         ac += [f"alter v{terminal}ac acmag = 1", f"ac lin 1 {tables.FREQUENCY:g} {tables.FREQUENCY:g}",
                "write ac.raw", "destroy all", f"alter v{terminal}ac acmag = 0"]
-    ac.append("end")
     geometries = len({geometry.key for geometry, _ in entries})
-    return spice.render("heldout.sp", title=f"{kit.name}, {len(entries)} points of {geometries} geometries", temp=f"{temp:g}",
-                        models=spice.model_lines(kit), options=spice.OPTIONS, instances="\n".join(instances),
-                        saves="\n".join(saves), ac="\n".join(ac))
+    return spice.render("heldout.sp", title=f"{kit.name}, {len(entries)} points of {geometries} geometries",
+                        temp=f"{temp:g}", models=spice.model_lines(kit), options=spice.OPTIONS,
+                        instances="\n".join(instances), saves="\n".join(saves), ac="\n".join(ac))
 
 
-def read_currents(plots, count, where):
+def tags(count):
+    return [str(index) for index in range(count)]
+
+
+def read_currents(plots, entries, where):
+    """I[point, terminal] into each terminal at the operating point, after checking its terminal voltages."""
     if len(plots) != 1:
         raise HeldOutError(f"{where}: op.raw holds {len(plots)} plots, not 1")
     plot = plots[0]
-    along = np.real(plot.voltage("t"))
-    if along.size != 1 or not math.isclose(along[0], 1.0, abs_tol=1e-12):
-        raise HeldOutError(f"{where}: the operating point is not at the held-out points (v(t) = {along})")
+    for index, (_, point) in enumerate(entries):
+        for terminal, value in zip(tables.TERMINALS, point.voltages):
+            found = float(np.real(plot.voltage(f"{terminal}_{index}"))[0])
+            if not math.isclose(found, value, abs_tol=1e-9):
+                raise HeldOutError(f"{where}: terminal {terminal} of point {index} is at {found:.9g} V, "
+                                   f"not at its {value:.9g} V")
+    return np.real(tables.ammeter_currents(plot, tags(len(entries)), where)[..., 0])
 
-    return np.real(tables.ammeter_currents(plot, [str(index) for index in range(count)], where)[..., 0])
 
-
-def read_capacitances(plots, count, steps, where):
-    """C[point, node, i, j] = Im(Y_ij) / omega in real terminal units."""
+def read_capacitances(plots, count, where):
+    """C[point, i, j] = Im(I_i) / omega with terminal j excited, the current into terminal i."""
     columns = len(tables.TERMINALS)
-    if len(plots) != steps * columns:
-        raise HeldOutError(f"{where}: ac.raw holds {len(plots)} plots, not {steps * columns}")
+    if len(plots) != columns:
+        raise HeldOutError(f"{where}: ac.raw holds {len(plots)} plots, not {columns}")
     omega = 2 * math.pi * tables.FREQUENCY
-    capacitance = np.empty((count, steps, columns, columns))
-    for number, plot in enumerate(plots):
-        step, column = divmod(number, columns)
+    capacitance = np.empty((count, columns, columns))
+    for column, (plot, excited) in enumerate(zip(plots, tables.TERMINALS)):
         frequency = np.real(plot.scale)
         if frequency.size != 1 or not math.isclose(frequency[0], tables.FREQUENCY, rel_tol=1e-9):
-            raise HeldOutError(f"{where}: plot {number + 1} of ac.raw is not at {tables.FREQUENCY:g} Hz")
-        currents = tables.ammeter_currents(plot, [str(index) for index in range(count)], where)[..., 0]
-        capacitance[:, step, :, column] = np.imag(currents) / omega
+            raise HeldOutError(f"{where}: plot {column + 1} of ac.raw is not at {tables.FREQUENCY:g} Hz")
+
+        # the plots come in the order of the alters, which the excitation confirms
+        drive = {terminal: complex(plot.voltage(f"{terminal}ac")[0]) for terminal in tables.TERMINALS}
+        if drive != {terminal: complex(terminal == excited) for terminal in tables.TERMINALS}:
+            raise HeldOutError(f"{where}: plot {column + 1} of ac.raw is not driven at terminal {excited} alone "
+                               f"({drive})")
+        currents = tables.ammeter_currents(plot, tags(count), where)[..., 0]
+        capacitance[:, :, column] = np.imag(currents) / omega
     return capacitance
 
 
-def line_charges(capacitance, voltages, weights):
-    """Q_i = integral from 0 to 1 of sum_j C_ij(t V) V_j dt, for every point."""
-    return np.einsum("n,knij,kj->ki", weights, capacitance, voltages)
-
-
-def direct_values(kit_name, entries, temp, name, nodes=NODES, runs=None):
-    """Worker: one ngspice session that gives every point's currents and line-integral charges,
-    each as {quantity: value}, and the charges with half the nodes."""
+def direct_values(kit_name, entries, temp, name, runs=None):
+    """Worker: one ngspice session that gives every point's currents and capacitance matrix, as
+    {quantity: value} a point."""
     kit = load_kit(kit_name)
-    job = spice.Job(name, kit_name, session_deck(kit, entries, temp, nodes), expects=["op.raw", "ac.raw"])
+    job = spice.Job(name, kit_name, session_deck(kit, entries, temp), expects=["op.raw", "ac.raw"])
     result = spice.run_job(job, runs)
     where = f"held-out session of {kit_name} (deck {result.folder / 'deck.sp'})"
     count = len(entries)
-    counts = node_counts(nodes)
     try:
-        currents = read_currents(raw.read_raw(result.folder / "op.raw"), count, where)
-        capacitance = read_capacitances(raw.read_raw(result.folder / "ac.raw"), count, sum(counts), where)
+        currents = read_currents(raw.read_raw(result.folder / "op.raw"), entries, where)
+        capacitance = read_capacitances(raw.read_raw(result.folder / "ac.raw"), count, where)
     except (raw.RawError, KeyError, tables.TableError) as error:
         raise HeldOutError(f"{where}: {error}") from None
     if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(capacitance))):
         raise HeldOutError(f"{where}: a current or capacitance is not finite")
 
-    voltages = np.array([point.voltages for _, point in entries])
-    full, half = (line_charges(part, voltages, gauss_legendre(size)[1])
-                  for part, size in zip(np.split(capacitance, [counts[0]], axis=1), counts))
-    values = []
-    for index in range(count):
-        found = {f"I_{terminal}": float(currents[index, row]) for row, terminal in enumerate(tables.TERMINALS)}
-        found.update({f"Q_{terminal}": float(full[index, row]) for row, terminal in enumerate(tables.TERMINALS)})
-        halved = {f"Q_{terminal}": float(half[index, row]) for row, terminal in enumerate(tables.TERMINALS)}
-        values.append({"direct": found, "halved": halved})
+    values = [dict(zip(CURRENTS, map(float, currents[index])),
+                   **dict(zip(CAPACITANCES, map(float, capacitance[index].ravel()))))
+              for index in range(count)]
     return {"values": values, "ngspice_seconds": result.seconds, "ngspice_cpu_seconds": result.cpu_seconds,
             "deck": shown_path(result.folder / "deck.sp")}
 
@@ -284,58 +273,82 @@ def direct_values(kit_name, entries, temp, name, nodes=NODES, runs=None):
 # judging
 
 def floor_of(quantity):
-    return CHARGE_FLOOR if quantity.startswith("Q") else CURRENT_FLOOR
+    return CAPACITANCE_FLOOR if KIND_OF[quantity] == "C" else CURRENT_FLOOR
 
 
-def error_of(direct, interpolated, floor):
+def error_of(direct, table, floor):
     """The difference over the direct value, where the floor over the relative bound stands for a smaller one.
-    A point passes at an error of RELATIVE or less."""
-    return abs(interpolated - direct) / max(abs(direct), floor / RELATIVE)
+    A value passes at an error of RELATIVE or less."""
+    return abs(table - direct) / max(abs(direct), floor / RELATIVE)
 
 
 def passes(error):
     return error <= RELATIVE
 
 
-def interpolated_values(device, point):
-    currents, charges = device.evaluate(*point.voltages, length=point.length)
+def table_values(device, point):
+    currents, _ = device.evaluate(*point.voltages, length=point.length, charges=False)
+    matrix, _ = device.capacitance(*point.voltages, length=point.length)
+    matrix = np.asarray(matrix, dtype=float).reshape(len(tables.TERMINALS), len(tables.TERMINALS))
     found = {f"I_{terminal}": float(currents[terminal][0]) for terminal in tables.TERMINALS}
-    found.update({f"Q_{terminal}": float(charges[terminal][0]) for terminal in tables.TERMINALS})
+    found.update(zip(CAPACITANCES, map(float, matrix.ravel())))
     return found
 
 
-def compare_point(device, point, measured):
-    """One point's record: direct and interpolated values, errors, and the quadrature check."""
-    direct = measured["direct"]
+def compare_point(device, point, direct):
+    """One point's record: direct and table values, their errors and the judged quantities that miss."""
     record = {"point": point.as_dict(), "direct": direct}
     try:
-        interpolated = interpolated_values(device, point)
+        table = table_values(device, point)
     except SpanError as error:
         record.update(span_error=str(error), misses=list(JUDGED))
-    else:
-        errors = {quantity: error_of(direct[quantity], interpolated[quantity], floor_of(quantity))
-                  for quantity in QUANTITIES}
-        missed = [quantity for quantity in QUANTITIES if KIND_OF[quantity] in JUDGED and not passes(errors[quantity])]
-        record.update(interpolated=interpolated, error=errors, misses=missed)
-
-    # Halving the nodes may move a charge by a tenth of its bound at most.
-    shares = {quantity: error_of(direct[quantity], value, CHARGE_FLOOR) / RELATIVE
-              for quantity, value in measured["halved"].items()}
-    record["quadrature"] = shares
-    record["quadrature_failures"] = [quantity for quantity, share in shares.items() if share > QUADRATURE_SHARE]
+        return record
+    errors = {quantity: error_of(direct[quantity], table[quantity], floor_of(quantity)) for quantity in QUANTITIES}
+    missed = [quantity for quantity in QUANTITIES if KIND_OF[quantity] in JUDGED and not passes(errors[quantity])]
+    record.update(table=table, error=errors, misses=missed)
     return record
 
 
-def judge(kit_name, geometry, records, listed):
-    """The geometry's status against the pending rows: pass, miss (a listed failure) or fail."""
+def value_text(quantity, value):
+    return f"{value:.3g} {UNIT[quantity[0]]}"
+
+
+def worst_miss(lists):
+    """(list, point index, record, quantity) of the largest miss, quantity None for a point outside the span."""
+    found = []
+    for name, records in lists.items():
+        for index, record in enumerate(records):
+            if "span_error" in record:
+                found.append((math.inf, name, index, record, None))
+            for quantity in record["misses"] if "error" in record else []:
+                found.append((record["error"][quantity], name, index, record, quantity))
+    if not found:
+        return None
+    return max(found, key=lambda item: (item[0], item[1], -item[2], item[4] or ""))[1:]
+
+
+def judge(kit_name, geometry, lists, listed):
+    """The geometry's status over both lists against the pending rows: pass, miss (a listed failure) or fail."""
     item = f"{kit_name}:{geometry.file_stem}"
-    missed = [index for index, record in enumerate(records) if record["misses"]]
-    if not missed and item in listed:
-        return "fail", f"every point passes, so the row {PROJECT}:{CHECK}:{item} must leave the pending list"
-    if not missed:
+    worst = worst_miss(lists)
+    if worst is None and item in listed:
+        return "fail", (f"every point of {' and '.join(f'the {name} list' for name in lists)} passes, so the row "
+                        f"{PROJECT}:{CHECK}:{item} must leave the pending list")
+    if worst is None:
         return "pass", ""
-    reason = f"{len(missed)} of {len(records)} points miss (points {', '.join(str(index) for index in missed)})"
-    return ("miss" if item in listed else "fail"), reason
+
+    counts = [f"{sum(1 for record in records if record['misses'])} of {len(records)} points of the {name} list"
+              for name, records in lists.items()]
+    name, index, record, quantity = worst
+    if quantity is None:
+        where = f"point {index} of the {name} list lies outside the tables: {record['span_error']}"
+    else:
+        where = (f"the worst is {quantity} at point {index} of the {name} list "
+                 f"({', '.join(f'{key} {value:g}' for key, value in record['point'].items())}), where the tables give "
+                 f"{value_text(quantity, record['table'][quantity])} against "
+                 f"{value_text(quantity, record['direct'][quantity])} from ngspice, past both "
+                 f"{100 * RELATIVE:g}% of the direct value and the floor of {value_text(quantity, floor_of(quantity))}")
+    return ("miss" if item in listed else "fail"), f"{' and '.join(counts)} miss; {where}"
 
 
 # summaries
@@ -348,14 +361,27 @@ def worst_and_median(entries):
     return worst, statistics.median(error for error, _ in entries)
 
 
-def kind_summary(result):
-    """{kit: {kind: (count, worst (error, where), median, misses)}} over every point that was evaluated."""
+def judged_errors(records):
+    return [(error, f"point {index} {quantity}") for index, record in enumerate(records)
+            for quantity, error in record.get("error", {}).items() if KIND_OF[quantity] in JUDGED]
+
+
+def geometry_summary(records):
+    """The worst and median judged error of one geometry on one list."""
+    found = judged_errors(records)
+    worst, median = worst_and_median(found)
+    return {"values": len(found), "worst": worst[0] if worst else None, "worst_at": worst[1] if worst else None,
+            "median": median}
+
+
+def kind_summary(result, list_name):
+    """{kit: {kind: (count, worst (error, where), median, misses)}} over every point of one list that was evaluated."""
     summary = {}
     for kit_name, geometries in result["kits"].items():
         gathered = {kind: [] for kind in JUDGED + REPORTED}
         misses = {kind: 0 for kind in JUDGED + REPORTED}
         for stem, entry in geometries.items():
-            for index, record in enumerate(entry["points"]):
+            for index, record in enumerate(entry["lists"].get(list_name, [])):
                 for quantity, error in record.get("error", {}).items():
                     kind = KIND_OF[quantity]
                     gathered[kind].append((error, f"{stem} point {index} {quantity}"))
@@ -369,43 +395,60 @@ def percent(value):
 
 
 def markdown(result):
+    names = list(result["lists"])
     lines = ["# Held-out check of the device tables", "",
-             f"Scope {result['scope']}, commit {result['commit']}, points from {result['held_out']}.", "",
-             "Each point's interpolated value is compared with a direct ngspice value at the same bias and length. "
-             "Currents come from an operating point, and charges from the line integral of the AC capacitances "
-             f"at {tables.FREQUENCY / 1e6:g} MHz from all terminals at 0 V, with {result['nodes']} Gauss-Legendre nodes. "
-             f"The error is the difference over the direct value, or over {CURRENT_FLOOR / RELATIVE:g} A or "
-             f"{CHARGE_FLOOR / RELATIVE:g} C where the direct value is smaller, so the bound is "
-             f"{100 * RELATIVE:g}% everywhere. That is {100 * RELATIVE:g}% or {CURRENT_FLOOR:g} A for a current, "
-             f"and {100 * RELATIVE:g}% or {CHARGE_FLOOR:g} C for a charge. The specification gives no floor for charge, "
-             "so that floor is ours. I_d, I_g and Q (Q_d, Q_g, Q_b and Q_s) are judged. I_b and I_s are reported "
-             "with the same bound and not judged.", "",
-             "| Kit | Kind | Judged | Values | Worst error | Median error | Past the bound | Worst at |",
-             "|---|---|---|---|---|---|---|---|"]
-    for kit_name, kinds in kind_summary(result).items():
-        for kind, (count, worst, median, missed) in kinds.items():
-            lines.append(f"| {kit_name} | {kind} | {'yes' if kind in JUDGED else 'no'} | {count} | "
-                         f"{percent(worst[0] if worst else None)} | {percent(median)} | {missed} | "
-                         f"{worst[1] if worst else '-'} |")
+             f"Scope {result['scope']}, commit {result['commit']}. "
+             + " ".join(f"The {name} list is {path}." for name, path in result["lists"].items()), "",
+             "We compare the tables with ngspice at every held-out point, at the point itself. ngspice gives the "
+             "currents from an operating point and the capacitance matrix C_ij = Im(I_i)/omega from AC analyses "
+             f"at {tables.FREQUENCY / 1e6:g} MHz, each with one terminal j excited and I_i the current into "
+             "terminal i. The tables give dQ/dV plus their remainder R. The error is the difference over the "
+             f"direct value, or over {CURRENT_FLOOR / RELATIVE:g} A or {CAPACITANCE_FLOOR / RELATIVE:g} F where the "
+             f"direct value is smaller, so a value passes at {100 * RELATIVE:g}% or less. That is "
+             f"{100 * RELATIVE:g}% or {CURRENT_FLOOR:g} A for a current, as the specification sets it, and "
+             f"{100 * RELATIVE:g}% or {CAPACITANCE_FLOOR:g} F for a capacitance. The specification gives no floor "
+             "for capacitance, so that floor is ours. I_d, I_g and C, all sixteen entries of the matrix, are "
+             "judged. I_b and I_s are reported with the same bound and not judged.", "",
+             "## Kinds", "",
+             "| List | Kit | Kind | Judged | Values | Worst error | Median error | Past the bound | Worst at |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        for kit_name, kinds in kind_summary(result, name).items():
+            for kind, (count, worst, median, missed) in kinds.items():
+                lines.append(f"| {name} | {kit_name} | {kind} | {'yes' if kind in JUDGED else 'no'} | {count} | "
+                             f"{percent(worst[0] if worst else None)} | {percent(median)} | {missed} | "
+                             f"{worst[1] if worst else '-'} |")
 
-    lines += ["", "## Geometries", "", "| Kit | Geometry | Status | Reason |", "|---|---|---|---|"]
+    lines += ["", "## Geometries", "",
+              "The worst and median are over the judged values of each list.", "",
+              "| Kit | Geometry | Status | " + " | ".join(f"Worst, {name} | Median, {name}" for name in names)
+              + " | Reason |",
+              "|---|---|---|" + "---|---|" * len(names) + "---|"]
     for kit_name, geometries in result["kits"].items():
         for stem, entry in geometries.items():
-            lines.append(f"| {kit_name} | {stem} | {entry['status']} | {entry['reason'] or '-'} |")
+            figures = []
+            for name in names:
+                summary = entry["summary"].get(name, {})
+                worst = summary.get("worst")
+                figures += [f"{percent(worst)} at {summary['worst_at']}" if worst is not None else "-",
+                            percent(summary.get("median"))]
+            lines.append(f"| {kit_name} | {stem} | {entry['status']} | {' | '.join(figures)} | {entry['reason'] or '-'} |")
 
     lines += ["", "## Misses", ""]
     rows = []
     for kit_name, geometries in result["kits"].items():
         for stem, entry in geometries.items():
-            for index, record in enumerate(entry["points"]):
-                if "span_error" in record:
-                    rows.append(f"| {kit_name} | {stem} | {index} | all | - | - | {record['span_error']} |")
-                for quantity in record["misses"] if "error" in record else []:
-                    rows.append(f"| {kit_name} | {stem} | {index} | {quantity} | {record['direct'][quantity]:.4g} | "
-                                f"{record['interpolated'][quantity]:.4g} | {percent(record['error'][quantity])} |")
+            for name in names:
+                for index, record in enumerate(entry["lists"].get(name, [])):
+                    if "span_error" in record:
+                        rows.append(f"| {name} | {kit_name} | {stem} | {index} | all | - | - | {record['span_error']} |")
+                    for quantity in record["misses"] if "error" in record else []:
+                        rows.append(f"| {name} | {kit_name} | {stem} | {index} | {quantity} | "
+                                    f"{record['direct'][quantity]:.4g} | {record['table'][quantity]:.4g} | "
+                                    f"{percent(record['error'][quantity])} |")
     if rows:
-        lines += ["| Kit | Geometry | Point | Quantity | Direct | Interpolated | Error |",
-                  "|---|---|---|---|---|---|---|", *rows]
+        lines += ["| List | Kit | Geometry | Point | Quantity | Direct | Table | Error |",
+                  "|---|---|---|---|---|---|---|---|", *rows]
     else:
         lines.append("No point misses.")
     return "\n".join(lines) + "\n"
@@ -413,9 +456,10 @@ def markdown(result):
 
 # the command
 
-def run(scope, kit_list, held_out_path, pending_path, executor=None, log=print):
-    """Every geometry of the scope against its held-out points. Returns the result and the exit code."""
-    held = read_held_out(held_out_path)
+def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
+    """Every geometry of the scope against the points of every list, {name: path}. Returns the result and
+    the exit code."""
+    held = {name: read_held_out(path) for name, path in list_paths.items()}
     try:
         listed = listed_items(pending_path, CHECK)
         refused = listed_items(pending_path, tables.CHECK)
@@ -423,21 +467,23 @@ def run(scope, kit_list, held_out_path, pending_path, executor=None, log=print):
         raise HeldOutError(str(error)) from None
     root = SCOPE_ROOTS[scope]
 
-    result = {"command": None, "commit": source_commit(), "scope": scope, "held_out": shown_path(held_out_path),
-              "bound": {"relative": RELATIVE, "current_floor": CURRENT_FLOOR, "charge_floor": CHARGE_FLOOR},
-              "nodes": NODES, "sessions": {}, "kits": {}}
+    result = {"command": None, "commit": source_commit(), "scope": scope,
+              "lists": {name: shown_path(path) for name, path in list_paths.items()},
+              "bound": {"relative": RELATIVE, "current_floor": CURRENT_FLOOR, "capacitance_floor": CAPACITANCE_FLOOR},
+              "frequency": tables.FREQUENCY, "sessions": {}, "kits": {}}
     plans, tasks = [], []
     for kit_name in kit_list:
         kit = load_kit(kit_name)
         geometries = scope_geometries(kit, scope)
-        entries = points_of(kit_name, geometries, held, shown_path(held_out_path), scope)
+        entries = {name: dict(points_of(kit_name, geometries, held[name], shown_path(list_paths[name]), scope))
+                   for name in held}
         folder = tables.tables_folder(root, kit_name)
         report = result["kits"].setdefault(kit_name, {})
 
         # A geometry without tables fails, unless the table build refused it and signoff/pending lists that
         # refusal as fadeage:tables:KIT:FILE_STEM. The others go on.
         devices = {}
-        for geometry, _ in entries:
+        for geometry in geometries:
             try:
                 devices[geometry.key] = load_device(kit_name, geometry, root)
             except HeldOutError as error:
@@ -445,36 +491,37 @@ def run(scope, kit_list, held_out_path, pending_path, executor=None, log=print):
                 report[geometry.file_stem] = {"geometry": geometry.key, "status": "refused" if listed_refusal else "fail",
                                               "reason": str(error) + (", and signoff/pending lists that refusal"
                                                                       if listed_refusal else ""),
-                                              "table": shown_path(folder / f"{geometry.file_stem}.npz"), "points": []}
-        entries = [(geometry, points) for geometry, points in entries if geometry.key in devices]
-        if not entries:
+                                              "table": shown_path(folder / f"{geometry.file_stem}.npz"),
+                                              "lists": {}, "summary": {}}
+        present = [geometry for geometry in geometries if geometry.key in devices]
+        if not present:
             continue
+
+        # one session a kit holds both lists, since a sky130 session spends most of its time loading models
         temp = table_temperature(kit_name, devices)
-        flat = [(geometry, point) for geometry, points in entries for point in points]
+        flat = [(geometry, point) for name in held for geometry in present for point in entries[name][geometry]]
         prefix = "" if scope == "ci" else f"{scope}_"
         tasks.append((direct_values, (kit_name, flat, temp, f"{prefix}{kit_name}_heldout")))
-        plans.append((kit_name, entries, devices))
-        log(f"{kit_name}: {len(entries)} of {len(geometries)} geometries with tables, "
-            f"{len(flat)} held-out points at {temp:g} C")
+        plans.append((kit_name, present, entries, devices))
+        log(f"{kit_name}: {len(present)} of {len(geometries)} geometries with tables, {len(flat)} held-out points "
+            f"at {temp:g} C in {' and '.join(f'the {name} list' for name in held)}")
     sessions = spice.run_all(tasks, "held-out", executor) if tasks else []
 
-    for (kit_name, entries, devices), session in zip(plans, sessions):
+    for (kit_name, present, entries, devices), session in zip(plans, sessions):
         result["sessions"][kit_name] = {name: session[name] for name in ("deck", "ngspice_seconds", "ngspice_cpu_seconds")}
         measured = iter(session["values"])
-        report = result["kits"][kit_name]
-        for geometry, points in entries:
-            records = [compare_point(devices[geometry.key], point, next(measured)) for point in points]
-            status, reason = judge(kit_name, geometry, records, listed)
-            quadrature = [(index, quantity) for index, record in enumerate(records)
-                          for quantity in record["quadrature_failures"]]
-            if quadrature:
-                index, quantity = quadrature[0]
-                status = "fail"
-                reason = (f"halving the Gauss-Legendre nodes moves {quantity} of point {index} by more than "
-                          f"{QUADRATURE_SHARE:g} of its bound" + (f"; {reason}" if reason else ""))
-            report[geometry.file_stem] = {"geometry": geometry.key, "status": status, "reason": reason,
-                                          "table": shown_path(tables.tables_folder(root, kit_name) / f"{geometry.file_stem}.npz"),
-                                          "points": records}
+        found = {geometry.key: {} for geometry in present}
+        for name in held:
+            for geometry in present:
+                found[geometry.key][name] = [compare_point(devices[geometry.key], point, next(measured))
+                                             for point in entries[name][geometry]]
+        for geometry in present:
+            lists = found[geometry.key]
+            status, reason = judge(kit_name, geometry, lists, listed)
+            result["kits"][kit_name][geometry.file_stem] = {
+                "geometry": geometry.key, "status": status, "reason": reason,
+                "table": shown_path(tables.tables_folder(root, kit_name) / f"{geometry.file_stem}.npz"),
+                "lists": lists, "summary": {name: geometry_summary(records) for name, records in lists.items()}}
     failed = any(entry["status"] == "fail" for report in result["kits"].values() for entry in report.values())
     return result, 1 if failed else 0
 
@@ -489,10 +536,12 @@ def write_reports(result, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fadeage.device.heldout",
-                                     description="Compare the device tables with direct ngspice values at the held-out bias points.")
+                                     description="Compare the device tables with direct ngspice values at the "
+                                                 "points of both held-out lists.")
     parser.add_argument("--scope", choices=SCOPES, default="ci")
     parser.add_argument("--kits", nargs="+", default=kit_names(), metavar="KIT")
-    parser.add_argument("--held-out", type=Path, default=HELD_OUT)
+    parser.add_argument("--placed", type=Path, default=PLACED, help="the hand-placed list")
+    parser.add_argument("--drawn", type=Path, default=DRAWN, help="the list drawn from a fixed seed")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -502,7 +551,8 @@ def main(argv=None):
     try:
         executor = spice.make_executor(arguments.scheduler)
         try:
-            result, code = run(arguments.scope, arguments.kits, arguments.held_out, arguments.pending, executor)
+            result, code = run(arguments.scope, arguments.kits, {name: getattr(arguments, name) for name in LISTS},
+                               arguments.pending, executor)
         finally:
             executor.shutdown()
     except (HeldOutError, KitError, spice.SpiceError, shapes.GeometryError, tables.TableError) as error:
@@ -514,12 +564,16 @@ def main(argv=None):
     paths = write_reports(result, SCOPE_ROOTS[arguments.scope])
     for kit_name, geometries in result["kits"].items():
         for stem, entry in geometries.items():
-            if entry["status"] != "pass":
+            if entry["status"] == "fail" and entry["lists"] and "must leave" not in entry["reason"]:
+                print(f"{kit_name} {stem}: FAIL; unless it is fixed, signoff/pending needs the row\n"
+                      f"  {PROJECT}:{CHECK}:{kit_name}:{stem}  {entry['reason']}")
+            elif entry["status"] != "pass":
                 shown = {"miss": "listed miss", "refused": "no table, a listed refusal"}.get(entry["status"], "FAIL")
                 print(f"{kit_name} {stem}: {shown}, {entry['reason']}")
     counts = [entry["status"] for geometries in result["kits"].values() for entry in geometries.values()]
     print(f"heldout: {len(counts)} geometries, {counts.count('pass')} pass, {counts.count('miss')} listed misses, "
-          f"{counts.count('refused')} without tables as listed refusals, {counts.count('fail')} failures after {result['seconds']:.0f} s; see {shown_path(paths[1])}")
+          f"{counts.count('refused')} without tables as listed refusals, {counts.count('fail')} failures after "
+          f"{result['seconds']:.0f} s; see {shown_path(paths[1])}")
     return code
 
 

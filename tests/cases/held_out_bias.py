@@ -1,19 +1,26 @@
-"""Writes held_out_bias.toml: `.venv/bin/python tests/cases/held_out_bias.py`, once the full scope's cell
-netlists exist. No grid, tolerance or table is chosen from the results of these points."""
+"""Writes the two held-out lists of the device tables: `.venv/bin/python tests/cases/held_out_bias.py`.
+held_out_bias.toml holds the hand-placed points below, and held_out_bias_drawn.toml points drawn from a
+fixed seed inside the same box. No grid, tolerance or table is chosen from the results of either list."""
 
 import json
+import math
 import sys
+import tempfile
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from fadeage.device import geometry as shapes  # noqa: E402
 from fadeage.kit import load_kit  # noqa: E402
-from fadeage.kit.corner import netlist_path  # noqa: E402
+from fadeage.kit.cell import read_cell  # noqa: E402
+from fadeage.kit.netlist import write_cell_netlist  # noqa: E402
 from fadeage.kit.scope import corners_of  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().with_suffix(".toml")
+DRAWN_OUTPUT = OUTPUT.with_name(f"{OUTPUT.stem}_drawn.toml")
 SUMMARIES = (ROOT / "build" / "tables", ROOT / "build" / "full" / "tables")
 
 # Points as (Vgs, Vds, Vbs) in the mirrored voltages of the tables, with the source at 0 V, and the change
@@ -65,6 +72,17 @@ BODY_MARGIN = 10.0
 # Least distance in nanometres from a point of the length axis.
 LENGTH_MARGIN = 0.5
 
+# The drawn list. Its seed is fixed once, and the list is drawn before any check runs on it.
+SEED = 58213
+
+# Every span reaches a tenth of the near-threshold supply past the swing of its nodes, and gate and drain
+# swing to the source, so drawn gate and drain voltages go below zero by a tenth of the low supply, as the
+# body goes above it. Further down a point would leave the span of some geometries.
+DRAWN_BELOW = 0.1
+
+# A quarter of the drawn points lie at |Vds| under this, as design review DR11 asks.
+TINY_DRAIN = 0.002
+
 
 class PointError(ValueError):
     pass
@@ -78,15 +96,15 @@ def low_supply(kit):
 
 
 def scope_geometries(kit):
-    """Every geometry of the full scope, which holds the ci sample."""
-    paths = []
-    for corner in corners_of(kit, ["low"], "full"):
-        for short in kit.cells:
-            path = netlist_path(corner, kit.cell_name(short))
-            if not path.is_file():
-                raise PointError(f"no cell netlist {path}; run the full scope's characterisation first")
-            paths.append(path)
-    return shapes.geometries_of(shapes.instances_of(kit, paths))
+    """Every geometry of the full scope, which holds the ci sample, from cell netlists written afresh."""
+    with tempfile.TemporaryDirectory() as folder:
+        paths = []
+        for corner in corners_of(kit, ["low"], "full"):
+            for short in kit.cells:
+                cell = read_cell(kit, short)
+                paths.append(write_cell_netlist(cell, kit, Path(folder) / corner.name / f"{cell.name}.sp",
+                                                corner=corner.name))
+        return shapes.geometries_of(shapes.instances_of(kit, paths))
 
 
 def table_voltages(geometry, vd, vg, vs, vb):
@@ -127,8 +145,8 @@ def read_spans():
     return spans
 
 
-def check_point(kit, geometry, point, supply, spans, lengths):
-    where = f"{kit.name} {geometry.key}, point {point}"
+def problems_of(kit, geometry, point, supply, spans, lengths):
+    """The rules that a point breaks, empty when it keeps every one."""
     vgs, vds, vbs = table_voltages(geometry, point["vd"], point["vg"], point["vs"], point["vb"])
     problems = off_grid(vgs, vds, vbs)
     if max(abs(vgs), abs(vds)) > GATE_AND_DRAIN * supply:
@@ -147,9 +165,13 @@ def check_point(kit, geometry, point, supply, spans, lengths):
         length = point["length"] * 1e9
         if not nanometres[0] < length < nanometres[-1] or min(abs(length - value) for value in nanometres) < LENGTH_MARGIN:
             problems.append(f"length {length:.4g} nm is not between the length axis points {nanometres}")
+    return problems
+
+
+def check_point(kit, geometry, point, supply, spans, lengths):
+    problems = problems_of(kit, geometry, point, supply, spans, lengths)
     if problems:
-        raise PointError(f"{where}: " + "; ".join(problems))
-    return vds
+        raise PointError(f"{kit.name} {geometry.key}, point {point}: " + "; ".join(problems))
 
 
 def points_of(kit, geometry, supply, spans):
@@ -185,15 +207,78 @@ def check_coverage(kit, geometry, points):
         raise PointError(f"{where}: fewer than three points between the length axis points")
 
 
+# the drawn list
+
+def draw_point(kit, geometry, supply, lengths, generator, tiny):
+    """One drawn point in real terminal volts, or None when it breaks a rule of the placed points.
+    Every attempt takes the same four numbers from the generator, so the draw depends on the seed alone."""
+    vgs, vds, vbs, length = generator.uniform(size=4)
+    vgs = supply * (-DRAWN_BELOW + vgs * (GATE_AND_DRAIN + DRAWN_BELOW))
+    if tiny:
+        vds = TINY_DRAIN * (2 * vds - 1)
+    else:
+        vds = supply * (-DRAWN_BELOW + vds * (GATE_AND_DRAIN + DRAWN_BELOW))
+    vbs = supply * (BODY[0] + vbs * (BODY[1] - BODY[0]))
+
+    sign = geometry.sign
+    point = {"vd": sign * vds, "vg": sign * vgs, "vs": 0.0, "vb": sign * vbs}
+    point = {name: round(value, 5) + 0.0 for name, value in point.items()}
+    if len(lengths) > 1:
+        nanometres = lengths[0] * 1e9 + length * (lengths[-1] - lengths[0]) * 1e9
+        point["length"] = round(round(nanometres, 2) * 1e-9, 15)
+    if problems_of(kit, geometry, point, supply, {}, lengths):
+        return None
+    if tiny and not abs(table_voltages(geometry, point["vd"], point["vg"], point["vs"], point["vb"])[1]) < TINY_DRAIN:
+        return None
+    return point
+
+
+def drawn_points(kit, geometry, supply, spans, generator):
+    """As many points as the placed list holds for the kit, the first quarter of them at |Vds| under 2 mV."""
+    lengths, _ = shapes.lengths_of(kit, geometry)
+    count = len(POINTS[kit.name])
+    tiny = math.ceil(count / 4)
+    points = []
+    while len(points) < count:
+        point = draw_point(kit, geometry, supply, lengths, generator, tiny=len(points) < tiny)
+        if point is not None:
+            points.append(point)
+
+    # the spans, where the tables have been built, are checked and never drawn from
+    for point in points:
+        check_point(kit, geometry, point, supply, spans, lengths)
+    return points
+
+
+def check_drawn_coverage(kit, geometry, points):
+    where = f"{kit.name} {geometry.key}"
+    tabled = [table_voltages(geometry, point["vd"], point["vg"], point["vs"], point["vb"]) for point in points]
+    tiny = [1 for (_, vds, vbs) in tabled if abs(vds) < TINY_DRAIN and vbs != 0]
+    if len(tiny) < len(points) / 4:
+        raise PointError(f"{where}: fewer than a quarter of the drawn points at |Vds| under 2 mV with Vbs not zero")
+    lengths, _ = shapes.lengths_of(kit, geometry)
+    if len(lengths) > 1 and not all("length" in point for point in points):
+        raise PointError(f"{where}: a drawn point has no length between the length axis points")
+
+
+# the files
+
 def number(value):
     return repr(float(value))
 
 
-def toml_text(geometries):
+PLACED_HEADER = ("# Held-out bias points of the device tables, in real terminal volts with lengths in metres.",
+                 "# They lie off every grid axis, and no grid, tolerance or table is chosen from their results.")
+DRAWN_HEADER = (f"# Drawn with numpy.random.default_rng({SEED}) inside the box of the placed points in "
+                f"{OUTPUT.name},",
+                "# off every grid axis, a quarter of them at |Vds| under 2 mV. Real terminal volts, lengths in metres.",
+                "# The draw was made before any check ran on it, and no grid, tolerance or table is chosen from "
+                "its results.")
+
+
+def toml_text(geometries, header=PLACED_HEADER):
     lines = [f"# Generated by tests/cases/{Path(__file__).name}. Do not edit by hand; change the script and run it again.",
-             "# Held-out bias points of the device tables, in real terminal volts with lengths in metres.",
-             "# They lie off every grid axis, and no grid, tolerance or table is chosen from their results.",
-             ""]
+             *header, ""]
     for kit_name, entries in geometries.items():
         for geometry, points in entries:
             lines.append(f'[{json.dumps(kit_name)}.{json.dumps(geometry.key)}]')
@@ -206,22 +291,34 @@ def toml_text(geometries):
     return "\n".join(lines)
 
 
-def main():
-    spans = read_spans()
-    geometries = {}
+def both_lists(spans):
+    """({kit: [(geometry, points)]} of the placed list, the same of the drawn list). One generator draws
+    every geometry in the order of the file."""
+    generator = np.random.default_rng(SEED)
+    placed, drawn = {}, {}
     for kit_name in POINTS:
         kit = load_kit(kit_name)
         supply = low_supply(kit)
-        entries = []
         for geometry in scope_geometries(kit):
             points = points_of(kit, geometry, supply, spans)
             check_coverage(kit, geometry, points)
-            entries.append((geometry, points))
-        geometries[kit_name] = entries
-    OUTPUT.write_text(toml_text(geometries))
-    checked = sum(1 for kit_name, entries in geometries.items() for geometry, _ in entries if (kit_name, geometry.key) in spans)
-    total = sum(len(entries) for entries in geometries.values())
-    print(f"{OUTPUT.name}: {total} geometries, {checked} of them checked against the spans of their tables")
+            placed.setdefault(kit_name, []).append((geometry, points))
+
+            points = drawn_points(kit, geometry, supply, spans, generator)
+            check_drawn_coverage(kit, geometry, points)
+            drawn.setdefault(kit_name, []).append((geometry, points))
+    return placed, drawn
+
+
+def main():
+    spans = read_spans()
+    placed, drawn = both_lists(spans)
+    OUTPUT.write_text(toml_text(placed))
+    DRAWN_OUTPUT.write_text(toml_text(drawn, DRAWN_HEADER))
+    checked = sum(1 for kit_name, entries in placed.items() for geometry, _ in entries if (kit_name, geometry.key) in spans)
+    total = sum(len(entries) for entries in placed.values())
+    print(f"{OUTPUT.name} and {DRAWN_OUTPUT.name}: {total} geometries, {checked} of them checked against the spans "
+          f"of their tables")
 
 
 if __name__ == "__main__":

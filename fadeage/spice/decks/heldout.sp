@@ -5,9 +5,8 @@ ${models}
 .temp ${temp}
 .options ${options}
 
-* Every bias is its point's voltage times v(t), so one alter of vt moves every instance along its
-* straight line from 0 V. The AC excitation sits below the bias sources, one source a terminal.
-vt t 0 dc 1
+* Each instance's bias sources sit on the AC sources below, one a terminal, so one alter moves the
+* excitation of every instance to the next terminal.
 vdac dac 0 dc 0 ac 0
 vgac gac 0 dc 0 ac 0
 vsac sac 0 dc 0 ac 0
@@ -16,7 +15,7 @@ vbac bac 0 dc 0 ac 0
 * one instance per held-out point, each terminal through an ammeter
 ${instances}
 
-.save v(t)
+.save v(dac) v(gac) v(sac) v(bac)
 ${saves}
 
 .control
