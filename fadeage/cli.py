@@ -83,9 +83,9 @@ def command_tables(arguments, command):
         size = sum(entry["bytes"] for entry in entries)
         cpu = sum(entry["ngspice_cpu_seconds"] for entry in entries)
         refused = sum(1 for entry in entries if entry["refused"])
+        worst = max(max(entry["remainder_share"].values()) for entry in entries)
         print(f"{kit_name}: {len(entries) - refused} of {len(entries)} geometries written, {size / 1e6:.1f} MB of tables, "
-              f"{cpu:.0f} s of ngspice CPU, worst charge path difference "
-              f"{100 * max(entry['path_mismatch'] for entry in entries):.3f}%")
+              f"{cpu:.0f} s of ngspice CPU, largest remainder {100 * worst:.2f}% of its row's capacitance")
     print(f"tables done after {(time.monotonic() - started) / 60:.1f} min")
 
     misses, failures = tables.judge(summaries, listed_items(arguments.pending, tables.CHECK))

@@ -37,6 +37,7 @@ def small_table():
     arrays = {f"i_{terminal}": np.ones((1, 3, 3, 2)) for terminal in tables.TERMINALS}
     arrays.update({f"i_{terminal}_near": np.ones((1, 3, 2, 2)) for terminal in tables.TERMINALS})
     arrays.update({f"q_{terminal}": np.ones((1, 3, 2, 2)) for terminal in tables.TERMINALS})
+    arrays.update(capacitance=np.ones((1, 4, 4, 3, 2, 2)), remainder=np.zeros((1, 4, 3, 3, 2, 2)))
     return {"kind": "n", "symmetric": True, "temp": 25.0, "lengths": [1.5e-7]}, grid, charges, arrays
 
 
@@ -59,7 +60,7 @@ def test_load_refuses_a_nan_current(tmp_path):
 
 # The arrays that Device reads, with i_s and q_s, which load also asks for. A file lacking
 # any of them should be refused when it is loaded, not fail later inside Device.
-READ_BY_DEVICE = ("i_d", "i_g", "i_b", "i_s", "i_d_near", "q_g", "q_d", "q_b", "q_s",
+READ_BY_DEVICE = ("i_d", "i_g", "i_b", "i_s", "i_d_near", "q_g", "q_d", "q_b", "q_s", "capacitance", "remainder",
                   "vgs", "vds", "vbs", "charge_vgs", "charge_vds", "charge_vbs")
 
 
@@ -151,69 +152,98 @@ def capacitance_of(axes):
     return capacitance
 
 
-def test_integrate_reproduces_the_charges_along_both_paths():
-    first, second = tables.integrate(capacitance_of(CHARGE_AXES), CHARGE_AXES)
-    grid = np.meshgrid(*(np.asarray(CHARGE_AXES[axis]) for axis in shapes.AXES), indexing="ij")
-    largest = 0.0
+def grid_of(axes):
+    return np.meshgrid(*(np.asarray(axes[axis]) for axis in shapes.AXES), indexing="ij")
+
+
+def test_a_conservative_row_gives_back_its_charges_and_no_remainder():
+    capacitance = capacitance_of(CHARGE_AXES)
+    charges, remainder = tables.charges_and_remainder(capacitance, CHARGE_AXES)
     for terminal in tables.TERMINALS:
-        expected = analytic_charge(terminal, *grid)[0] - analytic_charge(terminal, 0.0, 0.0, 0.0)[0]
-        largest = max(largest, np.max(np.abs(expected)))
-        # rounding only: the charges are cubic along every path segment
-        assert np.max(np.abs(first[terminal] - expected)) < 1e-12 * np.max(np.abs(expected))
-        assert np.max(np.abs(second[terminal] - expected)) < 1e-12 * np.max(np.abs(expected))
-    assert largest > 1e-15
-    assert tables.check_paths(first, second, "here") < 1e-12
+        expected = analytic_charge(terminal, *grid_of(CHARGE_AXES))[0] - analytic_charge(terminal, 0.0, 0.0, 0.0)[0]
+        # rounding only: each capacitance is quadratic along its axis, so every edge integral is exact
+        assert np.max(np.abs(charges[terminal] - expected)) < 1e-12 * np.max(np.abs(expected))
+    assert np.max(np.abs(remainder)) < 1e-12 * np.max(np.abs(capacitance))
+    assert charges["d"][tables.origin_of(CHARGE_AXES)] == 0.0
 
 
-def test_integrate_refuses_a_grid_without_zero():
+def test_charges_refuse_a_grid_without_zero():
     axes = dict(CHARGE_AXES, vds=[0.05, 0.1, 0.3])
     with pytest.raises(TableError, match="vds axis does not hold 0 V"):
-        tables.integrate(capacitance_of(axes), axes)
+        tables.charges_and_remainder(capacitance_of(axes), axes)
 
 
 def non_conservative(scale):
-    """The capacitances plus a term scale * Vds in dQ_d/dVgs, which has no charge. The first path
-    integrates the gate column only at Vds = 0 and misses it, the second gains scale * Vgs * Vds."""
+    """The capacitances plus scale * Vds in dQ_d/dVgs, which is no gradient: round a loop in (Vgs, Vds)
+    it adds scale times the loop's signed area."""
     capacitance = capacitance_of(CHARGE_AXES)
     vds = np.asarray(CHARGE_AXES["vds"])[None, :, None]
     capacitance[tables.TERMINALS.index("d"), tables.TERMINALS.index("g")] += scale * vds
-    return tables.integrate(capacitance, CHARGE_AXES)
+    return capacitance
 
 
-def test_check_paths_refuses_a_share_just_over_one_percent():
-    unit_share, _, _ = tables.path_mismatch(*non_conservative(1e-15))
-    assert unit_share > 1e-3
+def test_the_remainder_keeps_the_part_that_is_no_gradient():
+    capacitance = non_conservative(1e-15)
+    _, remainder = tables.charges_and_remainder(capacitance, CHARGE_AXES)
+    shares = tables.remainder_share(capacitance[None], remainder[None])
+    assert shares["d"] > 0.05
+    assert max(shares[terminal] for terminal in "gb") < 1e-12
 
-    kept = tables.check_paths(*non_conservative(1e-15 * 0.0099 / unit_share), "here")
-    assert kept == pytest.approx(0.0099, rel=1e-6)
-    with pytest.raises(TableError, match=r"1\.01% of the largest charge"):
-        tables.check_paths(*non_conservative(1e-15 * 0.0101 / unit_share), "here")
+    # Round any loop of grid edges the potential cancels, so the edge means of the remainder add up to the
+    # loop integral of the capacitance itself: here 1e-15 times the signed area in (Vgs, Vds).
+    vgs, vds = np.asarray(CHARGE_AXES["vgs"]), np.asarray(CHARGE_AXES["vds"])
+    low_gate, high_gate, low_drain, high_drain = 1, 5, 0, 4
+    row = remainder[tables.TERMINALS.index("d"), :, :, :, 3]
+    along_gate, along_drain = row[0], row[1]
+
+    def leg(values, points, first, last):
+        return sum((points[k + 1] - points[k]) * (values[k] + values[k + 1]) / 2 for k in range(first, last))
+
+    around = (leg(along_gate[:, low_drain], vgs, low_gate, high_gate)
+              + leg(along_drain[high_gate, :], vds, low_drain, high_drain)
+              - leg(along_gate[:, high_drain], vgs, low_gate, high_gate)
+              - leg(along_drain[low_gate, :], vds, low_drain, high_drain))
+    area = (vgs[high_gate] - vgs[low_gate]) * (vds[high_drain] - vds[low_drain])
+    assert around == pytest.approx(-1e-15 * area, rel=0.05)
 
 
-def test_path_mismatch_refuses_all_zero_charges():
-    zero = {terminal: np.zeros((2, 2, 2)) for terminal in tables.TERMINALS}
+@pytest.mark.parametrize("larger", ["d", "g"])
+def test_the_remainder_share_is_the_largest_row(larger):
+    capacitance = capacitance_of(CHARGE_AXES)[None]
+    remainder = np.zeros((1, 4, 3) + capacitance.shape[3:])
+    smaller = "g" if larger == "d" else "d"
+    largest = {row: float(np.max(np.abs(capacitance[0, tables.TERMINALS.index(row)][[1, 0, 3]])))
+               for row in "dg"}
+    remainder[0, tables.TERMINALS.index(larger), 1, 2, 1, 1] = 0.3 * largest[larger]
+    remainder[0, tables.TERMINALS.index(smaller), 0, 4, 3, 2] = -0.1 * largest[smaller]
+    shares = tables.remainder_share(capacitance, remainder)
+    assert shares[larger] == pytest.approx(0.3)
+    assert shares[smaller] == pytest.approx(0.1)
+    assert max(shares, key=shares.get) == larger
+
+
+def test_the_remainder_share_refuses_a_row_of_zero_capacitance():
+    capacitance = np.zeros((1, 4, 4, 2, 2, 2))
     with pytest.raises(TableError, match="zero"):
-        tables.path_mismatch(zero, zero)
+        tables.remainder_share(capacitance, np.zeros((1, 4, 3, 2, 2, 2)))
 
 
-def test_cumulative_is_exact_for_a_cubic_charge_on_a_non_uniform_axis():
+def test_edge_integrals_are_exact_for_a_cubic_charge_on_a_non_uniform_axis():
     points = np.array([-0.4, -0.35, -0.1, 0.0, 0.02, 0.15, 0.4, 0.45, 0.9])
     charge = 3 * points ** 3 - 2 * points ** 2 + 0.7 * points + 5
     capacitance = 9 * points ** 2 - 4 * points + 0.7
-    origin = 3
-    integral = tables.cumulative(capacitance, points, 0, origin)
-    assert integral[origin] == 0.0
-    assert np.max(np.abs(integral - (charge - 5))) < 1e-14
-    assert np.all(integral[:origin] != 0) and np.all(integral[origin + 1:] != 0)
+    integrals = tables.edge_integrals(capacitance, points, 0)
+    assert np.max(np.abs(integrals - np.diff(charge))) < 1e-14
 
 
-def test_cumulative_works_along_any_axis():
+def test_edge_integrals_work_along_any_axis():
     points = np.array([-0.2, 0.0, 0.1, 0.35])
     line = 6 * points ** 2 + 1
     values = np.broadcast_to(line[None, :, None], (2, 4, 3))
-    integral = tables.cumulative(values, points, 1, 1)
-    expected = 2 * points ** 3 + points
-    assert np.max(np.abs(integral - expected[None, :, None])) < 1e-15
+    integrals = tables.edge_integrals(values, points, 1)
+    expected = np.diff(2 * points ** 3 + points)
+    assert integrals.shape == (2, 3, 3)
+    assert np.max(np.abs(integrals - expected[None, :, None])) < 1e-15
 
 
 # The DC sweeps
@@ -226,18 +256,25 @@ def expanded(start, stop, step):
 
 @pytest.mark.parametrize("low, high", [(0.0, 0.3), (-0.15, 0.26)])
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_sweep_segments_cover_the_vds_axis_and_the_two_near_points(low, high, sign):
+def test_dc_commands_cover_the_grid_and_the_two_near_points(low, high, sign):
     axis = [value / 1000 for value in shapes.vds_axis(low, high, 2, 20, 20)]
-    segments = tables.sweep_segments(axis, sign)
-    points = []
-    for start, stop, step in segments:
-        swept = expanded(start, stop, step)
-        assert (stop - swept[-1]) / step == pytest.approx(0.25)
-        points += swept
-    expected = sorted(sign * value for value in axis + [-tables.DELTA, tables.DELTA])
-    assert len(points) == len(expected)
+    bodies = [-0.3, -0.2, -0.1, 0.0, 0.15]
+    points, near = [], []
+    for sweep in tables.sweeps_of([0], axis, bodies, near=True):
+        words = tables.sweep_command(sweep, sign).split()
+        assert words[0] == "dc" and words[1] == "vd" and words[5] == "vb"
+        drains = expanded(*(float(word) for word in words[2:5]))
+        swept_bodies = expanded(*(float(word) for word in words[6:9]))
+        for start, stop, step in ((words[2], words[3], words[4]), (words[6], words[7], words[8])):
+            # a quarter step past the last point
+            last = expanded(float(start), float(stop), float(step))[-1]
+            assert (float(stop) - last) / float(step) == pytest.approx(0.25)
+        target = near if sweep.near else points
+        target += [(drain, body) for body in swept_bodies for drain in drains]
+    expected = sorted((sign * drain, sign * body) for drain in axis for body in bodies)
     assert np.allclose(sorted(points), expected, rtol=0, atol=1e-12)
-    assert segments[-1] == pytest.approx((-sign * tables.DELTA, sign * 1.5 * tables.DELTA, sign * 2 * tables.DELTA))
+    expected_near = sorted((sign * drain, sign * body) for drain in (-tables.DELTA, tables.DELTA) for body in bodies)
+    assert np.allclose(sorted(near), expected_near, rtol=0, atol=1e-12)
 
 
 # Spans from node extremes
@@ -447,7 +484,9 @@ def analytic_currents(vgs, vds, vbs):
 
 
 def analytic_charges(vgs, vds, vbs):
-    charges = {terminal: analytic_charge(terminal, vgs, vds, vbs)[0] for terminal in "gdb"}
+    """The charges with every terminal at 0 V taken as zero, as the tables hold them."""
+    charges = {terminal: analytic_charge(terminal, vgs, vds, vbs)[0] - analytic_charge(terminal, 0.0, 0.0, 0.0)[0]
+               for terminal in "gdb"}
     charges["s"] = -(charges["g"] + charges["d"] + charges["b"])
     return charges
 
@@ -459,7 +498,23 @@ TABLE_CHARGES = {"vgs": np.round(np.arange(-0.2, 0.6001, 0.1), 6), "vds": np.rou
                  "vbs": np.round(np.arange(-0.5, 0.2001, 0.1), 6)}
 
 
-def synthetic_device(folder, kind="n", symmetric=True, negative=False):
+TABLE_CHARGES_POSITIVE = dict(TABLE_CHARGES, vds=TABLE_CHARGES["vds"][TABLE_CHARGES["vds"] >= 0])
+
+
+def non_conservative_grid(scale):
+    """A maker of the synthetic capacitances plus scale * Vds in dQ_d/dVgs, on any charge grid."""
+    def make(charges):
+        capacitance = capacitance_of(charges)
+        extra = scale * np.asarray(charges["vds"])[None, :, None]
+
+        # The source row and column balance the term, as they do in ngspice's AC matrix.
+        for row, column, sign in (("d", "g", 1), ("d", "s", -1), ("s", "g", -1), ("s", "s", 1)):
+            capacitance[tables.TERMINALS.index(row), tables.TERMINALS.index(column)] += sign * extra
+        return capacitance
+    return make
+
+
+def synthetic_device(folder, kind="n", symmetric=True, negative=False, capacitance=capacitance_of):
     grid = dict(CURRENT_AXES)
     charges = dict(TABLE_CHARGES)
     if not negative:
@@ -467,12 +522,14 @@ def synthetic_device(folder, kind="n", symmetric=True, negative=False):
         charges["vds"] = charges["vds"][charges["vds"] >= 0]
     currents = analytic_currents(*np.meshgrid(grid["vgs"], grid["vds"], grid["vbs"], indexing="ij"))
     near = analytic_currents(*np.meshgrid(grid["vgs"], [-tables.DELTA, tables.DELTA], grid["vbs"], indexing="ij"))
-    stored = analytic_charges(*np.meshgrid(charges["vgs"], charges["vds"], charges["vbs"], indexing="ij"))
+    capacitance = capacitance(charges)
+    stored, remainder = tables.charges_and_remainder(capacitance, charges)
     arrays = {f"i_{terminal}": currents[terminal][None] for terminal in tables.TERMINALS}
     arrays.update({f"i_{terminal}_near": near[terminal][None] for terminal in tables.TERMINALS})
     arrays.update({f"q_{terminal}": stored[terminal][None] for terminal in tables.TERMINALS})
+    arrays.update(capacitance=capacitance[None], remainder=remainder[None])
     meta = {"kind": kind, "symmetric": symmetric, "lengths": [1.5e-7], "temp": 25.0, "delta": tables.DELTA}
-    path = folder / f"{kind}_{symmetric}_{negative}.npz"
+    path = folder / f"{kind}_{symmetric}_{negative}_{capacitance is capacitance_of}.npz"
     tables.save(path, meta, grid, charges, arrays)
     return Device(path)
 
@@ -575,6 +632,54 @@ def test_p_type_device_is_mirrored(tmp_path):
     assert p_currents["s"][0] > 0 > p_currents["d"][0]
 
 
+def analytic_capacitance(vgs, vds, vbs):
+    """C[i][j] in the order of tables.TERMINALS, from the analytic charges."""
+    matrix = np.zeros((4, 4))
+    for row, terminal in enumerate(tables.TERMINALS):
+        _, by_gate, by_drain, by_body = analytic_charge(terminal, vgs, vds, vbs)
+        matrix[row] = [by_drain, by_gate, -(by_gate + by_drain + by_body), by_body]
+    return matrix
+
+
+def test_the_capacitance_matrix_follows_a_conservative_table_off_grid(tmp_path):
+    device = synthetic_device(tmp_path)
+    for vgs, vds, vbs in OFF_GRID:
+        matrix, remainder = device.capacitance(*terminal_voltages(vgs, vds, vbs))
+        expected = analytic_capacitance(vgs, vds, vbs)
+        assert np.max(np.abs(matrix - expected)) < 1e-3 * np.max(np.abs(expected)), (vgs, vds, vbs)
+        assert np.max(np.abs(remainder)) < 1e-12 * np.max(np.abs(expected))
+        assert np.allclose(matrix.sum(axis=0), 0.0, atol=1e-12 * np.max(np.abs(expected)))
+
+
+def test_the_capacitance_matrix_gives_back_every_grid_capacitance(tmp_path):
+    device = synthetic_device(tmp_path, capacitance=non_conservative_grid(3e-16))
+    stored = non_conservative_grid(3e-16)(TABLE_CHARGES_POSITIVE)
+    for index in [(0, 0, 0), (2, 3, 5), (8, 5, 7), (4, 1, 2)]:
+        vgs, vds, vbs = (TABLE_CHARGES_POSITIVE[axis][position] for axis, position in zip(shapes.AXES, index))
+        matrix, remainder = device.capacitance(*terminal_voltages(vgs, vds, vbs, source=0.0))
+        expected = stored[(slice(None), slice(None)) + index]
+        assert np.max(np.abs(matrix - expected)) < 1e-12 * np.max(np.abs(expected)), index
+
+        # the drain row gains the term that is no gradient, and C_dg differs from C_gd
+        assert np.any(remainder[0] != 0)
+        assert abs(matrix[0, 1] - matrix[1, 0]) > 1e-3 * np.max(np.abs(expected))
+
+
+def test_the_capacitance_matrix_mirrors_and_exchanges_like_the_charges(tmp_path):
+    n_type = synthetic_device(tmp_path, capacitance=non_conservative_grid(3e-16))
+    p_type = synthetic_device(tmp_path, kind="p", capacitance=non_conservative_grid(3e-16))
+    voltages = np.array([0.45, 0.27, 0.05, 0.1])
+    matrix, remainder = n_type.capacitance(*voltages)
+    p_matrix, p_remainder = p_type.capacitance(*-voltages)
+    assert np.array_equal(matrix, p_matrix) and np.array_equal(remainder, p_remainder)
+
+    # exchanging drain and source exchanges both rows and columns
+    swapped, swapped_remainder = n_type.capacitance(*voltages[[2, 1, 0, 3]])
+    order = [2, 1, 0, 3]
+    assert np.array_equal(swapped, matrix[np.ix_(order, order)])
+    assert np.array_equal(swapped_remainder, remainder[np.ix_(order, order)])
+
+
 @pytest.mark.parametrize("vgs, vds, vbs, name", [(0.6 + 1e-6, 0.2, 0.0, "Vgs"), (-0.2 - 1e-6, 0.2, 0.0, "Vgs"),
                                                   (0.3, 0.5 + 1e-6, 0.0, "Vds"), (0.3, 0.2, -0.5 - 1e-6, "Vbs"),
                                                   (0.3, 0.2, 0.2 + 1e-6, "Vbs")])
@@ -656,9 +761,6 @@ def test_written_tables_span_every_near_threshold_extreme():
     assert checked > 0
 
 
-# Design review B11: the charge paths of every IHP lv_nmos geometry and of the sky130 pfet_01v8_hvt
-# differ by more than 1%, so those tables are refused and listed on signoff/pending.
-@pytest.mark.xfail(strict=True, reason="B11: six ci geometries have refused tables, listed on signoff/pending")
 def test_every_near_threshold_instance_has_tables():
     misses, missing, _ = near_threshold_coverage()
     assert not misses and not missing, "\n".join(list(misses) + [line for _, line in missing])

@@ -6,20 +6,25 @@ from fadeage.device.hermite import Hermite, SpanError, weights
 # The drain current's remainder is compressed against this current, as the architecture sets it.
 REMAINDER_REFERENCE = 1e-18
 
-# I_d at Vds = 0, I_g and I_b change sign inside the span (the junctions at Vbs = 0, gate tunnelling
-# where its channel and overlap parts balance). Against a reference at the held-out floor of 1 fA the
-# crossing lies on the linear part of asinh, where a cubic follows it.
+# I_d at Vds = 0 and I_b change sign inside the span, at the junctions' Vbs = 0. Against a reference at
+# the held-out floor of 1 fA the crossing lies on the linear part of asinh, where a cubic follows it.
 CROSSING_REFERENCE = 1e-15
 
+# I_g crosses zero where gate tunnelling's channel and overlap parts balance, with slopes of up to tens of
+# fA per mV on IHP, so against 1 fA it bends sharply inside one 10 mV step. Against 1 pA the crossing stays
+# on the linear part, and the currents below 1 pA, judged against the 1 fA floor, need no finer resolution.
+GATE_REFERENCE = 1e-12
+
 NAMES = ("Vgs", "Vds", "Vbs")
+COLUMNS = ("gs", "ds", "bs")
 
 
 class DeviceError(ValueError):
     pass
 
 
-def compressed(arrays, thermal):
-    """The smooth quantities that are interpolated, each with the length axis first."""
+def compressed_currents(arrays, thermal):
+    """The smooth quantities that the current tables interpolate, each with the length axis first."""
     vds = arrays["vds"]
     zero = np.flatnonzero(np.isclose(vds, 0.0, atol=1e-9))
     if zero.size != 1:
@@ -39,9 +44,25 @@ def compressed(arrays, thermal):
 
     return {"zero_drain": np.arcsinh(at_zero / CROSSING_REFERENCE),
             "remainder": np.arcsinh(ratio / REMAINDER_REFERENCE),
-            "gate": np.arcsinh(arrays["i_g"] / CROSSING_REFERENCE),
-            "body": np.arcsinh(arrays["i_b"] / CROSSING_REFERENCE),
-            "q_g": arrays["q_g"], "q_d": arrays["q_d"], "q_b": arrays["q_b"]}
+            "gate": np.arcsinh(arrays["i_g"] / GATE_REFERENCE),
+            "body": np.arcsinh(arrays["i_b"] / CROSSING_REFERENCE)}
+
+
+def compressed(arrays, thermal):
+    """The smooth quantities that are interpolated, each with the length axis first."""
+    return {**compressed_currents(arrays, thermal),
+            "q_g": arrays["q_g"], "q_d": arrays["q_d"], "q_b": arrays["q_b"],
+            **{f"r_{terminal}{column}": arrays["remainder"][:, tables.TERMINALS.index(terminal), position]
+               for terminal in ("g", "d", "b") for position, column in enumerate(COLUMNS)},
+            **{f"slope_{terminal}{column}": charge_slopes(arrays, terminal, position)
+               for terminal in ("g", "d", "b") for position, column in enumerate(COLUMNS)}}
+
+
+def charge_slopes(arrays, terminal, position):
+    """dQ/dV of one terminal along one table axis at the nodes: the capacitance less its remainder."""
+    row = tables.TERMINALS.index(terminal)
+    column = tables.TERMINALS.index(COLUMNS[position][0])
+    return arrays["capacitance"][:, row, column] - arrays["remainder"][:, row, position]
 
 
 class LengthTables:
@@ -55,7 +76,11 @@ class LengthTables:
         self.remainder = Hermite(axes, values["remainder"], NAMES)
         self.gate = Hermite(axes, values["gate"], NAMES)
         self.body = Hermite(axes, values["body"], NAMES)
-        self.charges = {terminal: Hermite(charge_axes, values[f"q_{terminal}"], NAMES) for terminal in ("g", "d", "b")}
+        self.charges = {terminal: Hermite(charge_axes, values[f"q_{terminal}"], NAMES,
+                                          slopes=[values[f"slope_{terminal}{column}"] for column in COLUMNS])
+                        for terminal in ("g", "d", "b")}
+        self.remainders = {terminal: [Hermite(charge_axes, values[f"r_{terminal}{column}"], NAMES) for column in COLUMNS]
+                           for terminal in ("g", "d", "b")}
 
     def currents(self, vgs, vds, vbs):
         """I_d, I_g, I_b and I_s into the terminals, each with its gradient in (Vgs, Vds, Vbs)."""
@@ -75,15 +100,25 @@ class LengthTables:
         d_drain[..., 2] += d_zero[..., 1]
 
         result = {"d": (drain, d_drain)}
-        for name, table in (("g", self.gate), ("b", self.body)):
+        for name, table, reference in (("g", self.gate, GATE_REFERENCE), ("b", self.body, CROSSING_REFERENCE)):
             value, gradient = table(vgs, vds, vbs)
-            result[name] = (CROSSING_REFERENCE * np.sinh(value), CROSSING_REFERENCE * np.cosh(value)[..., None] * gradient)
+            result[name] = (reference * np.sinh(value), reference * np.cosh(value)[..., None] * gradient)
         result["s"] = tuple(-(result["d"][part] + result["g"][part] + result["b"][part]) for part in (0, 1))
         return result
 
     def charge(self, vgs, vds, vbs):
         result = {terminal: table(vgs, vds, vbs) for terminal, table in self.charges.items()}
         result["s"] = tuple(-(result["g"][part] + result["d"][part] + result["b"][part]) for part in (0, 1))
+        return result
+
+    def charge_remainder(self, vgs, vds, vbs):
+        """Each row of the remainder R = C - dQ/dV in (Vgs, Vds, Vbs), shaped like a charge's gradient and
+        paired with a zero value, so that it converts to terminal voltages as a gradient does."""
+        result = {}
+        for terminal, row in self.remainders.items():
+            columns = np.stack([table(vgs, vds, vbs)[0] for table in row], axis=-1)
+            result[terminal] = (np.zeros(columns.shape[:-1]), columns)
+        result["s"] = (np.zeros_like(result["g"][0]), -(result["g"][1] + result["d"][1] + result["b"][1]))
         return result
 
 
@@ -136,6 +171,17 @@ class Device:
         if not charges:
             return currents, None
         return currents, self.terminal_values(found.charge(vgs, vds, vbs), exchanged)
+
+    def capacitance(self, vd, vg, vs, vb, length=None):
+        """The capacitance matrix C[..., i, j] = dQ_i/dV_j + R_ij and the remainder R[..., i, j] alone, with rows
+        and columns in the order of tables.TERMINALS. This is what ngspice's AC analysis gives at the bias."""
+        vgs, vds, vbs, exchanged = self.table_voltages(vd, vg, vs, vb)
+        found = self.at_length(length)
+        charges = self.terminal_values(found.charge(vgs, vds, vbs), exchanged)
+        remainder = self.terminal_values(found.charge_remainder(vgs, vds, vbs), exchanged)
+        remainder = np.stack([remainder[terminal][1] for terminal in tables.TERMINALS], axis=-2)
+        slopes = np.stack([charges[terminal][1] for terminal in tables.TERMINALS], axis=-2)
+        return slopes + remainder, remainder
 
     def terminal_values(self, found, exchanged):
         result = {}

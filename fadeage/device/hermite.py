@@ -85,7 +85,7 @@ def contract(partial, row):
 class Hermite:
     """Tensor-product cubic Hermite interpolant of a table on a rectilinear grid."""
 
-    def __init__(self, axes, values, names, unit="V"):
+    def __init__(self, axes, values, names, unit="V", slopes=None):
         names = tuple(names)
         if len(axes) == 0 or len(names) != len(axes):
             raise ValueError(f"a table needs one axis or more and a name for each, not {len(axes)} axes "
@@ -105,11 +105,21 @@ class Hermite:
             first = tuple(int(index) for index in np.argwhere(bad)[0])
             raise ValueError(f"table holds {int(bad.sum())} non-finite values, the first at index {first}")
 
+        if slopes is not None:
+            if len(slopes) != len(axes) or any(np.shape(slope) != shape for slope in slopes):
+                raise ValueError(f"a table of shape {shape} needs one array of node slopes of that shape per axis")
+            if not all(np.all(np.isfinite(slope)) for slope in slopes):
+                raise ValueError("the node slopes of a table hold non-finite values")
+
         # Value, derivatives and mixed derivatives at each node
-        # Each axis appends a last dimension of two, plain and differentiated along that axis.
+        # Each axis appends a last dimension of two, plain and differentiated along that axis. Given node
+        # slopes replace the differences of the plain values, and mixed derivatives are differences of them.
         coefficients = values
         for axis, points in enumerate(self.axes):
-            coefficients = np.stack([coefficients, node_slopes(coefficients, points, axis)], axis=-1)
+            derivative = node_slopes(coefficients, points, axis)
+            if slopes is not None:
+                derivative[(Ellipsis,) + (0,) * axis] = slopes[axis]
+            coefficients = np.stack([coefficients, derivative], axis=-1)
         self.coefficients = np.ascontiguousarray(coefficients)
 
         # Offsets from a cell's first coefficient to its lower and upper value and slope along each axis

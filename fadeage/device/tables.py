@@ -3,12 +3,15 @@ import math
 import time
 import zipfile
 import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import eigh
 
 from fadeage import spice
-from fadeage.device import geometry as shapes
+from fadeage.device import geometry as shapes, refine
+from fadeage.device.hermite import node_slopes
 from fadeage.kit import load_kit, near_threshold, shown_path
 from fadeage.spice import raw
 
@@ -22,9 +25,6 @@ EXCITED = ("g", "d", "b")
 
 # The remainder's value at Vds = 0 is a limit, taken as the mean of two sweeps this far either side.
 DELTA = 0.5e-3
-
-# Charges integrated along two paths may differ by this share of the largest charge of the table.
-PATH_SHARE = 0.01
 
 GATE_OFFSETS = shapes.GATE_OFFSETS
 
@@ -43,30 +43,155 @@ def number(value):
     return spice.spice_number(round(value, 12))
 
 
-def sweep_segments(axis, sign):
-    """dc sweep ranges (start, stop, step) in deck volts for the Vds axis and the two points either side of 0."""
-    millivolts = [round(value * 1000) for value in axis]
-    segments, start = [], 0
-    for index in range(1, len(millivolts) + 1):
-        if index == len(millivolts) or (index - start >= 2 and millivolts[index] - millivolts[index - 1]
-                                        != millivolts[start + 1] - millivolts[start]):
-            segment = millivolts[start:index]
-            step = segment[1] - segment[0] if len(segment) > 1 else 1
-            segments.append((segment[0], segment[-1], step))
+def millivolts(value):
+    return round(value * 1000, 6)
+
+
+def key(value):
+    """A voltage in tenths of a millivolt, so that raw-file values and grid points meet."""
+    return int(round(value * 1e4))
+
+
+@dataclass(frozen=True)
+class TableGrid:
+    """The points of one geometry's tables. Every gate voltage is an instance, which gives the charge
+    grid's Vgs axis, and the DC sweeps add each gate offset to every instance, which gives the current
+    grid's Vgs axis. Voltages are in table volts, offsets in millivolts."""
+
+    gates: tuple
+    offsets: tuple
+    vds: tuple
+    vbs: tuple
+    charge_vds: tuple
+    charge_vbs: tuple
+
+    @classmethod
+    def start(cls, grid, charges):
+        return cls(tuple(charges["vgs"]), tuple(GATE_OFFSETS), tuple(grid["vds"]), tuple(grid["vbs"]),
+                   tuple(charges["vds"]), tuple(charges["vbs"]))
+
+    @property
+    def current(self):
+        vgs = sorted({key(gate + offset / 1000): round(gate + offset / 1000, 9)
+                      for gate in self.gates for offset in self.offsets}.values())
+        return {"vgs": vgs, "vds": list(self.vds), "vbs": list(self.vbs)}
+
+    @property
+    def charges(self):
+        return {"vgs": list(self.gates), "vds": list(self.charge_vds), "vbs": list(self.charge_vbs)}
+
+    def union(self, other):
+        def joined(first, second):
+            return tuple(sorted({key(value): value for value in (*first, *second)}.values()))
+        return TableGrid(joined(self.gates, other.gates), tuple(sorted(set(self.offsets) | set(other.offsets))),
+                         joined(self.vds, other.vds), joined(self.vbs, other.vbs),
+                         joined(self.charge_vds, other.charge_vds), joined(self.charge_vbs, other.charge_vbs))
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """One dc command: Vds over a uniform run (or the two near points) at each Vbs of a uniform run,
+    with the gates at their offset."""
+
+    offset: int
+    vds: tuple
+    vbs: tuple
+    near: bool = False
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What one session runs: its gate instances, the dc sweeps and the AC blocks, each block every
+    (Vds, Vbs) pair of its two lists with the gate, drain and body excited in turn."""
+
+    gates: tuple
+    sweeps: tuple
+    blocks: tuple
+
+    @property
+    def empty(self):
+        return not self.sweeps and not self.blocks
+
+
+def uniform_runs(values):
+    """Sorted values split into runs of equal steps, as lists."""
+    values = sorted(values)
+    runs, start = [], 0
+    for index in range(1, len(values) + 1):
+        if index == len(values) or (index - start >= 2 and
+                                    not math.isclose(values[index] - values[index - 1],
+                                                     values[start + 1] - values[start], abs_tol=1e-9)):
+            runs.append(values[start:index])
             start = index
-    segments.append((-DELTA * 1000, DELTA * 1000, 2 * DELTA * 1000))
-
-    # A quarter step past the last point keeps ngspice's rounding from dropping it.
-    return [(sign * low / 1000, sign * (high + step / 4) / 1000, sign * step / 1000) for low, high, step in segments]
+    return runs
 
 
-def session_deck(kit, geometry, lengths, grid, charges, temp):
+def sweeps_of(offsets, vds, vbs, near):
+    """Every dc command for the gate offsets over the product of the Vds and Vbs values, with the two
+    points either side of Vds = 0 when near is set."""
+    sweeps = []
+    for offset in offsets:
+        for body in uniform_runs(vbs):
+            for drain in uniform_runs(vds):
+                sweeps.append(Sweep(offset, tuple(drain), tuple(body)))
+            if near:
+                sweeps.append(Sweep(offset, (-DELTA, DELTA), tuple(body), near=True))
+    return sweeps
+
+
+def full_plan(grid, gates):
+    """Every DC and AC point of the grid for the given gate instances."""
+    return Plan(tuple(gates), tuple(sweeps_of(grid.offsets, grid.vds, grid.vbs, near=True)),
+                ((tuple(grid.charge_vds), tuple(grid.charge_vbs)),))
+
+
+def refinement_plans(old, new):
+    """The sessions that fill the grown grid new from the points of old: the old instances at the new
+    Vds and Vbs planes and new offsets, and the new instances over everything."""
+    def added(first, second):
+        known = {key(value) for value in first}
+        return [value for value in second if key(value) not in known]
+
+    new_vds, new_vbs = added(old.vds, new.vds), added(old.vbs, new.vbs)
+    new_offsets = [offset for offset in new.offsets if offset not in old.offsets]
+    sweeps = []
+    if new_vds:
+        sweeps += sweeps_of(old.offsets, new_vds, new.vbs, near=False)
+    if new_vbs:
+        sweeps += sweeps_of(old.offsets, old.vds, new_vbs, near=True)
+    sweeps += sweeps_of(new_offsets, new.vds, new.vbs, near=True)
+
+    new_charge_vds, new_charge_vbs = added(old.charge_vds, new.charge_vds), added(old.charge_vbs, new.charge_vbs)
+    blocks = []
+    if new_charge_vds:
+        blocks.append((tuple(new_charge_vds), tuple(new.charge_vbs)))
+    if new_charge_vbs:
+        blocks.append((tuple(old.charge_vds), tuple(new_charge_vbs)))
+    plans = [Plan(tuple(old.gates), tuple(sweeps), tuple(blocks))]
+
+    new_gates = added(old.gates, new.gates)
+    if new_gates:
+        plans.append(full_plan(new, new_gates))
+    return [plan for plan in plans if not plan.empty]
+
+
+def sweep_command(sweep, sign):
+    """dc vd START STOP STEP vb START STOP STEP. A quarter step past each last point keeps ngspice's
+    rounding from dropping it, and a run of one point takes a step of 1 mV."""
+    words = ["dc"]
+    for source, values in (("vd", sweep.vds), ("vb", sweep.vbs)):
+        step = values[1] - values[0] if len(values) > 1 else 1e-3
+        words += [source, number(sign * values[0]), number(sign * (values[-1] + step / 4)), number(sign * step)]
+    return " ".join(words)
+
+
+def session_deck(kit, geometry, lengths, plan, temp):
     sign = geometry.sign
     unit = shapes.kit_length_unit(kit)
-    gates = [f"vg_{index} g_{index} goff dc {number(sign * value)}" for index, value in enumerate(charges["vgs"])]
+    gates = [f"vg_{index} g_{index} goff dc {number(sign * value)}" for index, value in enumerate(plan.gates)]
     instances, saves = [], []
     for length_index, length in enumerate(lengths):
-        for gate_index in range(len(charges["vgs"])):
+        for gate_index in range(len(plan.gates)):
             tag = f"{length_index}_{gate_index}"
             nodes = {"d": "d", "g": f"g_{gate_index}", "s": "s", "b": "b"}
             for terminal in TERMINALS:
@@ -75,114 +200,139 @@ def session_deck(kit, geometry, lengths, grid, charges, temp):
                              f"{geometry.instance_parameters(length if len(lengths) > 1 else None, unit)}")
             saves.append(".save " + " ".join(f"i(vm{terminal}_{tag})" for terminal in TERMINALS))
 
-    vbs = grid["vbs"]
-    body_step = vbs[1] - vbs[0]
-    dc = []
-    for offset in GATE_OFFSETS:
-        dc.append(f"alter vgoff dc = {number(sign * offset / 1000)}")
-        for start, stop, step in sweep_segments(grid["vds"], sign):
-            dc.append(f"dc vd {number(start)} {number(stop)} {number(step)} "
-                      f"vb {number(sign * vbs[0])} {number(sign * (vbs[-1] + body_step / 4))} {number(sign * body_step)}")
-            dc.append("write dc.raw")
-            dc.append("destroy all")
+    dc, offset = [], None
+    for sweep in plan.sweeps:
+        if sweep.offset != offset:
+            offset = sweep.offset
+            dc.append(f"alter vgoff dc = {number(sign * offset / 1000)}")
+        dc += [sweep_command(sweep, sign), "write dc.raw", "destroy all"]
 
-    ac = [f"foreach vbs {' '.join(number(sign * value) for value in charges['vbs'])}",
-          "alter vb dc = $vbs",
-          f"foreach vds {' '.join(number(sign * value) for value in charges['vds'])}",
-          "alter vd dc = $vds"]
-    for terminal in EXCITED:
-        ac += [f"alter v{terminal}ac acmag = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "write ac.raw",
-               "destroy all", f"alter v{terminal}ac acmag = 0"]
-    ac += ["end", "end"]
+    ac = []
+    if plan.blocks:
+        ac.append("alter vgoff dc = 0")
+    for drains, bodies in plan.blocks:
+        ac += [f"foreach vbs {' '.join(number(sign * value) for value in bodies)}", "alter vb dc = $vbs",
+               f"foreach vds {' '.join(number(sign * value) for value in drains)}", "alter vd dc = $vds"]
+        for terminal in EXCITED:
+            ac += [f"alter v{terminal}ac acmag = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "write ac.raw",
+                   "destroy all", f"alter v{terminal}ac acmag = 0"]
+        ac += ["end", "end"]
 
     return spice.render("tables.sp", geometry=geometry.key, temp=f"{temp:g}", models=spice.model_lines(kit),
                         options=spice.OPTIONS, gates="\n".join(gates), instances="\n".join(instances),
                         saves="\n".join(saves), dc="\n".join(dc), ac="\n".join(ac))
 
 
-# reading the session back
+# reading the sessions back
 
-def grid_index(axis, name):
-    """Index of each axis value in tenths of a millivolt, so that a raw file's values find their point."""
-    return {round(value * 1e4): index for index, value in enumerate(axis)}, name
+@dataclass
+class Measured:
+    """A geometry's session values on its grid, NaN where no session has measured yet."""
+
+    grid: TableGrid
+    currents: dict
+    near: dict
+    capacitance: np.ndarray
+
+    @classmethod
+    def empty(cls, grid, lengths):
+        current = grid.current
+        shape = (len(lengths), len(current["vgs"]), len(current["vds"]), len(current["vbs"]))
+        near_shape = (len(lengths), len(current["vgs"]), 2, len(current["vbs"]))
+        charge_shape = (len(lengths), len(TERMINALS), len(TERMINALS), len(grid.gates), len(grid.charge_vds),
+                        len(grid.charge_vbs))
+        return cls(grid, {terminal: np.full(shape, np.nan) for terminal in TERMINALS},
+                   {terminal: np.full(near_shape, np.nan) for terminal in TERMINALS}, np.full(charge_shape, np.nan))
+
+    def grown(self, grid, lengths):
+        """The same values on a grid that holds every point of this one."""
+        result = Measured.empty(grid, lengths)
+        old, new = self.grid.current, grid.current
+        rows = [indices_of(new[axis], old[axis], axis) for axis in shapes.AXES]
+        for terminal in TERMINALS:
+            result.currents[terminal][np.ix_(range(len(lengths)), *rows)] = self.currents[terminal]
+            result.near[terminal][np.ix_(range(len(lengths)), rows[0], range(2), rows[2])] = self.near[terminal]
+        charge_rows = [indices_of(grid.charges[axis], self.grid.charges[axis], axis) for axis in shapes.AXES]
+        result.capacitance[np.ix_(range(len(lengths)), range(4), range(4), *charge_rows)] = self.capacitance
+        return result
+
+    def check(self, where):
+        for terminal in TERMINALS:
+            refuse_non_finite(self.currents[terminal], f"I_{terminal}", where)
+            refuse_non_finite(self.near[terminal], f"I_{terminal} at Vds = +-{DELTA * 1000:g} mV", where)
+        refuse_non_finite(self.capacitance, "the capacitances", where)
 
 
-def lookup(index, values, sign, where):
-    table, name = index
-    keys = np.rint(np.asarray(values) * sign * 1e4).astype(int)
-    found = [table.get(int(key)) for key in keys]
+def indices_of(axis, values, name):
+    table = {key(value): index for index, value in enumerate(axis)}
+    found = [table.get(key(value)) for value in values]
     if any(item is None for item in found):
-        bad = float(values[[item is None for item in found].index(True)]) * sign
+        raise TableError(f"{name} = {values[found.index(None)]:.6g} V is no point of the grown grid")
+    return found
+
+
+def lookup(axis, values, sign, name, where):
+    table = {key(value): index for index, value in enumerate(axis)}
+    keys = np.rint(np.asarray(values) * sign * 1e4).astype(int)
+    found = [table.get(int(item)) for item in keys]
+    if any(item is None for item in found):
+        bad = float(values[found.index(None)]) * sign
         raise TableError(f"{where}: {name} = {bad:.6g} V is no point of the table grid")
     return np.array(found)
 
 
-def read_dc(plots, geometry, lengths, grid, charges, where):
-    """Currents into the terminals over the DC grid, in table voltages, and at Vds = -DELTA and +DELTA."""
+def read_dc(plots, geometry, lengths, plan, measured, where):
+    """Fill the currents of every dc plot of a session into measured, in table voltages."""
     sign = geometry.sign
-    shape = (len(lengths), len(grid["vgs"]), len(grid["vds"]), len(grid["vbs"]))
-    currents = {terminal: np.full(shape, np.nan) for terminal in TERMINALS}
-    near = {terminal: np.full((len(lengths), len(grid["vgs"]), 2, len(grid["vbs"])), np.nan) for terminal in TERMINALS}
-    gate_index = grid_index(grid["vgs"], "Vgs")
-    drain_index = grid_index(grid["vds"], "Vds")
-    near_index = ({round(-DELTA * 1e4): 0, round(DELTA * 1e4): 1}, "Vds")
-    body_index = grid_index(grid["vbs"], "Vbs")
-
-    segments = len(sweep_segments(grid["vds"], sign))
-    if len(plots) != len(GATE_OFFSETS) * segments:
-        raise TableError(f"{where}: dc.raw holds {len(plots)} plots, not {len(GATE_OFFSETS) * segments}")
-    for plot_number, plot in enumerate(plots):
-        offset = GATE_OFFSETS[plot_number // segments] / 1000
+    current = measured.grid.current
+    if len(plots) != len(plan.sweeps):
+        raise TableError(f"{where}: dc.raw holds {len(plots)} plots, not {len(plan.sweeps)}")
+    for plot_number, (plot, sweep) in enumerate(zip(plots, plan.sweeps)):
+        offset = sweep.offset / 1000
         gate = plot.voltage("g_0")
-        if not np.allclose(gate * sign, charges["vgs"][0] + offset, atol=1e-9):
+        if not np.allclose(gate * sign, plan.gates[0] + offset, atol=1e-9):
             raise TableError(f"{where}: plot {plot_number + 1} of dc.raw has its first gate at {gate[0]:.6g} V, "
-                             f"not at {sign * (charges['vgs'][0] + offset):.6g} V")
-        drain = plot.voltage("d")
-        body = lookup(body_index, plot.voltage("b"), sign, where)
-        last = plot_number % segments == segments - 1
-        columns = lookup(near_index if last else drain_index, drain, sign, where)
+                             f"not at {sign * (plan.gates[0] + offset):.6g} V")
+        body = lookup(current["vbs"], plot.voltage("b"), sign, "Vbs", where)
+        columns = lookup((-DELTA, DELTA) if sweep.near else current["vds"], plot.voltage("d"), sign, "Vds", where)
+        rows = lookup(current["vgs"], sign * (np.asarray(plan.gates) + offset), sign, "Vgs", where)
 
-        flowing = sign * np.real(ammeter_currents(plot, instance_tags(lengths, charges), where))
-        flowing = flowing.reshape(len(lengths), len(charges["vgs"]), len(TERMINALS), -1)
-        rows = lookup(gate_index, sign * (np.asarray(charges["vgs"]) + offset), sign, where)
+        flowing = sign * np.real(ammeter_currents(plot, instance_tags(lengths, plan.gates), where))
+        flowing = flowing.reshape(len(lengths), len(plan.gates), len(TERMINALS), -1)
         for position, terminal in enumerate(TERMINALS):
-            target = near[terminal] if last else currents[terminal]
+            target = measured.near[terminal] if sweep.near else measured.currents[terminal]
             target[:, rows[:, None], columns[None, :], body[None, :]] = flowing[:, :, position, :]
 
-    for terminal in TERMINALS:
-        for name, values in ((f"I_{terminal}", currents[terminal]), (f"I_{terminal} at Vds = +-{DELTA * 1000:g} mV", near[terminal])):
-            refuse_non_finite(values, name, where)
-    return currents, near
 
-
-def read_ac(plots, geometry, lengths, charges, where):
-    """Capacitance C[i][j] = dQ_i/dV_j of every terminal pair over the charge grid, in table units."""
-    count = len(charges["vbs"]) * len(charges["vds"]) * len(EXCITED)
+def read_ac(plots, geometry, lengths, plan, measured, where):
+    """Fill the capacitances C[i][j] = dQ_i/dV_j of every AC plot of a session into measured."""
+    count = sum(len(drains) * len(bodies) for drains, bodies in plan.blocks) * len(EXCITED)
     if len(plots) != count:
         raise TableError(f"{where}: ac.raw holds {len(plots)} plots, not {count}")
-    shape = (len(lengths), len(TERMINALS), len(TERMINALS), len(charges["vgs"]), len(charges["vds"]), len(charges["vbs"]))
-    capacitance = np.full(shape, np.nan)
+    charges = measured.grid.charges
+    rows = indices_of(charges["vgs"], plan.gates, "Vgs")
     omega = 2 * math.pi * FREQUENCY
     plot_iterator = iter(plots)
-    for body in range(len(charges["vbs"])):
-        for drain in range(len(charges["vds"])):
-            for excited in EXCITED:
-                column = TERMINALS.index(excited)
-                plot = next(plot_iterator)
-                frequency = np.real(plot.scale)
-                if frequency.size != 1 or not math.isclose(frequency[0], FREQUENCY, rel_tol=1e-9):
-                    raise TableError(f"{where}: an AC plot of ac.raw is not at {FREQUENCY:g} Hz")
-                current = ammeter_currents(plot, instance_tags(lengths, charges), where)[..., 0]
-                current = current.reshape(len(lengths), len(charges["vgs"]), len(TERMINALS))
-                capacitance[:, :, column, :, drain, body] = np.moveaxis(np.imag(current), 2, 1) / omega
-    source = TERMINALS.index("s")
-    capacitance[:, :, source] = -sum(capacitance[:, :, TERMINALS.index(name)] for name in EXCITED)
-    refuse_non_finite(capacitance, "the capacitances", where)
-    return capacitance
+    for drains, bodies in plan.blocks:
+        for body in indices_of(charges["vbs"], bodies, "Vbs"):
+            for drain in indices_of(charges["vds"], drains, "Vds"):
+                for excited in EXCITED:
+                    column = TERMINALS.index(excited)
+                    plot = next(plot_iterator)
+                    frequency = np.real(plot.scale)
+                    if frequency.size != 1 or not math.isclose(frequency[0], FREQUENCY, rel_tol=1e-9):
+                        raise TableError(f"{where}: an AC plot of ac.raw is not at {FREQUENCY:g} Hz")
+                    current = ammeter_currents(plot, instance_tags(lengths, plan.gates), where)[..., 0]
+                    current = current.reshape(len(lengths), len(plan.gates), len(TERMINALS))
+                    for position, row in enumerate(rows):
+                        measured.capacitance[:, :, column, row, drain, body] = np.imag(current[:, position]) / omega
+                for row in rows:
+                    measured.capacitance[:, :, TERMINALS.index("s"), row, drain, body] = \
+                        -sum(measured.capacitance[:, :, TERMINALS.index(name), row, drain, body] for name in EXCITED)
 
 
-def instance_tags(lengths, charges):
-    return [f"{length}_{gate}" for length in range(len(lengths)) for gate in range(len(charges["vgs"]))]
+def instance_tags(lengths, gates):
+    return [f"{length}_{gate}" for length in range(len(lengths)) for gate in range(len(gates))]
 
 
 def ammeter_currents(plot, tags, where):
@@ -205,16 +355,15 @@ def refuse_non_finite(values, name, where):
                          f"the table is refused")
 
 
-# charges
+# charges and their remainder
 
-def cumulative(values, points, axis, origin):
-    """Integral of values along one axis from the grid point origin, by cubic Hermite on each interval."""
+def edge_integrals(values, points, axis):
+    """Integral of values along every grid edge of one axis, by cubic Hermite on each interval."""
     values = np.moveaxis(values, axis, 0)
-    slopes = np.gradient(values, points, axis=0, edge_order=2 if len(points) > 2 else 1)
+    slopes = node_slopes(values, points)
     width = np.diff(points).reshape((-1,) + (1,) * (values.ndim - 1))
     pieces = width / 2 * (values[:-1] + values[1:]) + width ** 2 / 12 * (slopes[:-1] - slopes[1:])
-    total = np.concatenate([np.zeros_like(values[:1]), np.cumsum(pieces, axis=0)])
-    return np.moveaxis(total - total[origin], 0, axis)
+    return np.moveaxis(pieces, 0, axis)
 
 
 def origin_of(charges):
@@ -228,110 +377,299 @@ def origin_of(charges):
     return tuple(origin)
 
 
-def integrate(capacitance, charges):
-    """Charge of each terminal from all terminals at 0 V, along Vgs, then Vds, then Vbs, and along the
-    reverse order. The source is the reference, so dQ_i = C_ig dVgs + C_id dVds + C_ib dVbs."""
+def dual_widths(points):
+    widths = np.diff(points)
+    dual = np.zeros(points.size)
+    dual[:-1] += widths / 2
+    dual[1:] += widths / 2
+    return dual
+
+
+class Potential:
+    """Least-squares potential on a rectilinear grid: the node values whose differences along every edge
+    come closest to given edge integrals, weighted as the integral of the squared gradient error over the
+    grid, with the value at one node held at zero.
+
+    The weights are products of one factor per axis, so the normal equations separate. Each axis's
+    one-dimensional Laplacian is diagonalised against its dual widths, and the solve is three small
+    transforms, where a sparse factorisation of a sky130 charge grid took ten seconds.
+    """
+
+    def __init__(self, axes, origin):
+        self.axes = [np.asarray(points, dtype=float) for points in axes]
+        self.origin = tuple(origin)
+        self.duals = [dual_widths(points) for points in self.axes]
+        self.values, self.vectors = [], []
+        for points, dual in zip(self.axes, self.duals):
+            conductance = 1 / np.diff(points)
+            laplacian = np.zeros((points.size, points.size))
+            index = np.arange(points.size - 1)
+            laplacian[index, index] += conductance
+            laplacian[index + 1, index + 1] += conductance
+            laplacian[index, index + 1] -= conductance
+            laplacian[index + 1, index] -= conductance
+            values, vectors = eigh(laplacian, np.diag(dual))
+            self.values.append(values)
+            self.vectors.append(vectors)
+
+    def transform(self, array, transpose):
+        for axis, vectors in enumerate(self.vectors):
+            array = np.moveaxis(np.tensordot(vectors.T if transpose else vectors, array, axes=([1], [axis])), 0, axis)
+        return array
+
+    def solve(self, gradient):
+        """Node values of the potential of a gradient field given as one array per axis on the grid."""
+        right = 0.0
+        for axis, (component, points) in enumerate(zip(gradient, self.axes)):
+            width = np.diff(points).reshape([-1 if other == axis else 1 for other in range(len(self.axes))])
+            flow = edge_integrals(component, points, axis) / width
+            padding = [(1, 1) if other == axis else (0, 0) for other in range(len(self.axes))]
+            divergence = -np.diff(np.pad(flow, padding), axis=axis)
+            for other, dual in enumerate(self.duals):
+                if other != axis:
+                    divergence = divergence * dual.reshape([-1 if index == other else 1
+                                                            for index in range(len(self.axes))])
+            right = right + divergence
+
+        spectrum = self.transform(right, transpose=True)
+        total = sum(values.reshape([-1 if index == axis else 1 for index in range(len(self.axes))])
+                    for axis, values in enumerate(self.values))
+
+        # The constant mode has no gradient; the origin fixes it below.
+        constant = np.abs(total) <= 1e-9 * np.max(np.abs(total))
+        if int(constant.sum()) != 1:
+            raise TableError(f"the charge grid's Laplacian has {int(constant.sum())} constant modes, not one")
+        spectrum = np.where(constant, 0.0, spectrum / np.where(constant, 1.0, total))
+        values = self.transform(spectrum, transpose=False)
+        return values - values[self.origin]
+
+
+def charges_and_remainder(capacitance, charges):
+    """Each terminal's charge as the least-squares potential of its row of capacitances, zero with every
+    terminal at 0 V, and the remainder R_ij = C_ij - dQ_i/dV_j, both on the charge grid.
+
+    The source is the reference, so the columns are Vgs, Vds and Vbs. Along every edge the remainder's mean
+    is the edge integral of the capacitance less the potential's difference over the edge, and a node takes
+    the mean of its edges along each axis. The charge's node slopes are C - R, so dQ/dV plus R gives back the
+    capacitances at every grid point, and a conservative row leaves a remainder of rounding only.
+    """
     axes = [np.asarray(charges[axis]) for axis in shapes.AXES]
-    g0, d0, b0 = origin_of(charges)
-    row_gate, row_drain, row_body = (TERMINALS.index(name) for name in ("g", "d", "b"))
-    first, second = {}, {}
-    for terminal in TERMINALS:
-        row = TERMINALS.index(terminal)
-        along_gate = capacitance[row, row_gate]
-        along_drain = capacitance[row, row_drain]
-        along_body = capacitance[row, row_body]
-
-        first[terminal] = (cumulative(along_gate[:, d0, b0], axes[0], 0, g0)[:, None, None]
-                           + cumulative(along_drain[:, :, b0], axes[1], 1, d0)[:, :, None]
-                           + cumulative(along_body, axes[2], 2, b0))
-        second[terminal] = (cumulative(along_body[g0, d0, :], axes[2], 0, b0)[None, None, :]
-                            + cumulative(along_drain[g0, :, :], axes[1], 0, d0)[None, :, :]
-                            + cumulative(along_gate, axes[0], 0, g0))
-    return first, second
+    potential = Potential(axes, origin_of(charges))
+    columns = [TERMINALS.index(name) for name in ("g", "d", "b")]
+    charge, remainder = {}, np.empty((len(TERMINALS), len(columns)) + capacitance.shape[2:])
+    for row, terminal in enumerate(TERMINALS):
+        gradient = [capacitance[row, column] for column in columns]
+        charge[terminal] = potential.solve(gradient)
+        for position, (component, points) in enumerate(zip(gradient, axes)):
+            width = np.diff(points).reshape([-1 if axis == position else 1 for axis in range(len(axes))])
+            mean = (edge_integrals(component, points, position) - np.diff(charge[terminal], axis=position)) / width
+            remainder[row, position] = node_means(mean, position)
+    return charge, remainder
 
 
-def path_mismatch(first, second):
-    """Largest difference of the two paths over the largest charge, over every terminal."""
-    largest = max(float(np.max(np.abs(values))) for values in first.values())
-    if not largest > 0:
-        raise TableError("every charge of the table is zero")
-    difference = max(float(np.max(np.abs(first[name] - second[name]))) for name in first)
-    return difference / largest, difference, largest
+def node_means(edges, axis):
+    """The mean of each node's one or two edges along an axis."""
+    edges = np.moveaxis(edges, axis, 0)
+    nodes = np.empty((edges.shape[0] + 1,) + edges.shape[1:])
+    nodes[0], nodes[-1] = edges[0], edges[-1]
+    nodes[1:-1] = (edges[:-1] + edges[1:]) / 2
+    return np.moveaxis(nodes, 0, axis)
 
 
-def path_refusal(first, second, where):
-    """The reason for refusing a table whose two charge paths differ too much, or None."""
-    share, difference, largest = path_mismatch(first, second)
-    if share > PATH_SHARE:
-        return share, (f"{where}: charges integrated along two paths differ by {difference:.3g} C, "
-                       f"{100 * share:.2f}% of the largest charge {largest:.3g} C, more than {100 * PATH_SHARE:g}%")
-    return share, None
+def remainder_share(capacitance, remainder):
+    """The largest remainder of each row over the largest capacitance of that row, across the grid and
+    the three columns, as {terminal: share}."""
+    columns = [TERMINALS.index(name) for name in ("g", "d", "b")]
+    shares = {}
+    for row, terminal in enumerate(TERMINALS):
+        largest = float(np.max(np.abs(capacitance[..., row, columns, :, :, :])))
+        if not largest > 0:
+            raise TableError(f"every capacitance of the {terminal} row is zero")
+        shares[terminal] = float(np.max(np.abs(remainder[..., row, :, :, :, :]))) / largest
+    return shares
 
 
-def check_paths(first, second, where):
-    share, reason = path_refusal(first, second, where)
-    if reason:
-        raise TableError(reason + "; the table is refused")
-    return share
+# Refinement rounds after the first session, by count.
+ROUNDS = 1
 
 
-# one geometry
-
-def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp, folder, name, origin):
-    """Worker: one ngspice session for one geometry, its tables checked and written as .npz."""
-    kit = load_kit(kit_name)
-    deck = session_deck(kit, geometry, lengths, grid, charges, temp)
-    job = spice.Job(name, kit_name, deck, expects=["dc.raw", "ac.raw"])
+def run_session(kit, geometry, lengths, plan, measured, temp, name):
+    """One ngspice session of a plan, its values filled into measured. Returns the run's result."""
+    expects = (["dc.raw"] if plan.sweeps else []) + (["ac.raw"] if plan.blocks else [])
+    job = spice.Job(name, kit.name, session_deck(kit, geometry, lengths, plan, temp), expects=expects)
     result = spice.run_job(job)
     where = f"tables of {geometry.key} (deck {result.folder / 'deck.sp'})"
-
-    started = time.process_time()
     try:
-        currents, near = read_dc(raw.read_raw(result.folder / "dc.raw"), geometry, lengths, grid, charges, where)
-        capacitance = read_ac(raw.read_raw(result.folder / "ac.raw"), geometry, lengths, charges, where)
+        if plan.sweeps:
+            read_dc(raw.read_raw(result.folder / "dc.raw"), geometry, lengths, plan, measured, where)
+        if plan.blocks:
+            read_ac(raw.read_raw(result.folder / "ac.raw"), geometry, lengths, plan, measured, where)
     except (raw.RawError, KeyError) as error:
         raise TableError(f"{where}: {error}") from None
 
     # The raw files hold tens of megabytes a geometry, all of it now in the arrays.
-    for name in ("dc.raw", "ac.raw"):
-        (result.folder / name).unlink()
+    for file in expects:
+        (result.folder / file).unlink()
+    return result
+
+
+def scored_checks(measured, thermal):
+    """(quantity, axes, ratios, grid axes) of every interpolated quantity that the held-out check judges:
+    I_d through its two tables, I_g and each capacitance. Arrays keep the length axis first, and axes
+    name the array dimensions that are voltage axes."""
+    from fadeage.device import CROSSING_REFERENCE, GATE_REFERENCE, REMAINDER_REFERENCE, compressed_currents
+
+    grid = measured.grid
+    current = {axis: np.asarray(values) for axis, values in grid.current.items()}
+    values = compressed_currents({"vds": current["vds"], "i_d": measured.currents["d"],
+                                  "i_d_near": measured.near["d"], "i_g": measured.currents["g"],
+                                  "i_b": measured.currents["b"]}, thermal)
+    zero = int(np.flatnonzero(np.isclose(current["vds"], 0.0, atol=1e-9))[0])
+    factor = -np.expm1(-current["vds"] / thermal)
+    factor[zero] = 1.0
+    drain = measured.currents["d"]
+    checks = [
+        ("I_d", {1: "vgs", 2: "vds", 3: "vbs"}, values["remainder"],
+         refine.compressed_allowed(refine.allowed_current(drain), values["remainder"], REMAINDER_REFERENCE,
+                                   factor[None, None, :, None])),
+        ("I_d at Vds = 0", {1: "vgs", 2: "vbs"}, values["zero_drain"],
+         refine.compressed_allowed(refine.allowed_current(drain[:, :, zero, :]), values["zero_drain"],
+                                   CROSSING_REFERENCE)),
+        ("I_g", {1: "vgs", 2: "vds", 3: "vbs"}, values["gate"],
+         refine.compressed_allowed(refine.allowed_current(measured.currents["g"]), values["gate"],
+                                   GATE_REFERENCE)),
+    ]
+    for row, first in enumerate(TERMINALS):
+        for column, second in enumerate(TERMINALS):
+            entry = measured.capacitance[:, row, column]
+            checks.append((f"C_{first}{second}", {1: "charge_vgs", 2: "charge_vds", 3: "charge_vbs"}, entry,
+                           refine.allowed_capacitance(entry)))
+
+    points = {"vgs": current["vgs"], "vds": current["vds"], "vbs": current["vbs"],
+              "charge_vgs": np.asarray(grid.gates), "charge_vds": np.asarray(grid.charge_vds),
+              "charge_vbs": np.asarray(grid.charge_vbs)}
+    scored = []
+    for quantity, axes, value, allowed in checks:
+        for dimension, axis in axes.items():
+            if points[axis].size < 4:
+                continue
+            ratios = refine.interval_ratios(value, allowed, points[axis], dimension)
+            scored.append((quantity, axis, refine.interval_scores(ratios, dimension)))
+    return scored, points
+
+
+def proposal(measured, thermal, limits=refine.LIMITS):
+    """The points that one round adds, as a TableGrid of them or None, and the prediction per axis that
+    chose them: intervals with a miss that one halving can mend, intervals past that reach, and the
+    largest predicted error over the allowed one, with the quantity that gave it."""
+    scored, points = scored_checks(measured, thermal)
+    totals, report = {}, {}
+    for quantity, axis, (mendable, beyond, largest) in scored:
+        total = totals.setdefault(axis, [np.zeros(mendable.size, dtype=int), np.zeros(mendable.size, dtype=int),
+                                         np.zeros(mendable.size)])
+        total[0] += mendable
+        total[1] += beyond
+        total[2] = np.maximum(total[2], largest)
+        entry = report.setdefault(axis, {"mendable": 0, "beyond": 0, "largest": 0.0, "worst": None})
+        if largest.max() > entry["largest"]:
+            entry.update(largest=float(largest.max()), worst=quantity)
+    for axis, (mendable, beyond, _) in totals.items():
+        report[axis].update(mendable=int(np.count_nonzero(mendable)), beyond=int(np.count_nonzero(beyond)))
+    if limits is None:
+        return None, report
+
+    grid = measured.grid
+    chosen = {axis: refine.midpoints(points[axis], refine.chosen_intervals(total, limits[LIMIT_OF[axis]]))
+              for axis, total in totals.items() if axis != "vgs"}
+
+    # A new current-grid Vgs point is a new gate offset, which puts one in every charge-grid gate interval.
+    offsets = {}
+    if "vgs" in totals:
+        mendable = totals["vgs"][0]
+        for index in range(mendable.size):
+            if mendable[index]:
+                middle = (points["vgs"][index] + points["vgs"][index + 1]) / 2
+                base = max(gate for gate in grid.gates if gate <= middle + 1e-12)
+                offset = round((middle - base) * 1000, 3)
+                offsets[offset] = offsets.get(offset, 0) + int(mendable[index])
+    new_offsets = sorted(sorted(offsets, key=lambda offset: (-offsets[offset], offset))[:limits["offsets"]])
+
+    added = TableGrid(tuple(chosen.get("charge_vgs", ())), tuple(new_offsets), tuple(chosen.get("vds", ())),
+                      tuple(chosen.get("vbs", ())), tuple(chosen.get("charge_vds", ())),
+                      tuple(chosen.get("charge_vbs", ())))
+    for axis, values in (("vgs", new_offsets), *chosen.items()):
+        report[axis]["added"] = [float(value) for value in values]
+    if not any((added.gates, added.offsets, added.vds, added.vbs, added.charge_vds, added.charge_vbs)):
+        return None, report
+    return added, report
+
+
+LIMIT_OF = {"vds": "vds", "vbs": "vbs", "charge_vgs": "gates", "charge_vds": "charge_vds", "charge_vbs": "charge_vbs"}
+
+
+def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp, folder, name, origin):
+    """Worker: the ngspice sessions of one geometry, its tables grown where they predict a miss, checked
+    and written as .npz."""
+    started = time.process_time()
+    kit = load_kit(kit_name)
+    thermal = thermal_voltage(temp)
+    table_grid = TableGrid.start(grid, charges)
+    measured = Measured.empty(table_grid, lengths)
+    results = [run_session(kit, geometry, lengths, full_plan(table_grid, table_grid.gates), measured, temp, name)]
+    measured.check(f"tables of {geometry.key} (deck {results[0].folder / 'deck.sp'})")
+
+    rounds = []
+    for round_number in range(1, ROUNDS + 1):
+        added, report = proposal(measured, thermal)
+        rounds.append(report)
+        if added is None:
+            break
+        grown = table_grid.union(added)
+        measured = measured.grown(grown, lengths)
+        for index, plan in enumerate(refinement_plans(table_grid, grown)):
+            results.append(run_session(kit, geometry, lengths, plan, measured, temp,
+                                       f"{name}_round{round_number}_{index + 1}"))
+        table_grid = grown
+        measured.check(f"tables of {geometry.key} after round {round_number}")
+    _, after = proposal(measured, thermal, limits=None)
 
     charge = {terminal: [] for terminal in TERMINALS}
-    shares, reasons = [], []
+    remainder = []
     for length_index in range(len(lengths)):
-        first, second = integrate(capacitance[length_index], charges)
-        share, reason = path_refusal(first, second, f"length {lengths[length_index]:.4g} m")
-        shares.append(share)
-        if reason:
-            reasons.append(reason)
+        found, rest = charges_and_remainder(measured.capacitance[length_index], table_grid.charges)
+        remainder.append(rest)
         for terminal in TERMINALS:
-            charge[terminal].append(first[terminal])
+            charge[terminal].append(found[terminal])
+    remainder = np.array(remainder)
+    shares = remainder_share(measured.capacitance, remainder)
 
+    current = table_grid.current
+    seconds = sum(result.seconds for result in results)
+    cpu_seconds = sum(result.cpu_seconds for result in results)
     path = Path(folder) / f"{geometry.file_stem}.npz"
+    refinement = {"rounds": rounds, "after": after}
     summary = {"geometry": geometry.key, "file_stem": geometry.file_stem, "path": shown_path(path),
-               "path_mismatch": max(shares), "ngspice_seconds": result.seconds,
-               "ngspice_cpu_seconds": result.cpu_seconds, "deck": shown_path(result.folder / "deck.sp")}
+               "remainder_share": shares, "refinement": refinement, "sessions": len(results),
+               "ngspice_seconds": seconds, "ngspice_cpu_seconds": cpu_seconds,
+               "decks": [shown_path(result.folder / "deck.sp") for result in results],
+               "grid": {axis: len(values) for axis, values in current.items()},
+               "charges": {axis: len(values) for axis, values in table_grid.charges.items()}}
 
-    # a refused table is not written, and an older one of the same geometry goes too
-    if reasons:
-        path.unlink(missing_ok=True)
-        return dict(summary, refused="; ".join(reasons), entries=0, bytes=0,
-                    python_seconds=time.process_time() - started)
-
-    arrays = {f"i_{terminal}": currents[terminal] for terminal in TERMINALS}
-    arrays["i_d_zero"] = currents["d"][:, :, list(np.isclose(grid["vds"], 0.0, atol=1e-9)).index(True), :]
-    arrays.update({f"i_{terminal}_near": near[terminal] for terminal in TERMINALS})
+    arrays = {f"i_{terminal}": measured.currents[terminal] for terminal in TERMINALS}
+    arrays["i_d_zero"] = measured.currents["d"][:, :, list(np.isclose(current["vds"], 0.0, atol=1e-9)).index(True), :]
+    arrays.update({f"i_{terminal}_near": measured.near[terminal] for terminal in TERMINALS})
     arrays.update({f"q_{terminal}": np.array(charge[terminal]) for terminal in TERMINALS})
-    arrays["capacitance"] = capacitance
+    arrays["capacitance"] = measured.capacitance
+    arrays["remainder"] = remainder
     meta = {
         "kit": kit_name, "geometry": geometry.key, "model": geometry.model, "kind": geometry.kind,
         "parameters": [list(item) for item in geometry.parameters], "symmetric": geometry.symmetric,
         "temp": temp, "model_file": shown_path(kit.model_file), "section": kit.nominal_section,
         "lengths": list(lengths), "length_sigma": sigma, "delta": DELTA, "frequency": FREQUENCY,
-        "span": span, "path_mismatch": max(shares), "run": origin or {},
-        "ngspice_seconds": result.seconds, "ngspice_cpu_seconds": result.cpu_seconds,
+        "span": span, "remainder_share": shares, "refinement": refinement, "run": origin or {},
+        "ngspice_seconds": seconds, "ngspice_cpu_seconds": cpu_seconds,
     }
-    save(path, meta, grid, charges, arrays)
+    save(path, meta, current, table_grid.charges, arrays)
     return dict(summary, refused=None, entries=int(sum(value.size for value in arrays.values())),
                 bytes=path.stat().st_size, python_seconds=time.process_time() - started)
 
@@ -346,7 +684,7 @@ def save(path, meta, grid, charges, arrays):
 
 
 ARRAYS = tuple(f"i_{terminal}" for terminal in TERMINALS) + tuple(f"i_{terminal}_near" for terminal in TERMINALS) \
-    + tuple(f"q_{terminal}" for terminal in TERMINALS) + shapes.AXES \
+    + tuple(f"q_{terminal}" for terminal in TERMINALS) + ("capacitance", "remainder") + shapes.AXES \
     + tuple(f"charge_{axis}" for axis in shapes.AXES)
 DESCRIPTION = ("kind", "symmetric", "temp", "lengths")
 
@@ -450,10 +788,7 @@ def build(kit_cells, scope, root, executor=None, origin=None, log=print):
 
     summaries = {}
     for (kit_name, plan), result in zip(owners, results):
-        entry = dict(result, lengths=list(plan["lengths"]), span=plan["span"],
-                     grid={axis: [plan["grid"][axis][0], plan["grid"][axis][-1], len(plan["grid"][axis])] for axis in shapes.AXES},
-                     charges={axis: [plan["charges"][axis][0], plan["charges"][axis][-1], len(plan["charges"][axis])]
-                              for axis in shapes.AXES})
+        entry = dict(result, lengths=list(plan["lengths"]), span=plan["span"])
         summaries.setdefault(kit_name, []).append(entry)
     for kit_name, entries in summaries.items():
         path = tables_folder(root, kit_name) / "summary.json"
@@ -479,6 +814,5 @@ def judge(summaries, listed):
                 failures.append(f"{item} is refused and not listed; signoff/pending needs the row "
                                 f"fadeage:{CHECK}:{item} ({entry['refused']})")
             elif item in listed:
-                failures.append(f"{item} is written now, with its charge paths within "
-                                f"{100 * entry['path_mismatch']:.2f}%, so its row must leave signoff/pending")
+                failures.append(f"{item} is written now, so its row must leave signoff/pending")
     return misses, failures
