@@ -452,7 +452,7 @@ HAND_MATRIX = np.array([[4, 1, 0, -5], [-1, 7, -2, -4], [0, -4, 7, -3], [-3, -4,
 
 @pytest.mark.ngspice
 def test_a_capacitor_network_gives_the_matrix_and_currents_worked_by_hand(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "model_lines", lambda kit: HAND_NETWORK)
+    monkeypatch.setattr(spice, "model_lines", lambda kit, extract=False: HAND_NETWORK)
     network = Geometry(IHP, "hand_network", "n", (("w", "1u"), ("l", "130n")))
     point = Point(0.2, 0.3, 0.05, -0.1)
     found = heldout.direct_values(IHP, [(network, point), (network, POINT)], 25.0, "heldout_hand",

@@ -203,7 +203,7 @@ def session_deck(kit, entries, temp):
                "write ac.raw", "destroy all", f"alter v{terminal}ac acmag = 0"]
     geometries = len({geometry.key for geometry, _ in entries})
     return spice.render("heldout.sp", title=f"{kit.name}, {len(entries)} points of {geometries} geometries",
-                        temp=f"{temp:g}", models=spice.model_lines(kit), options=spice.OPTIONS,
+                        temp=f"{temp:g}", models=spice.model_lines(kit, extract=True), options=spice.OPTIONS,
                         instances="\n".join(instances), saves="\n".join(saves), ac="\n".join(ac))
 
 

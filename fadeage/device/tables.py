@@ -218,7 +218,7 @@ def session_deck(kit, geometry, lengths, plan, temp):
                    "destroy all", f"alter v{terminal}ac acmag = 0"]
         ac += ["end", "end"]
 
-    return spice.render("tables.sp", geometry=geometry.key, temp=f"{temp:g}", models=spice.model_lines(kit),
+    return spice.render("tables.sp", geometry=geometry.key, temp=f"{temp:g}", models=spice.model_lines(kit, extract=True),
                         options=spice.OPTIONS, gates="\n".join(gates), instances="\n".join(instances),
                         saves="\n".join(saves), dc="\n".join(dc), ac="\n".join(ac))
 

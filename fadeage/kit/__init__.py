@@ -34,6 +34,7 @@ class Kit:
     model_file: Path
     nominal_section: str
     mismatch_section: str
+    model_extract: bool
     spiceinit: Path | None
     run_env: dict
     transients_per_session: int
@@ -110,6 +111,7 @@ def load_kit(name, check_files=True):
             model_file=expand(raw["models"]["file"]),
             nominal_section=raw["models"]["nominal"],
             mismatch_section=raw["models"]["mismatch"],
+            model_extract=bool(raw["models"]["extract"]),
             spiceinit=expand(raw["run"]["spiceinit"]) if raw["run"]["spiceinit"] else None,
             run_env=dict(raw["run"].get("env", {})),
             transients_per_session=int(raw["run"]["transients_per_session"]),

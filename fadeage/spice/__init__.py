@@ -11,6 +11,7 @@ from pathlib import Path
 
 from fadeage.kit import ROOT, load_kit, pdk_root
 from fadeage.progress import HEARTBEAT_SECONDS, Progress
+from fadeage.spice.extract import kit_extract
 
 DECK_DIR = Path(__file__).resolve().parent / "decks"
 RUN_DIR = ROOT / "build" / "runs"
@@ -51,9 +52,12 @@ def render(template_name, **values):
         raise SpiceError(f"deck template {template_name} needs a value for {missing}") from None
 
 
-def model_lines(kit, section=None):
+def model_lines(kit, section=None, extract=False):
+    """The line that loads a section of the kit's models. A caller that passes extract=True gets the
+    run-time extract of the section where the kit allows one, and the whole file elsewhere."""
     section = section or kit.nominal_section
-    return f'.lib "{kit.model_file}" {section}'
+    library = kit_extract(kit, section) if extract and kit.model_extract else kit.model_file
+    return f'.lib "{library}" {section}'
 
 
 def spice_number(value):

@@ -69,6 +69,7 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 | netlist | `fadeage/kit/netlist.py` | `build/netlist/CORNER/CELL.sp` |
 | corners and scopes | `fadeage/kit/corner.py`, `fadeage/kit/scope.py` | build folders and the corners of a scope |
 | ngspice | `fadeage/spice/`, `fadeage/spice/decks/` | `build/runs/NAME/` |
+| model extract for device sessions | `fadeage/spice/extract.py` | `build/models/KIT/SECTION.spice` |
 | arcs, leakage, pin capacitance | `fadeage/characterise/arcs.py`, `leakage.py`, `pincap.py`, `statics.py` | measured points |
 | grids | `fadeage/characterise/grid.py`, `refine.py`, `plan.py` | the index of every table |
 | characterise | `fadeage/characterise/__init__.py` | `build/characterise/KIT/CORNER/CELL.json` |
@@ -121,6 +122,35 @@ Vds = 0 that ratio is a limit, which we take as the mean of two sweeps at -0.5 m
 Vds = 0, I_g and I_b change sign inside the span, so they are compressed against 1 fA instead. An
 evaluation outside the span is an error. The held-out check compares the tables with direct ngspice
 values at the bias points of `tests/cases/held_out_bias.toml`, which no grid was chosen from.
+
+### Model extract
+
+A device session holds only the kit's two device types, yet loading sky130's combined library costs it
+about 10 s of CPU for the models of every other device. The table and held-out sessions of sky130
+therefore load an extract of the model section, which `fadeage/spice/extract.py` writes at run time to
+`build/models/sky130/SECTION.spice`. It is never committed. The extract follows the includes of the
+section and keeps, in their order and with their text, every parameter and option statement and the
+subcircuits and models of the two device types with whatever those name. A line it cannot place fails
+the extract. `extract` under `[models]` in `kits/KIT.toml` says whether a kit's device sessions may use
+one. IHP loads its models in well under a second and does not. The characterisation, the Monte Carlo runs
+and signoff always load the whole file.
+
+The header of an extract lists the files it was read from and a hash of their contents. A session that
+finds the hash out of date writes the extract again, under a temporary name that it then renames, so
+workers that start together never read half a file.
+
+`tests/test_extract.py` allows the extract. It runs one deck in sections tt and tt_mm, the latter with a
+fixed seed, once with the whole library and once with the extract, and requires every vector of the raw
+files to be bit-identical. The deck holds DC sweeps and an AC point of one n-type and one p-type device
+biased as the tables bias them, and a transient of inv_4 from our netlist writer. The tt_mm transient
+must also differ from the tt one, or the test could not tell the mismatch draws apart. We measured these
+CPU times with other jobs running on the machine, so they vary:
+
+| Session | Whole file | Extract |
+|---|---|---|
+| models loaded, one device of each type at an operating point | 8.4 to 9.9 s | 0.2 s |
+| first table session of the n-type device of inv_4 | 31 and 39 s | 21 and 24 s |
+| held-out session of two points | 9.6 s | 0.13 s |
 
 ## Scopes
 
