@@ -66,26 +66,52 @@ def charge_slopes(arrays, terminal, position):
 
 
 class LengthTables:
-    """The interpolants at one channel length, in table voltages (source as reference, mirrored for p-type)."""
+    """The interpolants at one channel length of the tables, in table voltages (source as reference,
+    mirrored for p-type)."""
 
-    def __init__(self, arrays, values, thermal):
+    def __init__(self, arrays, values):
         axes = tuple(arrays[axis] for axis in ("vgs", "vds", "vbs"))
         charge_axes = tuple(arrays[f"charge_{axis}"] for axis in ("vgs", "vds", "vbs"))
+        self.tables = {"zero_drain": Hermite((axes[0], axes[2]), values["zero_drain"], ("Vgs", "Vbs")),
+                       "remainder": Hermite(axes, values["remainder"], NAMES),
+                       "gate": Hermite(axes, values["gate"], NAMES),
+                       "body": Hermite(axes, values["body"], NAMES)}
+        for terminal in ("g", "d", "b"):
+            self.tables[f"q_{terminal}"] = Hermite(charge_axes, values[f"q_{terminal}"], NAMES,
+                                                   slopes=[values[f"slope_{terminal}{column}"] for column in COLUMNS])
+            for column in COLUMNS:
+                self.tables[f"r_{terminal}{column}"] = Hermite(charge_axes, values[f"r_{terminal}{column}"], NAMES)
+
+    def __call__(self, names, vgs, vds, vbs):
+        """(value, gradient) of the named tables."""
+        return {name: self.tables[name](vgs, vbs) if name == "zero_drain" else self.tables[name](vgs, vds, vbs)
+                for name in names}
+
+
+class Mixture:
+    """The tables at one channel length: the tables of the length axis, each evaluated and mixed by its
+    cubic Hermite weight. Interpolation is linear in the table values, so this equals one table of the
+    mixed values, and it builds no table per length."""
+
+    def __init__(self, members, thermal):
+        self.members = members
         self.thermal = thermal
-        self.zero_drain = Hermite((axes[0], axes[2]), values["zero_drain"], ("Vgs", "Vbs"))
-        self.remainder = Hermite(axes, values["remainder"], NAMES)
-        self.gate = Hermite(axes, values["gate"], NAMES)
-        self.body = Hermite(axes, values["body"], NAMES)
-        self.charges = {terminal: Hermite(charge_axes, values[f"q_{terminal}"], NAMES,
-                                          slopes=[values[f"slope_{terminal}{column}"] for column in COLUMNS])
-                        for terminal in ("g", "d", "b")}
-        self.remainders = {terminal: [Hermite(charge_axes, values[f"r_{terminal}{column}"], NAMES) for column in COLUMNS]
-                           for terminal in ("g", "d", "b")}
+
+    def interpolated(self, names, vgs, vds, vbs):
+        mixed = {}
+        for weight, member in self.members:
+            for name, (value, gradient) in member(names, vgs, vds, vbs).items():
+                if name in mixed:
+                    mixed[name] = (mixed[name][0] + weight * value, mixed[name][1] + weight * gradient)
+                else:
+                    mixed[name] = (weight * value, weight * gradient)
+        return mixed
 
     def currents(self, vgs, vds, vbs):
         """I_d, I_g, I_b and I_s into the terminals, each with its gradient in (Vgs, Vds, Vbs)."""
-        y0, dy0 = self.zero_drain(vgs, vbs)
-        y, dy = self.remainder(vgs, vds, vbs)
+        found = self.interpolated(("zero_drain", "remainder", "gate", "body"), vgs, vds, vbs)
+        y0, dy0 = found["zero_drain"]
+        y, dy = found["remainder"]
         factor = -np.expm1(-vds / self.thermal)
         dfactor = np.exp(-vds / self.thermal) / self.thermal
 
@@ -100,23 +126,26 @@ class LengthTables:
         d_drain[..., 2] += d_zero[..., 1]
 
         result = {"d": (drain, d_drain)}
-        for name, table, reference in (("g", self.gate, GATE_REFERENCE), ("b", self.body, CROSSING_REFERENCE)):
-            value, gradient = table(vgs, vds, vbs)
-            result[name] = (reference * np.sinh(value), reference * np.cosh(value)[..., None] * gradient)
+        for terminal, name, reference in (("g", "gate", GATE_REFERENCE), ("b", "body", CROSSING_REFERENCE)):
+            value, gradient = found[name]
+            result[terminal] = (reference * np.sinh(value), reference * np.cosh(value)[..., None] * gradient)
         result["s"] = tuple(-(result["d"][part] + result["g"][part] + result["b"][part]) for part in (0, 1))
         return result
 
     def charge(self, vgs, vds, vbs):
-        result = {terminal: table(vgs, vds, vbs) for terminal, table in self.charges.items()}
+        found = self.interpolated([f"q_{terminal}" for terminal in ("g", "d", "b")], vgs, vds, vbs)
+        result = {terminal: found[f"q_{terminal}"] for terminal in ("g", "d", "b")}
         result["s"] = tuple(-(result["g"][part] + result["d"][part] + result["b"][part]) for part in (0, 1))
         return result
 
     def charge_remainder(self, vgs, vds, vbs):
         """Each row of the remainder R = C - dQ/dV in (Vgs, Vds, Vbs), shaped like a charge's gradient and
         paired with a zero value, so that it converts to terminal voltages as a gradient does."""
+        names = [f"r_{terminal}{column}" for terminal in ("g", "d", "b") for column in COLUMNS]
+        found = self.interpolated(names, vgs, vds, vbs)
         result = {}
-        for terminal, row in self.remainders.items():
-            columns = np.stack([table(vgs, vds, vbs)[0] for table in row], axis=-1)
+        for terminal in ("g", "d", "b"):
+            columns = np.stack([found[f"r_{terminal}{column}"][0] for column in COLUMNS], axis=-1)
             result[terminal] = (np.zeros(columns.shape[:-1]), columns)
         result["s"] = (np.zeros_like(result["g"][0]), -(result["g"][1] + result["d"][1] + result["b"][1]))
         return result
@@ -130,29 +159,31 @@ class Device:
         self.sign = 1.0 if self.meta["kind"] == "n" else -1.0
         self.symmetric = bool(self.meta["symmetric"])
         self.lengths = np.array(self.meta["lengths"], dtype=float)
-        self.values = compressed(self.arrays, tables.thermal_voltage(self.meta["temp"]))
-        self.cache = {}
+        self.thermal = tables.thermal_voltage(self.meta["temp"])
+        self.values = compressed(self.arrays, self.thermal)
+        self.members = {}
 
     @property
     def nominal_length(self):
         return float(self.lengths[len(self.lengths) // 2])
 
+    def member(self, index):
+        if index not in self.members:
+            self.members[index] = LengthTables(self.arrays, {name: array[index] for name, array in self.values.items()})
+        return self.members[index]
+
     def at_length(self, length=None):
-        """The interpolants at a channel length, combined along the length axis by cubic Hermite weights."""
+        """The tables at a channel length, mixed along the length axis by cubic Hermite weights."""
         if length is None:
             length = self.nominal_length
-        key = round(float(length), 15)
-        if key not in self.cache:
-            if len(self.lengths) == 1:
-                if not np.isclose(length, self.lengths[0], rtol=1e-9):
-                    raise SpanError(f"channel length {length:.6g} m is not the tables' one length "
-                                    f"{self.lengths[0]:.6g} m")
-                values = {name: array[0] for name, array in self.values.items()}
-            else:
-                weight = weights(self.lengths, float(length), name="channel length", unit="m")
-                values = {name: np.tensordot(weight, array, axes=1) for name, array in self.values.items()}
-            self.cache[key] = LengthTables(self.arrays, values, tables.thermal_voltage(self.meta["temp"]))
-        return self.cache[key]
+        if len(self.lengths) == 1:
+            if not np.isclose(length, self.lengths[0], rtol=1e-9):
+                raise SpanError(f"channel length {length:.6g} m is not the tables' one length "
+                                f"{self.lengths[0]:.6g} m")
+            return Mixture([(1.0, self.member(0))], self.thermal)
+        weight = weights(self.lengths, float(length), name="channel length", unit="m")
+        return Mixture([(float(value), self.member(index)) for index, value in enumerate(weight) if value != 0.0],
+                       self.thermal)
 
     def table_voltages(self, vd, vg, vs, vb):
         """Vgs, Vds and Vbs of the tables. A symmetric instance takes its lower channel terminal as the source."""

@@ -527,10 +527,13 @@ def scored_checks(measured, thermal):
     zero = int(np.flatnonzero(np.isclose(current["vds"], 0.0, atol=1e-9))[0])
     factor = -np.expm1(-current["vds"] / thermal)
     factor[zero] = 1.0
+    # Each of I_d's two tables answers for its own share of the current. Judged against I_d itself, the
+    # places where they cancel would ask for a resolution that no grid gives.
     drain = measured.currents["d"]
+    share = factor[None, None, :, None] * REMAINDER_REFERENCE * np.sinh(values["remainder"])
     checks = [
         ("I_d", {1: "vgs", 2: "vds", 3: "vbs"}, values["remainder"],
-         refine.compressed_allowed(refine.allowed_current(drain), values["remainder"], REMAINDER_REFERENCE,
+         refine.compressed_allowed(refine.allowed_current(share), values["remainder"], REMAINDER_REFERENCE,
                                    factor[None, None, :, None])),
         ("I_d at Vds = 0", {1: "vgs", 2: "vbs"}, values["zero_drain"],
          refine.compressed_allowed(refine.allowed_current(drain[:, :, zero, :]), values["zero_drain"],
