@@ -6,12 +6,13 @@ the fix we made in the design and the test or run that covers it. Where the part
 built yet, the row names the step that will cover it, and the row stands on signoff/pending until that
 step lands.
 
-The first and second review tables hold rows DR1 to DR17 of the Design review of the architecture. The
-figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round ran
-on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and small
-ngspice, Yosys and numpy probes. Cases R1 to R5 were filed against the plan as an issue, B1 to B5
-came up while we built the first cells, B6 to B10 while we added the other four cells, the scopes and
-the mapping gate, and B11 to B14 while we built the device tables.
+The first, second and third review tables hold rows DR1 to DR22 of the Design review of the architecture.
+The figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round
+ran on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and
+small ngspice, Yosys and numpy probes, and those in the third from the probes of its round. Cases R1 to
+R5 were filed against the plan as an issue, B1 to B5 came up while we built the first cells, B6 to B10
+while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
+device tables, and B15 to B21 while we rebuilt their charges with a remainder and the loop check.
 
 First review
 ------------
@@ -53,8 +54,8 @@ First review
      - The body axis spans -1.3 Vmax to +0.3 Vmax for n-type devices and its mirror image for p-type
        devices.
      - tests/test_tables.py keeps every node voltage that the ci sample reaches at the near-threshold
-       supply inside its geometry's written tables. The geometries refused under B11 have no tables, and
-       the test that asks for all of them stands as an expected failure.
+       supply inside its geometry's written tables. The geometries that the loop check refuses (B17, B18)
+       have no tables, and the test that asks for all of them stands as an expected failure.
    * - DR4
      - With every pin at probability 0.5 the nand3 stress ratios are the same in any pin order, so code
        that reads probabilities in port order instead of from the pin at each stack position would pass.
@@ -87,9 +88,9 @@ First review
      - high
      - IHP tables carry a length axis at -4, -2, 0, +2 and +4 sigma, and each sample interpolates its own
        length.
-     - tests/test_heldout.py holds the IHP inv_4 lv_pmos 3 nm longer than nominal to ngspice within 1%
-       at 0.31 V, and the held-out list puts IHP lengths between the axis points. The same test on the
-       lv_nmos of XN0 stands as an expected failure while its table is refused (B11).
+     - tests/test_heldout.py holds the IHP inv_4 lv_pmos and the lv_nmos of XN0, each 3 nm longer than
+       nominal, to ngspice within 1% at 0.31 V, and both held-out lists put IHP lengths between the axis
+       points.
    * - DR8
      - signoff parses the models afresh for each check round (8.6 s per sky130 parse) and runs each fault
        on a clean and a patched copy. A draw fault that reruns 50 decks and a charge fault that rebuilds a
@@ -125,8 +126,9 @@ First review
      - I_d(Vgs, 0, Vbs) is a table of its own, and the remainder is compressed with asinh against a
        1e-18 A reference. A table with any non-finite entry is refused.
      - tests/test_tables.py refuses a table holding a NaN. tests/test_heldout.py holds the held-out
-       points at Vds under 2 mV and nonzero Vbs to 0.5% or 1 fA. They pass on IHP and miss on the sky130
-       nfet by up to 1.65% (B13), which stands on signoff/pending.
+       points of both lists at Vds under 2 mV and nonzero Vbs to 0.5% or 1 fA, and their capacitances to
+       0.5% or 1 aF. They pass on IHP. On the sky130 nfet they stand as expected failures (B13, B18), and
+       its tables are refused by the loop check and listed.
    * - DR12
      - sky130 delvto mismatch carries a geometry factor (2.99 at W = 0.65 um, 4.15 at 0.42 um), so pooling
        every n-type instance against one kit sigma fails the 99.9% window on a clean run. Pooled across
@@ -188,9 +190,9 @@ Second review
      - high
      - Each geometry also gets an I_g table. The solver books gate current to the node that drives the
        gate, so its leakage and that of ngspice both count every source.
-     - Every geometry has an I_g table. tests/test_heldout.py holds the gate current of the IHP inv_4
-       lv_pmos at 0.31 V, input low and high, to ngspice within 0.5% or 1 fA. The solver step adds its
-       leakage gate.
+     - Every geometry has an I_g table, compressed against 1 pA (B19). tests/test_heldout.py holds the
+       gate current of the IHP inv_4 lv_pmos at 0.31 V, input low and high, to ngspice within 0.5% or
+       1 fA. The solver step adds its leakage gate.
    * - DR17
      - The sigma gate's floor at the solver's time resolution widened the bound of 5% of the nominal delay
        wherever the delay is small. For IHP nand3_1, A rising, at 0.31 V, the last slew and 1 fF, the delay
@@ -201,6 +203,58 @@ Second review
        signoff/pending with its error.
      - Not built yet. The sigma gate covers it once the solver replays the Monte Carlo samples. The row
        stands on signoff/pending.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR18
+     - Round a loop, the forward-minus-backward charge of a terminal is twice the loop integral of its
+       remainder (3.42 aC against 1.69 aC from AC on the IHP lv_nmos). A check against the single loop
+       integral misses by 1.7 aC and refuses every IHP n-type geometry. Loops with 0.5 ns legs aborted
+       and still printed a partial charge.
+     - medium
+     - The tables predict twice the loop integral of R dV, legs last 1 ns, and a loop run whose log shows
+       an abort, or whose transient ends early, fails. The held-out check compares capacitance matrices,
+       dQ/dV plus R, with ngspice AC at its points.
+     - tests/test_loops.py: the IHP lv_nmos w=0.74 um passes and a copy with its remainder zeroed fails;
+       cases just inside and past 10% and 0.2 aC; a missing or garbled record, an aborted run and a run
+       that ends early each fail. The loop check in the tables part of CI.
+   * - DR19
+     - A point whose tables are refused would leave the solver gate, an accuracy gate, with no points.
+     - high
+     - The unseen points are fixed per cell, and a point whose tables are refused fails the gate, with
+       the refusal on the list as its cause.
+     - Not built yet; the solver step. The row stands on signoff/pending.
+   * - DR20
+     - A ci cell left out of a library breaks the inv_4 and nand3_1 path and the ABC mapping, and a
+       refused library on the list would skip the mapping gate.
+     - medium
+     - The path and mapping gates never stand on the list.
+     - The mapping gate is built and never listed. The timed paths are not built yet; the timed-path step
+       covers the rest, and the row stands on signoff/pending.
+   * - DR21
+     - ``write_sdf`` with three decimals moved a six-stage sky130 chain's arrivals by 0.26% and 0.16%,
+       past the 0.1% read-back bound, with no warning.
+     - medium
+     - ``write_sdf -digits 6``.
+     - Not built yet; the timed-path step and its SDF read-back test. The row stands on signoff/pending.
+   * - DR22
+     - One deck per Monte Carlo sample pays the sky130 model load 50 times, and sky130 alone would take 10
+       to 14 minutes of CI.
+     - medium
+     - Pulse transients give both edges, fresh and aged runs share the deck, and the budget gives Monte
+       Carlo 14 minutes.
+     - Not built yet; the Monte Carlo step and the minutes per part of its closing note. The row stands on
+       signoff/pending.
 
 Cases filed as an issue
 -----------------------
@@ -257,9 +311,8 @@ the step that will cover it.
      - medium
      - Tables cover both signs of Vds for every geometry whose source and drain areas or perimeters
        differ. The exchange serves symmetric instances only.
-     - tests/test_heldout.py holds the drain and source charges of IHP inv_4 XP0 (ad 8.512e-13, as
-       1.187e-12) at Vds of +0.1 V and -0.1 V to ngspice, and the exchanged terminals miss. The same test
-       on XN0 stands as an expected failure while its table is refused (B11).
+     - tests/test_heldout.py holds the capacitance matrices of IHP inv_4 XP0 (ad 8.512e-13, as 1.187e-12)
+       and XN0 at Vds of +0.1 V and -0.1 V to ngspice, and the exchanged terminals miss.
 
 Found while building the first cells
 ------------------------------------
@@ -415,13 +468,11 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
        lv_nmos w=0.55 um at 2.21% and sky130 pfet_01v8_hvt w=0.42 um at 1.34%, and over its wider span
        IHP lv_nmos w=0.74 um reaches 3.50%.
      - high
-     - None in this step. As the architecture sets it, such a table is refused and not written. Each
-       refused geometry stands on signoff/pending with its measured difference, and the tables command
-       fails on a refusal that is not listed and on a listed geometry that passes. The solver step has
-       to choose between charges from the conservative part of the capacitances with the rest reported,
-       tables that keep the internal source node, and a narrower span.
-     - The tables part of CI. tests/test_tables.py refuses a table whose paths differ by just over 1%
-       and keeps one just under.
+     - At first none, and such tables were refused. The two-path check has since gone: each row of
+       charges is the least-squares potential of its row of capacitances and the rest is a remainder
+       table, which the loop check (DR18) holds to ngspice's transient.
+     - tests/test_tables.py on a conservative and a non-conservative synthetic table; the loop check in
+       the tables part of CI.
    * - B12
      - With four copies of the device at each bias point, a session that also runs the DC sweeps
        evaluates every AC copy at every DC point. Loading the AC circuit into the same session instead
@@ -440,10 +491,10 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
        nfet the drain junction and the channel cross within one 0.1 V step of the body axis, and I_d
        misses by up to 2.37% at 15 to 300 fA. Its Q_b misses by up to 0.94%, for the reason of B11.
      - medium
-     - None in this step. A change of compression chosen now would be tuned on the held-out list, so it
-       comes with a fresh list. Each geometry that misses stands on signoff/pending with its worst
-       point, and the held-out command fails on a miss that is not listed.
-     - ``python -m fadeage.device.heldout`` in the tables part of CI and in ``make all``.
+     - At first none, since a change of compression chosen then would have been tuned on the held-out
+       list. A second list now stands beside it, and B19 changes the gate current's compression. The
+       sky130 nfet still misses, and its tables are refused by the loop check (B18).
+     - ``python -m fadeage.device.heldout`` on both lists in the tables part of CI and in ``make all``.
    * - B14
      - The near-threshold transients ran in the tables part in sessions of their own, a pilot pass and a
        fastest-slew pass of eight sessions each, and every sky130 session loaded the models again. They
@@ -453,3 +504,88 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
        since a fresh cell's netlist is the same at every supply. ``fadeage tables`` reads their extremes.
      - The minutes per part of CI in the closing notes.
 
+Found while rebuilding the device charges
+-----------------------------------------
+
+The figures come from ``fadeage tables`` and ``python -m fadeage.device.heldout`` on both scopes, from a
+probe of ngspice loop transients on the IHP lv_nmos w=0.74 um and the sky130 nfet w=0.65 um and pfet
+w=1 um, and from small AC runs along single loops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 29 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B15
+     - Loop legs that are straight ramps move the forward-minus-backward charge with leg length and step:
+       the IHP lv_nmos square ranged from -3.340 to -3.427 aC against -3.329 aC from AC, and sky130's loops
+       by up to 0.57 aC. ngspice restarts its step at every breakpoint, and inner nodes still move at the
+       corners.
+     - high
+     - Each leg is half a cosine of 1 ns from a B source of time, so every corner is passed at rest. The
+       difference then moved by at most 0.0008 aC on IHP and 0.005 aC on sky130 across 1, 2 and 4 ns legs
+       and 1 and 5 ps steps.
+     - tests/test_loops.py on the drive expressions, forward and backward, n-type and p-type.
+   * - B16
+     - Loops on the span's own corners run along the last cell of a table, whose node slopes come from one
+       side. A cell of the IHP lv_nmos w=5.92 um (Vgs 0.2 to 0.3 V, Vds -0.2 to -0.15 V, Vbs -0.4 V) gave
+       -0.87 aC of gate-row loop charge from its nodes where AC runs 5 mV apart give 7e-5 aC.
+     - medium
+     - Loop corners sit on the charge grid's outermost points inside the span, and the middle of each
+       axis on its grid point nearest the middle.
+     - tests/test_loops.py on the corners of a span and its quarters.
+   * - B17
+     - On a 50 mV charge grid the tables' loop charge of rows that ngspice keeps conservative is 0.07 to
+       0.73 aC where ngspice gives under 0.001 aC. Along one loop of the IHP lv_nmos w=5.92 um (Vgs 0.2
+       to 0.5 V, Vds -0.15 to 0.15 V, Vbs 0) the edge integrals of 50 mV samples miss AC runs 5 mV apart by
+       -0.27 aC on one Vgs leg and 0.13 to 0.18 aC on the Vds legs, 0.014 aC with 25 mV samples and 3e-4 aC
+       with 10 mV. Halving the charge steps of the lv_pmos w=1.12 um in Vgs and Vds took its worst loop
+       error from 0.68 to 0.04 of the bound and its session from 19 to 58 s of CPU.
+     - high
+     - None that fits the tables part's four minutes. One round of refinement by count adds a few planes.
+       The refused geometries, three of the ten IHP geometries of the ci sample, stand on signoff/pending
+       with their worst loops. Each summary reports how much of every row's remainder stays when the
+       grid is coarsened, which tells the model's own remainder (the IHP n-type drain and source rows,
+       6 to 9) from quadrature error (their gate and body rows, 0.1 to 0.6).
+     - The loop check in the tables part of CI; the pending rows ``fadeage:tables:KIT:GEOMETRY``.
+   * - B18
+     - sky130 junction capacitances step where a junction's bias crosses 0 V. C_bs of the nfet w=0.65 um
+       at Vd = 0, Vg = 0.263 V jumps from -1.244e-16 F at Vb = -0.1 mV to -1.006e-16 F at 0 V, and the
+       step moves a few mV with the current through the source resistance. The tables' body and source
+       rows then give -3.9 aC (nfet) and -15 aC (pfet w=1 um) round (Vgs, Vbs) loops where ngspice gives
+       -0.04 aC, and their capacitances miss the held-out points by up to 33%. sky130's own AC gate and body
+       rows also differ from its transient by 0.08 to 0.26 aC round such loops.
+     - high
+     - None in this step. Every sky130 geometry is refused by the loop check and listed with its worst
+       loop. A body axis broken at 0 V would meet the source junction's step, but the drain junction's
+       step lies on the diagonal Vds = Vbs, which no grid axis follows.
+     - The loop check and both held-out lists in the tables part of CI; the DR11 tests in
+       tests/test_heldout.py stand as expected failures on the sky130 nfet.
+   * - B19
+     - Compressed against 1 fA, the IHP lv_pmos gate current missed the held-out bound by 0.8 to 13% at
+       its zero crossing on five geometries. Halving the tables' own Vgs step, 4 to 7% of their I_g values
+       missed the bound against 1 fA and none against 1 pA.
+     - medium
+     - I_g is compressed against 1 pA, where its crossing stays on the linear part of asinh. The choice
+       rests on that self-test and the placed list's misses of B13. The drawn list's results under 1 fA
+       had been seen when it was made.
+     - Both held-out lists in the tables part of CI, where every IHP I_g now passes.
+   * - B20
+     - The refinement's prediction judged I_d's two tables against I_d itself. Where they cancel, as in
+       the sky130 nfet at Vbs = 0.6 V and Vds = 0.22 V (-7e-7 A at Vds = 0 against -1.2e-12 A), it asked
+       for a resolution that no grid gives, and it flagged 110 to 146 of the 249 Vgs cells.
+     - medium
+     - Each of I_d's tables answers for its own share of the current.
+     - tests/test_table_refine.py on a pair of tables that cancel.
+   * - B21
+     - With refinement limits of one gate offset, two Vds planes, one Vbs plane, one gate and three
+       charge planes, the tables part took 4.3 minutes under ``taskset -c 0,1``. A gate offset alone costs
+       a fifth of the DC sweeps.
+     - medium
+     - One round adds no gate offset, and sky130's device sessions load the model extract (0.2 s instead
+       of 8 to 10 s).
+     - The minutes of the tables part in the closing note.

@@ -84,8 +84,10 @@ def command_tables(arguments, command):
         cpu = sum(entry["ngspice_cpu_seconds"] for entry in entries)
         refused = sum(1 for entry in entries if entry["refused"])
         worst = max(max(entry["remainder_share"].values()) for entry in entries)
+        loop = max(entry["loop_worst"]["error"] for entry in entries)
         print(f"{kit_name}: {len(entries) - refused} of {len(entries)} geometries written, {size / 1e6:.1f} MB of tables, "
-              f"{cpu:.0f} s of ngspice CPU, largest remainder {100 * worst:.2f}% of its row's capacitance")
+              f"{cpu:.0f} s of ngspice CPU, largest remainder {100 * worst:.2f}% of its row's capacitance, "
+              f"worst loop check {loop:.2f} of its bound")
     print(f"tables done after {(time.monotonic() - started) / 60:.1f} min")
 
     misses, failures = tables.judge(summaries, listed_items(arguments.pending, tables.CHECK))

@@ -410,6 +410,38 @@ def test_a_refused_table_passes_only_when_its_refusal_is_listed(one_geometry, mo
     assert one_geometry(measured(), rows=row)[1] == 1
 
 
+def test_a_refused_table_set_aside_is_reported_and_not_judged(one_geometry, monkeypatch, tmp_path):
+    # The table build keeps a refused table as FILE_STEM.refused.npz; its figures are reported.
+    folder = tmp_path / "tables" / IHP
+    folder.mkdir(parents=True)
+    (folder / f"{INV_4_XN0.file_stem}.refused.npz").write_bytes(b"")
+    monkeypatch.setattr(tables, "tables_folder", lambda root, kit_name: folder)
+    opened = []
+
+    def set_aside(kit_name, geometry, root, path=None):
+        if path is None:
+            raise HeldOutError(f"no device tables for {geometry.key}, as the table build refused it")
+        opened.append(path.name)
+        return Stand(VALUES)
+
+    monkeypatch.setattr(heldout, "load_device", set_aside)
+    monkeypatch.setattr(heldout, "refusal", lambda kit_name, geometry, root: ", as the table build refused it")
+    row = f"fadeage:tables:{IHP}:{INV_4_XN0.file_stem}  refused\n"
+
+    # a miss on a refused table does not fail the command, and its figures stand in the report
+    result, code = one_geometry(measured({"C_dg": VALUES["C_dg"] * 1.01}), rows=row)
+    entry = result["kits"][IHP][INV_4_XN0.file_stem]
+    assert code == 0 and entry["status"] == "refused"
+    assert opened == [f"{INV_4_XN0.file_stem}.refused.npz"]
+    assert entry["summary"]["placed"]["worst"] > heldout.RELATIVE
+    assert set(entry["lists"]) == set(heldout.LISTS)
+
+    # without the row, the refusal fails, and the set-aside table is not read
+    opened.clear()
+    result, code = one_geometry(measured())
+    assert code == 1 and result["kits"][IHP][INV_4_XN0.file_stem]["status"] == "fail" and not opened
+
+
 def test_the_report_gives_each_list_and_geometry_and_lists_the_misses(one_geometry):
     result, _ = one_geometry(measured({"I_g": 3e-13 * 1.02}), measured({"C_gd": VALUES["C_gd"] * 1.03}))
     text = heldout.markdown(result)
@@ -467,7 +499,11 @@ def test_a_capacitor_network_gives_the_matrix_and_currents_worked_by_hand(tmp_pa
 # on the ci tables with ngspice
 
 def ci_device(geometry):
+    """The ci tables of a geometry. A table that the loop check refused is kept aside, and these tests
+    measure its values all the same."""
     path = tables.tables_folder(BUILD, geometry.kit) / f"{geometry.file_stem}.npz"
+    if not path.is_file():
+        path = tables.refused_path(path)
     assert path.is_file(), f"the ci tables {path} are missing; `fadeage tables` builds them"
     return Device(path)
 

@@ -198,3 +198,35 @@ def test_a_dc_plot_off_the_grid_fails():
         tables.read_dc([Plot()] * len(plan.sweeps), geometry, [1.3e-7], plan, measured, "here")
     with pytest.raises(tables.TableError, match="holds 1 plots"):
         tables.read_dc([Plot()], geometry, [1.3e-7], plan, measured, "here")
+
+
+def test_the_drain_prediction_judges_each_table_against_its_own_share(monkeypatch):
+    # Where I_d at Vds = 0 and the remainder cancel, as in a forward-biased body junction, I_d itself is a
+    # millionth of its two parts. Judged against I_d, the remainder table would need a resolution of 1e-7.
+    grid = TableGrid(gates=(-0.05, 0.0, 0.05, 0.1), offsets=(0,), vds=(0.0, 0.1, 0.2, 0.3, 0.4),
+                     vbs=(-0.2, -0.1, 0.0, 0.1, 0.2), charge_vds=(0.0, 0.1, 0.2, 0.3), charge_vbs=(-0.2, -0.1, 0.0, 0.1))
+    measured = Measured.empty(grid, [1.3e-7])
+    current = grid.current
+    vgs, vds, vbs = np.meshgrid(*(np.asarray(current[axis]) for axis in ("vgs", "vds", "vbs")), indexing="ij")
+    junction = -1e-7 * np.exp(vbs / 0.1)
+    measured.currents["d"][0] = np.where(vds == 0, junction, 1e-12)
+    measured.near["d"][0] = junction[:, :2, :]
+    for terminal in "gbs":
+        measured.currents[terminal][0] = 1e-13
+        measured.near[terminal][0] = 1e-13
+    measured.capacitance[:] = 1e-15
+
+    seen = {}
+    original = refine.interval_ratios
+
+    def spy(values, allowed, points, axis):
+        seen.setdefault(id(values), (values, np.broadcast_to(allowed, np.shape(values))))
+        return original(values, allowed, points, axis)
+
+    monkeypatch.setattr(refine, "interval_ratios", spy)
+    tables.scored_checks(measured, tables.thermal_voltage(25.0))
+    remainder, allowed = next(entry for entry in seen.values() if entry[0].ndim == 4 and np.max(entry[0]) > 20)
+
+    # asinh(x / 1e-18) of a share near 1e-7: half of 0.5% of the share is an error of 0.0025 in it
+    large = np.abs(remainder) > 20
+    assert np.allclose(allowed[large], 0.0025, rtol=1e-3)

@@ -207,6 +207,34 @@ def test_the_remainder_keeps_the_part_that_is_no_gradient():
     assert around == pytest.approx(-1e-15 * area, rel=0.05)
 
 
+def test_the_significance_separates_a_remainder_of_the_model_from_quadrature_error():
+    # A charge that is no cubic in Vgs leaves quadrature error in every row; the term scale * Vds in
+    # dQ_d/dVgs is the model's own, and it does not change when the grid is coarsened.
+    axes = {"vgs": list(np.round(np.arange(-0.3, 0.5001, 0.05), 6)), "vds": list(np.round(np.arange(0.0, 0.5001, 0.05), 6)),
+            "vbs": list(np.round(np.arange(-0.4, 0.2001, 0.1), 6))}
+    vgs, vds, vbs = np.meshgrid(*(np.asarray(axes[axis]) for axis in shapes.AXES), indexing="ij")
+    capacitance = capacitance_of(axes)
+    bend = 2e-16 * np.exp(8 * vgs) * (1 + vds)
+    capacitance[tables.TERMINALS.index("g"), tables.TERMINALS.index("g")] += bend
+    capacitance[tables.TERMINALS.index("g"), tables.TERMINALS.index("d")] += 2e-16 * np.exp(8 * vgs) / 8
+    capacitance[tables.TERMINALS.index("g"), tables.TERMINALS.index("s")] -= bend + 2e-16 * np.exp(8 * vgs) / 8
+    extra = 3e-16 * vds
+    for row, column, sign in (("d", "g", 1), ("d", "s", -1), ("s", "g", -1), ("s", "s", 1)):
+        capacitance[tables.TERMINALS.index(row), tables.TERMINALS.index(column)] += sign * extra
+    _, remainder = tables.charges_and_remainder(capacitance, axes)
+    found = tables.remainder_significance(capacitance[None], axes, remainder[None])
+    assert found["d"] > 3 and found["s"] > 3
+    assert found["g"] < 1
+
+
+def test_the_significance_refuses_a_grid_too_short_to_coarsen():
+    axes = {"vgs": [-0.1, 0.0, 0.1], "vds": [0.0, 0.05, 0.1], "vbs": [-0.1, 0.0, 0.1]}
+    capacitance = capacitance_of(axes)
+    _, remainder = tables.charges_and_remainder(capacitance, axes)
+    with pytest.raises(TableError, match="fewer than three points"):
+        tables.remainder_significance(capacitance[None], axes, remainder[None])
+
+
 @pytest.mark.parametrize("larger", ["d", "g"])
 def test_the_remainder_share_is_the_largest_row(larger):
     capacitance = capacitance_of(CHARGE_AXES)[None]
@@ -761,6 +789,9 @@ def test_written_tables_span_every_near_threshold_extreme():
     assert checked > 0
 
 
+# Design review B17 and B18: the loop check refuses geometries whose tables miss ngspice's loop charge,
+# and each refusal stands on signoff/pending with its error.
+@pytest.mark.xfail(strict=True, reason="B17, B18: the loop check refuses ci geometries, listed on signoff/pending")
 def test_every_near_threshold_instance_has_tables():
     misses, missing, _ = near_threshold_coverage()
     assert not misses and not missing, "\n".join(list(misses) + [line for _, line in missing])

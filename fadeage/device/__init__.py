@@ -67,24 +67,33 @@ def charge_slopes(arrays, terminal, position):
 
 class LengthTables:
     """The interpolants at one channel length of the tables, in table voltages (source as reference,
-    mirrored for p-type)."""
+    mirrored for p-type). Each is built on its first use, since a check may need only a few of them."""
 
     def __init__(self, arrays, values):
-        axes = tuple(arrays[axis] for axis in ("vgs", "vds", "vbs"))
-        charge_axes = tuple(arrays[f"charge_{axis}"] for axis in ("vgs", "vds", "vbs"))
-        self.tables = {"zero_drain": Hermite((axes[0], axes[2]), values["zero_drain"], ("Vgs", "Vbs")),
-                       "remainder": Hermite(axes, values["remainder"], NAMES),
-                       "gate": Hermite(axes, values["gate"], NAMES),
-                       "body": Hermite(axes, values["body"], NAMES)}
-        for terminal in ("g", "d", "b"):
-            self.tables[f"q_{terminal}"] = Hermite(charge_axes, values[f"q_{terminal}"], NAMES,
-                                                   slopes=[values[f"slope_{terminal}{column}"] for column in COLUMNS])
-            for column in COLUMNS:
-                self.tables[f"r_{terminal}{column}"] = Hermite(charge_axes, values[f"r_{terminal}{column}"], NAMES)
+        self.arrays = arrays
+        self.values = values
+        self.tables = {}
+
+    def table(self, name):
+        if name not in self.tables:
+            axes = tuple(self.arrays[axis] for axis in ("vgs", "vds", "vbs"))
+            charge_axes = tuple(self.arrays[f"charge_{axis}"] for axis in ("vgs", "vds", "vbs"))
+            if name == "zero_drain":
+                found = Hermite((axes[0], axes[2]), self.values[name], ("Vgs", "Vbs"))
+            elif name in ("remainder", "gate", "body"):
+                found = Hermite(axes, self.values[name], NAMES)
+            elif name.startswith("q_"):
+                terminal = name[2:]
+                found = Hermite(charge_axes, self.values[name], NAMES,
+                                slopes=[self.values[f"slope_{terminal}{column}"] for column in COLUMNS])
+            else:
+                found = Hermite(charge_axes, self.values[name], NAMES)
+            self.tables[name] = found
+        return self.tables[name]
 
     def __call__(self, names, vgs, vds, vbs):
         """(value, gradient) of the named tables."""
-        return {name: self.tables[name](vgs, vbs) if name == "zero_drain" else self.tables[name](vgs, vds, vbs)
+        return {name: self.table(name)(vgs, vbs) if name == "zero_drain" else self.table(name)(vgs, vds, vbs)
                 for name in names}
 
 

@@ -147,8 +147,8 @@ def points_of(kit_name, geometries, held, path, scope):
     return entries
 
 
-def load_device(kit_name, geometry, root):
-    path = tables.tables_folder(root, kit_name) / f"{geometry.file_stem}.npz"
+def load_device(kit_name, geometry, root, path=None):
+    path = path or tables.tables_folder(root, kit_name) / f"{geometry.file_stem}.npz"
     if not path.is_file():
         raise HeldOutError(f"no device tables {shown_path(path)}" + refusal(kit_name, geometry, root))
     try:
@@ -375,12 +375,15 @@ def geometry_summary(records):
 
 
 def kind_summary(result, list_name):
-    """{kit: {kind: (count, worst (error, where), median, misses)}} over every point of one list that was evaluated."""
+    """{kit: {kind: (count, worst (error, where), median, misses)}} over every point of one list that was evaluated,
+    refused tables apart."""
     summary = {}
     for kit_name, geometries in result["kits"].items():
         gathered = {kind: [] for kind in JUDGED + REPORTED}
         misses = {kind: 0 for kind in JUDGED + REPORTED}
         for stem, entry in geometries.items():
+            if entry.get("status") == "refused":
+                continue
             for index, record in enumerate(entry["lists"].get(list_name, [])):
                 for quantity, error in record.get("error", {}).items():
                     kind = KIND_OF[quantity]
@@ -420,7 +423,8 @@ def markdown(result):
                              f"{worst[1] if worst else '-'} |")
 
     lines += ["", "## Geometries", "",
-              "The worst and median are over the judged values of each list.", "",
+              "The worst and median are over the judged values of each list. A refused table is kept aside as "
+              "FILE_STEM.refused.npz, and its figures are given here but stand in no kind above and judge nothing.", "",
               "| Kit | Geometry | Status | " + " | ".join(f"Worst, {name} | Median, {name}" for name in names)
               + " | Reason |",
               "|---|---|---|" + "---|---|" * len(names) + "---|"]
@@ -482,7 +486,8 @@ def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
 
         # A geometry without tables fails, unless the table build refused it and signoff/pending lists that
         # refusal as fadeage:tables:KIT:FILE_STEM. The others go on.
-        devices = {}
+        # A refused table is kept aside as FILE_STEM.refused.npz, and its figures are reported, not judged.
+        devices, set_aside = {}, {}
         for geometry in geometries:
             try:
                 devices[geometry.key] = load_device(kit_name, geometry, root)
@@ -493,6 +498,10 @@ def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
                                                                       if listed_refusal else ""),
                                               "table": shown_path(folder / f"{geometry.file_stem}.npz"),
                                               "lists": {}, "summary": {}}
+                kept = folder / f"{geometry.file_stem}.refused.npz"
+                if listed_refusal and kept.is_file():
+                    devices[geometry.key] = load_device(kit_name, geometry, root, path=kept)
+                    set_aside[geometry.key] = report[geometry.file_stem]
         present = [geometry for geometry in geometries if geometry.key in devices]
         if not present:
             continue
@@ -502,12 +511,12 @@ def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
         flat = [(geometry, point) for name in held for geometry in present for point in entries[name][geometry]]
         prefix = "" if scope == "ci" else f"{scope}_"
         tasks.append((direct_values, (kit_name, flat, temp, f"{prefix}{kit_name}_heldout")))
-        plans.append((kit_name, present, entries, devices))
+        plans.append((kit_name, present, entries, devices, set_aside))
         log(f"{kit_name}: {len(present)} of {len(geometries)} geometries with tables, {len(flat)} held-out points "
             f"at {temp:g} C in {' and '.join(f'the {name} list' for name in held)}")
     sessions = spice.run_all(tasks, "held-out", executor) if tasks else []
 
-    for (kit_name, present, entries, devices), session in zip(plans, sessions):
+    for (kit_name, present, entries, devices, set_aside), session in zip(plans, sessions):
         result["sessions"][kit_name] = {name: session[name] for name in ("deck", "ngspice_seconds", "ngspice_cpu_seconds")}
         measured = iter(session["values"])
         found = {geometry.key: {} for geometry in present}
@@ -517,6 +526,10 @@ def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
                                              for point in entries[name][geometry]]
         for geometry in present:
             lists = found[geometry.key]
+            if geometry.key in set_aside:
+                set_aside[geometry.key].update(lists=lists, summary={name: geometry_summary(records)
+                                                                     for name, records in lists.items()})
+                continue
             status, reason = judge(kit_name, geometry, lists, listed)
             result["kits"][kit_name][geometry.file_stem] = {
                 "geometry": geometry.key, "status": status, "reason": reason,

@@ -1,3 +1,4 @@
+import functools
 import json
 import math
 import time
@@ -312,23 +313,23 @@ def read_ac(plots, geometry, lengths, plan, measured, where):
     charges = measured.grid.charges
     rows = indices_of(charges["vgs"], plan.gates, "Vgs")
     omega = 2 * math.pi * FREQUENCY
+    tags = instance_tags(lengths, plan.gates)
     plot_iterator = iter(plots)
+    source = TERMINALS.index("s")
+    excited_columns = [TERMINALS.index(name) for name in EXCITED]
     for drains, bodies in plan.blocks:
         for body in indices_of(charges["vbs"], bodies, "Vbs"):
             for drain in indices_of(charges["vds"], drains, "Vds"):
-                for excited in EXCITED:
-                    column = TERMINALS.index(excited)
+                for column in excited_columns:
                     plot = next(plot_iterator)
                     frequency = np.real(plot.scale)
                     if frequency.size != 1 or not math.isclose(frequency[0], FREQUENCY, rel_tol=1e-9):
                         raise TableError(f"{where}: an AC plot of ac.raw is not at {FREQUENCY:g} Hz")
-                    current = ammeter_currents(plot, instance_tags(lengths, plan.gates), where)[..., 0]
+                    current = ammeter_currents(plot, tags, where)[..., 0]
                     current = current.reshape(len(lengths), len(plan.gates), len(TERMINALS))
-                    for position, row in enumerate(rows):
-                        measured.capacitance[:, :, column, row, drain, body] = np.imag(current[:, position]) / omega
-                for row in rows:
-                    measured.capacitance[:, :, TERMINALS.index("s"), row, drain, body] = \
-                        -sum(measured.capacitance[:, :, TERMINALS.index(name), row, drain, body] for name in EXCITED)
+                    measured.capacitance[:, :, column, rows, drain, body] = np.moveaxis(np.imag(current), 2, 1) / omega
+                measured.capacitance[:, :, source, rows, drain, body] = \
+                    -measured.capacitance[:, :, excited_columns][:, :, :, rows, drain, body].sum(axis=2)
 
 
 def instance_tags(lengths, gates):
@@ -338,13 +339,21 @@ def instance_tags(lengths, gates):
 def ammeter_currents(plot, tags, where):
     """The current into every terminal of each tagged instance, as (instance, terminal, point). An
     ammeter's + node is the device terminal, so the current into the device is minus the ammeter's."""
-    position = {name.lower(): index for index, name in enumerate(plot.names)}
+    names = ammeter_names(tuple(plot.names), tuple(tags))
+    if isinstance(names, str):
+        raise TableError(f"{where}: a plot lacks the vector {names}")
+    values = np.stack([plot.vectors[name] for name in names])
+    return -values.reshape(len(tags), len(TERMINALS), -1)
+
+
+@functools.lru_cache(maxsize=8)
+def ammeter_names(names, tags):
+    """The written names of the tagged ammeters' currents, or the first wanted name that is missing.
+    Every plot of a session names its vectors alike, so the lookup is made once."""
+    position = {name.lower(): name for name in names}
     wanted = [f"i(vm{terminal}_{tag})" for tag in tags for terminal in TERMINALS]
     missing = [name for name in wanted if name not in position]
-    if missing:
-        raise TableError(f"{where}: a plot lacks the vector {missing[0]}")
-    values = np.stack([plot.vectors[plot.names[position[name]]] for name in wanted])
-    return -values.reshape(len(tags), len(TERMINALS), -1)
+    return missing[0] if missing else [position[name] for name in wanted]
 
 
 def refuse_non_finite(values, name, where):
@@ -474,6 +483,36 @@ def node_means(edges, axis):
     nodes[0], nodes[-1] = edges[0], edges[-1]
     nodes[1:-1] = (edges[:-1] + edges[1:]) / 2
     return np.moveaxis(nodes, 0, axis)
+
+
+def coarse_indices(points, origin):
+    """Every other grid point counted from the origin, with both ends kept."""
+    kept = set(range(origin % 2, len(points), 2)) | {0, len(points) - 1}
+    return sorted(kept)
+
+
+def remainder_significance(capacitance, charges, remainder):
+    """For each row, the remainder over the change it shows when the grid is coarsened to every other point.
+
+    Quadrature error of the edge integrals grows several times over on the coarser grid, while a remainder
+    that the model really carries does not depend on the grid. A figure well above 1 marks a row whose
+    remainder is the model's own; below 1 the row's remainder is mostly quadrature error. It is reported.
+    """
+    origin = origin_of(charges)
+    picks = [coarse_indices(charges[axis], index) for axis, index in zip(shapes.AXES, origin)]
+    coarse = {axis: [charges[axis][index] for index in chosen] for axis, chosen in zip(shapes.AXES, picks)}
+    if any(len(values) < 3 for values in coarse.values()):
+        raise TableError("a charge axis has fewer than three points on the coarsened grid")
+    found = {terminal: [0.0, 0.0] for terminal in TERMINALS}
+    for length in range(capacitance.shape[0]):
+        sampled = capacitance[length][np.ix_(range(4), range(4), *picks)]
+        _, rest = charges_and_remainder(sampled, coarse)
+        native = remainder[length][np.ix_(range(4), range(3), *picks)]
+        for row, terminal in enumerate(TERMINALS):
+            found[terminal][0] += float(np.sum(native[row] ** 2))
+            found[terminal][1] += float(np.sum((rest[row] - native[row]) ** 2))
+    return {terminal: math.sqrt(kept / change) if change > 0 else math.inf
+            for terminal, (kept, change) in found.items()}
 
 
 def remainder_share(capacitance, remainder):
@@ -646,13 +685,16 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
     remainder = np.array(remainder)
     shares = remainder_share(measured.capacitance, remainder)
 
+    significance = remainder_significance(measured.capacitance, table_grid.charges, remainder)
+
     current = table_grid.current
     seconds = sum(result.seconds for result in results)
     cpu_seconds = sum(result.cpu_seconds for result in results)
     path = Path(folder) / f"{geometry.file_stem}.npz"
     refinement = {"rounds": rounds, "after": after}
     summary = {"geometry": geometry.key, "file_stem": geometry.file_stem, "path": shown_path(path),
-               "remainder_share": shares, "refinement": refinement, "sessions": len(results),
+               "remainder_share": shares, "remainder_significance": significance,
+               "refinement": refinement, "sessions": len(results),
                "ngspice_seconds": seconds, "ngspice_cpu_seconds": cpu_seconds,
                "decks": [shown_path(result.folder / "deck.sp") for result in results],
                "grid": {axis: len(values) for axis, values in current.items()},
@@ -669,7 +711,8 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
         "parameters": [list(item) for item in geometry.parameters], "symmetric": geometry.symmetric,
         "temp": temp, "model_file": shown_path(kit.model_file), "section": kit.nominal_section,
         "lengths": list(lengths), "length_sigma": sigma, "delta": DELTA, "frequency": FREQUENCY,
-        "span": span, "remainder_share": shares, "refinement": refinement, "run": origin or {},
+        "span": span, "remainder_share": shares, "remainder_significance": significance,
+        "refinement": refinement, "run": origin or {},
         "ngspice_seconds": seconds, "ngspice_cpu_seconds": cpu_seconds,
     }
     save(path, meta, current, table_grid.charges, arrays)
@@ -677,8 +720,14 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
                 bytes=path.stat().st_size, python_seconds=time.process_time() - started)
 
 
+def refused_path(path):
+    """Where a refused table is kept for the held-out report; no solver or check reads it as tables."""
+    return Path(path).with_suffix(".refused.npz")
+
+
 def save(path, meta, grid, charges, arrays):
     path.parent.mkdir(parents=True, exist_ok=True)
+    refused_path(path).unlink(missing_ok=True)
     axes = {f"{axis}": np.asarray(grid[axis]) for axis in shapes.AXES}
     axes.update({f"charge_{axis}": np.asarray(charges[axis]) for axis in shapes.AXES})
     partial = path.with_suffix(".part.npz")
@@ -769,34 +818,89 @@ def plan_tables(kit, cells, scope):
 
 
 def build(kit_cells, scope, root, executor=None, origin=None, log=print):
-    """Tables of every geometry of the cells, one ngspice session each, all kits sharing the pool."""
-    tasks, weights, owners = [], [], []
+    """Tables of every geometry of the cells, one ngspice session each and one loop session a kit, all
+    kits sharing the pool. A geometry whose tables miss the loop check is refused and its file removed."""
+    from fadeage.device import Device, loops
+
+    tasks, weights, owners, loop_plans = [], [], [], {}
+    prefix = "" if scope == "ci" else f"{scope}_"
     for kit_name, cells in kit_cells.items():
         kit = load_kit(kit_name)
         folder = tables_folder(root, kit_name)
-        for plan in plan_tables(kit, cells, scope):
+        plans = plan_tables(kit, cells, scope)
+        for plan in plans:
             geometry = plan["geometry"]
             sizes = [len(plan["grid"][axis]) for axis in shapes.AXES]
             log(f"{kit_name} {geometry.key}: {len(plan['lengths'])} lengths, grid "
                 f"{' x '.join(str(size) for size in sizes)}, charges "
                 f"{' x '.join(str(len(plan['charges'][axis])) for axis in shapes.AXES)}")
-            prefix = "" if scope == "ci" else f"{scope}_"
             name = f"{prefix}{kit_name}_tables_{geometry.file_stem}"
             tasks.append((build_geometry, (kit_name, geometry, plan["lengths"], plan["sigma"], plan["grid"],
                                            plan["charges"], plan["span"], plan["temp"], folder, name, origin)))
             weights.append(len(plan["lengths"]) * (math.prod(sizes) / len(GATE_OFFSETS)
                                                    + 40 * math.prod(len(plan["charges"][axis]) for axis in shapes.AXES)))
             owners.append((kit_name, plan))
+
+        # the loop check's transients wait for no table, so they share the pool with the sessions
+        entries = [(plan["geometry"], loops.loops_of(plan["geometry"], plan["span"], plan["charges"])) for plan in plans]
+        loop_plans[kit_name] = entries
+        tasks.append((loops.measure, (kit_name, entries, plans[0]["temp"], f"{prefix}{kit_name}_loops")))
+        weights.append(min(weights[-len(plans):]))
+        owners.append((kit_name, None))
     results = spice.run_all(tasks, "tables", executor, weights=weights)
 
-    summaries = {}
+    summaries, measured = {}, {}
     for (kit_name, plan), result in zip(owners, results):
-        entry = dict(result, lengths=list(plan["lengths"]), span=plan["span"])
-        summaries.setdefault(kit_name, []).append(entry)
+        if plan is None:
+            measured[kit_name] = result
+            continue
+        summaries.setdefault(kit_name, []).append(dict(result, lengths=list(plan["lengths"]), span=plan["span"]))
+
     for kit_name, entries in summaries.items():
+        session = measured[kit_name]
+        for entry, (geometry, found) in zip(entries, loop_plans[kit_name]):
+            path = tables_folder(root, kit_name) / f"{geometry.file_stem}.npz"
+            records, worst = loops.judge(Device(path), found, session["differences"][geometry.key])
+            entry.update(loops=records, loop_worst=worst)
+            if worst["error"] > 1:
+                entry.update(refused=loops.reason(worst), bytes=0, set_aside=shown_path(refused_path(path)))
+                path.replace(refused_path(path))
+        loop_session = {name: session[name] for name in ("deck", "ngspice_seconds", "ngspice_cpu_seconds")}
         path = tables_folder(root, kit_name) / "summary.json"
-        path.write_text(json.dumps({"kit": kit_name, "scope": scope, "run": origin or {}, "tables": entries}, indent=1))
+        path.write_text(json.dumps({"kit": kit_name, "scope": scope, "run": origin or {}, "loop_session": loop_session,
+                                    "tables": entries}, indent=1))
+    (Path(root) / "tables" / "tables.md").write_text(markdown(summaries, scope, origin))
     return summaries
+
+
+def markdown(summaries, scope, origin=None):
+    """The report of a build: per geometry its grid, remainder, refinement and loop check."""
+    run = origin or {}
+    lines = ["# Device tables", "",
+             f"Written by `{run.get('command', 'fadeage tables')}` at commit {run.get('commit', 'unknown')}, "
+             f"scope {scope}.", "",
+             "The remainder share is each row's largest remainder over its largest capacitance, and the figure "
+             "after it is how much of the row's remainder stays when the grid is coarsened to every other point "
+             "(well above 1 for a remainder of the model's own, below 1 for quadrature error). The loop check "
+             "gives its worst loop and terminal as a share of the bound of 10% or 0.2 aC; a geometry past 1 is "
+             "refused.", "",
+             "| Kit | Geometry | Grid | Charge grid | Remainder share and coarsening, d g s b | Points added "
+             "| Worst loop | Loop error | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for kit_name, entries in sorted(summaries.items()):
+        for entry in entries:
+            rows = " ".join(f"{terminal} {100 * entry['remainder_share'][terminal]:.2f}% "
+                            f"({entry['remainder_significance'][terminal]:.2g})" for terminal in TERMINALS)
+            added = sum(len(axis.get("added", [])) for axis in entry["refinement"]["rounds"][0].values()) \
+                if entry["refinement"]["rounds"] else 0
+            worst = entry["loop_worst"]
+            grid = " x ".join(str(entry["grid"][axis]) for axis in shapes.AXES)
+            charges = " x ".join(str(entry["charges"][axis]) for axis in shapes.AXES)
+            lines.append(f"| {kit_name} | {entry['geometry']} | {grid} | {charges} | {rows} | {added} | "
+                         f"{worst['loop']} {worst['terminal']}: {worst['tables'] * 1e18:.3g} aC against "
+                         f"{worst['ngspice'] * 1e18:.3g} aC | {worst['error']:.2f} | "
+                         f"{'refused' if entry['refused'] else 'written'} |")
+    return "\n".join(lines) + "\n"
 
 
 # refused tables and the pending list

@@ -77,8 +77,10 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 | Liberty | `fadeage/liberty/__init__.py`, `fadeage/liberty/library.py` | `build/liberty/KIT/fadeage_KIT_tt_VvVV_TC_AGE.lib` and the rows of cells left out |
 | mapping | `fadeage/liberty/mapping.py`, `sta/mapping.tcl`, `tests/cases/mapping_design.v` | `build/mapping/LIBRARY/` and `mapping.json` |
 | device tables | `fadeage/device/geometry.py`, `fadeage/device/tables.py`, `fadeage/spice/decks/tables.sp` | `build/tables/KIT/GEOMETRY.npz` and `summary.json` |
-| interpolation | `fadeage/device/hermite.py`, `fadeage/device/__init__.py` | currents and charges at any bias inside the span |
-| held-out check | `fadeage/device/heldout.py`, `tests/cases/held_out_bias.toml` | `build/tables/heldout.json` and `heldout.md` |
+| refinement | `fadeage/device/refine.py` | the points each table gains |
+| loop check | `fadeage/device/loops.py`, `fadeage/spice/decks/loops.sp` | the loop records in `summary.json` |
+| interpolation | `fadeage/device/hermite.py`, `fadeage/device/__init__.py` | currents, charges and capacitances at any bias inside the span |
+| held-out check | `fadeage/device/heldout.py`, `tests/cases/held_out_bias.toml`, `held_out_bias_drawn.toml` | `build/tables/heldout.json` and `heldout.md` |
 | report | `fadeage/report.py` | `reports/KIT.md` and its figures |
 
 ## Device tables
@@ -104,24 +106,55 @@ tables hold Vds of one sign. An instance whose diffusions differ, such as IHP in
 |---|---|---|
 | I_d, I_g, I_b, I_s | Vgs, Vds, Vbs | 10 mV in Vgs; 2 mV in Vds below 20 mV, then 20 mV; 0.1 V in Vbs |
 | I_d at Vds = 0 | Vgs, Vbs | as above |
-| Q_g, Q_d, Q_b, Q_s | Vgs, Vds, Vbs | 50 mV, 50 mV, 0.1 V |
+| Q_g, Q_d, Q_b, Q_s and their capacitance remainder R | Vgs, Vds, Vbs | 50 mV, 50 mV, 0.1 V |
 
 IHP tables also carry the channel length at -4, -2, 0, +2 and +4 sigma of the kit's length mismatch
-(2 nm, read from its mismatch file), and a sample between those lengths is interpolated along them.
-The session holds one instance per length and charge-grid gate voltage, each terminal through its own
-ammeter. DC sweeps of Vds and Vbs, repeated with the gates 0 to 40 mV higher, give the currents. AC
-runs at 1 MHz, with the excitation on the gate, the drain and the body in turn, give the capacitances
-C_ij = Im(Y_ij)/omega. The charges are integrated from them along Vgs, Vds and Vbs and along the reverse
-order, with zero charge at all terminals at 0 V. A table whose two paths differ by more than 1% of its
-largest charge is refused and not written (design review B11 lists the geometries), and so is a table
-with an entry that is not finite.
+(2 nm, read from its mismatch file), and a sample between those lengths mixes the tables of the length
+axis by their cubic Hermite weights. The session holds one instance per length and charge-grid gate
+voltage, each terminal through its own ammeter. DC sweeps of Vds and Vbs, repeated with the gates 0 to
+40 mV higher, give the currents. AC runs at 1 MHz, with the excitation on the gate, the drain and the
+body in turn, give the capacitances C_ij = Im(Y_ij)/omega.
+
+ngspice's capacitances are not the gradient of any terminal charge, and its transient is not
+charge-conservative either: round a closed loop of bias, forward and then backward, the IHP lv_nmos draws
+3.4 aC more drain charge one way than the other. So each row of charges is the least-squares potential
+of its row of capacitances, with zero charge at all terminals at 0 V, and what remains, R_ij = C_ij -
+dQ_i/dV_j, is a table of its own. The potential takes the capacitances' edge integrals along every grid
+line, and the remainder at a node is the mean of its edges' leftovers, so that dQ/dV plus R gives the
+capacitances back at every grid point. A solver books dQ/dt plus R dV/dt to each terminal, which is what
+ngspice's transient integrates. Each geometry's summary gives its largest remainder as a share of its
+row's capacitance, and how much of it stays when the grid is coarsened to every other point: a figure
+well above 1 marks a remainder of the model's own, one below 1 mostly quadrature error.
+
+After the first session, each table's own differences predict its interpolation error, and an axis gains
+the midpoint of every grid cell whose prediction passes half the held-out bound and that one halving can
+mend (`fadeage/device/refine.py`). A second session measures only the new planes and gates, and a
+geometry has one such round, with the new points of each axis limited by count. The summary gives the
+prediction before and after the round.
+
+The loop check (`fadeage/device/loops.py`) holds the tables to ngspice's transient. For every geometry it
+runs closed loops in (Vgs, Vds) at Vbs = 0 and in (Vgs, Vbs) at the middle of the Vds span, each across
+the span and in its four quarters, with corners on the charge grid. Every loop runs forward and backward
+in one transient a kit, each leg a half cosine of 1 ns, so that conduction cancels in the difference and
+ngspice passes every corner at rest. The potential cancels round a loop, so the difference of each
+terminal's charge is twice the loop integral of R dV, and the tables must give it within 10% of ngspice's
+value or 0.2 aC. A loop run that aborts or ends early fails. A geometry that misses is refused: its table
+is kept aside as `GEOMETRY.refused.npz`, which no solver reads, and it stands on `signoff/pending` with
+its error. A table with an entry that is not finite is refused as well.
 
 Interpolation is tricubic Hermite with analytic derivatives. I_d at Vds = 0 is a table of its own,
 and the rest of I_d is divided by (1 - exp(-Vds/phi_t)) and compressed with asinh against 1e-18 A. At
 Vds = 0 that ratio is a limit, which we take as the mean of two sweeps at -0.5 mV and +0.5 mV. I_d at
-Vds = 0, I_g and I_b change sign inside the span, so they are compressed against 1 fA instead. An
-evaluation outside the span is an error. The held-out check compares the tables with direct ngspice
-values at the bias points of `tests/cases/held_out_bias.toml`, which no grid was chosen from.
+Vds = 0 and I_b change sign inside the span and are compressed against 1 fA. I_g crosses zero with a
+slope of tens of fA per mV on IHP, and is compressed against 1 pA, so that the crossing stays on the
+linear part of asinh. An evaluation outside the span is an error.
+
+The held-out check (`python -m fadeage.device.heldout`) compares the tables with ngspice at the points of
+two lists, `tests/cases/held_out_bias.toml`, placed by hand, and `tests/cases/held_out_bias_drawn.toml`,
+drawn from a fixed seed before any result on it was seen. No grid was chosen from either. At each point it
+compares the currents and the capacitance matrix, dQ/dV plus R, with an operating point and four AC runs.
+A value passes within 0.5% or the floor, 1 fA for a current and 1 aF for a capacitance. The specification
+gives no capacitance floor, so that one is ours. A refused table's figures are reported and judge nothing.
 
 ### Model extract
 
@@ -252,5 +285,5 @@ from the command line in its header.
 
 ## Packages
 
-The Python packages are numpy, matplotlib, pillow, liberty-parser and distributed (for Dask), with
-pytest for the tests. All of them are installed from PyPI into `.venv` by `make venv`.
+The Python packages are numpy, scipy, matplotlib, pillow, liberty-parser and distributed (for Dask),
+with pytest for the tests. All of them are installed from PyPI into `.venv` by `make venv`.
