@@ -12,7 +12,7 @@ ran on the plan. Those in the second come from the first CI run, a rerun with a 
 small ngspice, Yosys and numpy probes, and those in the third from the probes of its round. Cases R1 to
 R5 were filed against the plan as an issue, B1 to B5 came up while we built the first cells, B6 to B10
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
-device tables, and B15 to B21 while we rebuilt their charges with a remainder and the loop check.
+device tables, and B15 to B22 while we rebuilt their charges with a remainder and the loop check.
 
 First review
 ------------
@@ -587,5 +587,13 @@ w=1 um, and from small AC runs along single loops.
        a fifth of the DC sweeps.
      - medium
      - One round adds no gate offset, and sky130's device sessions load the model extract (0.2 s instead
-       of 8 to 10 s).
-     - The minutes of the tables part in the closing note.
+       of 8 to 10 s). The part still took 4.5 minutes with the round, so the ci scope builds its tables
+       without it and the full scope keeps one round.
+     - tests/test_table_refine.py runs a round on a small IHP grid and finds the values of one session on
+       the grown grid; the minutes of the tables part in the closing note.
+   * - B22
+     - With TERM unset, as in a CI job started by ``env -i``, and TMPDIR a long path such as a pytest
+       folder, Yosys and ABC hung on their pipe in every mapping run until the 120 s time-out.
+     - high
+     - Each mapping run gives Yosys a short TMPDIR of its own under /tmp.
+     - tests/test_mapping.py maps a library with TERM unset into a folder deeper than 45 characters.

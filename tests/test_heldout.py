@@ -59,6 +59,8 @@ POINT = Point(0.1, 0.2, 0.0, -0.05)
 class Stand:
     """Evaluates to fixed values, as a Device would, or raises the span error of a point outside it."""
 
+    nominal_length = 1.3e-7
+
     def __init__(self, values, outside=False):
         self.values = values
         self.outside = outside
@@ -69,12 +71,14 @@ class Stand:
 
     def evaluate(self, vd, vg, vs, vb, length=None, charges=True):
         self.check()
-        return {terminal: (np.array(self.values[f"I_{terminal}"]), None) for terminal in tables.TERMINALS}, None
+        shape = np.shape(vd)
+        return {terminal: (np.full(shape, self.values[f"I_{terminal}"]), None) for terminal in tables.TERMINALS}, None
 
     def capacitance(self, vd, vg, vs, vb, length=None):
         self.check()
         matrix = np.array([[self.values[f"C_{row}{column}"] for column in tables.TERMINALS]
                            for row in tables.TERMINALS])
+        matrix = np.broadcast_to(matrix, np.shape(vd) + matrix.shape)
         return matrix, np.zeros_like(matrix)
 
 

@@ -91,6 +91,15 @@ def test_a_relative_output_folder_maps_as_make_gives_it(tmp_path, monkeypatch):
     assert data["command"].startswith("python -m fadeage.liberty.mapping ") and data["commit"]
 
 
+def test_a_library_maps_with_term_unset_and_a_long_output_folder(tmp_path, monkeypatch):
+    # Yosys and ABC hung on their pipe with TERM unset, as under env -i, and TMPDIR a long path.
+    monkeypatch.delenv("TERM", raising=False)
+    deep = tmp_path / "a_folder_name_long_enough" / "to_pass_forty_five_characters"
+    result = map_library(sample(IHP), deep / "out", timeout=60)
+    assert not result.reason, result.reason
+    assert result.cells
+
+
 # libraries that must fail
 
 # A known miss of the test, kept in: NOR2 and an inverter cover any logic, and ABC

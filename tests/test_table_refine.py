@@ -230,3 +230,43 @@ def test_the_drain_prediction_judges_each_table_against_its_own_share(monkeypatc
     # asinh(x / 1e-18) of a share near 1e-7: half of 0.5% of the share is an error of 0.0025 in it
     large = np.abs(remainder) > 20
     assert np.allclose(allowed[large], 0.0025, rtol=1e-3)
+
+
+# a refinement round against ngspice
+
+SMALL = TableGrid(gates=(0.0, 0.05, 0.1, 0.15), offsets=(0, 10, 20, 30, 40), vds=(0.0, 0.002, 0.004, 0.02, 0.04),
+                  vbs=(-0.2, -0.1, 0.0), charge_vds=(0.0, 0.05, 0.1), charge_vbs=(-0.2, -0.1, 0.0))
+GROWTH = TableGrid(gates=(0.075,), offsets=(5,), vds=(0.03,), vbs=(-0.05,), charge_vds=(0.025,), charge_vbs=(-0.05,))
+LV_NMOS = Geometry("ihp-sg13g2", "sg13_lv_nmos", "n",
+                   (("w", "740.00n"), ("l", "130.00n"), ("ng", "1"), ("ad", "2.516e-13"), ("as", "2.516e-13"),
+                    ("pd", "2.16e-06"), ("ps", "2.16e-06"), ("m", "1")))
+
+
+@pytest.mark.ngspice
+def test_a_refinement_round_gives_the_values_of_one_session_on_the_grown_grid(tmp_path, monkeypatch):
+    from fadeage import spice
+    from fadeage.kit import load_kit
+
+    monkeypatch.setattr(spice, "RUN_DIR", tmp_path / "runs")
+    kit = load_kit("ihp-sg13g2")
+    lengths = [1.3e-7]
+    grown = SMALL.union(GROWTH)
+
+    # the first session and the round's sessions
+    measured = Measured.empty(SMALL, lengths)
+    tables.run_session(kit, LV_NMOS, lengths, tables.full_plan(SMALL, SMALL.gates), measured, 25.0, "first")
+    measured = measured.grown(grown, lengths)
+    plans = tables.refinement_plans(SMALL, grown)
+    assert len(plans) == 2
+    for index, plan in enumerate(plans):
+        tables.run_session(kit, LV_NMOS, lengths, plan, measured, 25.0, f"round_{index}")
+    measured.check("the round")
+
+    # One session over the grown grid. Its sweeps reach each point from other neighbours, so ngspice's own
+    # convergence (reltol 1e-4) sets how closely the currents agree.
+    whole = Measured.empty(grown, lengths)
+    tables.run_session(kit, LV_NMOS, lengths, tables.full_plan(grown, grown.gates), whole, 25.0, "whole")
+    for terminal in tables.TERMINALS:
+        assert np.allclose(measured.currents[terminal], whole.currents[terminal], rtol=1e-3, atol=1e-18), terminal
+        assert np.allclose(measured.near[terminal], whole.near[terminal], rtol=1e-3, atol=1e-18), terminal
+    assert np.allclose(measured.capacitance, whole.capacitance, rtol=1e-6, atol=1e-24)

@@ -708,6 +708,42 @@ def test_the_capacitance_matrix_mirrors_and_exchanges_like_the_charges(tmp_path)
     assert np.array_equal(swapped_remainder, remainder[np.ix_(order, order)])
 
 
+def test_a_length_per_point_gives_what_each_length_alone_gives(tmp_path):
+    # tables at four lengths, each a little stronger than the last
+    synthetic_device(tmp_path)
+    lengths = [1.28e-7, 1.3e-7, 1.32e-7, 1.35e-7]
+    path = tmp_path / "lengths.npz"
+    with np.load(next(tmp_path.glob("n_*.npz"))) as data:
+        arrays = {name: data[name] for name in data.files}
+    meta = json.loads(str(arrays.pop("meta")))
+    for name in list(arrays):
+        if name.startswith(("i_", "q_")) or name in ("capacitance", "remainder"):
+            arrays[name] = np.concatenate([arrays[name] * (1 + 0.02 * index) for index in range(len(lengths))])
+    meta["lengths"] = lengths
+    grid = {axis: arrays.pop(axis) for axis in shapes.AXES}
+    charges = {axis: arrays.pop(f"charge_{axis}") for axis in shapes.AXES}
+    tables.save(path, meta, grid, charges, arrays)
+    several = Device(path)
+
+    points = [(0.3, 0.41, 0.1, -0.05, 1.29e-7), (0.2, 0.05, 0.0, 0.1, 1.3e-7), (0.45, 0.3, 0.12, 0.0, 1.345e-7)]
+    columns = [np.array([point[index] for point in points]) for index in range(5)]
+    currents, charges = several.evaluate(*columns[:4], length=columns[4])
+    matrix, remainder = several.capacitance(*columns[:4], length=columns[4])
+    for index, point in enumerate(points):
+        alone_currents, alone_charges = several.evaluate(*point[:4], length=point[4])
+        alone_matrix, _ = several.capacitance(*point[:4], length=point[4])
+        for terminal in tables.TERMINALS:
+            assert currents[terminal][0][index] == pytest.approx(alone_currents[terminal][0], rel=1e-12)
+            assert charges[terminal][0][index] == pytest.approx(alone_charges[terminal][0], rel=1e-12, abs=1e-30)
+            assert np.allclose(currents[terminal][1][index], alone_currents[terminal][1], rtol=1e-12, atol=1e-30)
+        assert np.allclose(matrix[index], alone_matrix, rtol=1e-12, atol=1e-30)
+
+    # A length between the axis points mixes them: 1.345e-7 m lies five sixths of the way from the third
+    # table (1.04 times the first) to the fourth (1.06), against the second at 1.02.
+    nominal_currents, _ = several.evaluate(*points[2][:4], length=1.3e-7)
+    assert currents["d"][0][2] / nominal_currents["d"][0] == pytest.approx((1.04 + 0.02 * 5 / 6) / 1.02, rel=2e-3)
+
+
 @pytest.mark.parametrize("vgs, vds, vbs, name", [(0.6 + 1e-6, 0.2, 0.0, "Vgs"), (-0.2 - 1e-6, 0.2, 0.0, "Vgs"),
                                                   (0.3, 0.5 + 1e-6, 0.0, "Vds"), (0.3, 0.2, -0.5 - 1e-6, "Vbs"),
                                                   (0.3, 0.2, 0.2 + 1e-6, "Vbs")])

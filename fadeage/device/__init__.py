@@ -109,11 +109,13 @@ class Mixture:
     def interpolated(self, names, vgs, vds, vbs):
         mixed = {}
         for weight, member in self.members:
+            weight = np.asarray(weight, dtype=float)
             for name, (value, gradient) in member(names, vgs, vds, vbs).items():
+                value, gradient = weight * value, weight[..., None] * gradient
                 if name in mixed:
-                    mixed[name] = (mixed[name][0] + weight * value, mixed[name][1] + weight * gradient)
+                    mixed[name] = (mixed[name][0] + value, mixed[name][1] + gradient)
                 else:
-                    mixed[name] = (weight * value, weight * gradient)
+                    mixed[name] = (value, gradient)
         return mixed
 
     def currents(self, vgs, vds, vbs):
@@ -182,17 +184,19 @@ class Device:
         return self.members[index]
 
     def at_length(self, length=None):
-        """The tables at a channel length, mixed along the length axis by cubic Hermite weights."""
+        """The tables at a channel length, or at one length per point when length is an array, mixed along
+        the length axis by cubic Hermite weights."""
         if length is None:
             length = self.nominal_length
+        length = np.asarray(length, dtype=float)
         if len(self.lengths) == 1:
-            if not np.isclose(length, self.lengths[0], rtol=1e-9):
-                raise SpanError(f"channel length {length:.6g} m is not the tables' one length "
+            if not np.allclose(length, self.lengths[0], rtol=1e-9):
+                raise SpanError(f"channel length {np.ravel(length)[0]:.6g} m is not the tables' one length "
                                 f"{self.lengths[0]:.6g} m")
             return Mixture([(1.0, self.member(0))], self.thermal)
-        weight = weights(self.lengths, float(length), name="channel length", unit="m")
-        return Mixture([(float(value), self.member(index)) for index, value in enumerate(weight) if value != 0.0],
-                       self.thermal)
+        weight = weights(self.lengths, length, name="channel length", unit="m")
+        return Mixture([(weight[..., index], self.member(index)) for index in range(len(self.lengths))
+                        if np.any(weight[..., index] != 0.0)], self.thermal)
 
     def table_voltages(self, vd, vg, vs, vb):
         """Vgs, Vds and Vbs of the tables. A symmetric instance takes its lower channel terminal as the source."""

@@ -287,19 +287,38 @@ def passes(error):
 
 
 def table_values(device, point):
-    currents, _ = device.evaluate(*point.voltages, length=point.length, charges=False)
-    matrix, _ = device.capacitance(*point.voltages, length=point.length)
-    matrix = np.asarray(matrix, dtype=float).reshape(len(tables.TERMINALS), len(tables.TERMINALS))
-    found = {f"I_{terminal}": float(currents[terminal][0]) for terminal in tables.TERMINALS}
-    found.update(zip(CAPACITANCES, map(float, matrix.ravel())))
-    return found
+    return table_rows(device, [point])[0]
 
 
-def compare_point(device, point, direct):
+def table_rows(device, points):
+    """The table values of several points in one evaluation."""
+    voltages = [np.array([point.voltages[index] for point in points]) for index in range(len(VOLTAGES))]
+    lengths = np.array([device.nominal_length if point.length is None else point.length for point in points])
+    currents, _ = device.evaluate(*voltages, length=lengths, charges=False)
+    matrices, _ = device.capacitance(*voltages, length=lengths)
+    matrices = np.asarray(matrices, dtype=float).reshape(len(points), len(tables.TERMINALS) ** 2)
+    rows = []
+    for index in range(len(points)):
+        found = {f"I_{terminal}": float(currents[terminal][0][index]) for terminal in tables.TERMINALS}
+        found.update(zip(CAPACITANCES, map(float, matrices[index])))
+        rows.append(found)
+    return rows
+
+
+def compare_points(device, points, measured):
+    """The records of several points, evaluated together unless one lies outside the span."""
+    try:
+        rows = table_rows(device, points)
+    except SpanError:
+        return [compare_point(device, point, direct) for point, direct in zip(points, measured)]
+    return [compare_point(device, point, direct, table) for point, direct, table in zip(points, measured, rows)]
+
+
+def compare_point(device, point, direct, table=None):
     """One point's record: direct and table values, their errors and the judged quantities that miss."""
     record = {"point": point.as_dict(), "direct": direct}
     try:
-        table = table_values(device, point)
+        table = table or table_values(device, point)
     except SpanError as error:
         record.update(span_error=str(error), misses=list(JUDGED))
         return record
@@ -512,7 +531,8 @@ def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
         prefix = "" if scope == "ci" else f"{scope}_"
         tasks.append((direct_values, (kit_name, flat, temp, f"{prefix}{kit_name}_heldout")))
         plans.append((kit_name, present, entries, devices, set_aside))
-        log(f"{kit_name}: {len(present)} of {len(geometries)} geometries with tables, {len(flat)} held-out points "
+        log(f"{kit_name}: {len(present) - len(set_aside)} of {len(geometries)} geometries with tables and "
+            f"{len(set_aside)} refused ones kept aside, {len(flat)} held-out points "
             f"at {temp:g} C in {' and '.join(f'the {name} list' for name in held)}")
     sessions = spice.run_all(tasks, "held-out", executor) if tasks else []
 
@@ -522,8 +542,9 @@ def run(scope, kit_list, list_paths, pending_path, executor=None, log=print):
         found = {geometry.key: {} for geometry in present}
         for name in held:
             for geometry in present:
-                found[geometry.key][name] = [compare_point(devices[geometry.key], point, next(measured))
-                                             for point in entries[name][geometry]]
+                points = entries[name][geometry]
+                found[geometry.key][name] = compare_points(devices[geometry.key], points,
+                                                           [next(measured) for _ in points])
         for geometry in present:
             lists = found[geometry.key]
             if geometry.key in set_aside:

@@ -17,10 +17,10 @@ PREDICTION = 60.0
 # this factor is past the reach of one round and is reported, not refined.
 REACH = 8.0
 
-# New points in one round of one table, by count: gate offsets of the current grid, planes of Vds and Vbs,
-# and gates of the charge grid. A new offset puts a point in every charge-grid gate interval and costs a
-# fifth of the DC sweeps, more than the tables part's four minutes leave, so one round adds none.
-LIMITS = {"offsets": 0, "vds": 2, "vbs": 1, "gates": 1, "charge_vds": 2, "charge_vbs": 1}
+# New points in one round of one table, by count: gate offsets, Vds and Vbs planes of the current grid, and
+# gates, Vds and Vbs planes of the charge grid. The tables part's four minutes leave room for the charge
+# grid's points alone, which the loop check needs (a gate offset alone costs a fifth of the DC sweeps).
+LIMITS = {"offsets": 0, "vds": 0, "vbs": 0, "gates": 1, "charge_vds": 2, "charge_vbs": 1}
 
 
 class RefineError(ValueError):

@@ -339,18 +339,21 @@ def instance_tags(lengths, gates):
 def ammeter_currents(plot, tags, where):
     """The current into every terminal of each tagged instance, as (instance, terminal, point). An
     ammeter's + node is the device terminal, so the current into the device is minus the ammeter's."""
-    names = ammeter_names(tuple(plot.names), tuple(tags))
-    if isinstance(names, str):
-        raise TableError(f"{where}: a plot lacks the vector {names}")
-    values = np.stack([plot.vectors[name] for name in names])
+    columns = ammeter_columns(tuple(plot.names), tuple(tags))
+    if isinstance(columns, str):
+        raise TableError(f"{where}: a plot lacks the vector {columns}")
+    if plot.table is not None:
+        values = np.asarray(plot.table)[:, columns].T
+    else:
+        values = np.stack([plot.vectors[plot.names[column]] for column in columns])
     return -values.reshape(len(tags), len(TERMINALS), -1)
 
 
 @functools.lru_cache(maxsize=8)
-def ammeter_names(names, tags):
-    """The written names of the tagged ammeters' currents, or the first wanted name that is missing.
-    Every plot of a session names its vectors alike, so the lookup is made once."""
-    position = {name.lower(): name for name in names}
+def ammeter_columns(names, tags):
+    """The columns of the tagged ammeters' currents, or the first wanted name that is missing. Every plot
+    of a session names its vectors alike, so the lookup is made once."""
+    position = {name.lower(): index for index, name in enumerate(names)}
     wanted = [f"i(vm{terminal}_{tag})" for tag in tags for terminal in TERMINALS]
     missing = [name for name in wanted if name not in position]
     return missing[0] if missing else [position[name] for name in wanted]
@@ -649,7 +652,7 @@ def proposal(measured, thermal, limits=refine.LIMITS):
 LIMIT_OF = {"vds": "vds", "vbs": "vbs", "charge_vgs": "gates", "charge_vds": "charge_vds", "charge_vbs": "charge_vbs"}
 
 
-def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp, folder, name, origin):
+def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp, folder, name, origin, round_count=1):
     """Worker: the ngspice sessions of one geometry, its tables grown where they predict a miss, checked
     and written as .npz."""
     started = time.process_time()
@@ -661,7 +664,7 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
     measured.check(f"tables of {geometry.key} (deck {results[0].folder / 'deck.sp'})")
 
     rounds = []
-    for round_number in range(1, ROUNDS + 1):
+    for round_number in range(1, round_count + 1):
         added, report = proposal(measured, thermal)
         rounds.append(report)
         if added is None:
@@ -673,7 +676,6 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
                                        f"{name}_round{round_number}_{index + 1}"))
         table_grid = grown
         measured.check(f"tables of {geometry.key} after round {round_number}")
-    _, after = proposal(measured, thermal, limits=None)
 
     charge = {terminal: [] for terminal in TERMINALS}
     remainder = []
@@ -691,7 +693,7 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
     seconds = sum(result.seconds for result in results)
     cpu_seconds = sum(result.cpu_seconds for result in results)
     path = Path(folder) / f"{geometry.file_stem}.npz"
-    refinement = {"rounds": rounds, "after": after}
+    refinement = {"rounds": rounds}
     summary = {"geometry": geometry.key, "file_stem": geometry.file_stem, "path": shown_path(path),
                "remainder_share": shares, "remainder_significance": significance,
                "refinement": refinement, "sessions": len(results),
@@ -836,7 +838,8 @@ def build(kit_cells, scope, root, executor=None, origin=None, log=print):
                 f"{' x '.join(str(len(plan['charges'][axis])) for axis in shapes.AXES)}")
             name = f"{prefix}{kit_name}_tables_{geometry.file_stem}"
             tasks.append((build_geometry, (kit_name, geometry, plan["lengths"], plan["sigma"], plan["grid"],
-                                           plan["charges"], plan["span"], plan["temp"], folder, name, origin)))
+                                           plan["charges"], plan["span"], plan["temp"], folder, name, origin,
+                                           ROUNDS)))
             weights.append(len(plan["lengths"]) * (math.prod(sizes) / len(GATE_OFFSETS)
                                                    + 40 * math.prod(len(plan["charges"][axis]) for axis in shapes.AXES)))
             owners.append((kit_name, plan))
@@ -891,8 +894,8 @@ def markdown(summaries, scope, origin=None):
         for entry in entries:
             rows = " ".join(f"{terminal} {100 * entry['remainder_share'][terminal]:.2f}% "
                             f"({entry['remainder_significance'][terminal]:.2g})" for terminal in TERMINALS)
-            added = sum(len(axis.get("added", [])) for axis in entry["refinement"]["rounds"][0].values()) \
-                if entry["refinement"]["rounds"] else 0
+            added = sum(len(axis.get("added", [])) for round_report in entry["refinement"]["rounds"]
+                        for axis in round_report.values())
             worst = entry["loop_worst"]
             grid = " x ".join(str(entry["grid"][axis]) for axis in shapes.AXES)
             charges = " x ".join(str(entry["charges"][axis]) for axis in shapes.AXES)

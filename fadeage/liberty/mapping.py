@@ -7,6 +7,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -173,9 +174,10 @@ def map_library(path, folder, design=DESIGN, top=TOP, timeout=TIMEOUT):
 
         # Yosys and ABC
         (folder / "yosys.ys").write_text(yosys_script(path, design, top))
-        temporary = folder / "tmp"
-        temporary.mkdir()
-        # Yosys keeps an ABC library cache under TMPDIR, so each run gets its own.
+        # Yosys keeps an ABC library cache under TMPDIR, so each run gets its own. With TERM unset, as in a
+        # CI job started by env -i, Yosys and ABC hung on their pipe whenever TMPDIR was a long path such
+        # as a pytest folder, so the folder is a short one under /tmp.
+        temporary = Path(tempfile.mkdtemp(prefix="abc", dir="/tmp" if Path("/tmp").is_dir() else None))
         environment = dict(os.environ, TMPDIR=str(temporary))
         try:
             code, log = run_tool(["yosys", "-s", "yosys.ys"], folder, "yosys.log", timeout, environment)

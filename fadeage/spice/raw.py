@@ -21,6 +21,9 @@ class Plot:
     names: list
     vectors: dict = field(repr=False)
 
+    # The values as read, a column per vector, where the reader has them; None for a plot built by hand.
+    table: object = field(default=None, repr=False)
+
     def vector(self, name):
         """The vector called name, ignoring case, as in v(Y1) or I(VPWR1)."""
         wanted = name.lower()
@@ -102,8 +105,8 @@ def read_plot(data, position):
     if not np.all(np.isfinite(table)):
         bad = [names[k] for k in range(count) if not np.all(np.isfinite(table[:, k]))]
         raise RawError(f"non-finite values in {', '.join(bad)}")
-    vectors = {name: table[:, k].copy() for k, name in enumerate(names)}
-    return Plot(header["title"], header["plotname"], list(names), vectors), position
+    vectors = {name: table[:, k] for k, name in enumerate(names)}
+    return Plot(header["title"], header["plotname"], list(names), vectors, table), position
 
 
 def read_header(data, position):
