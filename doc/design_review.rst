@@ -583,12 +583,13 @@ w=1 um, and from small AC runs along single loops.
      - tests/test_table_refine.py on a pair of tables that cancel.
    * - B21
      - With refinement limits of one gate offset, two Vds planes, one Vbs plane, one gate and three
-       charge planes, the tables part took 4.3 minutes under ``taskset -c 0,1``. A gate offset alone costs
-       a fifth of the DC sweeps.
+       charge planes, the tables part took 4.3 minutes under ``taskset -c 0,1``, and 4.2 minutes with one
+       gate and three charge planes. A gate offset alone costs a fifth of the DC sweeps.
      - medium
-     - One round adds no gate offset, and sky130's device sessions load the model extract (0.2 s instead
-       of 8 to 10 s). The part still took 4.5 minutes with the round, so the ci scope builds its tables
-       without it and the full scope keeps one round.
+     - sky130's device sessions load the model extract (0.2 s instead of 8 to 10 s), and one round adds at
+       most two Vds planes of the charge grid, in both scopes. Runs of the ci scope without a round, and
+       with current-grid planes, a gate and a Vbs plane besides, refused the same geometries as this one,
+       except that without a round two more IHP geometries missed their loops.
      - tests/test_table_refine.py runs a round on a small IHP grid and finds the values of one session on
        the grown grid; the minutes of the tables part in the closing note.
    * - B22

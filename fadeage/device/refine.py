@@ -18,9 +18,10 @@ PREDICTION = 60.0
 REACH = 8.0
 
 # New points in one round of one table, by count: gate offsets, Vds and Vbs planes of the current grid, and
-# gates, Vds and Vbs planes of the charge grid. The tables part's four minutes leave room for the charge
-# grid's points alone, which the loop check needs (a gate offset alone costs a fifth of the DC sweeps).
-LIMITS = {"offsets": 0, "vds": 0, "vbs": 0, "gates": 1, "charge_vds": 2, "charge_vbs": 1}
+# gates, Vds and Vbs planes of the charge grid. The tables part's four minutes leave room for two Vds planes
+# of the charge grid, which the loop check needs most, since the capacitances change within a few kT/q of
+# Vds = 0. A gate offset alone costs a fifth of the DC sweeps, and a new gate a session of its own.
+LIMITS = {"offsets": 0, "vds": 0, "vbs": 0, "gates": 0, "charge_vds": 2, "charge_vbs": 0}
 
 
 class RefineError(ValueError):

@@ -129,9 +129,9 @@ well above 1 marks a remainder of the model's own, one below 1 mostly quadrature
 After the first session, each table's own differences predict its interpolation error, and an axis gains
 the midpoint of every grid cell whose prediction passes half the held-out bound and that one halving can
 mend (`fadeage/device/refine.py`). A second session measures only the new planes and gates. Each
-geometry of the full scope has one such round, with the new points of each axis limited by count. The ci
-scope's tables go without it, since the round costs a fifth of the table sessions and the tables part of
-CI has four minutes (design review B21). The summary gives the prediction that chose the round's points.
+geometry has one such round, with the new points of each axis limited by count. The four minutes of the
+tables part of CI leave room for two Vds planes of the charge grid, which the loop check needs most
+(design review B21). The summary gives the prediction that chose the round's points.
 
 The loop check (`fadeage/device/loops.py`) holds the tables to ngspice's transient. For every geometry it
 runs closed loops in (Vgs, Vds) at Vbs = 0 and in (Vgs, Vbs) at the middle of the Vds span, each across
