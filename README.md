@@ -226,7 +226,10 @@ tables with their held-out check 2.2 min, the mapping 3 s, the reports 15 s and 
 configurations. The build folder then held 259 MB, of which the tables of the full scope are 153 MB,
 and the virtual environment another 345 MB.
 `build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
-each cell and corner.
+each cell and corner. The device tables have changed since: at commit 8ce5bd9, `fadeage tables --scope
+full` under `taskset -c 2-7` took 2.0 min with 552 s of ngspice CPU time, and its held-out check 18 s.
+`reports/device_tables.md` is that run's report, copied from `build/full/tables/tables.md`, which
+`fadeage tables` writes.
 
 When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
 left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out` (`build/full/liberty/KIT/` for
