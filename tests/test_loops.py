@@ -8,7 +8,7 @@ from fadeage import spice
 from fadeage.device import Device, geometry as shapes, loops, tables
 from fadeage.device.geometry import Geometry
 from fadeage.device.loops import Loop, LoopError
-from fadeage.kit import ROOT, load_kit
+from fadeage.kit import ROOT
 from fadeage.spice.raw import Plot
 from test_tables import non_conservative_grid, synthetic_device
 

@@ -620,8 +620,6 @@ def proposal(measured, thermal, limits=refine.LIMITS):
             entry.update(largest=float(largest.max()), worst=quantity)
     for axis, (mendable, beyond, _) in totals.items():
         report[axis].update(mendable=int(np.count_nonzero(mendable)), beyond=int(np.count_nonzero(beyond)))
-    if limits is None:
-        return None, report
 
     grid = measured.grid
     chosen = {axis: refine.midpoints(points[axis], refine.chosen_intervals(total, limits[LIMIT_OF[axis]]))
