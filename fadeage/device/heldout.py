@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from fadeage import spice
-from fadeage.device import Device, geometry as shapes, tables
+from fadeage.device import Device, geometry as shapes, refine, tables
 from fadeage.device.hermite import SpanError
 from fadeage.kit import ROOT, KitError, kit_names, load_kit, shown_path
 from fadeage.kit.corner import SCOPE_ROOTS, netlist_path
@@ -26,12 +26,10 @@ DRAWN = ROOT / "tests" / "cases" / "held_out_bias_drawn.toml"
 LISTS = {"placed": PLACED, "drawn": DRAWN}
 CHECK = "heldout"
 
-# The specification's bound: 0.5% of the direct value, or 1 fA for a current.
-RELATIVE = 0.005
-CURRENT_FLOOR = 1e-15
-
-# The specification gives no floor for capacitance. This one is ours, fixed before any result was seen.
-CAPACITANCE_FLOOR = 1e-18
+# The bound, 0.5% of the direct value or a floor, is stated once where the refinement aims at it.
+RELATIVE = refine.RELATIVE
+CURRENT_FLOOR = refine.CURRENT_FLOOR
+CAPACITANCE_FLOOR = refine.CAPACITANCE_FLOOR
 
 VOLTAGES = ("vd", "vg", "vs", "vb")
 CURRENTS = tuple(f"I_{terminal}" for terminal in tables.TERMINALS)

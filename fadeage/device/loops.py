@@ -104,7 +104,7 @@ def drive(start, steps):
 
 
 def leg_steps(corners, forward):
-    """The corners in running order, and each terminal's changes as (time, change) per leg."""
+    """The corners in running order, back to the first."""
     order = corners if forward else [corners[0]] + corners[:0:-1]
     return order + [order[0]]
 
@@ -118,12 +118,10 @@ def instance_lines(geometry, loop, tag, forward, unit):
     other = [point[1] for point in path]
     changes = {"g": [(index * LEG, gate[index + 1] - gate[index]) for index in range(LEGS)],
                "other": [(index * LEG, other[index + 1] - other[index]) for index in range(LEGS)]}
-    starts = {"g": gate[0], "d": loop.fixed, "b": loop.fixed}
-    moving = {"g": changes["g"], "d": [], "b": []}
-    if loop.plane == "vds":
-        starts["d"], moving["d"], starts["b"] = other[0], changes["other"], 0.0
-    else:
-        starts["b"], moving["b"], starts["d"] = other[0], changes["other"], loop.fixed
+    # the plane's own terminal moves with the loop, the third sits at the fixed voltage
+    moved = "d" if loop.plane == "vds" else "b"
+    starts = {"g": gate[0], "d": loop.fixed, "b": loop.fixed, moved: other[0]}
+    moving = {"g": changes["g"], "d": [], "b": [], moved: changes["other"]}
 
     lines = [f"* {loop.geometry} {loop.name} {'forward' if forward else 'backward'}"]
     for terminal in ("d", "g", "b"):

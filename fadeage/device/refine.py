@@ -1,7 +1,8 @@
 import numpy as np
 
-# The held-out bound that the tables aim at: 0.5% of the value, or 1 fA for a current. The specification
-# gives no floor for a capacitance, so 1 aF is ours.
+# The held-out bound, which the held-out check judges and the refinement aims at: 0.5% of the value, or
+# 1 fA for a current, as the specification sets it. The specification gives no floor for a capacitance, so
+# 1 aF is ours, fixed before any result was seen.
 RELATIVE = 0.005
 CURRENT_FLOOR = 1e-15
 CAPACITANCE_FLOOR = 1e-18

@@ -44,10 +44,6 @@ def number(value):
     return spice.spice_number(round(value, 12))
 
 
-def millivolts(value):
-    return round(value * 1000, 6)
-
-
 def key(value):
     """A voltage in tenths of a millivolt, so that raw-file values and grid points meet."""
     return int(round(value * 1e4))
@@ -264,22 +260,18 @@ class Measured:
         refuse_non_finite(self.capacitance, "the capacitances", where)
 
 
-def indices_of(axis, values, name):
+def indices_of(axis, values, name, where="the grown grid"):
+    """The index of each value on an axis, matched in tenths of a millivolt."""
     table = {key(value): index for index, value in enumerate(axis)}
     found = [table.get(key(value)) for value in values]
     if any(item is None for item in found):
-        raise TableError(f"{name} = {values[found.index(None)]:.6g} V is no point of the grown grid")
+        raise TableError(f"{where}: {name} = {values[found.index(None)]:.6g} V is no point of the table grid")
     return found
 
 
 def lookup(axis, values, sign, name, where):
-    table = {key(value): index for index, value in enumerate(axis)}
-    keys = np.rint(np.asarray(values) * sign * 1e4).astype(int)
-    found = [table.get(int(item)) for item in keys]
-    if any(item is None for item in found):
-        bad = float(values[found.index(None)]) * sign
-        raise TableError(f"{where}: {name} = {bad:.6g} V is no point of the table grid")
-    return np.array(found)
+    """indices_of for the deck voltages of a raw file, which p-type tables mirror."""
+    return np.array(indices_of(axis, [float(value) * sign for value in np.real(values)], name, where))
 
 
 def read_dc(plots, geometry, lengths, plan, measured, where):
@@ -556,9 +548,9 @@ def run_session(kit, geometry, lengths, plan, measured, temp, name):
 
 
 def scored_checks(measured, thermal):
-    """(quantity, axes, ratios, grid axes) of every interpolated quantity that the held-out check judges:
-    I_d through its two tables, I_g and each capacitance. Arrays keep the length axis first, and axes
-    name the array dimensions that are voltage axes."""
+    """The interval scores of every interpolated quantity that the held-out check judges, I_d through its
+    two tables, I_g and each capacitance, as a list of (quantity, axis name, scores), with the points of
+    every axis by name."""
     from fadeage.device import CROSSING_REFERENCE, GATE_REFERENCE, REMAINDER_REFERENCE, compressed_currents
 
     grid = measured.grid
@@ -818,8 +810,9 @@ def plan_tables(kit, cells, scope):
 
 
 def build(kit_cells, scope, root, executor=None, origin=None, log=print):
-    """Tables of every geometry of the cells, one ngspice session each and one loop session a kit, all
-    kits sharing the pool. A geometry whose tables miss the loop check is refused and its file removed."""
+    """Tables of every geometry of the cells, a first ngspice session and a refinement round each and one
+    loop session a kit, all kits sharing the pool. A geometry whose tables miss the loop check is refused,
+    and its file is kept aside under refused_path."""
     from fadeage.device import Device, loops
 
     tasks, weights, owners, loop_plans = [], [], [], {}
