@@ -172,9 +172,10 @@ def test_mux2_arcs(cells, kit):
     assert select["negative_unate"].input_edge("rise") == "fall"
     assert select["positive_unate"].input_edge("rise") == "rise"
 
-    (data,) = [group for group in groups if group.related_pin == "A0"]
-    assert data.sense == "positive_unate" and data.when is None
-    assert list(data.side_states) == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    data = [group for group in groups if group.related_pin == "A0"]
+    assert all(group.sense == "positive_unate" for group in data)
+    assert [group.when for group in data] == ["!A1&!S", "A1&!S"]
+    assert [group.side_states for group in data] == [({"A1": 0, "S": 0},), ({"A1": 1, "S": 0},)]
 
 
 def test_nand3_arcs_and_leakage_states(cells):

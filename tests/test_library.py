@@ -29,21 +29,21 @@ def grids(edge_group, output_edge, quantity, pins):
 
 def record_for(cell, corner, short="mux2_1"):
     """A characterisation record whose two A0 side states of mux2_1 swap places point by point in delay,
-    while state 1 always has the larger transition and energy."""
+    while the state with A1 high always has the larger transition and energy."""
     edges = edges_of(cell)
     pins = {edge.group: edge.pin for edge in edges}
     points = []
     for edge in edges:
+        high = dict(edge.side).get("A1", 0) if edge.pin == "A0" else 0
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(FINE_LOADS):
                 delay = 1e-9 * (1 + i) + 2e5 * load
                 if edge.pin == "A0" and edge.output_edge == "rise":
-                    # state 0 is slower at (0, 0), state 1 everywhere else
-                    delay += (0.5e-9 if edge.state == 0 else 0.0) if (i, j) == (0, 0) else \
-                             (0.3e-9 if edge.state == 1 else 0.0)
+                    # A1 low is slower at (0, 0), A1 high everywhere else
+                    delay += (0.5e-9 if not high else 0.0) if (i, j) == (0, 0) else (0.3e-9 if high else 0.0)
                 points.append({"edge": edge.key, "slew": slew, "load": load, "delay": delay,
-                               "transition": 2e-10 + edge.state * 1e-10 + 1e4 * load,
-                               "energy": 1e-15 * (1 + edge.state), "done": 2 * delay})
+                               "transition": 2e-10 + high * 1e-10 + 1e4 * load,
+                               "energy": 1e-15 * (1 + high), "done": 2 * delay})
     tables = []
     for group, output_edge in sorted({(edge.group, edge.output_edge) for edge in edges}):
         for quantity in ("delay", "transition"):
@@ -88,22 +88,28 @@ def timing(cell, related, when=None):
             if plain(group["related_pin"]) == related and (when is None or plain(group["when"]) == when)]
 
 
-def test_the_slowest_side_state_is_written_point_by_point(written):
-    (arc,) = timing(written, "A0")
-    delays = arc.get_group("cell_rise").get_array("values")
+def test_each_side_state_is_written_in_its_own_group(written):
+    (low,) = timing(written, "A0", "!A1&!S")
+    (high,) = timing(written, "A0", "A1&!S")
+    assert len(timing(written, "A0")) == 2
+
+    # each group keeps its own state's delays, whichever state is slower at a point
+    delays = low.get_group("cell_rise").get_array("values")
     assert delays[0][0] == pytest.approx(1.7, rel=1e-6, abs=0)
+    assert delays[1][1] == pytest.approx(2.8, rel=1e-6, abs=0)
+    delays = high.get_group("cell_rise").get_array("values")
+    assert delays[0][0] == pytest.approx(1.2, rel=1e-6, abs=0)
     assert delays[1][1] == pytest.approx(3.1, rel=1e-6, abs=0)
     assert delays[2][2] == pytest.approx(5.1, rel=1e-6, abs=0)
 
-    # transition and energy are the largest of any state, here state 1 even where state 0 sets the delay
-    transitions = arc.get_group("rise_transition").get_array("values")
-    assert transitions[0][0] == pytest.approx(0.31, rel=1e-6, abs=0)
+    transitions = low.get_group("rise_transition").get_array("values")
+    assert transitions[0][0] == pytest.approx(0.21, rel=1e-6, abs=0)
+    transitions = high.get_group("rise_transition").get_array("values")
     assert transitions[1][2] == pytest.approx(0.34, rel=1e-6, abs=0)
-    power = [group for group in written.get_group("pin", "X").get_groups("internal_power")
-             if plain(group["related_pin"]) == "A0"][0]
-    energies = power.get_group("rise_power").get_array("values")
-    assert energies[0][0] == pytest.approx(2e-3, rel=1e-6, abs=0)
-    assert energies[1][1] == pytest.approx(2e-3, rel=1e-6, abs=0)
+    power = {plain(group["when"]): group for group in written.get_group("pin", "X").get_groups("internal_power")
+             if plain(group["related_pin"]) == "A0"}
+    assert power["!A1&!S"].get_group("rise_power").get_array("values")[0][0] == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert power["A1&!S"].get_group("rise_power").get_array("values")[1][1] == pytest.approx(2e-3, rel=1e-6, abs=0)
 
 
 def test_the_select_arc_is_written_twice_with_when(written):
@@ -131,7 +137,7 @@ def test_a_missing_point_fails(tmp_path, monkeypatch):
 
 
 def test_each_table_reads_back_with_its_own_index(written):
-    (arc,) = timing(written, "A0")
+    (arc,) = timing(written, "A0", "A1&!S")
     assert list(arc.get_group("cell_rise").get_array("index_2")[0]) == pytest.approx([0.001, 0.004, 0.009], rel=1e-6, abs=0)
     transition = arc.get_group("rise_transition")
     assert list(transition.get_array("index_2")[0]) == pytest.approx([0.001, 0.0025, 0.004, 0.009], rel=1e-6, abs=0)
@@ -181,13 +187,13 @@ def test_a_table_that_missed_leaves_its_cell_out(tmp_path, monkeypatch, reverse)
 def test_the_worst_of_several_missed_tables_names_the_row(tmp_path, monkeypatch):
     def two(record):
         missed(record, "g0_fall_delay")
-        missed(record, "g1_rise_transition")
-        entry = next(table for table in record["tables"] if table["name"] == "g1_rise_transition")
+        missed(record, "g2_rise_transition")
+        entry = next(table for table in record["tables"] if table["name"] == "g2_rise_transition")
         entry["misses"][0]["error"] = 0.9e-9
     corner = store_record(tmp_path, monkeypatch, short="inv_4")
     store_record(tmp_path, monkeypatch, change=two)
     _, (item,) = library.write_corner(corner, ["inv_4", "mux2_1"], "test")
-    assert item.table == "rise_transition of A1 to X" and item.more == 1
+    assert item.table == "rise_transition of A1 to X when !A0&S" and item.more == 1
     assert item.row().endswith("and 1 more of its tables miss")
 
 

@@ -1,5 +1,6 @@
 import json
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -70,23 +71,26 @@ def test_mux2_select_arc_is_split_on_the_data_inputs(cells, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_mux2_data_arcs_are_positive_unate_on_their_own_select(cells, kit):
+def test_mux2_data_arcs_are_positive_unate_with_a_group_per_state(cells, kit):
     groups = cells[kit, "mux2_1"].timing_groups()
-    data = {group.related_pin: group for group in groups if group.related_pin != "S"}
+    data = {}
+    for group in groups:
+        if group.related_pin != "S":
+            data.setdefault(group.related_pin, []).append(group)
     assert sorted(data) == ["A0", "A1"]
-    for pin, select, other in (("A0", 0, "A1"), ("A1", 1, "A0")):
-        group = data[pin]
-        assert group.sense == "positive_unate" and group.when is None
-        assert group.input_edges == SAME
-        assert list(group.side_states) == [{other: 0, "S": select}, {other: 1, "S": select}]
+    for pin, select, other, whens in (("A0", 0, "A1", ["!A1&!S", "A1&!S"]), ("A1", 1, "A0", ["!A0&S", "A0&S"])):
+        assert [group.when for group in data[pin]] == whens
+        assert [group.side_states for group in data[pin]] == [({other: 0, "S": select},), ({other: 1, "S": select},)]
+        assert all(group.sense == "positive_unate" and group.input_edges == SAME for group in data[pin])
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_mux2_edges_cover_every_side_state(cells, kit):
     edges = edges_of(cells[kit, "mux2_1"])
 
-    # two data arcs with two states and two select arcs with one, each for both output edges
+    # four data groups and two select groups of one state each, each for both output edges
     assert len(edges) == 12
+    assert all(edge.state == 0 for edge in edges)
     select = [edge for edge in edges if edge.pin == "S"]
     assert {(dict(edge.side)["A0"], edge.output_edge, edge.input_rising) for edge in select} == {
         (0, "rise", True), (0, "fall", False), (1, "rise", False), (1, "fall", True)}
@@ -98,13 +102,15 @@ A21OI_STATES = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_a21oi_b1_arc_has_three_side_states(cells, kit):
-    groups = {group.related_pin: group for group in cells[kit, "a21oi_1"].timing_groups()}
-    assert sorted(groups) == ["A1", "A2", "B1"]
-    assert all(group.sense == "negative_unate" and group.when is None for group in groups.values())
-    assert list(groups["B1"].side_states) == A21OI_STATES
-    assert groups["A1"].side_states == ({"A2": 1, "B1": 0},)
-    assert groups["A2"].side_states == ({"A1": 1, "B1": 0},)
+def test_a21oi_b1_arc_has_a_group_per_side_state(cells, kit):
+    groups = cells[kit, "a21oi_1"].timing_groups()
+    assert [group.related_pin for group in groups] == ["A1", "A2", "B1", "B1", "B1"]
+    assert all(group.sense == "negative_unate" for group in groups)
+    b1 = groups[2:]
+    assert [group.when for group in b1] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert [group.side_states for group in b1] == [(state,) for state in A21OI_STATES]
+    assert groups[0].side_states == ({"A2": 1, "B1": 0},) and groups[0].when is None
+    assert groups[1].side_states == ({"A1": 1, "B1": 0},) and groups[1].when is None
 
 
 SLEWS = [1e-10, 4e-10]
@@ -113,13 +119,19 @@ LOADS = [1e-15, 8e-15]
 
 @pytest.fixture(scope="module")
 def b1_fall():
-    """The three B1-rising, Y-falling edges of IHP a21oi_1 and their group number."""
+    """The three B1-rising, Y-falling edges of IHP a21oi_1 gathered into one group of three side states.
+
+    The cells of both kits give each side state a group of its own. The plan and the written tables
+    still take the largest value over the states of a group, and a group of three states tests that.
+    """
     cell = read_cell(load_kit("ihp-sg13g2"), "a21oi_1")
-    edges = edges_of(cell)
     number = next(index for index, group in enumerate(cell.timing_groups()) if group.related_pin == "B1")
-    states = [edge for edge in edges if edge.group == number and edge.output_edge == "fall"]
+    states = [replace(edge, group=number, state=index)
+              for index, edge in enumerate(edge for edge in edges_of(cell)
+                                           if edge.pin == "B1" and edge.output_edge == "fall")]
     assert [dict(edge.side) for edge in states] == A21OI_STATES
     assert all(edge.input_rising for edge in states)
+    edges = [edge for edge in edges_of(cell) if edge.pin != "B1"] + states
     return edges, number, states
 
 
@@ -356,7 +368,9 @@ GRID_LOADS = [1e-15, 3e-15, 9e-15]
 
 # Each timing group's delays start at its own whole number of nanoseconds and its energies at as many
 # femtojoules, so a table written under the wrong group shows.
-FIRST = {"A0": 1, "A1": 2, "S when !A0&A1": 3, "S when A0&!A1": 4}
+FIRST = {"A0 when !A1&!S": 1, "A0 when A1&!S": 2, "A1 when !A0&S": 3, "A1 when A0&S": 4,
+         "S when !A0&A1": 5, "S when A0&!A1": 6}
+GROUPS = sorted(FIRST)
 
 
 def group_name(group):
@@ -364,7 +378,7 @@ def group_name(group):
 
 
 def mux2_record(cell, corner):
-    """A passed characterisation record of mux2_1, with state 1 of a data arc 1 ps slower than state 0."""
+    """A passed characterisation record of mux2_1."""
     edges = edges_of(cell)
     groups = cell.timing_groups()
     points = []
@@ -372,7 +386,7 @@ def mux2_record(cell, corner):
         first = FIRST[group_name(groups[edge.group])]
         for i, slew in enumerate(GRID_SLEWS):
             for j, load in enumerate(GRID_LOADS):
-                delay = 1e-9 * first + 1e-10 * i + 1e-11 * j + 1e-12 * edge.state
+                delay = 1e-9 * first + 1e-10 * i + 1e-11 * j
                 points.append({"edge": edge.key, "slew": slew, "load": load, "delay": delay,
                                "transition": 1e-10 * (1 + i + j), "energy": 1e-15 * first})
     tables = []
@@ -420,20 +434,27 @@ def groups_of(pin, kind):
     return named
 
 
-def test_mux2_select_groups_read_back(mux2_liberty):
+def test_mux2_groups_read_back_with_their_states(mux2_liberty):
     pin = mux2_liberty.get_group("pin", "X")
     assert plain(pin["function"]) == "(A0&!S)|(A1&S)"
     timing = groups_of(pin, "timing")
-    assert sorted(timing) == ["A0", "A1", "S when !A0&A1", "S when A0&!A1"]
+    assert sorted(timing) == GROUPS
 
     follows, inverts = timing["S when !A0&A1"], timing["S when A0&!A1"]
     assert plain(follows["timing_sense"]) == "positive_unate"
     assert plain(inverts["timing_sense"]) == "negative_unate"
     assert plain(follows["sdf_cond"]) == "A0 == 1'b0 && A1 == 1'b1"
     assert plain(inverts["sdf_cond"]) == "A0 == 1'b1 && A1 == 1'b0"
+    assert plain(timing["A0 when A1&!S"]["sdf_cond"]) == "A1 == 1'b1 && S == 1'b0"
+    assert plain(timing["A1 when !A0&S"]["sdf_cond"]) == "A0 == 1'b0 && S == 1'b1"
+    assert all(plain(timing[name]["timing_sense"]) == "positive_unate" for name in GROUPS if name[0] == "A")
+
+    # no data pin keeps an unconditional group
+    assert all("when" in group for group in pin.get_groups("timing"))
 
     power = groups_of(pin, "internal_power")
-    for name in ("S when !A0&A1", "S when A0&!A1"):
+    assert sorted(power) == GROUPS
+    for name in GROUPS:
         for table in ("cell_rise", "cell_fall"):
             values = timing[name].get_group(table).get_array("values")
             assert values[0][0] == pytest.approx(FIRST[name], rel=1e-6, abs=0)
@@ -442,29 +463,13 @@ def test_mux2_select_groups_read_back(mux2_liberty):
             assert values[0][0] == pytest.approx(FIRST[name] * 1e-3, rel=1e-6, abs=0)
 
 
-def test_mux2_data_arcs_read_back_without_when(mux2_liberty):
-    pin = mux2_liberty.get_group("pin", "X")
-    timing = groups_of(pin, "timing")
-    for related in ("A0", "A1"):
-        group = timing[related]
-        assert plain(group["timing_sense"]) == "positive_unate"
-        assert "when" not in group and "sdf_cond" not in group
-
-        # the slower of the two side states, state 1, is written
-        values = group.get_group("cell_rise").get_array("values")
-        assert values[0][0] == pytest.approx(FIRST[related] + 0.001, rel=1e-6, abs=0)
-
-    power = groups_of(pin, "internal_power")
-    assert sorted(power) == ["A0", "A1", "S when !A0&A1", "S when A0&!A1"]
-
-
 def test_a_non_finite_energy_leaves_no_library(cells, tmp_path, monkeypatch):
     monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path))
     cell = cells["ihp-sg13g2", "mux2_1"]
 
-    # one energy of the negative unate select group, the only state of its arc
+    # one energy of the negative unate select group
     def spoil(record):
-        point = next(point for point in record["points"] if point["edge"].startswith("g3_"))
+        point = next(point for point in record["points"] if point["edge"].startswith("g5_"))
         point["energy"] = math.nan
     corner = stored_mux2(cell, spoil)
     with pytest.raises(ValueError, match="non-finite"):

@@ -394,14 +394,14 @@ class Cell:
                     if low != high:
                         by_sense[POSITIVE if high else NEGATIVE].append(side)
 
-                senses = [sense for sense in (POSITIVE, NEGATIVE) if by_sense[sense]]
-                for sense in senses:
-                    sides = by_sense[sense]
-                    when = None
-                    if len(senses) > 1:
-                        when = any_of([minterm(others, [side[name] for name in others]) for side in sides])
+                # A pin with several sensitising side states gets one group per state, each with its
+                # when and no unconditional group, so that a path with constant side inputs is timed
+                # in its own state and never in the slowest one.
+                states = [(sense, side) for sense in (POSITIVE, NEGATIVE) for side in by_sense[sense]]
+                for sense, side in states:
+                    when = minterm(others, [side[name] for name in others]) if len(states) > 1 else None
                     edges = SAME_EDGE if sense == POSITIVE else OPPOSITE_EDGE
-                    groups.append(TimingGroup(pin, output, sense, when, tuple(sides), dict(edges)))
+                    groups.append(TimingGroup(pin, output, sense, when, (side,), dict(edges)))
         return groups
 
     def leakage_states(self):

@@ -29,12 +29,15 @@ and each node's lowest and highest voltage. Separate decks measure leakage per i
 charge each input draws over a full swing. Leakage is the power from every source of the deck, the
 supply ports and the input drivers, and the report gives both shares.
 
-Every sensitising side state of an arc is simulated. Its delay table holds the largest delay over the
-states at each point, as signoff expects of an arc without `when`, and its transition and energy tables
-hold the largest transition and energy over the states. The transition is not taken from the state of
-the slowest delay, because two states can tie in delay and differ by a quarter in transition (a21oi_1's
-B1 arc). mux2_1's select arc is non-unate and is written as two timing groups, one positive and one
-negative unate, each with a `when` on the data inputs.
+Every sensitising side state of an arc is simulated. A pin with one such state for an output is
+written as one timing group without `when`. A pin with several is written as one timing group per
+state, each with its `when` and `sdf_cond` and with no unconditional group, so that OpenSTA times a
+path with constant side inputs in its own state. With one group for all states, a path through
+a21oi_1 B1 with A1 = A2 = 0 took the delay of A1 = 1, A2 = 0, 33 to 57% slower. The refinement and
+the miss rule apply to each group's tables. mux2_1's select arc is non-unate and is written as two
+timing groups, one positive and one negative unate. The plan and the Liberty writer still take the
+largest delay, transition and energy over a group's states at each point, which for a group of one
+state is that state's value.
 
 A session is one ngspice process over many transients. Loading the sky130 models costs about 10 s of CPU
 time and the IHP models well under a second, so a sky130 session holds every run that a stage asks of a
