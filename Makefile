@@ -9,9 +9,9 @@ CONFIGS ?= $(CI_CONFIGS)
 SCHEDULER ?=
 SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: all venv run full tables tables-full liberty report test unit signoff signoff-full mapping mapping-full pending samples clean
+.PHONY: all venv run full tables tables-full liberty report test unit signoff signoff-full mapping mapping-full paths paths-full pending samples clean
 
-# the main job: the full scope, its mapping, its reports and both full sign-off runs, each part timed.
+# the main job: the full scope, its mapping and timed paths, its reports and both full sign-off runs, each part timed.
 # Every part after the characterisation runs even when an earlier one failed, and make fails at the end.
 all: venv
 	@mkdir -p build/full; rm -f build/full/parts.txt; \
@@ -19,7 +19,7 @@ all: venv
 	$(MAKE) --no-print-directory full || exit 1; \
 	echo "part full: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
 	failed=""; \
-	for part in tables-full mapping-full report signoff-full; do \
+	for part in tables-full mapping-full paths-full report signoff-full; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || failed="$$failed $$part"; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
@@ -84,13 +84,21 @@ mapping: venv
 mapping-full: venv
 	$(PYTHON) -m fadeage.liberty.mapping build/full/liberty/*/*.lib --out build/full/mapping
 
+# the timed-path gate: OpenSTA against ngspice on the path designs, and the SDF read back
+paths: venv
+	$(PYTHON) -m fadeage.paths --scope ci
+
+paths-full: venv
+	$(PYTHON) -m fadeage.paths --scope full
+
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: the ci sample, its device tables, unit tests, mapping and both ci sign-off runs, each part timed
+# the test command: the ci sample, its device tables, unit tests, mapping, timed paths and both ci sign-off runs,
+# each part timed
 test: venv
 	@mkdir -p build; set -e; \
-	for part in run tables unit mapping signoff; do \
+	for part in run tables unit mapping paths signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \

@@ -34,6 +34,10 @@ CAPACITANCE_KEYS = ("rise", "fall")
 POINT_KEYS = ("slew", "load", "delay", "transition", "energy", "edge")
 MAPPING_KEYS = ("file", "status", "cells", "total", "reason")
 MAPPING_RESULTS = {"pass": "maps", "miss": "listed miss", "fail": "fails"}
+PATH_KEYS = ("command", "commit", "bound", "cases")
+PATH_CASE_KEYS = ("kit", "corner", "vdd", "design", "status", "reason")
+PATH_EDGE_KEYS = ("sta", "ngspice", "error", "read_back", "stages")
+PATH_STAGE_KEYS = ("instance", "sta", "ngspice", "error")
 SCOPE_WORDS = {"ci": "the ci scope", "full": "the full scope", "cells": "a run of chosen cells"}
 
 SLEW_STYLES = (("first", "-"), ("middle", "--"), ("last", ":"))
@@ -194,6 +198,48 @@ def read_mapping(build):
             raise ReportError(f"{path}: the file or reason of library {name} is not a text")
         entry["run"] = (data["command"], data["commit"])
     return libraries
+
+
+def paths_path(build):
+    return build / "paths" / "paths.json"
+
+
+def read_paths(build):
+    """The timed paths of fadeage.paths's paths.json, checked case by case."""
+    path = paths_path(build)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing, so there are no timed paths to report "
+                          "(python -m fadeage.paths writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: cannot be read as JSON ({error})") from error
+    require(path, data, PATH_KEYS, "the path report")
+    if not isinstance(data["cases"], list) or not data["cases"]:
+        raise ReportError(f"{path}: the path report holds no case")
+    for case in data["cases"]:
+        require(path, case, PATH_CASE_KEYS, "a path case")
+        where = f"{case['kit']} {case['corner']} {case['design']}"
+        if case["status"] not in ("pass", "fail"):
+            raise ReportError(f"{path}: {where} has the status '{case['status']}'")
+        if case["status"] == "fail" and not case["reason"]:
+            raise ReportError(f"{path}: {where} fails without a reason")
+        if case["status"] == "pass" or "edges" in case:
+            require(path, case, ("edges",), where)
+            for edge in ("rise", "fall"):
+                require(path, case["edges"], (edge,), where)
+                item = case["edges"][edge]
+                require(path, item, PATH_EDGE_KEYS, f"{where} {edge}")
+                for key in ("sta", "ngspice", "error", "read_back"):
+                    if isinstance(item[key], bool) or not isinstance(item[key], (int, float)) \
+                            or not math.isfinite(item[key]):
+                        raise ReportError(f"{path}: {where} {edge} {key} is not a finite number")
+                if not item["stages"]:
+                    raise ReportError(f"{path}: {where} {edge} has no stage")
+                for stage in item["stages"]:
+                    require(path, stage, PATH_STAGE_KEYS, f"{where} {edge} stage")
+        case["run"] = (data["command"], data["commit"], data["bound"])
+    return data["cases"]
 
 
 def kit_mapping(build, kit, libraries):
@@ -467,6 +513,43 @@ def mapping_section(prefix, entries, source):
     return lines + ([""] + reasons if reasons else [])
 
 
+def paths_section(kit, cases, source):
+    lines = ["## Timed paths", ""]
+    cases = [case for case in cases if case["kit"] == kit]
+    if not cases:
+        return lines + [f"{source} holds no timed path of this kit."]
+    command, commit, bound = cases[0]["run"]
+    lines += [f"OpenSTA times each path design on the library of its corner, and ngspice runs the same path "
+              f"at transistor level from the cell netlists with a straight ramp of the same transition. The "
+              f"gate holds the endpoint arrival to {bound * 100:g}% of ngspice's, per corner and edge. Stage "
+              f"errors are reported and not gated. The figures are those of `{command}` at commit {commit}, "
+              f"as {source} records them.", ""]
+    rows, stages = [], []
+    for case in sorted(cases, key=lambda item: (item["vdd"], item["design"])):
+        if "edges" not in case:
+            rows.append((case["corner"], case["design"], "", "", "", "", "", f"fails: {case['reason']}"))
+            continue
+        for edge in ("rise", "fall"):
+            item = case["edges"][edge]
+            unit, scale = time_unit(max(item["sta"], item["ngspice"]))
+            judged = [stage for stage in item["stages"] if stage["error"] is not None]
+            worst = max(judged, key=lambda stage: abs(stage["error"])) if judged else None
+            rows.append((case["corner"], case["design"], edge, f"{significant(item['sta'] * scale)} {unit}",
+                         f"{significant(item['ngspice'] * scale)} {unit}", f"{item['error'] * 100:+.2f}%",
+                         f"{worst['instance']} {worst['error'] * 100:+.1f}%" if worst else "",
+                         "pass" if case["status"] == "pass" else f"fails: {case['reason']}"))
+            stages.append((case["corner"], case["design"], edge, ", ".join(
+                f"{stage['instance']} {stage['error'] * 100:+.1f}%" if stage["error"] is not None
+                else f"{stage['instance']} not judged" for stage in item["stages"])))
+    lines += markdown_table(("Corner", "Path", "Endpoint", "OpenSTA", "ngspice", "Error", "Worst stage",
+                             "Result"), rows)
+    if stages:
+        lines += ["", "Each stage's delay in OpenSTA against ngspice, from its input's threshold to its "
+                      "output's:", ""]
+        lines += markdown_table(("Corner", "Path", "Endpoint", "Stage errors"), stages)
+    return lines
+
+
 # Figures
 
 def arc_label(pin, output, when, repeated):
@@ -593,7 +676,7 @@ def timing_path(build):
     return build / "timing.md"
 
 
-def write_report(build, out, kit, records=None, libraries=None):
+def write_report(build, out, kit, records=None, libraries=None, timed=None):
     """Write out/KIT.md and its figures. Everything is read and checked before the first file is written."""
     try:
         facts = load_kit(kit, check_files=False)
@@ -603,6 +686,8 @@ def write_report(build, out, kit, records=None, libraries=None):
         records = read_kit(build, kit)
     if libraries is None:
         libraries = read_mapping(build)
+    if timed is None:
+        timed = read_paths(build)
     entries = kit_mapping(build, kit, libraries)
     delays = {path: slowest_delays(record, path) for path, record in records}
 
@@ -616,6 +701,7 @@ def write_report(build, out, kit, records=None, libraries=None):
                         leakage_section(records), capacitance_section(records), extremes_section(records)):
             lines += [""] + section
     lines += [""] + mapping_section(facts.cell_prefix, entries, shown_path(mapping_path(build)))
+    lines += [""] + paths_section(kit, timed, shown_path(paths_path(build)))
     if records:
         figure_lines, figures = figure_section(kit, records, delays)
         lines += [""] + figure_lines
@@ -670,9 +756,10 @@ def main(argv=None):
         return 1
     try:
         libraries = read_mapping(build)
+        timed = read_paths(build)
         loaded = {kit: read_kit(build, kit) for kit in kits}
         for kit in kits:
-            print(f"wrote {write_report(build, arguments.out, kit, loaded[kit], libraries)}")
+            print(f"wrote {write_report(build, arguments.out, kit, loaded[kit], libraries, timed)}")
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -109,7 +109,32 @@ def write_build(root, change=None):
     write_mapping(build, {"command": "python -m fadeage.liberty.mapping build/full/liberty/sky130/x.lib --out build/full/mapping",
                           "commit": "9e8d7c6b5a4f", "design": "tests/cases/mapping_design.v", "top": "compare_add",
                           "libraries": libraries})
+    (build / "paths").mkdir()
+    write_paths(build, paths_data())
     return build
+
+
+def path_edge(sta, ngspice, stage_errors):
+    stages = [{"instance": f"stage{number}", "sta": 1e-10 * (1 + error), "ngspice": 1e-10, "error": error}
+              for number, error in enumerate(stage_errors, start=1)]
+    return {"sta": sta, "ngspice": ngspice, "error": sta / ngspice - 1, "read_back": 0.0, "stages": stages}
+
+
+def paths_data():
+    """A passed chain at 1.80 V with its worst stage second on the rising edge and first on the falling
+    one, and a failed fanout path at 0.60 V."""
+    passed = {"kit": "sky130", "corner": "tt_1v80_25C_fresh", "vdd": 1.8, "design": "chain6", "status": "pass",
+              "reason": "", "edges": {"rise": path_edge(3.5e-10, 3.4e-10, [0.05, -0.12]),
+                                      "fall": path_edge(4.4e-10, 4.6e-10, [0.15, -0.1])}}
+    failed = {"kit": "sky130", "corner": "tt_0v60_25C_fresh", "vdd": 0.6, "design": "fanout3", "status": "fail",
+              "reason": "no library build/liberty/sky130/x.lib"}
+    other = dict(passed, kit="ihp-sg13g2")
+    return {"command": "python -m fadeage.paths --scope full", "commit": "5f6e7d8c9b0a", "bound": 0.1,
+            "cases": [passed, failed, other]}
+
+
+def write_paths(build, data):
+    (build / "paths" / "paths.json").write_text(data if isinstance(data, str) else json.dumps(data))
 
 
 def write_mapping(build, data):
@@ -518,6 +543,55 @@ def test_the_kit_extremes_in_both_orders(order):
     assert text.startswith("Over the whole kit the nodes run from -0.3000 V (`Y` of nand3_1 at tt_0v60_25C_fresh) "
                            "to 2.100 V (`Y` of nand3_1 at tt_1v80_25C_fresh).")
 
+
+
+# Timed paths
+
+def test_the_path_table_gives_each_edge_with_its_worst_stage(written):
+    _, _, text = written
+    section = text[text.index("## Timed paths"):]
+    assert "`python -m fadeage.paths --scope full` at commit 5f6e7d8c9b0a" in section
+    assert "| tt_0v60_25C_fresh | fanout3 |  |  |  |  |  | fails: no library build/liberty/sky130/x.lib |" in section
+    assert "| tt_1v80_25C_fresh | chain6 | rise | 350.0 ps | 340.0 ps | +2.94% | stage2 -12.0% | pass |" in section
+    assert "| tt_1v80_25C_fresh | chain6 | fall | 440.0 ps | 460.0 ps | -4.35% | stage1 +15.0% | pass |" in section
+    assert "| tt_1v80_25C_fresh | chain6 | rise | stage1 +5.0%, stage2 -12.0% |" in section
+    assert section.count("| chain6 |") == 4
+
+
+def test_a_missing_path_report_fails_plainly(tmp_path, capsys):
+    build = write_build(tmp_path)
+    (build / "paths" / "paths.json").unlink()
+    assert report.main(["--build", str(build), "--out", str(tmp_path / "reports")]) == 1
+    assert f"report: {build}/paths/paths.json is missing" in capsys.readouterr().err
+
+
+def drop_edge(data):
+    del data["cases"][0]["edges"]["fall"]
+    return data
+
+
+def text_arrival(data):
+    data["cases"][0]["edges"]["rise"]["sta"] = "350 ps"
+    return data
+
+
+def reasonless_failure(data):
+    data["cases"][1]["reason"] = ""
+    return data
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: json.dumps(data)[:30], "cannot be read as JSON"),
+    (lambda data: dict(data, cases=[]), "holds no case"),
+    (drop_edge, "lacks the key 'fall'"),
+    (text_arrival, "rise sta is not a finite number"),
+    (reasonless_failure, "fails without a reason"),
+])
+def test_a_garbled_path_report_fails(tmp_path, change, words):
+    build = write_build(tmp_path)
+    write_paths(build, change(paths_data()))
+    with pytest.raises(ReportError, match=rf"paths\.json.*{words}"):
+        report.write_report(build, tmp_path / "reports", "sky130")
 
 
 def test_the_mapping_table_names_its_run(written):

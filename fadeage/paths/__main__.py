@@ -1,0 +1,5 @@
+import sys
+
+from fadeage.paths import main
+
+sys.exit(main())
