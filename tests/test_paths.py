@@ -11,7 +11,7 @@ from fadeage.kit import corner as corner_module, load_kit
 from fadeage.kit.cell import read_cell
 from fadeage.kit.corner import Corner, netlist_path, scope_roots
 from fadeage.kit.netlist import write_cell_netlist
-from fadeage.liberty import plain, read_header
+from fadeage.liberty import group_end, plain, read_header
 from fadeage.paths import ARRIVAL_BOUND, PathCase, PathError, judge, relative_error, worst
 from fadeage.paths.design import DesignError, read_design
 from fadeage.paths.timing import PathReport, Point, TimingError, read_report, run_tcl
@@ -312,3 +312,17 @@ def test_the_b1_groups_name_their_state_and_keep_its_own_delay(tmp_path, monkeyp
     # the slowest state, which a single group for B1 wrote for all three
     assert delays["!A1&!A2"] < delays["!A1&A2"] < delays["A1&!A2"]
     assert delays["A1&!A2"] > 1.2 * delays["!A1&!A2"]
+
+
+# a ci cell left out of a library
+
+def test_a_cell_left_out_of_the_library_fails_the_gate(tmp_path):
+    text = LIBRARY.read_text()
+    match = re.search(r'^\s*cell \("sky130_fd_sc_hd__nand3_1"\) \{', text, re.MULTILINE)
+    library = tmp_path / LIBRARY.name
+    library.write_text(text[:match.start()] + text[group_end(text, match.end() - 1):])
+
+    design = read_design(CHAIN, SKY130)
+    case = PathCase("sky130", Corner("sky130", 1.8, 25), design, library, tmp_path / "case")
+    with pytest.raises((PathError, TimingError), match="nand3_1"):
+        paths.prepare(case)

@@ -211,6 +211,38 @@ and fails unless every cell of the result is a library cell and OpenSTA reports 
 mapped netlist with no warning. A library that ABC refuses stands on `signoff/pending` as
 `fadeage:mapping:LIBRARY`.
 
+## Timed paths
+
+The path gate holds whole paths of our libraries to transistor-level runs. Each kit has its path designs
+in `tests/cases/paths/KIT/`, gate-level Verilog with one input, one output and the side inputs tied to
+a constant.
+
+| Design | Path | Scopes |
+|---|---|---|
+| `chain6` | inv_4 and nand3_1 in turn, six stages, each nand3_1 entered on another pin with its side inputs high | ci, full |
+| `fanout3` | nor2_2 and buf_8 in turn, five stages, with two more nor2_2 on the third stage's output | ci, full |
+| `sidestates` | inv_4, a21oi_1 B1 with A1 and A2 low, the mux2_1 select with A0 low and A1 high, inv_4 | full |
+
+`python -m fadeage.paths --scope ci` (`make paths`, part of `make test`) and `--scope full` (`make
+paths-full`, part of `make all`) take every design whose cells the scope holds, at every corner of the
+scope. `sta/paths.tcl` reads the corner's library and the design, sets the input transition to the
+middle slew index of the first stage's arc and the endpoint load to the middle load index of the last
+stage's arc, and reports the endpoint arrival rising and falling with each pin on the way. Our reader
+of that report fails on any line it cannot read, on a missing path and on any Warning or Error.
+OpenSTA also writes SDF with `write_sdf -digits 6`, and a second OpenSTA session reads the Verilog, the
+library and that SDF and must report the same arrivals within 0.1%.
+
+ngspice then runs the same path at transistor level from the netlist writer's cell netlists, with the
+endpoint load and a straight ramp of the same transition at the input, once rising and once falling.
+Each run lasts four OpenSTA arrivals past the ramp and is run again four times longer when the endpoint
+has not crossed. Our measurement code takes the endpoint arrival from the input's threshold crossing,
+and each stage's delay from its input's threshold to its output's. The gate holds the worst arrival
+error to 10% of ngspice's arrival, per kit, corner and edge. Stage errors are reported and not gated,
+because a stage's load is the next stage's input, whose capacitance changes along the swing. The
+results go to `build/paths/paths.json` (`build/full/paths/` for the full scope), and `reports/KIT.md`
+gives them for the full scope. The path gate never stands on `signoff/pending`, so a ci cell left out
+of a library fails CI here.
+
 ## On a fresh machine
 
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff` on PATH, Python 3.11,

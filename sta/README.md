@@ -9,4 +9,9 @@ The report uses no clock. The same design is timed at the shipped supply and at 
 is more than a thousand times slower, and the check only asks that OpenSTA times a path. It fails on
 any line of the log that holds Warning or Error and on a log without a path.
 
-The timed paths and the reading of SDF are not built yet.
+`paths.tcl` times one path design of `tests/cases/paths/` on the library of one corner. `python -m
+fadeage.paths` writes a `run.tcl` per design and corner under `build/paths/KIT/CORNER/DESIGN/sta/` that
+sets `liberty`, `design`, `top`, `start`, `end`, `transition` and `load` in the library's units, and
+`sdf_out` or `sdf_in`. The script reports the endpoint arrival rising and then falling, each after a
+line `fadeage path EDGE`, and writes SDF with six decimals when `sdf_out` is set. The run under
+`sdf/` beside it reads that SDF back.
