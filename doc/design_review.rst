@@ -12,7 +12,8 @@ ran on the plan. Those in the second come from the first CI run, a rerun with a 
 small ngspice, Yosys and numpy probes, and those in the third from the probes of its round. Cases R1 to
 R5 were filed against the plan as an issue, B1 to B5 came up while we built the first cells, B6 to B10
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
-device tables, and B15 to B22 while we rebuilt their charges with a remainder and the loop check.
+device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, and B23
+and B24 while we built the timed paths.
 
 First review
 ------------
@@ -598,3 +599,17 @@ w=1 um, and from small AC runs along single loops.
      - high
      - Each mapping run gives Yosys a short TMPDIR of its own under /tmp.
      - tests/test_mapping.py maps a library with TERM unset into a folder deeper than 45 characters.
+   * - B23
+     - One timing group held every side state of a pin, with the slowest state's delay at each point. A
+       path through a21oi_1 B1 with A1 = A2 = 0 then read 15.5% pessimistic against ngspice at sky130
+       1.80 V, 11.5% at 0.60 V and 7.5% at IHP 1.20 V, because A1 = 1, A2 = 0 is 33 to 57% slower and
+       OpenSTA carried its slower slew into the next stage. mux2_1 A0 read 10.7% at sky130 1.80 V.
+     - high
+     - A pin with several sensitising side states gets one timing group per state, each with its
+       ``when`` and ``sdf_cond``, and no unconditional group. With constant side inputs OpenSTA takes
+       the group of the state the constants set. In ``python -m fadeage.paths --scope full`` at commit
+       478442d, on the full scope built at 2288e51, the same path read +2.3% and +4.9% at sky130 1.80 V,
+       +1.0% and +3.0% at 0.60 V and +2.7% and +4.4% at IHP 1.20 V (endpoint rise and fall).
+     - The ``sidestates`` path of the full scope in ``make all``; tests/test_paths.py on the B1 groups'
+       ``when`` and their measured order; tests/test_new_cells.py and tests/test_library.py on the
+       written groups.
