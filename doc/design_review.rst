@@ -608,7 +608,8 @@ w=1 um, and from small AC runs along single loops.
      - A pin with several sensitising side states gets one timing group per state, each with its
        ``when`` and ``sdf_cond``, and no unconditional group. With constant side inputs OpenSTA takes
        the group of the state the constants set. In ``python -m fadeage.paths --scope full`` at commit
-       478442d, on the full scope built at 2288e51, the same path read +2.3% and +4.9% at sky130 1.80 V,
+       478442d, on the full scope built at 2288e51, our ``sidestates`` path through a21oi_1 B1 with A1 = A2 =
+       0 and the mux2_1 select read +2.3% and +4.9% at sky130 1.80 V,
        +1.0% and +3.0% at 0.60 V and +2.7% and +4.4% at IHP 1.20 V (endpoint rise and fall).
      - The ``sidestates`` path of the full scope in ``make all``; tests/test_paths.py on the B1 groups'
        ``when`` and their measured order; tests/test_new_cells.py and tests/test_library.py on the
