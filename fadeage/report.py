@@ -19,6 +19,7 @@ from fadeage.kit import ROOT, KitError, load_kit, shown_path
 from fadeage.kit.cell import any_of, minterm
 from fadeage.kit.corner import SCOPE_ROOTS
 from fadeage.liberty.library import LibraryError, point_lookup, slowest_tables
+from fadeage.paths import worst
 
 RECORD_KEYS = ("kit", "corner", "vdd", "temp", "cell", "scope", "run", "start_slews", "start_loads", "edges",
                "tables", "leakage", "capacitance", "extremes", "notes", "rounds", "sessions", "transients",
@@ -532,11 +533,11 @@ def paths_section(kit, cases, source):
         for edge in ("rise", "fall"):
             item = case["edges"][edge]
             unit, scale = time_unit(max(item["sta"], item["ngspice"]))
-            judged = [stage for stage in item["stages"] if stage["error"] is not None]
-            worst = max(judged, key=lambda stage: abs(stage["error"])) if judged else None
+            judged = [(stage["instance"], stage["error"]) for stage in item["stages"] if stage["error"] is not None]
+            stage, error = worst(judged) if judged else ("", None)
             rows.append((case["corner"], case["design"], edge, f"{significant(item['sta'] * scale)} {unit}",
                          f"{significant(item['ngspice'] * scale)} {unit}", f"{item['error'] * 100:+.2f}%",
-                         f"{worst['instance']} {worst['error'] * 100:+.1f}%" if worst else "",
+                         f"{stage} {error * 100:+.1f}%" if judged else "",
                          "pass" if case["status"] == "pass" else f"fails: {case['reason']}"))
             stages.append((case["corner"], case["design"], edge, ", ".join(
                 f"{stage['instance']} {stage['error'] * 100:+.1f}%" if stage["error"] is not None

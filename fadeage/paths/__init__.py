@@ -288,6 +288,16 @@ def main(argv=None):
                         "ngspice_cpu_seconds": case.cpu_seconds,
                         "status": "fail" if case.failure else "pass", "reason": case.failure, **figures})
 
+    # worst arrival error per kit and corner
+    worst_errors = {}
+    for record in records:
+        for edge, item in record.get("edges", {}).items():
+            worst_errors.setdefault((record["kit"], record["corner"]), []).append(
+                (f"{record['design']} {edge}", item["error"]))
+    for (kit, corner), errors in worst_errors.items():
+        name, error = worst(errors)
+        print(f"paths: {kit} {corner}: worst arrival error {error * 100:+.2f}% ({name})")
+
     out = arguments.out or (cases[0].corner.root / "paths" if cases else Path("build/paths"))
     out.mkdir(parents=True, exist_ok=True)
     command = " ".join(["python -m fadeage.paths", *(shlex.quote(item) for item in argv)])
