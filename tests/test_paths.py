@@ -271,6 +271,12 @@ def test_two_inverters_arrive_as_the_sum_of_their_table_delays(tmp_path, monkeyp
     arrivals = {run.edge: run.arrival for run in measured}
     assert sorted(arrivals) == ["fall", "rise"]
 
+    # with every threshold at 50%, the stage delays add up to the arrival
+    assert {header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
+            header.output_threshold_pct_fall} == {50.0}
+    for run in measured:
+        assert sum(delay for _, delay, _ in run.stages) == pytest.approx(run.arrival, rel=1e-9)
+
     # The middle net falls while the output rises. Swapping the edges of both stages gives the sum
     # that a swapped edge or sense would give.
     middle = {"rise": ("fall", fall_capacitance / capacitance_scale),
