@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 import time
 from collections import Counter
 from pathlib import Path
@@ -8,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from fadeage.liberty import group_end, mapping
-from fadeage.liberty.mapping import (MappingError, Result, foreign_cells, judge, library_cells, main, map_library,
-                                     mapped_counts, sta_failure, yosys_failure)
+from fadeage.liberty.mapping import (ABC_WRAPPER, TIMEOUT, MappingError, foreign_cells, library_cells, main,
+                                     map_library, mapped_counts, sta_failure, yosys_failure)
 
 SAMPLES = Path(__file__).resolve().parents[1] / "liberty"
 CI_CELLS = ("inv_4", "buf_8", "nor2_2", "nand3_1")
@@ -50,12 +51,6 @@ def without_cell(source, cell, destination):
     return destination
 
 
-def pending(tmp_path, rows=""):
-    path = tmp_path / "pending"
-    path.write_text(f"# open items\nfadeage:fit  not built yet\n{rows}")
-    return path
-
-
 # full libraries
 
 @pytest.mark.parametrize("library", sorted(FULL))
@@ -72,12 +67,14 @@ def test_a_full_library_maps_and_reads_in_opensta(tmp_path, library):
 
 
 def test_the_command_prints_counts_and_writes_the_report(tmp_path, capsys):
-    assert main([str(sample(IHP)), "--out", str(tmp_path / "out"), "--pending", str(pending(tmp_path))]) == 0
-    line = capsys.readouterr().out.splitlines()[0]
-    assert line.startswith(f"{IHP}: pass, ") and "sg13g2_nand3_1 " in line
+    assert main([str(sample(IHP)), "--out", str(tmp_path / "out")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"{IHP}: pass, ") and "sg13g2_nand3_1 " in lines[0]
+    assert lines[-1] == "mapping: 1 libraries, 1 pass, 0 failures, 0 tool runs timed out"
 
     entry = json.loads((tmp_path / "out" / "mapping.json").read_text())["libraries"][IHP]
     assert entry["status"] == "pass" and entry["total"] == sum(entry["cells"].values()) > 0
+    assert entry["timed_out"] is False
     for name in ("yosys.ys", "yosys.log", "mapped.v", "run.tcl", "sta.log"):
         assert (tmp_path / "out" / IHP / name).is_file()
 
@@ -85,19 +82,41 @@ def test_the_command_prints_counts_and_writes_the_report(tmp_path, capsys):
 
 def test_a_relative_output_folder_maps_as_make_gives_it(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    assert main([str(sample(IHP)), "--out", "out", "--pending", str(pending(tmp_path))]) == 0
+    assert main([str(sample(IHP)), "--out", "out"]) == 0
     data = json.loads((tmp_path / "out" / "mapping.json").read_text())
     assert data["libraries"][IHP]["status"] == "pass"
     assert data["command"].startswith("python -m fadeage.liberty.mapping ") and data["commit"]
 
 
-def test_a_library_maps_with_term_unset_and_a_long_output_folder(tmp_path, monkeypatch):
-    # Yosys and ABC hung on their pipe with TERM unset, as under env -i, and TMPDIR a long path.
+def test_a_library_maps_with_term_unset_and_a_pytest_folder_as_tmpdir(tmp_path, monkeypatch):
+    # When Yosys drove yosys-abc through a pipe with TERM unset, as under env -i, readline in ABC cut
+    # short its echo of a source line of 79 columns or more, which a TMPDIR of 36 characters or more
+    # gives, and Yosys kept waiting on the pipe until the time-out.
     monkeypatch.delenv("TERM", raising=False)
-    deep = tmp_path / "a_folder_name_long_enough" / "to_pass_forty_five_characters"
-    result = map_library(sample(IHP), deep / "out", timeout=60)
+    temporary = tmp_path / "temporary_folder_of_yosys_and_abc"
+    temporary.mkdir()
+    monkeypatch.setenv("TMPDIR", str(temporary))
+
+    result = map_library(sample(IHP), tmp_path / "out", timeout=TIMEOUT)
     assert not result.reason, result.reason
-    assert result.cells
+    assert result.cells and not result.timed_out
+
+    # one ABC process per call, started on its script file with no prompt
+    script = (tmp_path / "out" / "yosys.ys").read_text()
+    assert "synth -top compare_add -flatten -noabc\n" in script
+    assert f'abc -exe "{ABC_WRAPPER}" -liberty ' in script
+    log = (tmp_path / "out" / "yosys.log").read_text()
+    assert log.count('ABC: ======== ABC command line "source <abc-temp-dir>/abc.script"') == 1
+    assert not re.search(r"^ABC: abc \d+> ", log, re.MULTILINE)
+
+
+def test_the_abc_wrapper_names_a_missing_yosys_abc(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "yosys").symlink_to(shutil.which("yosys"))
+    monkeypatch.setenv("PATH", str(tools))
+    result = map_library(sample(IHP), tmp_path / "out")
+    assert result.reason == "ABC fails: run-abc: yosys-abc not found on PATH"
 
 
 # libraries that must fail
@@ -131,7 +150,7 @@ def test_a_garbled_or_missing_library_fails(tmp_path, damage, capsys):
     with pytest.raises(MappingError):
         library_cells(path)
     assert map_library(path, tmp_path / "out").reason
-    assert main([str(path), "--out", str(tmp_path / "out"), "--pending", str(pending(tmp_path))]) == 1
+    assert main([str(path), "--out", str(tmp_path / "out")]) == 1
     assert f"{IHP}: FAIL, " in capsys.readouterr().out
 
 
@@ -186,11 +205,16 @@ def test_the_yosys_reason_prefers_abc():
     log = ("ABC: + &nf \nABC: Error: Current library is not available.\nERROR: ABC script did not complete successfully\n"
            "Library with only 2 cell classes cannot be used.\n")
     assert yosys_failure(log) == "ABC refuses the library: Library with only 2 cell classes cannot be used."
+    prefixed = log.replace("Library with only", "ABC: Library with only")
+    assert yosys_failure(prefixed) == "ABC refuses the library: Library with only 2 cell classes cannot be used."
     log = log.replace("Library with only 2 cell classes cannot be used.\n", "")
     assert yosys_failure(log) == "ABC fails: Error: Current library is not available."
     log = ("ABC: Warning: The network is combinational.\nERROR: ABC script did not complete successfully\n"
            "ABC: Template cannot be found in the template library\n")
     assert yosys_failure(log) == "ABC fails: Template cannot be found in the template library"
+    log = ("ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.\n"
+           "ABC: yosys-abc: giaNf.c:1330: Assertion `pDp->D < SCL_INFINITY' failed.\nABC: Aborted\n")
+    assert yosys_failure(log) == "ABC fails: yosys-abc: giaNf.c:1330: Assertion `pDp->D < SCL_INFINITY' failed."
     log = "4.1. Extracting gate netlist\nERROR: ABC failed with status B\n"
     assert yosys_failure(log) == "Yosys stops: ABC failed with status B"
     log = "2. Executing Verilog-2005 frontend\nERROR: Can't open input file `design.v' for reading\n"
@@ -235,53 +259,54 @@ def test_a_tool_that_times_out_fails(tmp_path, monkeypatch):
 
     start = time.monotonic()
     result = map_library(sample(IHP), tmp_path / "out", timeout=0.5)
-    assert result.reason == "yosys timed out after 0.5 s"
+    assert result.reason == "yosys timed out after 0.5 s" and result.timed_out
     assert time.monotonic() - start < 10
 
 
-# the pending list
+def test_a_time_out_is_counted_as_a_failure(tmp_path, monkeypatch, capsys):
+    stalling = tmp_path / "bin" / "sta"
+    stalling.parent.mkdir()
+    stalling.write_text("#!/bin/sh\nsleep 30\n")
+    stalling.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stalling.parent}:{os.environ['PATH']}")
 
-def result(mapped, library=IHP):
-    return Result(library, sample(library), Path("out"), reason="" if mapped else "ABC refuses the library")
-
-
-def test_the_pending_list_decides_the_status():
-    assert judge(result(mapped=True), set()).status == "pass"
-    assert judge(result(mapped=False), set()).status == "fail"
-    assert judge(result(mapped=False), {IHP}).status == "miss"
-
-    listed_pass = judge(result(mapped=True), {IHP})
-    assert listed_pass.status == "fail"
-    assert f"fadeage:mapping:{IHP} must leave" in listed_pass.reason
-
-    other = "fadeage_sky130_tt_0v60_25C_fresh"
-    assert judge(result(mapped=False), {other}).status == "fail"
-    assert judge(result(mapped=True), {other}).status == "pass"
+    assert main([str(sample(IHP)), "--out", str(tmp_path / "out"), "--timeout", "0.5"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"{IHP}: FAIL, sta timed out after 0.5 s"
+    assert lines[-1] == "mapping: 1 libraries, 0 pass, 1 failures, 1 tool runs timed out"
+    entry = json.loads((tmp_path / "out" / "mapping.json").read_text())["libraries"][IHP]
+    assert entry["status"] == "fail" and entry["timed_out"] is True
 
 
-def test_a_listed_failure_is_a_miss_and_a_listed_pass_fails(tmp_path, capsys):
-    broken = tmp_path / f"{IHP}.lib"
-    broken.write_text("library (")
-    row = f"fadeage:mapping:{IHP}  ABC refuses the library\n"
-    assert main([str(broken), "--out", str(tmp_path / "out"), "--pending", str(pending(tmp_path, row))]) == 0
-    assert f"{IHP}: listed miss, " in capsys.readouterr().out
-    report = json.loads((tmp_path / "out" / "mapping.json").read_text())
-    assert report["libraries"][IHP]["status"] == "miss"
+# the pending list, which the gate no longer reads (design review DR20)
 
-    assert main([str(sample(IHP)), "--out", str(tmp_path / "out"), "--pending", str(pending(tmp_path, row))]) == 1
-    assert f"{IHP}: FAIL, maps and passes" in capsys.readouterr().out
+def pending_list(folder, rows):
+    """A pending list where the gate once read it, signoff/pending under the working folder."""
+    path = folder / "signoff" / "pending"
+    path.parent.mkdir()
+    path.write_text(f"# open items\nfadeage:fit  not built yet\n{rows}")
+    return path
 
 
-def test_a_row_under_another_check_does_not_list_the_library(tmp_path):
-    broken = tmp_path / f"{IHP}.lib"
-    broken.write_text("library (")
-    row = f"fadeage:sta:{IHP}  not built yet\n"
-    assert main([str(broken), "--out", str(tmp_path / "out"), "--pending", str(pending(tmp_path, row))]) == 1
+def test_a_library_without_a_cell_abc_needs_fails_even_when_a_pending_row_names_it(tmp_path, monkeypatch, capsys):
+    path = without_cell(sample(IHP), "sg13g2_nor2_2", tmp_path / f"{IHP}.lib")
+    monkeypatch.chdir(tmp_path)
+    pending_list(tmp_path, f"fadeage:mapping:{IHP}  ABC refuses the library\n")
+
+    assert main([str(path), "--out", "out"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"{IHP}: FAIL, ")
+    assert lines[-1] == "mapping: 1 libraries, 0 pass, 1 failures, 0 tool runs timed out"
+    entry = json.loads((tmp_path / "out" / "mapping.json").read_text())["libraries"][IHP]
+    assert entry["status"] == "fail" and entry["reason"]
 
 
-@pytest.mark.parametrize("text", [None, "fadeage:mapping\n"])
-def test_a_missing_or_malformed_pending_list_fails(tmp_path, text):
-    path = tmp_path / "pending"
-    if text is not None:
-        path.write_text(text)
-    assert main([str(sample(IHP)), "--out", str(tmp_path / "out"), "--pending", str(path)]) == 1
+def test_a_listed_library_that_maps_passes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    pending_list(tmp_path, f"fadeage:mapping:{IHP}  ABC refuses the library\n")
+    assert main([str(sample(IHP)), "--out", "out"]) == 0
+
+
+def test_the_command_takes_no_pending_list(tmp_path):
+    with pytest.raises(SystemExit):
+        main([str(sample(IHP)), "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "pending")])

@@ -7,7 +7,6 @@ import shutil
 import signal
 import subprocess
 import sys
-import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,20 +16,23 @@ from liberty.parser import parse_liberty
 from fadeage.kit import ROOT
 from fadeage.kit.scope import source_commit
 from fadeage.liberty import plain
-from fadeage.pending import PROJECT, PendingError, listed_items
 
 DESIGN = ROOT / "tests" / "cases" / "mapping_design.v"
 TOP = "compare_add"
 STA_SCRIPT = ROOT / "sta" / "mapping.tcl"
-CHECK = "mapping"
+ABC_WRAPPER = ROOT / "sta" / "run-abc"
 TIMEOUT = 120
 
-ABC_TROUBLE = re.compile(r"error|cannot|not found", re.IGNORECASE)
+ABC_TROUBLE = re.compile(r"error|cannot|not found|assertion", re.IGNORECASE)
 STA_PROBLEM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 STA_PATH_LINES = ("Startpoint:", "data arrival time")
 
 
 class MappingError(Exception):
+    pass
+
+
+class ToolTimeout(MappingError):
     pass
 
 
@@ -41,11 +43,15 @@ class Result:
     folder: Path
     cells: Counter = field(default_factory=Counter)
     reason: str = ""
-    status: str = ""
+    timed_out: bool = False
 
     @property
     def mapped(self):
         return not self.reason
+
+    @property
+    def status(self):
+        return "pass" if self.mapped else "fail"
 
 
 def library_cells(path):
@@ -73,8 +79,13 @@ def yosys_script(liberty, design, top):
     return "\n".join([
         f'read_liberty -lib "{liberty}"',
         f'read_verilog "{Path(design).resolve()}"',
-        f"synth -top {top} -flatten",
-        f'abc -liberty "{liberty}"',
+        f"synth -top {top} -flatten -noabc",
+        # ABC reads the Liberty file itself. Yosys would otherwise convert it once into an SCL
+        # file under TMPDIR and reuse that while it is no older than the library to the second.
+        "libcache -scl -disable",
+        # Named by -exe, ABC runs once per call from its script file. Yosys drives its own
+        # yosys-abc through a pipe instead, and that hung with TERM unset.
+        f'abc -exe "{ABC_WRAPPER}" -liberty "{liberty}"',
         "opt_clean -purge",
         f'stat -liberty "{liberty}"',
         "write_json mapped.json",
@@ -93,13 +104,13 @@ def sta_script(liberty, netlist, top):
     ])
 
 
-def run_tool(command, folder, log_name, timeout, environment=None):
+def run_tool(command, folder, log_name, timeout):
     """Run a tool in folder with its output in log_name. Returns the exit code and the log text."""
     log_path = Path(folder) / log_name
     with open(log_path, "w") as log:
         try:
             process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL, env=environment, start_new_session=True)
+                                       stdin=subprocess.DEVNULL, start_new_session=True)
         except FileNotFoundError:
             raise MappingError(f"{command[0]} is not on PATH") from None
         try:
@@ -108,7 +119,7 @@ def run_tool(command, folder, log_name, timeout, environment=None):
             # Yosys runs ABC as a child, so the whole session goes.
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
-            raise MappingError(f"{command[0]} timed out after {timeout} s") from None
+            raise ToolTimeout(f"{command[0]} timed out after {timeout} s") from None
     return code, log_path.read_text(errors="replace")
 
 
@@ -117,10 +128,12 @@ def yosys_failure(log):
     lines = [line.strip() for line in log.splitlines() if line.strip()]
     for line in lines:
         if "cannot be used" in line:
-            return f"ABC refuses the library: {line}"
-    for line in lines:
-        if line.startswith("ABC: ") and ABC_TROUBLE.search(line):
-            return f"ABC fails: {line.removeprefix('ABC: ')}"
+            return f"ABC refuses the library: {line.removeprefix('ABC: ')}"
+    # ABC's warnings come before its failure, and some of them say "cannot".
+    said = [line.removeprefix("ABC: ") for line in lines if line.startswith("ABC: ")]
+    for line in said:
+        if ABC_TROUBLE.search(line) and not line.lower().startswith("warning"):
+            return f"ABC fails: {line}"
     for line in lines:
         if line.startswith("ERROR:"):
             return f"Yosys stops: {line.removeprefix('ERROR: ')}"
@@ -173,16 +186,10 @@ def map_library(path, folder, design=DESIGN, top=TOP, timeout=TIMEOUT):
         result.library, cells = library_cells(path)
 
         # Yosys and ABC
+        # Yosys keeps the TMPDIR of our environment, however long. Its length mattered only on the pipe
+        # to yosys-abc, where readline with TERM unset cut the echo of the source line short.
         (folder / "yosys.ys").write_text(yosys_script(path, design, top))
-        # Yosys keeps an ABC library cache under TMPDIR, so each run gets its own. With TERM unset, as in a
-        # CI job started by env -i, Yosys and ABC hung on their pipe whenever TMPDIR was a long path such
-        # as a pytest folder, so the folder is a short one under /tmp.
-        temporary = Path(tempfile.mkdtemp(prefix="abc", dir="/tmp" if Path("/tmp").is_dir() else None))
-        environment = dict(os.environ, TMPDIR=str(temporary))
-        try:
-            code, log = run_tool(["yosys", "-s", "yosys.ys"], folder, "yosys.log", timeout, environment)
-        finally:
-            shutil.rmtree(temporary, ignore_errors=True)
+        code, log = run_tool(["yosys", "-s", "yosys.ys"], folder, "yosys.log", timeout)
         if code != 0:
             raise MappingError(yosys_failure(log))
 
@@ -202,31 +209,17 @@ def map_library(path, folder, design=DESIGN, top=TOP, timeout=TIMEOUT):
             raise MappingError(failure)
         if code != 0:
             raise MappingError(f"OpenSTA exits with {code}")
+    except ToolTimeout as error:
+        result.reason = str(error)
+        result.timed_out = True
     except MappingError as error:
         result.reason = str(error)
     return result
 
 
-def judge(result, listed):
-    """Set the result's status against the pending rows: pass, miss (a listed failure) or fail."""
-    if result.mapped and result.library in listed:
-        result.status = "fail"
-        result.reason = (f"maps and passes, so the row {PROJECT}:{CHECK}:{result.library} "
-                         f"must leave the pending list")
-    elif result.mapped:
-        result.status = "pass"
-    elif result.library in listed:
-        result.status = "miss"
-    else:
-        result.status = "fail"
-    return result
-
-
 def summary_line(result):
-    if result.status == "pass":
+    if result.mapped:
         return f"{result.library}: pass, {describe(result.cells)}"
-    if result.status == "miss":
-        return f"{result.library}: listed miss, {result.reason}"
     return f"{result.library}: FAIL, {result.reason}"
 
 
@@ -247,6 +240,7 @@ def report(results, command):
                 "cells": dict(sorted(result.cells.items())),
                 "total": sum(result.cells.values()),
                 "reason": result.reason,
+                "timed_out": result.timed_out,
             }
             for result in results
         },
@@ -258,16 +252,9 @@ def main(argv=None):
                                      description="Map a small design onto each library with Yosys and read it in OpenSTA.")
     parser.add_argument("libraries", nargs="+", type=Path, metavar="LIB.lib")
     parser.add_argument("--out", required=True, type=Path, metavar="FOLDER")
-    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds for each tool run")
     argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
-
-    try:
-        listed = listed_items(arguments.pending, CHECK)
-    except PendingError as error:
-        print(f"mapping: {error}", file=sys.stderr)
-        return 1
 
     stems = Counter(path.stem for path in arguments.libraries)
     repeated = sorted(stem for stem, count in stems.items() if count > 1)
@@ -277,17 +264,17 @@ def main(argv=None):
 
     results = []
     for path in arguments.libraries:
-        result = judge(map_library(path, arguments.out / path.stem, timeout=arguments.timeout), listed)
+        result = map_library(path, arguments.out / path.stem, timeout=arguments.timeout)
         print(summary_line(result), flush=True)
         results.append(result)
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "mapping.json").write_text(json.dumps(report(results, command_text(argv)), indent=2) + "\n")
 
-    failures = sum(result.status == "fail" for result in results)
-    misses = sum(result.status == "miss" for result in results)
-    print(f"mapping: {len(results)} libraries, {len(results) - failures - misses} pass, "
-          f"{misses} listed misses, {failures} failures")
+    failures = sum(not result.mapped for result in results)
+    timeouts = sum(result.timed_out for result in results)
+    print(f"mapping: {len(results)} libraries, {len(results) - failures} pass, {failures} failures, "
+          f"{timeouts} tool runs timed out")
     return 1 if failures else 0
 
 
