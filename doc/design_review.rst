@@ -13,7 +13,7 @@ small ngspice, Yosys and numpy probes, and those in the third from the probes of
 R5 were filed against the plan as an issue, B1 to B5 came up while we built the first cells, B6 to B10
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
 device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, and B23
-and B24 while we built the timed paths.
+and B24 while we built the timed paths and mended the mapping gate.
 
 First review
 ------------
@@ -614,3 +614,17 @@ w=1 um, and from small AC runs along single loops.
      - The ``sidestates`` path of the full scope in ``make all``; tests/test_paths.py on the B1 groups'
        ``when`` and their measured order; tests/test_new_cells.py and tests/test_library.py on the
        written groups.
+   * - B24
+     - Yosys 0.69 keeps one yosys-abc process and talks to it on a pipe. With TERM unset, yosys-abc's
+       readline folds its echo of the ``source`` line once that line reaches 79 columns, which a TMPDIR
+       of 36 characters or more gives. Yosys then read everything ABC wrote, its done marker included,
+       and went on waiting on the pipe until the 120 s time-out. All 120 runs set up so hung, and a
+       shorter TMPDIR, TERM=xterm or COLUMNS=400 avoided it. Why Yosys waits on a folded echo was not
+       read in its source. B22's short TMPDIR kept the line short, and no run with it hung in these probes.
+     - high
+     - The gate runs ``synth -noabc`` and then one ``abc -liberty`` call that names ``sta/run-abc``
+       with ``-exe``, so that Yosys starts ABC once per call on that call's script file, as strace
+       showed. ``libcache -scl -disable`` makes ABC read our Liberty on every run. A time-out fails its
+       library and is counted, and no pending row excuses a library.
+     - tests/test_mapping.py maps a library with TERM unset and a pytest folder as TMPDIR; the count of
+       timed-out runs in the mapping gate's last line in CI.

@@ -7,13 +7,14 @@ from pathlib import Path
 PROJECT = "fadeage"
 KEY = re.compile(r"^[A-Za-z0-9_.*\-]+:[A-Za-z0-9_\-]+(:\S+)?$")
 
-# Accuracy figures and gates. The mapping gate is none: a library that ABC refuses stands on the list.
+# Accuracy figures and gates. The mapping and path gates never stand on the list either (DR20), so a ci
+# cell left out of a library fails CI through them.
 SIGNOFF_ACCURACY_CHECKS = {"arcs", "reference"}
 FIGURE_STEMS = ("delay", "slew", "transition", "midpoint", "between", "densif", "median")
 LIBERTY_TABLES = ("cell_rise", "cell_fall")
 OWN_ACCURACY_GATES = (
     "unseen_points", "solver_accuracy", "solver_sigma", "solver_leakage", "timed_paths", "sdf",
-    "nand3_stress", "drawn_mismatch", "repeated_draws",
+    "nand3_stress", "drawn_mismatch", "repeated_draws", "mapping", "paths",
 )
 
 # A cell left out of a library may stand with its measured error in the reason.

@@ -50,13 +50,15 @@ ACCURACY_PAIRS = [
     ("fadeage:solver_accuracy", "fadeage:solver"),
     ("fadeage:solver_sigma", "fadeage:replay"),
     ("fadeage:solver_leakage", "fadeage:solver_tables"),
-    ("fadeage:timed_paths", "fadeage:paths_timed"),
-    ("fadeage:sta:timed_paths", "fadeage:mapping:fadeage_sky130_tt_0v60_25C_fresh"),
+    ("fadeage:timed_paths", "fadeage:timing_scripts"),
+    ("fadeage:sta:timed_paths", "fadeage:sta:scripts"),
+    ("fadeage:mapping:fadeage_sky130_tt_0v60_25C_fresh", "fadeage:mapped_area:fadeage_sky130_tt_0v60_25C_fresh"),
+    ("fadeage:paths:sky130", "fadeage:path_designs:sky130"),
     ("fadeage:sdf", "fadeage:sta_scripts"),
     ("fadeage:nand3_stress", "fadeage:nand3"),
     ("fadeage:drawn_mismatch", "fadeage:mismatch_draws"),
     ("fadeage:repeated_draws", "fadeage:montecarlo"),
-    ("fadeage:DR13:sdf", "fadeage:DR13:mapping"),
+    ("fadeage:DR13:sdf", "fadeage:DR13:abc"),
 ]
 
 

@@ -206,10 +206,14 @@ names to the library's name, so that it is never taken for a scope's library. Ev
 yet is listed in `signoff/pending`.
 
 The architecture chose the ci sample so that ABC maps it (design review DR13). The mapping gate runs
-Yosys (`synth` and `abc -liberty`) on a 4-bit comparator and a 3-bit adder with every library written
-and fails unless every cell of the result is a library cell and OpenSTA reports a path through the
-mapped netlist with no warning. A library that ABC refuses stands on `signoff/pending` as
-`fadeage:mapping:LIBRARY`.
+Yosys on a 4-bit comparator and a 3-bit adder with every library written, first `synth -noabc` and
+then one `abc -liberty` call that names `sta/run-abc` with `-exe`, so that ABC starts once per call
+from its script file instead of answering Yosys on a pipe (B24). It fails a library unless every cell
+of the result is a library cell and OpenSTA times a path through the mapped netlist with no warning or
+error. A library that fails to map or to time fails the gate whatever `signoff/pending` says, so a ci
+cell left out of a library fails CI here (DR20). A Yosys or OpenSTA run past the 120 s time-out is
+killed and fails its library, `mapping.json` marks that library with `timed_out`, and the gate's last
+line counts such runs.
 
 ## Timed paths
 

@@ -5,6 +5,9 @@ into each library's folder that sets `liberty`, `netlist` and `top` and then sou
 a run can be repeated by hand with `sta -no_init -exit run.tcl` in that folder. The script reads the
 library and the netlist that Yosys mapped, links the design and reports its longest path.
 
+`run-abc` is the program that the mapping gate's Yosys script names with `abc -exe`. It runs the
+`yosys-abc` on PATH, and Yosys then starts ABC once per call on that call's script file.
+
 The report uses no clock. The same design is timed at the shipped supply and at 0.31 V, where a cell
 is more than a thousand times slower, and the check only asks that OpenSTA times a path. It fails on
 any line of the log that holds Warning or Error and on a log without a path.
