@@ -159,6 +159,15 @@ def read_kit(build, kit):
     return records
 
 
+def read_json(path, what, writer):
+    if not path.is_file():
+        raise ReportError(f"{path} is missing, so there are no {what} to report ({writer} writes it)")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: cannot be read as JSON ({error})") from error
+
+
 def mapping_path(build):
     return build / "mapping" / "mapping.json"
 
@@ -166,14 +175,7 @@ def mapping_path(build):
 def read_mapping(build):
     """The libraries of fadeage.mapping's mapping.json, checked entry by entry."""
     path = mapping_path(build)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing, so there are no mapping counts to report "
-                          "(python -m fadeage.liberty.mapping writes it)")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise ReportError(f"{path}: cannot be read as JSON ({error})") from error
-
+    data = read_json(path, "mapping counts", "python -m fadeage.liberty.mapping")
     require(path, data, ("libraries", "command", "commit"), "the mapping report")
     libraries = data["libraries"]
     if not isinstance(libraries, dict):
@@ -208,13 +210,7 @@ def paths_path(build):
 def read_paths(build):
     """The timed paths of fadeage.paths's paths.json, checked case by case."""
     path = paths_path(build)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing, so there are no timed paths to report "
-                          "(python -m fadeage.paths writes it)")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise ReportError(f"{path}: cannot be read as JSON ({error})") from error
+    data = read_json(path, "timed paths", "python -m fadeage.paths")
     require(path, data, PATH_KEYS, "the path report")
     if not isinstance(data["cases"], list) or not data["cases"]:
         raise ReportError(f"{path}: the path report holds no case")

@@ -1,11 +1,9 @@
-import os
 import re
-import signal
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from fadeage.kit import ROOT
+from fadeage.liberty.mapping import MappingError, run_tool
 
 SCRIPT = ROOT / "sta" / "paths.tcl"
 TIMEOUT = 120
@@ -53,21 +51,10 @@ def run_tcl(folder, settings, timeout=TIMEOUT):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"set {name} {{{value}}}" for name, value in settings.items()]
     (folder / "run.tcl").write_text("\n".join(lines + [f"source {{{SCRIPT}}}", ""]))
-    log_path = folder / "sta.log"
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.Popen(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
-                                       stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                       start_new_session=True)
-        except FileNotFoundError:
-            raise TimingError("OpenSTA (sta) is not on PATH") from None
-        try:
-            code = process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise TimingError(f"OpenSTA ran longer than {timeout} s in {folder}") from None
-    text = log_path.read_text(errors="replace")
+    try:
+        code, text = run_tool(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], folder, "sta.log", timeout)
+    except MappingError as error:
+        raise TimingError(f"OpenSTA in {folder}: {error}") from None
     if code != 0:
         raise TimingError(f"OpenSTA exits with {code} in {folder}: {text.strip()[-300:]}")
     return text
