@@ -616,7 +616,7 @@ def plot_record(kit, record, tables, path):
     width, height = FIGURE_INCHES
     figure.subplots_adjust(left=0.7 / width, right=1 - 0.15 / width, bottom=1.05 / height,
                            top=1 - 0.55 / height, wspace=0.28)
-    figure.suptitle(f"{kit} {record['cell']} at {record['corner']}, slowest side state",
+    figure.suptitle(f"{kit} {record['cell']} at {record['corner']}",
                     y=1 - 0.08 / height, va="top", fontsize="medium")
     footer = ["Solid, dashed and dotted lines are the first, middle and last slew of each table."]
     footer += textwrap.wrap(f"Run: {record['run']['command']}, commit {record['run']['commit']}", 110)
@@ -640,8 +640,9 @@ def figure_section(kit, records, delays):
     if not any(record["edges"] for _, record in records):
         return lines + ["No cell of this kit has a timing arc, so there is no delay figure."], []
     lines += ["Each figure shows one cell at one corner, cell_rise on the left and cell_fall on the right. "
-              "Every arc is drawn against load at the first, middle and last slew of its table's own grid, "
-              "and at each grid point it takes the slowest side state, as the Liberty does. Both axes are "
+              "Every timing group is drawn against load at the first, middle and last slew of its table's own "
+              "grid, as the Liberty writes it, and a pin with several side states has a group for each, "
+              "labelled with its when. Both axes are "
               "logarithmic. Delay can be zero or negative at large slews and small loads, and such points are "
               "left off the figure, as the line under it says. The run that made each figure is written at "
               "its foot."]
