@@ -252,8 +252,9 @@ of a library fails CI here.
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff` on PATH, Python 3.11,
 and `PDK_ROOT` naming the folder that holds sky130A and ihp-sg13g2.
 
-The main job runs the full scope of both kits, maps the small design onto its libraries, writes
-`reports/KIT.md` and runs signoff on both full configurations:
+The main job runs the full scope of both kits, builds the device tables, maps the small design onto
+its libraries, times the path designs, writes `reports/KIT.md` and runs signoff on both full
+configurations:
 
     make all
 
@@ -275,8 +276,8 @@ left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out` (`buil
 the full scope). Signoff fails on a missing cell until that row is on the list. `make pending` prints
 the list and fails on any row that holds an accuracy figure open.
 
-The tests build the ci sample and its device tables, run pytest, run the mapping gate on the ci
-libraries, run `signoff run` on both ci configurations and print the pending list:
+The tests build the ci sample and its device tables, run pytest, run the mapping gate and the path
+gate on the ci libraries, run `signoff run` on both ci configurations and print the pending list:
 
     make test
 
