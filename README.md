@@ -259,12 +259,13 @@ configurations:
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, `make all` on a fresh clone of commit 04264d5 under
-`taskset -c 2-7` (six cores) took 15.8 min, of which about a minute went to building the virtual
-environment. The characterisation, with the near-threshold transients, took 11.7 min, the device
-tables with their held-out check 2.2 min, the mapping 3 s, the reports 15 s and signoff 31 s for both
-configurations. The build folder then held 259 MB, of which the tables of the full scope are 153 MB,
-and the virtual environment another 345 MB.
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 2c7e992 under
+`taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, took 12 min, of which about a
+minute went to building the virtual environment. The characterisation, with the near-threshold
+transients, took 8.6 min, the device tables with their held-out check 1.7 min, the mapping 3 s, the
+timed paths 14 s, the reports 11 s and signoff 21 s for both configurations. The same job at commit
+5e0be53 took 16 min, 12.5 of them for the characterisation, so the host's speed varies by a third from
+run to run. The build folder then held 412 MB and the virtual environment another 488 MB.
 `build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
 each cell and corner. The device tables have changed since: at commit 8ce5bd9, `fadeage tables --scope
 full` under `taskset -c 2-7` took 2.0 min with 552 s of ngspice CPU time, and its held-out check 18 s.
@@ -281,10 +282,11 @@ gate on the ci libraries, run `signoff run` on both ci configurations and print 
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 04264d5 took 19 min. The
-characterisation with the near-threshold transients took 14.2 min, and the device tables 3.2 min: 3.0 min
-for the twelve table sessions (327 s of ngspice CPU time) and 14 s for the held-out check. pytest took
-60 s, the mapping 3 s and signoff 15 s.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 2c7e992 took 15 min while `make all` ran on
+the other six cores. The characterisation with the near-threshold transients took 10.6 min, the device
+tables 2.6 min, pytest 58 s, the mapping 2 s, the timed paths 21 s and signoff 26 s. At commit 89d0f0d,
+with `make all` running beside it for most of the characterisation, it took 21 min, 15.2 of them for
+the characterisation.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
