@@ -264,7 +264,7 @@ naming the parts that did. On this machine, `make all` on a fresh clone of commi
 minute went to building the virtual environment. The characterisation, with the near-threshold
 transients, took 8.6 min, the device tables with their held-out check 1.7 min, the mapping 3 s, the
 timed paths 14 s, the reports 11 s and signoff 21 s for both configurations. The same job at commit
-5e0be53 took 16 min, 12.5 of them for the characterisation, so the host's speed varies by a third from
+5e0be53 took about 17 min, 12.5 of them for the characterisation, so the host's speed varies by a third from
 run to run. The build folder then held 412 MB and the virtual environment another 488 MB.
 `build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
 each cell and corner. The device tables have changed since: at commit 8ce5bd9, `fadeage tables --scope
