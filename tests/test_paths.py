@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from fadeage import paths
-from fadeage.characterise.arcs import Run, edges_of, simulate_runs
+from fadeage.characterise.arcs import Run, edges_of, header_thresholds, simulate_runs
 from fadeage.characterise.grid import bilinear
 from fadeage.kit import corner as corner_module, load_kit
 from fadeage.kit.cell import read_cell
@@ -16,18 +16,12 @@ from fadeage.paths import ARRIVAL_BOUND, PathCase, PathError, judge, relative_er
 from fadeage.paths.design import DesignError, read_design
 from fadeage.paths.timing import PathReport, Point, TimingError, read_report, run_tcl
 from fadeage.paths.transistor import Measured, simulate_path
-from fadeage.spice import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "liberty" / "fadeage_sky130_tt_1v80_25C_fresh.lib"
 CHAIN = ROOT / "tests" / "cases" / "paths" / "sky130" / "chain6.v"
 TWO_STAGE = ROOT / "tests" / "cases" / "two_stage" / "sky130_chain2.v"
 SKY130 = load_kit("sky130")
-
-
-def thresholds_of(library):
-    header = read_header(library)
-    return measure.Thresholds(**{name: getattr(header, name) for name in measure.Thresholds.__dataclass_fields__})
 
 
 @pytest.fixture(scope="module")
@@ -184,13 +178,13 @@ def case_with(sta, ngspice, sdf=None):
     design = read_design(TWO_STAGE, SKY130)
     case = PathCase("sky130", Corner("sky130", 1.8, 25), design, LIBRARY, Path("unused"))
     for edge in ("rise", "fall"):
-        points = (Point("in", "^", 0.0, None), Point("first/A", "^", 0.0, None),
-                  Point("first/Y", "v", sta[edge] / 2, None), Point("second/A", "v", sta[edge] / 2, None),
-                  Point("second/Y", "^", sta[edge], None), Point("out", "^", sta[edge], None))
+        points = (Point("in", "^", 0.0), Point("first/A", "^", 0.0), Point("first/Y", "v", sta[edge] / 2),
+                  Point("second/A", "v", sta[edge] / 2), Point("second/Y", "^", sta[edge]),
+                  Point("out", "^", sta[edge]))
         case.sta[edge] = PathReport(edge, "in", "out", sta[edge], points)
         case.sdf[edge] = PathReport(edge, "in", "out", (sdf or sta)[edge], points)
         stages = (("first", ngspice[edge] / 2, 1e-11), ("second", ngspice[edge] / 2, 1e-11))
-        case.spice[edge] = Measured(edge, edge == "rise", ngspice[edge], stages, 1e-9)
+        case.spice[edge] = Measured(edge, edge == "rise", ngspice[edge], stages)
     return case, judge(case)
 
 
@@ -265,7 +259,7 @@ def test_two_inverters_arrive_as_the_sum_of_their_table_delays(tmp_path, monkeyp
 
     slews, loads, _ = table("cell_rise")
     slew, load = slews[len(slews) // 2] / time_scale, loads[len(loads) // 2] / capacitance_scale
-    measured, uncrossed, _ = simulate_path(design, corner, thresholds_of(LIBRARY), slew, load,
+    measured, uncrossed, _ = simulate_path(design, corner, header_thresholds(LIBRARY), slew, load,
                                            {True: 2e-9, False: 2e-9}, "two_stage")
     assert not uncrossed
     arrivals = {run.edge: run.arrival for run in measured}

@@ -82,7 +82,11 @@ def edges_of(cell):
 
 
 def thresholds_of(kit):
-    header = liberty.read_header(kit.shipped_liberty)
+    return header_thresholds(kit.shipped_liberty)
+
+
+def header_thresholds(path):
+    header = liberty.read_header(path)
     return measure.Thresholds(**{name: getattr(header, name) for name in measure.Thresholds.__dataclass_fields__})
 
 

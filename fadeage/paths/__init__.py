@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from fadeage import spice
-from fadeage.characterise.arcs import ramp_of, ramp_start
+from fadeage.characterise.arcs import header_thresholds, ramp_of, ramp_start
 from fadeage.kit import ROOT, KitError, kit_names, load_kit
 from fadeage.kit.corner import CharacterisationError
 from fadeage.kit.scope import SCOPES, corners_of, scope_cells, source_commit
@@ -18,7 +18,7 @@ from fadeage.liberty.library import liberty_path
 from fadeage.paths.design import DesignError, read_design
 from fadeage.paths.timing import EDGES, TimingError, read_report, run_tcl
 from fadeage.paths.transistor import RERUNS, TransistorError, simulate_path
-from fadeage.spice import SpiceError, measure
+from fadeage.spice import SpiceError
 
 DESIGNS = ROOT / "tests" / "cases" / "paths"
 
@@ -175,9 +175,7 @@ def stops_for(case, thresholds):
 
 def simulate(cases, executor):
     """Both input edges of every case, rerunning an edge that never crossed with four times the stop."""
-    thresholds = {id(case): measure.Thresholds(**{name: getattr(read_header(case.library), name)
-                                                   for name in measure.Thresholds.__dataclass_fields__})
-                  for case in cases}
+    thresholds = {id(case): header_thresholds(case.library) for case in cases}
     wanted = {id(case): stops_for(case, thresholds[id(case)]) for case in cases}
     for attempt in range(RERUNS + 1):
         work = [case for case in cases if wanted.get(id(case))]

@@ -18,9 +18,6 @@ class Instance:
     cell: str
     connections: tuple
 
-    def net(self, pin):
-        return dict(self.connections)[pin]
-
 
 @dataclass(frozen=True)
 class Stage:
@@ -41,7 +38,6 @@ class PathDesign:
     top: str
     start: str
     end: str
-    wires: tuple
     instances: tuple
     drivers: dict = field(repr=False)
     library: dict = field(repr=False)
@@ -219,7 +215,7 @@ def read_design(path, kit):
         raise DesignError(f"{path}: no cell drives the output {declared['output'][0]}")
 
     design = PathDesign(path, kit.name, top, declared["input"][0], declared["output"][0],
-                        tuple(declared["wire"]), tuple(instances), drivers, cells)
+                        tuple(instances), drivers, cells)
     design.levels(0)
     design.stages()
     return design

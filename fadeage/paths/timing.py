@@ -27,7 +27,6 @@ class Point:
     pin: str
     mark: str
     time: float
-    slew: float | None
 
 
 @dataclass(frozen=True)
@@ -133,8 +132,7 @@ def read_section(edge, lines, start, end, time_scale):
         pin = re.fullmatch(r"(\S+) \((\S+)\)", description)
         if not pin:
             raise TimingError(f"{where}: cannot read the pin of '{description}'")
-        slew = numbers[-3] / time_scale if len(numbers) >= 3 else None
-        points.append(Point(pin.group(1), row.group(2), numbers[-1] / time_scale, slew))
+        points.append(Point(pin.group(1), row.group(2), numbers[-1] / time_scale))
     if arrival is None:
         raise TimingError(f"the {edge} path to {end} has no data arrival time")
     if not points or points[-1].pin != end or points[-1].mark != MARKS[edge]:

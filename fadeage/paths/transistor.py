@@ -26,7 +26,6 @@ class Measured:
     input_rising: bool
     arrival: float
     stages: tuple
-    stop: float
 
 
 def node(net):
@@ -111,7 +110,7 @@ def simulate_path(design, corner, thresholds, slew, load, stops, label):
     expects = [f"path{number}.raw" for number in range(len(runs))]
     result = spice.run_job(spice.Job(label, design.kit, deck, expects))
     measured, uncrossed = [], []
-    for number, (input_rising, stop) in enumerate(runs):
+    for number, (input_rising, _) in enumerate(runs):
         plot = read_raw(result.folder / f"path{number}.raw")[0]
         try:
             edge, arrival, stages = measure_run(design, plot, corner.vdd, thresholds, slew, input_rising)
@@ -121,6 +120,6 @@ def simulate_path(design, corner, thresholds, slew, load, stops, label):
         except measure.MeasurementError as error:
             raise TransistorError(f"{design.name} at {corner.name}: {error} "
                                   f"(deck {result.folder / 'deck.sp'})") from None
-        measured.append(Measured(edge, input_rising, arrival, stages, stop))
+        measured.append(Measured(edge, input_rising, arrival, stages))
         (result.folder / f"path{number}.raw").unlink()
     return measured, uncrossed, result
