@@ -1,0 +1,102 @@
+import numpy as np
+
+from fadeage.device import COLUMNS, CROSSING_REFERENCE, GATE_REFERENCE, REMAINDER_REFERENCE
+from fadeage.device.hermite import basis, contract, locate
+
+CURRENT_NAMES = ("remainder", "gate", "body")
+CHARGE_NAMES = ("q_g", "q_d", "q_b") + tuple(f"r_{terminal}{column}" for terminal in ("g", "d", "b")
+                                               for column in COLUMNS)
+
+
+class Stack:
+    """Several Hermite tables on one grid, evaluated together: each point's cell is found once and
+    one gather serves every table."""
+
+    def __init__(self, tables):
+        first = tables[0]
+        for table in tables[1:]:
+            if len(table.axes) != len(first.axes) or not all(
+                    np.array_equal(a, b) for a, b in zip(table.axes, first.axes)):
+                raise ValueError("stacked tables must share their grid")
+        self.axes, self.names, self.unit, self.ndim = first.axes, first.names, first.unit, first.ndim
+        coefficients = np.stack([table.coefficients for table in tables], axis=-1)
+        shape = coefficients.shape[:-1]
+        self.rows = np.ascontiguousarray(coefficients.reshape(-1, len(tables)))
+        steps = [int(np.prod(shape[axis + 1:], dtype=np.int64)) for axis in range(len(shape))]
+        self.strides = np.array(steps[:self.ndim], dtype=np.intp)
+        stencil = np.zeros((), dtype=np.intp)
+        for node, kind in zip(steps[:self.ndim], steps[self.ndim:]):
+            stencil = np.add.outer(stencil, [0, kind, node, node + kind])
+        self.stencil = stencil.ravel()
+
+    def __call__(self, *coordinates):
+        """Values (points, tables) and gradients (points, tables, axes)."""
+        coordinates = [np.asarray(x, dtype=float).ravel() for x in coordinates]
+        count = coordinates[0].size
+        start = np.zeros(count, dtype=np.intp)
+        value_weights, slope_weights = [], []
+        for points, name, x, stride in zip(self.axes, self.names, coordinates, self.strides):
+            lower, t, width = locate(points, x, name, self.unit)
+            start += lower * stride
+            value, slope = basis(t, width)
+            value_weights.append(value)
+            slope_weights.append(slope)
+        gathered = self.rows[start[:, None] + self.stencil]
+        gathered = np.moveaxis(gathered.reshape((count,) + (4,) * self.ndim + (-1,)), -1, 1)
+
+        sums = {None: gathered}
+        for axis in reversed(range(self.ndim)):
+            differentiated = contract(sums[None], slope_weights[axis])
+            sums = {key: contract(partial, value_weights[axis]) for key, partial in sums.items()}
+            sums[axis] = differentiated
+        return sums[None], np.stack([sums[axis] for axis in range(self.ndim)], axis=-1)
+
+
+class FastTables:
+    """One geometry's tables at its nominal channel length, in three stacks. It gives what
+    fadeage.device.Mixture gives, in fewer and larger numpy calls."""
+
+    def __init__(self, device):
+        mixture = device.at_length()
+        if len(mixture.members) != 1 or float(mixture.members[0][0]) != 1.0:
+            raise ValueError("the fast tables serve the nominal length, which is a node of the length axis")
+        member = mixture.members[0][1]
+        self.thermal = device.thermal
+        self.zero = Stack([member.table("zero_drain")])
+        self.currents = Stack([member.table(name) for name in CURRENT_NAMES])
+        self.charges = Stack([member.table(name) for name in CHARGE_NAMES])
+
+    def evaluate(self, vgs, vds, vbs, charges=True):
+        y0, dy0 = self.zero(vgs, vbs)
+        y0, dy0 = y0[:, 0], dy0[:, 0]
+        values, gradients = self.currents(vgs, vds, vbs)
+        factor = -np.expm1(-vds / self.thermal)
+        dfactor = np.exp(-vds / self.thermal) / self.thermal
+
+        y, dy = values[:, 0], gradients[:, 0]
+        ratio = REMAINDER_REFERENCE * np.sinh(y)
+        d_ratio = REMAINDER_REFERENCE * np.cosh(y)[:, None] * dy
+        d_zero = CROSSING_REFERENCE * np.cosh(y0)[:, None] * dy0
+        drain = CROSSING_REFERENCE * np.sinh(y0) + factor * ratio
+        d_drain = factor[:, None] * d_ratio
+        d_drain[:, 0] += d_zero[:, 0]
+        d_drain[:, 1] += dfactor * ratio
+        d_drain[:, 2] += d_zero[:, 1]
+
+        result = {"d": (drain, d_drain)}
+        for position, terminal, reference in ((1, "g", GATE_REFERENCE), (2, "b", CROSSING_REFERENCE)):
+            value, gradient = values[:, position], gradients[:, position]
+            result[terminal] = (reference * np.sinh(value), reference * np.cosh(value)[:, None] * gradient)
+        result["s"] = tuple(-(result["d"][part] + result["g"][part] + result["b"][part]) for part in (0, 1))
+        if not charges:
+            return result, None, None
+
+        values, gradients = self.charges(vgs, vds, vbs)
+        charge = {terminal: (values[:, index], gradients[:, index]) for index, terminal in enumerate("gdb")}
+        charge["s"] = tuple(-(charge["g"][part] + charge["d"][part] + charge["b"][part]) for part in (0, 1))
+        remainder = {}
+        for index, terminal in enumerate("gdb"):
+            columns = values[:, 3 + 3 * index:6 + 3 * index]
+            remainder[terminal] = (np.zeros(len(columns)), columns)
+        remainder["s"] = (np.zeros(len(vgs)), -(remainder["g"][1] + remainder["d"][1] + remainder["b"][1]))
+        return result, charge, remainder
