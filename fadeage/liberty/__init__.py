@@ -221,10 +221,9 @@ def table_axes(table, template):
     return axes.get("input_net_transition"), axes.get("total_output_net_capacitance")
 
 
-def read_cell_index(path, cell_full_name):
-    """Input transitions (s) and output loads (F) of the cell's first cell_rise table."""
+def cell_group(path, cell_full_name):
+    """The parsed library header and the parsed group of one cell."""
     library = parse_header(path)
-    header = header_from(library, path)
     text = Path(path).read_text(encoding="utf-8", errors="replace")
 
     pattern = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell_full_name)}"?\s*\)\s*\{{', re.MULTILINE)
@@ -238,16 +237,26 @@ def read_cell_index(path, cell_full_name):
         cell = parse_liberty(text[match.start() : end])
     except Exception as error:
         raise LibertyError(f"{path}: cell {cell_full_name} does not parse: {error}") from None
+    return library, cell
+
+
+def template_of(library, table):
+    name = plain(table.args[0]) if table.args else None
+    if not name:
+        return None
+    templates = library.get_groups("lu_table_template", name)
+    return templates[0] if templates else None
+
+
+def read_cell_index(path, cell_full_name):
+    """Input transitions (s) and output loads (F) of the cell's first cell_rise table."""
+    library, cell = cell_group(path, cell_full_name)
+    header = header_from(library, path)
 
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             for table in timing.get_groups("cell_rise"):
-                template_name = plain(table.args[0]) if table.args else None
-                template = None
-                if template_name:
-                    templates = library.get_groups("lu_table_template", template_name)
-                    template = templates[0] if templates else None
-                transitions, loads = table_axes(table, template)
+                transitions, loads = table_axes(table, template_of(library, table))
                 if transitions is None or loads is None:
                     raise LibertyError(
                         f"{path}: the cell_rise table of {cell_full_name} lacks a transition or a load index"
@@ -257,6 +266,37 @@ def read_cell_index(path, cell_full_name):
                     [value / header.capacitance_scale for value in loads],
                 )
     raise LibertyError(f"{path}: cell {cell_full_name} has no cell_rise table")
+
+
+def read_timing_tables(path, cell_full_name):
+    """Every timing group of a cell with its four timing tables, in seconds and farads."""
+    library, cell = cell_group(path, cell_full_name)
+    header = header_from(library, path)
+    groups = []
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            where = f"{path}: cell {cell_full_name} pin {plain(pin.args[0])}"
+            if "related_pin" not in timing:
+                raise LibertyError(f"{where}: a timing group has no related_pin")
+            when = plain(timing["when"]) if "when" in timing else None
+            group = TimingGroup(plain(timing["related_pin"]), plain(pin.args[0]),
+                                plain(timing.get("timing_sense", "")), when)
+            for name in TIMING_TABLES:
+                tables = timing.get_groups(name)
+                if not tables:
+                    continue
+                transitions, loads = table_axes(tables[0], template_of(library, tables[0]))
+                if transitions is None or loads is None:
+                    raise LibertyError(f"{where}: the {name} table lacks a transition or a load index")
+                values = np.asarray(tables[0].get_array("values"), dtype=float)
+                if values.shape != (len(transitions), len(loads)):
+                    raise LibertyError(f"{where}: the {name} table holds {values.shape} values on a "
+                                       f"{len(transitions)}x{len(loads)} index")
+                setattr(group, name, Table([value / header.time_scale for value in transitions],
+                                           [value / header.capacitance_scale for value in loads],
+                                           values / header.time_scale))
+            groups.append(group)
+    return groups
 
 
 @dataclass
