@@ -63,6 +63,9 @@ class Run:
     vdd: float | None = None
     owner: str = ""
 
+    # in place of the tail rule of run_lines, for runs that need a finer largest step
+    largest_step: float | None = None
+
 
 def edges_of(cell):
     edges = []
@@ -209,7 +212,8 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         marks = [index % 2 for index in range(len(hints))]
         lines.append("alter @v_hint[pwl] = [ " + " ".join(
             f"{spice.spice_number(time)} {mark}" for time, mark in zip(hints, marks)) + " ]")
-        tail = max(run.stop / TAIL_STEPS, run.step) / 2**run.halvings
+        tail = max(run.stop / TAIL_STEPS, run.step) if run.largest_step is None else run.largest_step
+        tail /= 2**run.halvings
         lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "
                      f"{spice.spice_number(tail)}")
         lines.append(f"write {prefix}{number}.raw")
@@ -293,12 +297,13 @@ def check_aborts(cell, corner, result, aborted):
             f"{len(aborted)} raw files end early (deck {result.folder / 'deck.sp'})")
 
 
-def simulate_runs(kit_name, corner, cell_short, runs, label):
+def simulate_runs(kit_name, corner, cell_short, runs, label, extract=False):
     """Worker: one ngspice session over a list of runs, each measured with its node extremes; runs that
     did not finish come back unmeasured, those that never crossed and those that ngspice aborted apart.
 
     The corner gives the netlist and the temperature. A run that names its own supply is run at it,
-    so one session can serve every supply of a cell whose netlist is the same.
+    so one session can serve every supply of a cell whose netlist is the same. extract loads the kit's
+    run-time extract of its models where the kit allows one.
     """
     kit = load_kit(kit_name)
     cell = read_cell(kit, cell_short)
@@ -306,7 +311,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label):
     supplies = sorted({supply_of(run, corner.vdd) for run in runs})
     deck = spice.render(
         "arc.sp", cell=cell.name, vdd=" and ".join(f"{value:g}" for value in supplies), temp=corner.temp,
-        models=spice.model_lines(kit),
+        models=spice.model_lines(kit, extract=extract),
         netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, inputs=input_lines(cell, hint=True),
         copies=copy_lines(cell, kit, corner.vdd, COPIES),
         runs=run_lines(cell, runs, corner.vdd, thresholds, "run"))

@@ -7,10 +7,10 @@ from fadeage.kit.cell import read_cell
 from fadeage.kit.corner import netlist_path
 
 
-def simulate_statics(kit_name, corner, cell_short, capacitance=None):
+def simulate_statics(kit_name, corner, cell_short, capacitance=None, extract=False):
     """Worker: leakage per input state and, given (slew, load, stop), input pin capacitance, in one
     ngspice session of one copy of the cell. Returns the leakage, the capacitance, the node extremes
-    and the run's result."""
+    and the run's result. extract loads the kit's run-time extract of its models where the kit allows one."""
     kit = load_kit(kit_name)
     cell = read_cell(kit, cell_short)
     levels = kit.supply_port_voltages(corner.vdd)
@@ -26,7 +26,7 @@ def simulate_statics(kit_name, corner, cell_short, capacitance=None):
     if capacitance:
         cap_lines, plan = capacitance_lines(cell, thresholds_of(kit), corner.vdd, slew, stop)
     deck = spice.render(
-        "statics.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit),
+        "statics.sp", cell=cell.name, vdd=corner.vdd, temp=corner.temp, models=spice.model_lines(kit, extract=extract),
         netlist=netlist_path(corner, cell.name), options=spice.OPTIONS, supplies=supplies,
         inputs=input_lines(cell), instance=f"xc1 {' '.join(nodes)} {cell.name}", loads=loads,
         leakage="\n".join(leakage_lines(cell, states, corner.vdd)), capacitance="\n".join(cap_lines))
