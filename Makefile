@@ -9,9 +9,9 @@ CONFIGS ?= $(CI_CONFIGS)
 SCHEDULER ?=
 SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: all venv run full tables tables-full liberty report test unit signoff signoff-full mapping mapping-full paths paths-full pending samples clean
+.PHONY: all venv run full tables tables-full liberty report test unit signoff signoff-full mapping mapping-full paths paths-full solver solver-full charge-fault pending samples clean
 
-# the main job: the full scope, its mapping and timed paths, its reports and both full sign-off runs, each part timed.
+# the main job: the full scope, its mapping, timed paths and solver gate, its reports and both full sign-off runs, each part timed.
 # Every part after the characterisation runs even when an earlier one failed, and make fails at the end.
 all: venv
 	@mkdir -p build/full; rm -f build/full/parts.txt; \
@@ -19,7 +19,7 @@ all: venv
 	$(MAKE) --no-print-directory full || exit 1; \
 	echo "part full: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
 	failed=""; \
-	for part in tables-full mapping-full paths-full report signoff-full; do \
+	for part in tables-full mapping-full paths-full solver-full report signoff-full; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || failed="$$failed $$part"; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
@@ -91,14 +91,26 @@ paths: venv
 paths-full: venv
 	$(PYTHON) -m fadeage.paths --scope full
 
+# the solver gate: our solver against ngspice on the unseen points, with the tables of the scope's build
+solver: venv
+	$(PYTHON) -m fadeage.solver --scope ci
+
+solver-full: venv
+	$(PYTHON) -m fadeage.solver --scope full
+
+# the own test of the planted charge-table fault, on the kit of one configuration
+KIT ?= ihp-sg13g2
+charge-fault:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider "tests/test_charge_fault.py::test_inv_4_delay_at_the_slowest_slew_and_largest_load[$(KIT)]"
+
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: the ci sample, its device tables, unit tests, mapping, timed paths and both ci sign-off runs,
-# each part timed
+# the test command: the ci sample, its device tables, unit tests, mapping, timed paths, the solver gate and
+# both ci sign-off runs, each part timed
 test: venv
 	@mkdir -p build; set -e; \
-	for part in run tables unit mapping paths signoff; do \
+	for part in run tables unit mapping paths solver signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \

@@ -199,3 +199,75 @@ def test_nand3_leakage_of_one_state_against_a_hand_sum_of_its_table_currents():
     found = state_power(circuit, 0.325, inputs)
     assert found["power"] == pytest.approx(hand_power(kit, netlist, 0.325, inputs, found["voltages"]), rel=1e-6)
     assert found["power"] > 0
+
+
+# DR9: the fastest point at the near-threshold supply stays inside the tables
+
+# Cells that use a geometry the loop check refuses (B17, B18). Their points fail on the refusal, and
+# each stands as an expected failure until its tables pass.
+REFUSED = {
+    ("sky130", "inv_4"): "B18", ("sky130", "buf_8"): "B18", ("sky130", "nor2_2"): "B18",
+    ("sky130", "nand3_1"): "B18", ("ihp-sg13g2", "buf_8"): "B17", ("ihp-sg13g2", "nor2_2"): "B17",
+}
+
+
+def span_cases():
+    cases = []
+    for kit_name in ("sky130", "ihp-sg13g2"):
+        for short in ("inv_4", "buf_8", "nor2_2", "nand3_1"):
+            marks = ()
+            if (kit_name, short) in REFUSED:
+                reason = f"a geometry of {kit_name} {short} is refused by the loop check ({REFUSED[kit_name, short]})"
+                marks = pytest.mark.xfail(strict=True, raises=SolverError, reason=reason)
+            cases.append(pytest.param(kit_name, short, id=f"{kit_name}-{short}", marks=marks))
+    return cases
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kit_name, short", span_cases())
+def test_the_fastest_slew_and_smallest_load_at_near_threshold_solve_inside_the_tables(kit_name, short):
+    from fadeage.characterise.nearthreshold import load_extremes, near_threshold_corner
+    from fadeage.kit.corner import netlist_path
+
+    kit = load_kit(kit_name)
+    cell = read_cell(kit, short)
+    corner = near_threshold_corner(kit, "ci")
+    record = load_extremes(corner, short)
+    devices = {}
+    for edge in edges_of(cell):
+        found = solve_edge(kit, netlist_path(corner, cell.name), BUILD, edge, corner.vdd, record["fastest_slew"],
+                           record["smallest_load"], thresholds_of(kit), devices=devices)
+        assert found.delay == found.delay and found.transition > 0
+
+
+# symmetric instances across Vds = 0
+
+def symmetric_nmos():
+    kit = load_kit("ihp-sg13g2")
+    netlist = BUILD / "netlist" / "tt_0v31_25C_fresh" / "sg13g2_nand3_1.sp"
+    group = next(group for group in Circuit(kit, netlist, BUILD).groups if group.geometry.kind == "n")
+    assert group.device.symmetric
+    return group.device
+
+
+def test_the_charges_of_a_symmetric_instance_meet_at_zero_drain_bias():
+    from fadeage.solver.circuit import evaluate_device
+    device = symmetric_nmos()
+    below = evaluate_device(device, np.array([0.1 - 1e-7]), np.array([0.5]), np.array([0.1]), np.array([0.0]))
+    above = evaluate_device(device, np.array([0.1 + 1e-7]), np.array([0.5]), np.array([0.1]), np.array([0.0]))
+    for terminal in TERMINALS:
+        assert below["charge"][terminal][0][0] == pytest.approx(above["charge"][terminal][0][0], abs=1e-21)
+
+
+def test_joining_the_exchanged_charges_keeps_the_capacitance():
+    """dQ/dV + R of the solver at a negative drain bias equals the tables' own capacitance there."""
+    from fadeage.solver.circuit import evaluate_device
+    device = symmetric_nmos()
+    bias = (np.array([0.05]), np.array([0.45]), np.array([0.2]), np.array([-0.1]))
+    found = evaluate_device(device, *bias)
+    solver = np.stack([found["charge"][terminal][1][0] + found["remainder"][terminal][1][0] for terminal in TERMINALS])
+    tables, _ = device.capacitance(*bias)
+    assert np.allclose(solver, tables[0], rtol=1e-9, atol=1e-24)
+    unjoined = np.stack([found["charge"][terminal][1][0] for terminal in TERMINALS])
+    assert not np.allclose(unjoined, device.capacitance(*bias)[0][0] - device.capacitance(*bias)[1][0],
+                           rtol=1e-6, atol=1e-22)

@@ -151,7 +151,7 @@ def evaluate_device(device, vd, vg, vs, vb, charges=True):
     vgs, vds, vbs, exchanged = device.table_voltages(vd, vg, vs, vb)
     if getattr(device, "fast", None) is None:
         device.fast = FastTables(device)
-    currents, charge, remainder = device.fast.evaluate(vgs, vds, vbs, charges)
+    currents, charge, remainder = device.fast.evaluate(vgs, vds, vbs, charges, exchanged)
     result = {"current": device.terminal_values(currents, exchanged)}
     if charges:
         result["charge"] = device.terminal_values(charge, exchanged)

@@ -66,7 +66,7 @@ class FastTables:
         self.currents = Stack([member.table(name) for name in CURRENT_NAMES])
         self.charges = Stack([member.table(name) for name in CHARGE_NAMES])
 
-    def evaluate(self, vgs, vds, vbs, charges=True):
+    def evaluate(self, vgs, vds, vbs, charges=True, exchanged=None):
         y0, dy0 = self.zero(vgs, vbs)
         y0, dy0 = y0[:, 0], dy0[:, 0]
         values, gradients = self.currents(vgs, vds, vbs)
@@ -99,4 +99,32 @@ class FastTables:
             columns = values[:, 3 + 3 * index:6 + 3 * index]
             remainder[terminal] = (np.zeros(len(columns)), columns)
         remainder["s"] = (np.zeros(len(vgs)), -(remainder["g"][1] + remainder["d"][1] + remainder["b"][1]))
+        if exchanged is not None and np.any(exchanged):
+            self.join_at_zero(vgs, vbs, exchanged, charge, remainder)
         return result, charge, remainder
+
+    def join_at_zero(self, vgs, vbs, exchanged, charge, remainder):
+        """Make an exchanged instance's charges meet the unexchanged ones at Vds = 0.
+
+        The least-squares potential gives a symmetric device drain and source charges that differ at
+        Vds = 0, so exchanging the terminals there would make the charges jump. The exchanged side adds
+        that difference D(Vgs, Vbs) to the terminal that the tables call the source and takes it from the
+        one they call the drain, and the gradient of D leaves the remainder, so that dQ/dV + R, the
+        capacitance, is what it was.
+        """
+        rows = np.flatnonzero(exchanged)
+        values, gradients = self.charges(vgs[rows], np.zeros(rows.size), vbs[rows])
+        gate, drain, body = values[:, 0], values[:, 1], values[:, 2]
+        difference = 2 * drain + gate + body
+        slope = 2 * gradients[:, 1] + gradients[:, 0] + gradients[:, 2]
+        slope[:, 1] = 0.0
+        for terminal, sign in (("s", 1.0), ("d", -1.0)):
+            value, gradient = charge[terminal]
+            value, gradient = value.copy(), gradient.copy()
+            value[rows] += sign * difference
+            gradient[rows] += sign * slope
+            charge[terminal] = (value, gradient)
+            value, gradient = remainder[terminal]
+            gradient = gradient.copy()
+            gradient[rows] -= sign * slope
+            remainder[terminal] = (value, gradient)

@@ -1,0 +1,5 @@
+import sys
+
+from fadeage.solver.gate import main
+
+sys.exit(main())
