@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import statistics
 import sys
 import textwrap
 from collections import Counter
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
-from matplotlib.ticker import FuncFormatter, LogLocator, NullLocator
+from matplotlib.ticker import FuncFormatter, LogLocator, MaxNLocator, NullLocator
 from PIL import Image
 
 from fadeage.characterise.grid import GridError
@@ -39,6 +40,13 @@ PATH_KEYS = ("command", "commit", "bound", "cases")
 PATH_CASE_KEYS = ("kit", "corner", "vdd", "design", "status", "reason")
 PATH_EDGE_KEYS = ("sta", "ngspice", "error", "read_back", "stages")
 PATH_STAGE_KEYS = ("instance", "sta", "ngspice", "error")
+SOLVER_KEYS = ("command", "commit", "bounds", "points", "tables", "records", "summary", "speed", "passed")
+SOLVER_BOUND_KEYS = ("timing_relative", "timing_floor", "leakage_relative", "leakage_floor_current")
+SOLVER_RECORD_KEYS = ("kit", "cell", "vdd", "quantity", "ngspice", "passed")
+SOLVER_POINT_KEYS = {"delay": ("arc", "slew", "load"), "transition": ("arc", "slew", "load"), "leakage": ("state",)}
+SOLVER_RESULT_KEYS = ("solver", "error", "allowance", "share")
+SOLVER_SUMMARY_KEYS = ("kit", "cell", "quantity", "worst", "median_error", "failed", "passed")
+SPEED_KEYS = ("solver_cpu_seconds", "ngspice_cpu_seconds", "ratio")
 SCOPE_WORDS = {"ci": "the ci scope", "full": "the full scope", "cells": "a run of chosen cells"}
 
 SLEW_STYLES = (("first", "-"), ("middle", "--"), ("last", ":"))
@@ -237,6 +245,74 @@ def read_paths(build):
                     require(path, stage, PATH_STAGE_KEYS, f"{where} {edge} stage")
         case["run"] = (data["command"], data["commit"], data["bound"])
     return data["cases"]
+
+
+def solver_path(build):
+    return build / "solver" / "solver.json"
+
+
+def finite_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_solver(build):
+    """The solver gate's solver.json, checked record by record."""
+    path = solver_path(build)
+    data = read_json(path, "solver figures", "python -m fadeage.solver")
+    require(path, data, SOLVER_KEYS, "the solver report")
+    for key in ("command", "commit"):
+        if not isinstance(data[key], str) or not data[key].strip():
+            raise ReportError(f"{path}: the solver run's {key} is {data[key]!r}, not a text")
+
+    # Non-finite values anywhere, named by entry
+    bad = [where for key, value in data.items() for where in non_finite(value, key)]
+    if bad:
+        raise ReportError(f"{path}: non-finite value at {', '.join(bad[:5])}")
+
+    # Bounds
+    require(path, data["bounds"], SOLVER_BOUND_KEYS, "bounds")
+    for key in SOLVER_BOUND_KEYS:
+        if not finite_number(data["bounds"][key]):
+            raise ReportError(f"{path}: bounds.{key} is not a finite number")
+
+    # Records
+    if not isinstance(data["records"], list) or not data["records"]:
+        raise ReportError(f"{path}: the solver report holds no record")
+    for position, record in enumerate(data["records"]):
+        where = f"records[{position}]"
+        require(path, record, SOLVER_RECORD_KEYS, where)
+        quantity = record["quantity"]
+        if quantity not in SOLVER_POINT_KEYS:
+            raise ReportError(f"{path}: {where} has the unknown quantity {quantity!r}")
+        require(path, record, SOLVER_POINT_KEYS[quantity], where)
+        if "failure" in record:
+            if not isinstance(record["failure"], str) or not record["failure"].strip():
+                raise ReportError(f"{path}: {where} fails without a failure text")
+            numbers = ("vdd", "ngspice")
+        else:
+            require(path, record, SOLVER_RESULT_KEYS, where)
+            numbers = ("vdd", "ngspice") + SOLVER_RESULT_KEYS
+        numbers += tuple(key for key in ("slew", "load") if key in SOLVER_POINT_KEYS[quantity])
+        for key in numbers:
+            if not finite_number(record[key]):
+                raise ReportError(f"{path}: {where}.{key} is not a finite number")
+        if not isinstance(record["passed"], bool):
+            raise ReportError(f"{path}: {where}.passed is not true or false")
+
+    # Summary and speed
+    if not isinstance(data["summary"], list):
+        raise ReportError(f"{path}: summary is not a list")
+    for position, row in enumerate(data["summary"]):
+        require(path, row, SOLVER_SUMMARY_KEYS, f"summary[{position}]")
+    if not isinstance(data["speed"], dict):
+        raise ReportError(f"{path}: speed is not a JSON object")
+    for kit in sorted({record["kit"] for record in data["records"]}):
+        require(path, data["speed"], (kit,), "speed")
+        require(path, data["speed"][kit], SPEED_KEYS, f"speed.{kit}")
+        for key in SPEED_KEYS:
+            if not finite_number(data["speed"][kit][key]):
+                raise ReportError(f"{path}: speed.{kit}.{key} is not a finite number")
+    return data
 
 
 def kit_mapping(build, kit, libraries):
@@ -547,6 +623,115 @@ def paths_section(kit, cases, source):
     return lines
 
 
+def signed_percent(error):
+    percent = error * 100
+    sign = "+" if percent > 0 else "-" if percent < 0 else ""
+    return f"{sign}{significant(abs(percent), 3)}%"
+
+
+def worst_record(records):
+    """The record with the largest share of its bound, a failed point above every number, the first of a tie."""
+    return max(records, key=lambda record: (1, 0.0) if "failure" in record else (0, record["share"]))
+
+
+def error_row(records):
+    """Points, worst error, its share and supply, median error size and misses of a group of records."""
+    found = worst_record(records)
+    sizes = [abs(record["error"]) for record in records if "failure" not in record]
+    if "failure" in found:
+        worst_cells = ("failed", "")
+    else:
+        worst_cells = (signed_percent(found["error"]), f"{found['share']:.2f}")
+    median = f"{significant(statistics.median(sizes) * 100, 3)}%" if sizes else "none"
+    return (len(records), *worst_cells, significant(found["vdd"], 3), median,
+            sum(not record["passed"] for record in records))
+
+
+def failure_lines(records):
+    """One line per failed point, its quantities joined."""
+    points = {}
+    for record in records:
+        if "failure" not in record:
+            continue
+        if record["quantity"] == "leakage":
+            where = f"leakage of state `{record['state']}` at {significant(record['vdd'], 3)} V"
+        else:
+            unit, scale = time_unit(record["slew"])
+            where = (f"`{record['arc']}` at {significant(record['vdd'], 3)} V, slew "
+                     f"{significant(record['slew'] * scale)} {unit}, load {significant(record['load'] * 1e15)} fF")
+        points.setdefault((record["cell"], where, record["failure"]), []).append(record["quantity"])
+    return [f"- {cell} {where}, {spoken_list(quantities)}: {failure}"
+            for (cell, where, failure), quantities in points.items()]
+
+
+def solver_section(kit, solved, source):
+    """The section's lines and the records its histogram draws, or None where the kit has no solver record."""
+    lines = ["## Solver against ngspice", ""]
+    records = [record for record in solved["records"] if record["kit"] == kit]
+    if not records:
+        return lines + [f"{source} holds no solver point of this kit."], None
+    bounds = solved["bounds"]
+    lines += [f"Our solver runs the netlist writer's cell files on the device tables of {solved['tables']}, and "
+              f"ngspice runs our arc and leakage decks at the same points, the unseen points of "
+              f"{solved['points']}. The gate allows each delay and transition {bounds['timing_relative'] * 100:g}% "
+              f"of the ngspice value or {bounds['timing_floor'] * 1e12:.3g} ps, whichever is larger, and each "
+              f"leakage state {bounds['leakage_relative'] * 100:g}% or the power of "
+              f"{bounds['leakage_floor_current'] * 1e15:.3g} fA drawn at the supply. The figures are those of "
+              f"`{solved['command']}` at commit {solved['commit']}, as {source} records them.", ""]
+    missed = sum(not record["passed"] for record in records)
+    verdict = (f"All {len(records)} figures of this kit lie within their bounds." if not missed else
+               f"{missed} of the {len(records)} figures of this kit "
+               f"{'misses its bound' if missed == 1 else 'miss their bounds'}.")
+    lines += [f"{verdict} The error is signed, the solver's value over ngspice's less one. A row's worst point "
+              "is the one with the largest share of its bound, as the gate judges it, and its median is that "
+              "of the error's size.", ""]
+
+    # Timing per cell, arc and quantity
+    timing = {}
+    for record in records:
+        if record["quantity"] != "leakage":
+            timing.setdefault((record["cell"], record["arc"], record["quantity"]), []).append(record)
+    heads = ("Points", "Worst error", "Share of bound", "At supply (V)", "Median error", "Missed")
+    if timing:
+        rows = [(cell, f"`{arc}`", quantity, *error_row(group))
+                for (cell, arc, quantity), group in sorted(timing.items())]
+        lines += markdown_table(("Cell", "Arc", "Quantity", *heads), rows)
+    else:
+        lines += ["No arc point of this kit was solved."]
+
+    # Leakage per cell and state
+    states = {}
+    for record in records:
+        if record["quantity"] == "leakage":
+            states.setdefault((record["cell"], record["state"]), []).append(record)
+    lines += [""]
+    if states:
+        lines += ["Leakage per cell and input state, over the supplies of the points:", ""]
+        rows = [(cell, f"`{state}`", *error_row(group)) for (cell, state), group in sorted(states.items())]
+        lines += markdown_table(("Cell", "State", *heads), rows)
+    else:
+        lines += ["No leakage state of this kit was solved."]
+
+    # Failed points
+    failures = failure_lines(records)
+    if failures:
+        lines += ["", "The solver gave no value at these points, and each counts as a miss:", ""] + failures
+    else:
+        lines += ["", "The solver completed every point."]
+
+    # Speed
+    speed = solved["speed"][kit]
+    lines += ["", f"On the same points the solver took {significant(speed['solver_cpu_seconds'], 3)} s of CPU time "
+                  f"and ngspice {significant(speed['ngspice_cpu_seconds'], 3)} s, a ratio of "
+                  f"{speed['ratio']:.2f}. This is a benchmark and not a gate, and its times change from run "
+                  "to run."]
+
+    lines += ["", "The histogram gives the signed error of every point the solver completed, with delay, "
+                  "transition and leakage in panels of their own.", "",
+              f"![Error of the solver against ngspice]({solver_figure_name(kit)})"]
+    return lines, records
+
+
 # Figures
 
 def arc_label(pin, output, when, repeated):
@@ -622,12 +807,55 @@ def plot_record(kit, record, tables, path):
     footer += textwrap.wrap(f"Run: {record['run']['command']}, commit {record['run']['commit']}", 110)
     figure.text(0.01, 0.02, "\n".join(footer), fontsize="x-small", va="bottom")
 
+    save_figure(figure, canvas, path)
+
+
+def save_figure(figure, canvas, path):
     # A palette of 64 colours keeps a figure near 15 kB, a quarter of matplotlib's own PNG. Pillow writes
     # no software name or date, so the same records give the same bytes.
     figure.set_dpi(FIGURE_DPI)
     canvas.draw()
     image = Image.frombuffer("RGBA", canvas.get_width_height(), canvas.buffer_rgba(), "raw", "RGBA", 0, 1)
     image.convert("RGB").quantize(colors=FIGURE_COLOURS).save(path, format="png", optimize=True)
+
+
+def solver_figure_name(kit):
+    return f"{kit}_solver_errors.png"
+
+
+def plot_solver_errors(kit, records, run, path):
+    """Histograms of the solver's signed error in percent, one panel per quantity."""
+    figure = Figure(figsize=FIGURE_INCHES)
+    canvas = FigureCanvasAgg(figure)
+    panels = figure.subplots(1, 3)
+
+    for colour, (axes, quantity) in enumerate(zip(panels, ("delay", "transition", "leakage"))):
+        errors = [record["error"] * 100 for record in records
+                  if record["quantity"] == quantity and "failure" not in record]
+        axes.set_title(f"{quantity}, {len(errors)} points", fontsize="small")
+        if errors:
+            axes.hist(errors, bins=12, color=f"C{colour}")
+            axes.axvline(0.0, color="grey", linewidth=0.8)
+        else:
+            axes.text(0.5, 0.5, "no points", ha="center", va="center", transform=axes.transAxes)
+        axes.xaxis.set_major_locator(MaxNLocator(4))
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.set_xlabel("error against ngspice (%)", fontsize="small")
+        axes.tick_params(labelsize="x-small")
+        axes.xaxis.get_offset_text().set_fontsize("x-small")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("points", fontsize="small")
+
+    width, height = FIGURE_INCHES
+    figure.subplots_adjust(left=0.6 / width, right=1 - 0.2 / width, bottom=0.95 / height,
+                           top=1 - 0.55 / height, wspace=0.3)
+    figure.suptitle(f"{kit} solver against ngspice on the unseen points",
+                    y=1 - 0.08 / height, va="top", fontsize="medium")
+    failed = sum("failure" in record for record in records)
+    footer = [f"{failed} failed point{'s are' if failed != 1 else ' is'} not drawn."] if failed else []
+    footer += textwrap.wrap(f"Run: {run[0]}, commit {run[1]}", 110)
+    figure.text(0.01, 0.02, "\n".join(footer), fontsize="x-small", va="bottom")
+    save_figure(figure, canvas, path)
 
 
 def figure_name(kit, record):
@@ -674,7 +902,7 @@ def timing_path(build):
     return build / "timing.md"
 
 
-def write_report(build, out, kit, records=None, libraries=None, timed=None):
+def write_report(build, out, kit, records=None, libraries=None, timed=None, solved=None):
     """Write out/KIT.md and its figures. Everything is read and checked before the first file is written."""
     try:
         facts = load_kit(kit, check_files=False)
@@ -686,6 +914,8 @@ def write_report(build, out, kit, records=None, libraries=None, timed=None):
         libraries = read_mapping(build)
     if timed is None:
         timed = read_paths(build)
+    if solved is None:
+        solved = read_solver(build)
     entries = kit_mapping(build, kit, libraries)
     delays = {path: slowest_delays(record, path) for path, record in records}
 
@@ -700,6 +930,8 @@ def write_report(build, out, kit, records=None, libraries=None, timed=None):
             lines += [""] + section
     lines += [""] + mapping_section(facts.cell_prefix, entries, shown_path(mapping_path(build)))
     lines += [""] + paths_section(kit, timed, shown_path(paths_path(build)))
+    solver_lines, solver_records = solver_section(kit, solved, shown_path(solver_path(build)))
+    lines += [""] + solver_lines
     if records:
         figure_lines, figures = figure_section(kit, records, delays)
         lines += [""] + figure_lines
@@ -707,12 +939,17 @@ def write_report(build, out, kit, records=None, libraries=None, timed=None):
     out.mkdir(parents=True, exist_ok=True)
     for name, record, tables in figures:
         plot_record(kit, record, tables, out / name)
+    histogram = out / solver_figure_name(kit)
+    if solver_records:
+        plot_solver_errors(kit, solver_records, (solved["command"], solved["commit"]), histogram)
 
     # Figures of the kit that the report no longer shows, the old single figure among them
     names = {name for name, _, _ in figures}
     for stale in sorted(out.glob(f"{kit}_*delay.png")):
         if stale.name not in names:
             stale.unlink()
+    if not solver_records and histogram.exists():
+        histogram.unlink()
 
     path = out / f"{kit}.md"
     path.write_text("\n".join(lines) + "\n")
@@ -755,9 +992,10 @@ def main(argv=None):
     try:
         libraries = read_mapping(build)
         timed = read_paths(build)
+        solved = read_solver(build)
         loaded = {kit: read_kit(build, kit) for kit in kits}
         for kit in kits:
-            print(f"wrote {write_report(build, arguments.out, kit, loaded[kit], libraries, timed)}")
+            print(f"wrote {write_report(build, arguments.out, kit, loaded[kit], libraries, timed, solved)}")
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

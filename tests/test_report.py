@@ -111,6 +111,8 @@ def write_build(root, change=None):
                           "libraries": libraries})
     (build / "paths").mkdir()
     write_paths(build, paths_data())
+    (build / "solver").mkdir()
+    write_solver(build, solver_data())
     return build
 
 
@@ -131,6 +133,53 @@ def paths_data():
     other = dict(passed, kit="ihp-sg13g2")
     return {"command": "python -m fadeage.paths --scope full", "commit": "5f6e7d8c9b0a", "bound": 0.1,
             "cases": [passed, failed, other]}
+
+
+SOLVER_COMMAND = "python -m fadeage.solver --scope full"
+SOLVER_COMMIT = "7c8d9e0f1a2b"
+SOLVER_FAILURE = "nand3_1 B->Y rise at 0.55 V: Newton took twenty halvings at 12.5 ns"
+
+
+def solver_timing(arc, quantity, vdd, error, kit="sky130", cell="nand3_1", ngspice=1e-9):
+    record = {"kit": kit, "cell": cell, "arc": arc, "vdd": vdd, "slew": 1.1e-9, "load": 1.8 * FF,
+              "quantity": quantity, "ngspice": ngspice}
+    if error is None:
+        return dict(record, failure=SOLVER_FAILURE, passed=False)
+    allowance = max(0.05 * ngspice, 2 * PS)
+    return dict(record, solver=ngspice * (1 + error), error=error, allowance=allowance,
+                share=abs(error) * ngspice / allowance, passed=abs(error) * ngspice <= allowance)
+
+
+def solver_leakage(state, vdd, error, ngspice=2e-12):
+    allowance = max(0.05 * ngspice, 10e-15 * vdd)
+    return {"kit": "sky130", "cell": "nand3_1", "vdd": vdd, "state": state, "quantity": "leakage",
+            "ngspice": ngspice, "solver": ngspice * (1 + error), "error": error, "allowance": allowance,
+            "share": abs(error) * ngspice / allowance, "passed": True}
+
+
+def solver_data():
+    """One sky130 arc at two supplies with its worst delay second, a failed point, two leakage points of one
+    state, and one point of another kit."""
+    records = [solver_timing("A->Y fall [B=1,C=1]", "delay", 0.6, 0.012),
+               solver_timing("A->Y fall [B=1,C=1]", "delay", 0.55, -0.031),
+               solver_timing("A->Y fall [B=1,C=1]", "transition", 0.6, 0.02),
+               solver_timing("A->Y fall [B=1,C=1]", "transition", 0.55, 0.004),
+               solver_timing("B->Y rise [A=1,C=1]", "delay", 0.55, None),
+               solver_timing("B->Y rise [A=1,C=1]", "transition", 0.55, None),
+               solver_leakage("A=0,B=1,C=1", 0.6, -0.004),
+               solver_leakage("A=0,B=1,C=1", 0.55, 0.002),
+               solver_timing("A->Y rise []", "delay", 0.325, 0.001, kit="ihp-sg13g2", cell="inv_4")]
+    speed = {"sky130": {"solver_cpu_seconds": 25.2, "ngspice_cpu_seconds": 20.0, "ratio": 1.26},
+             "ihp-sg13g2": {"solver_cpu_seconds": 3.0, "ngspice_cpu_seconds": 2.0, "ratio": 1.5}}
+    return {"command": SOLVER_COMMAND, "commit": SOLVER_COMMIT,
+            "bounds": {"timing_relative": 0.05, "timing_floor": 2e-12, "leakage_relative": 0.05,
+                       "leakage_floor_current": 1e-14},
+            "points": "tests/cases/unseen_points.toml", "tables": "build/full/tables", "records": records,
+            "summary": [], "speed": speed, "passed": False}
+
+
+def write_solver(build, data):
+    (build / "solver" / "solver.json").write_text(json.dumps(data))
 
 
 def write_paths(build, data):
@@ -217,7 +266,7 @@ def test_written_twice_gives_the_same_bytes(written):
 
     names = sorted(path.name for path in first.iterdir())
     assert names == sorted(path.name for path in second.iterdir())
-    assert len(names) == 3
+    assert len(names) == 4
     for name in names:
         assert (first / name).read_bytes() == (second / name).read_bytes(), name
 
@@ -605,3 +654,92 @@ def test_the_select_arcs_of_mux2_1_are_labelled_by_their_when():
     edges.append({"group": 0, "output_edge": "rise", "pin": "A0", "output": "X", "side": [["A1", 0], ["S", 0]]})
     names = report.arc_names({"edges": edges})
     assert names == {0: "A0 to X", 2: "S to X when !A0&A1", 3: "S to X when A0&!A1"}
+
+
+# Solver against ngspice
+
+def test_the_solver_section_names_its_run_bounds_failures_and_speed(written):
+    _, _, text = written
+    section = text[text.index("## Solver against ngspice"):text.index("## Delay against load")]
+    assert text.index("## Timed paths") < text.index("## Solver against ngspice")
+
+    assert f"`{SOLVER_COMMAND}` at commit {SOLVER_COMMIT}" in section
+    assert "5% of the ngspice value or 2 ps" in section and "5% or the power of 10 fA" in section
+    assert "| nand3_1 | `A->Y fall [B=1,C=1]` | transition | 2 | +2.00% | 0.40 | 0.600 | 1.20% | 0 |" in section
+    assert "| nand3_1 | `B->Y rise [A=1,C=1]` | delay | 1 | failed |  | 0.550 | none | 1 |" in section
+    assert "| nand3_1 | `A=0,B=1,C=1` | 2 | -0.400% | 0.08 | 0.600 | 0.300% | 0 |" in section
+    assert (f"- nand3_1 `B->Y rise [A=1,C=1]` at 0.550 V, slew 1.100 ns, load 1.800 fF, delay and transition: "
+            f"{SOLVER_FAILURE}") in section
+    assert "solver took 25.2 s of CPU time and ngspice 20.0 s, a ratio of 1.26." in section
+    assert "inv_4" not in section
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_solver_section_shows_the_worst_in_both_orders(order):
+    data = solver_data()
+    data["records"] = [data["records"][index] for index in order]
+    lines, _ = report.solver_section("sky130", data, "solver.json")
+    assert "| nand3_1 | `A->Y fall [B=1,C=1]` | delay | 2 | -3.10% | 0.62 | 0.550 | 2.15% | 0 |" in lines
+
+
+def test_the_solver_histogram_is_written_and_removed_once_stale(tmp_path):
+    build = write_build(tmp_path)
+    out = tmp_path / "reports"
+    text = run_report(build, out)
+
+    assert "![Error of the solver against ngspice](sky130_solver_errors.png)" in text
+    png = (out / "sky130_solver_errors.png").read_bytes()
+    assert png[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(png) < 80_000
+    assert b"Software" not in png
+
+    data = solver_data()
+    data["records"] = [record for record in data["records"] if record["kit"] != "sky130"]
+    write_solver(build, data)
+    text = run_report(build, out)
+    assert "holds no solver point of this kit." in text
+    assert not (out / "sky130_solver_errors.png").exists()
+
+
+def test_a_missing_solver_report_fails_plainly(tmp_path, capsys):
+    build = write_build(tmp_path)
+    (build / "solver" / "solver.json").unlink()
+    assert report.main(["--build", str(build), "--out", str(tmp_path / "reports")]) == 1
+    assert f"report: {build}/solver/solver.json is missing" in capsys.readouterr().err
+
+
+def record_without_error(data):
+    del data["records"][1]["error"]
+
+
+def nan_error(data):
+    data["records"][1]["error"] = math.nan
+
+
+def infinite_speed(data):
+    data["speed"]["sky130"]["ratio"] = math.inf
+
+
+def unknown_quantity(data):
+    data["records"][0]["quantity"] = "energy"
+
+
+def no_bounds(data):
+    del data["bounds"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (record_without_error, r"records\[1\] lacks the key 'error'"),
+    (nan_error, r"non-finite value at records\[1\].error"),
+    (infinite_speed, r"non-finite value at speed.sky130.ratio"),
+    (unknown_quantity, r"records\[0\] has the unknown quantity 'energy'"),
+    (no_bounds, "the solver report lacks the key 'bounds'"),
+])
+def test_a_garbled_solver_report_fails(tmp_path, change, words):
+    build = write_build(tmp_path)
+    data = solver_data()
+    change(data)
+    write_solver(build, data)
+    with pytest.raises(ReportError, match=rf"solver\.json: {words}"):
+        report.write_report(build, tmp_path / "reports", "sky130")
+    assert not (tmp_path / "reports" / "sky130.md").exists()
