@@ -12,8 +12,8 @@ ran on the plan. Those in the second come from the first CI run, a rerun with a 
 small ngspice, Yosys and numpy probes, and those in the third from the probes of its round. Cases R1 to
 R5 were filed against the plan as an issue, B1 to B5 came up while we built the first cells, B6 to B10
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
-device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, and B23
-and B24 while we built the timed paths and mended the mapping gate.
+device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, B23
+and B24 while we built the timed paths and mended the mapping gate, and B25 while we built the solver.
 
 First review
 ------------
@@ -108,16 +108,18 @@ First review
      - Every ngspice transient records each node's extremes. The table span is their union at the kit's
        low supplies, fresh, aged and in every sample, widened by 0.1 Vmax, so the tables are built after
        those runs.
-     - Not built yet; the device tables step, whose test solves the fastest-slew, smallest-load point of
-       every cell inside its tables. The row stands on signoff/pending.
+     - tests/test_solver.py solves every edge of every ci cell at the near-threshold supply at its
+       recorded fastest slew and smallest load. The cells that use a refused geometry (B17, B18) stand as
+       expected failures on that refusal.
    * - DR10
      - With its charges scaled by 1000, inv_4 at 0.60 V dips to -0.30 V, outside the span. The planted
        charge fault would then end in a span error, which is a crash and not a catch.
      - high
      - The charge fault's test runs at the slowest slew and largest load, where the stretched run stays
        inside the tables. It checks that the patched solver completes and then compares the delay.
-     - Not built yet; the solver step and its charge-table [[fault]] entry. The row stands on
-       signoff/pending.
+     - The charge_scale [[fault]] of both ci configurations runs tests/test_charge_fault.py on inv_4 at
+       the slowest slew and largest load of the middle-supply library. On IHP the patched solver
+       completes, with a rising delay of 9.47 us against ngspice's 2.57 us.
    * - DR11
      - Junction and gate currents keep I_d nonzero at Vds = 0 when Vbs is not zero (1.1e-14 A for a
        sky130 nfet at Vbs = -0.85 V), and I_d turns negative at small Vds for Vbs of 0.1 V and above. The
@@ -193,7 +195,8 @@ Second review
        gate, so its leakage and that of ngspice both count every source.
      - Every geometry has an I_g table, compressed against 1 pA (B19). tests/test_heldout.py holds the
        gate current of the IHP inv_4 lv_pmos at 0.31 V, input low and high, to ngspice within 0.5% or
-       1 fA. The solver step adds its leakage gate.
+       1 fA. The solver gate holds its leakage of every state at the unseen points to ngspice's within 5%
+       or 10 fA per cell, and tests/test_solver.py sums one nand3_1 state by hand from the tables.
    * - DR17
      - The sigma gate's floor at the solver's time resolution widened the bound of 5% of the nominal delay
        wherever the delay is small. For IHP nand3_1, A rising, at 0.31 V, the last slew and 1 fF, the delay
@@ -234,7 +237,8 @@ Third review
      - high
      - The unseen points are fixed per cell, and a point whose tables are refused fails the gate, with
        the refusal on the list as its cause.
-     - Not built yet; the solver step. The row stands on signoff/pending.
+     - The solver gate in CI (``python -m fadeage.solver``) and tests/test_solver.py, where a refused
+       geometry's tables are the error.
    * - DR20
      - A ci cell left out of a library breaks the inv_4 and nand3_1 path and the ABC mapping, and a
        refused library on the list would skip the mapping gate.
@@ -628,3 +632,17 @@ w=1 um, and from small AC runs along single loops.
        library and is counted, and no pending row excuses a library.
      - tests/test_mapping.py maps a library with TERM unset and a pytest folder as TMPDIR; the count of
        timed-out runs in the mapping gate's last line in CI.
+   * - B25
+     - A symmetric instance takes its lower channel terminal as the source, so its charges switch tables
+       where Vds crosses 0 V. There the least-squares potential's drain and source charges differ: the
+       IHP lv_nmos w=0.74 um at Vgs = 0.525 V gives -2.550e-16 C and -2.510e-16 C. In the nand3_1 stack
+       at 0.525 V the two inner nodes then rang by 3 mV with a period of four steps, and the truncation
+       control cut the step to 2 ps. The C rising point took 2175 steps and two others passed the
+       3000-step limit that the probe set.
+     - high
+     - The exchanged side adds the difference of the two charges at Vds = 0, a function of Vgs and Vbs,
+       to one channel terminal, takes it from the other and takes its gradient out of the remainder.
+       The charges then meet at Vds = 0, the charge sum stays zero and dQ/dV + R is unchanged. The same
+       points took 55 to 102 steps.
+     - tests/test_solver.py holds the charges equal on both sides of Vds = 0 and the capacitance
+       unchanged at a negative Vds.

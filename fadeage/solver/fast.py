@@ -1,7 +1,7 @@
 import numpy as np
 
 from fadeage.device import COLUMNS, CROSSING_REFERENCE, GATE_REFERENCE, REMAINDER_REFERENCE
-from fadeage.device.hermite import basis, contract, locate
+from fadeage.device.hermite import locate
 
 CURRENT_NAMES = ("remainder", "gate", "body")
 CHARGE_NAMES = ("q_g", "q_d", "q_b") + tuple(f"r_{terminal}{column}" for terminal in ("g", "d", "b")
@@ -38,18 +38,39 @@ class Stack:
         for points, name, x, stride in zip(self.axes, self.names, coordinates, self.strides):
             lower, t, width = locate(points, x, name, self.unit)
             start += lower * stride
-            value, slope = basis(t, width)
+            value, slope = cubic_weights(t, width)
             value_weights.append(value)
             slope_weights.append(slope)
-        gathered = self.rows[start[:, None] + self.stencil]
-        gathered = np.moveaxis(gathered.reshape((count,) + (4,) * self.ndim + (-1,)), -1, 1)
 
-        sums = {None: gathered}
-        for axis in reversed(range(self.ndim)):
-            differentiated = contract(sums[None], slope_weights[axis])
-            sums = {key: contract(partial, value_weights[axis]) for key, partial in sums.items()}
-            sums[axis] = differentiated
-        return sums[None], np.stack([sums[axis] for axis in range(self.ndim)], axis=-1)
+        # one weight row for the value and one for each derivative, over the cell's corners and kinds
+        rows = []
+        for differentiated in (None,) + tuple(range(self.ndim)):
+            weight = np.ones((count, 1))
+            for axis in range(self.ndim):
+                factor = slope_weights[axis] if axis == differentiated else value_weights[axis]
+                weight = (weight[:, :, None] * factor[:, None, :]).reshape(count, -1)
+            rows.append(weight)
+        weights = np.stack(rows, axis=1)
+        gathered = self.rows[start[:, None] + self.stencil]
+        found = np.matmul(weights, gathered)
+        return found[:, 0, :], np.swapaxes(found[:, 1:, :], 1, 2)
+
+
+def cubic_weights(t, width):
+    """Cubic Hermite weights and their x derivatives, as fadeage.device.hermite.basis gives them."""
+    t2 = t * t
+    t3 = t2 * t
+    value = np.empty(t.shape + (4,))
+    slope = np.empty(t.shape + (4,))
+    value[:, 0] = 2 * t3 - 3 * t2 + 1
+    value[:, 1] = width * (t3 - 2 * t2 + t)
+    value[:, 2] = 3 * t2 - 2 * t3
+    value[:, 3] = width * (t3 - t2)
+    slope[:, 0] = 6 * (t2 - t) / width
+    slope[:, 1] = 3 * t2 - 4 * t + 1
+    slope[:, 2] = 6 * (t - t2) / width
+    slope[:, 3] = 3 * t2 - 2 * t
+    return value, slope
 
 
 class FastTables:

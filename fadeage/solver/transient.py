@@ -22,6 +22,10 @@ LARGEST_UPDATE = 0.1
 
 GROWTH = 2.0
 
+# halvings of a backtracked Newton step at an operating point, and of the source step
+BACKTRACKS = 10
+SOURCE_HALVINGS = 10
+
 
 @dataclass
 class Ramp:
@@ -73,26 +77,42 @@ def converged(update, voltages, residual, scale):
             and np.all(np.abs(residual) <= CURRENT_RELTOL * scale + CURRENT_ABSTOL))
 
 
+def residual_of(circuit, voltages, history):
+    """The node residuals, their Jacobian and the scale of the branch currents that meet at each node."""
+    first = circuit.first_unknown
+    found = circuit.evaluate(voltages, charges=history is not None)
+    residual = found.current[first:].copy()
+    jacobian = found.conductance[first:, first:].copy()
+    scale = found.scale[first:].copy()
+    if history is not None:
+        factor, charge_history, voltage_history = history
+        flow = factor * found.charge + charge_history
+        slope = factor * voltages + voltage_history
+        displacement = flow + found.remainder @ slope
+        residual += displacement[first:]
+        scale += np.abs(flow[first:]) + np.abs(found.remainder @ slope)[first:]
+        jacobian += factor * (found.capacitance[first:, first:] + found.remainder[first:, first:])
+    return residual, jacobian, scale
+
+
+def merit(residual, scale):
+    return float(np.max(np.abs(residual) / (CURRENT_RELTOL * scale + CURRENT_ABSTOL)))
+
+
 def newton(circuit, fixed, guess, history=None, limits=None, where=""):
     """Node voltages that solve the cell at one time point, or None when Newton does not converge
     within the iteration limit. history is None for an operating point, else (a0/h, charge history,
-    voltage history) of the integration formula: dq/dt = (a0 q + charge history) / h."""
+    voltage history) of the integration formula: dq/dt = (a0 q + charge history) / h.
+
+    At an operating point a node between two off devices can sit where its current barely moves with
+    its voltage, and full Newton steps then swing across it for ever. There each step is halved until
+    the largest residual falls, at most BACKTRACKS times.
+    """
     limits = limits or Limits()
     first = circuit.first_unknown
     voltages = np.concatenate([fixed, guess])
+    residual, jacobian, scale = residual_of(circuit, voltages, history)
     for iteration in range(1, limits.iterations + 1):
-        found = circuit.evaluate(voltages, charges=history is not None)
-        residual = found.current[first:].copy()
-        jacobian = found.conductance[first:, first:].copy()
-        scale = found.scale[first:].copy()
-        if history is not None:
-            factor, charge_history, voltage_history = history
-            flow = factor * found.charge + charge_history
-            slope = factor * voltages + voltage_history
-            displacement = flow + found.remainder @ slope
-            residual += displacement[first:]
-            scale += np.abs(flow[first:]) + np.abs(found.remainder @ slope)[first:]
-            jacobian += factor * (found.capacitance[first:, first:] + found.remainder[first:, first:])
         try:
             update = np.linalg.solve(jacobian, -residual)
         except np.linalg.LinAlgError:
@@ -102,25 +122,49 @@ def newton(circuit, fixed, guess, history=None, limits=None, where=""):
         largest = np.max(np.abs(update))
         if largest > LARGEST_UPDATE:
             update *= LARGEST_UPDATE / largest
-        voltages[first:] += update
-        if largest <= LARGEST_UPDATE and converged(update, voltages[first:], residual, scale):
+        if largest <= LARGEST_UPDATE and converged(update, voltages[first:] + update, residual, scale):
+            voltages[first:] += update
             return voltages, iteration
+
+        trial = voltages.copy()
+        trial[first:] += update
+        found = residual_of(circuit, trial, history)
+        if history is None:
+            before = merit(residual, scale)
+            for _ in range(BACKTRACKS):
+                if merit(found[0], found[2]) < before:
+                    break
+                update = update / 2
+                trial[first:] = voltages[first:] + update
+                found = residual_of(circuit, trial, history)
+        voltages = trial
+        residual, jacobian, scale = found
     return None, limits.iterations
 
 
-def operating_point(circuit, fixed, guess=None, steps=(0.25, 0.5, 0.75, 1.0), limits=None, where=""):
-    """A DC operating point by Newton, from the guess when it converges and else by source stepping,
-    the fixed nodes raised to their values in the given fractions."""
+def operating_point(circuit, fixed, guess=None, limits=None, where=""):
+    """A DC operating point by Newton, from the guess when it converges and else by source stepping.
+    The sources rise in quarters, and a fraction that does not converge is approached in steps half
+    as large, at most SOURCE_HALVINGS times in a row."""
+    limits = limits or Limits()
     guess = np.zeros(len(circuit.unknowns)) if guess is None else np.asarray(guess, dtype=float)
     found, _ = newton(circuit, fixed, guess, limits=limits, where=where)
     if found is not None:
         return found
-    for fraction in steps:
+    reached, increment, halvings = 0.0, 0.25, 0
+    while reached < 1.0:
+        fraction = min(1.0, reached + increment)
         found, _ = newton(circuit, fraction * fixed, guess, limits=limits, where=where)
         if found is None:
-            raise Failure(f"{where}: no operating point with the sources at {fraction:.0%} of their values "
-                          f"after {(limits or Limits()).iterations} Newton iterations")
-        guess = found[circuit.first_unknown:]
+            halvings += 1
+            if halvings > SOURCE_HALVINGS:
+                raise Failure(f"{where}: no operating point with the sources at {fraction:.3%} of their values "
+                              f"after {limits.iterations} Newton iterations and {SOURCE_HALVINGS} halvings "
+                              f"of the source step")
+            increment /= 2
+            continue
+        halvings = 0
+        reached, guess = fraction, found[circuit.first_unknown:]
     return found
 
 
