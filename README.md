@@ -84,11 +84,13 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 | loop check | `fadeage/device/loops.py`, `fadeage/spice/decks/loops.sp` | the loop records in `summary.json` |
 | interpolation | `fadeage/device/hermite.py`, `fadeage/device/__init__.py` | currents, charges and capacitances at any bias inside the span |
 | held-out check | `fadeage/device/heldout.py`, `tests/cases/held_out_bias.toml`, `held_out_bias_drawn.toml` | `build/tables/heldout.json` and `heldout.md` |
+| solver | `fadeage/solver/circuit.py`, `transient.py`, `arc.py`, `leakage.py`, `fast.py` | delay, transition and leakage from the tables |
+| solver gate | `fadeage/solver/gate.py`, `points.py`, `reference.py`, `tests/cases/unseen_points.toml` | `build/solver/solver.json` |
 | report | `fadeage/report.py` | `reports/KIT.md` and its figures |
 
 ## Device tables
 
-Our own solver, a later step, replaces every transistor by tables of its currents and charges. A
+Our own solver replaces every transistor by tables of its currents and charges. A
 geometry is a model with every instance parameter of the written cell netlists, so IHP finger counts
 and diffusion areas are kept, and `fadeage tables` (`make tables`) builds each geometry's tables in one
 ngspice session of its own.
@@ -247,14 +249,60 @@ results go to `build/paths/paths.json` (`build/full/paths/` for the full scope),
 gives them for the full scope. The path gate never stands on `signoff/pending`, so a ci cell left out
 of a library fails CI here.
 
+## Solver
+
+Our solver reads the same cell netlist that ngspice includes, replaces each transistor by its
+geometry's tables and writes the cell's nodal equations in charge form. Supply ports and inputs are
+fixed nodes, and the outputs and the cell's inner nodes are the unknowns. Each series gate source ties
+its inner gate node to the node that drives it, less the threshold shift it holds, so gate current
+and gate charge are booked to the driving node. Every terminal carries its table current plus dQ/dt
+from the charge tables and R dV/dt from the remainder tables, as ngspice's transient integrates them.
+The stimulus is the straight ramp and the load capacitor of our arc deck, and our own measurement code
+gives the delay and the transition.
+
+Integration is variable-step BDF2, started with backward Euler at time 0 and again at each ramp
+corner, on which a step always lands. The local truncation error is the difference between the
+predicted and the corrected charge of every node, and a step is kept when it is within 1e-3 of the
+charge plus 1e-18 C. Newton stops when every update is within 1e-3 of the node voltage plus 1 uV and
+every residual within 1e-3 of the branch currents at the node plus 1e-15 A. Twenty iterations without
+that halve the step, twenty halvings in a row fail the point, and so do 200,000 steps. A failed point
+is an error that names the cell, the arc, the supply, the slew and the load. Leakage is an operating
+point per input state, found by Newton with source stepping, and the power of every source, the
+supply ports and the input drivers, as in our leakage deck.
+
+A symmetric instance takes its lower channel terminal as the source, so its charges change tables
+where Vds crosses zero. The least-squares potential gives its drain and source different charges
+there, so the exchanged side adds that difference, a function of Vgs and Vbs, to one terminal, takes
+it from the other and takes its gradient out of the remainder. The charges then meet at Vds = 0 and
+the capacitance dQ/dV + R is unchanged (design review B25). The solver never reads refused tables, and
+their refusal is the error of every point that needs them.
+
+`python -m fadeage.solver --scope ci` (`make solver`, part of `make test`) is the solver gate. The
+unseen points in `tests/cases/unseen_points.toml`, written by `tests/cases/unseen_points.py`, give each
+output edge of every timing group of the ci sample one point near the middle low supply and one near
+the near-threshold supply. Their supplies lie midway between gate voltages of both table lattices, and
+their slews and loads lie between Liberty index points. ngspice runs our arc and leakage decks at the
+same points, and the gate holds the solver to it:
+
+| Figure | Bound |
+|---|---|
+| delay and transition, every point | 5% or 2 ps, whichever is larger |
+| leakage, every input state | 5% or 10 fA per cell at the supply, whichever is larger |
+
+A miss fails CI and never stands on `signoff/pending`. The gate prints the worst figure of each kit
+and the solver's CPU time against ngspice's on the same points, which is a benchmark and not a gate.
+The ngspice side loads the model extract, which `tests/test_extract.py` allows. The results go to
+`build/solver/solver.json`, and `make solver-full`, part of `make all`, runs the same points on the
+full scope's tables for `reports/KIT.md`.
+
 ## On a fresh machine
 
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff` on PATH, Python 3.11,
 and `PDK_ROOT` naming the folder that holds sky130A and ihp-sg13g2.
 
 The main job runs the full scope of both kits, builds the device tables, maps the small design onto
-its libraries, times the path designs, writes `reports/KIT.md` and runs signoff on both full
-configurations:
+its libraries, times the path designs, runs the solver gate on the full scope's tables, writes
+`reports/KIT.md` and runs signoff on both full configurations:
 
     make all
 
@@ -278,7 +326,8 @@ the full scope). Signoff fails on a missing cell until that row is on the list. 
 the list and fails on any row that holds an accuracy figure open.
 
 The tests build the ci sample and its device tables, run pytest, run the mapping gate and the path
-gate on the ci libraries, run `signoff run` on both ci configurations and print the pending list:
+gate on the ci libraries, run the solver gate, run `signoff run` on both ci configurations and print
+the pending list:
 
     make test
 
@@ -302,6 +351,11 @@ that its re-simulation steps finely along slow ramps.
 
 The locked ci limits list the four cells of the ci sample, and the full configurations list all six,
 so signoff checks every cell that a library holds.
+
+Both ci configurations carry the planted fault "charge table scaled by 1000" as a `[[fault]]`.
+signoff applies `tests/faults/charge_scale.patch` to a copy of the project and runs `make
+charge-fault`, which solves inv_4 at the slowest slew and largest load of the middle-supply library.
+The patched solver completes there, and its delay misses ngspice's.
 
 The Liberty samples in `liberty/` are ci-scope files that `make samples` copies from the build. Each
 says in its header which command generated it, and signoff's rebuilt check compares them with the files
