@@ -14,7 +14,7 @@ FIGURE_STEMS = ("delay", "slew", "transition", "midpoint", "between", "densif", 
 LIBERTY_TABLES = ("cell_rise", "cell_fall")
 OWN_ACCURACY_GATES = (
     "unseen_points", "solver_accuracy", "solver_sigma", "solver_leakage", "timed_paths", "sdf",
-    "nand3_stress", "drawn_mismatch", "repeated_draws", "mapping", "paths",
+    "nand3_stress", "drawn_mismatch", "repeated_draws", "mapping", "paths", "solver",
 )
 
 # A cell left out of a library may stand with its measured error in the reason.

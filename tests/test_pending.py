@@ -23,10 +23,10 @@ def judged(tmp_path, key):
 
 
 def test_rows_are_read_with_their_reasons(tmp_path):
-    path = write(tmp_path, "# open items\n\nfadeage:solver  not built yet\n"
+    path = write(tmp_path, "# open items\n\nfadeage:replay  not built yet\n"
                            f"fadeage-sky130:liberty:{NOR2}/*/present  not characterised yet\n")
     rows = read_pending(path)
-    assert [row.key for row in rows] == ["fadeage:solver", f"fadeage-sky130:liberty:{NOR2}/*/present"]
+    assert [row.key for row in rows] == ["fadeage:replay", f"fadeage-sky130:liberty:{NOR2}/*/present"]
     assert (rows[1].name, rows[1].check, rows[1].item) == ("fadeage-sky130", "liberty", f"{NOR2}/*/present")
     assert rows[1].reason == "not characterised yet"
     assert main([str(path)]) == 0
@@ -47,9 +47,10 @@ ACCURACY_PAIRS = [
      f"fadeage-sky130:liberty:{NOR2}/tt_0v60_25C_fresh/present"),
     (f"fadeage-sky130-full:liberty:{NOR2}/*/present/slew", f"fadeage-sky130-full:liberty:{NOR2}/*/present"),
     ("fadeage:unseen_points", "fadeage:unseen"),
-    ("fadeage:solver_accuracy", "fadeage:solver"),
+    ("fadeage:solver_accuracy", "fadeage:replay"),
+    ("fadeage:solver:sky130", "fadeage:sampler:sky130"),
     ("fadeage:solver_sigma", "fadeage:replay"),
-    ("fadeage:solver_leakage", "fadeage:solver_tables"),
+    ("fadeage:solver_leakage", "fadeage:leakage_tables"),
     ("fadeage:timed_paths", "fadeage:timing_scripts"),
     ("fadeage:sta:timed_paths", "fadeage:sta:scripts"),
     ("fadeage:mapping:fadeage_sky130_tt_0v60_25C_fresh", "fadeage:mapped_area:fadeage_sky130_tt_0v60_25C_fresh"),
