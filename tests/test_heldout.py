@@ -692,10 +692,9 @@ def tiny_drain_misses(geometry, kinds):
 SKY130_DR11_CURRENTS = ("sky130 nfet w=650000u: I_d misses at 4 of the 7 points at |Vds| under 2 mV with body "
                         "bias, worst at drawn point 2 (vd -1.58 mV, vg -14.3 mV, vb +58.4 mV) with -8.97e-15 A "
                         "from the tables against -5.14e-14 A from ngspice")
-SKY130_DR11_CAPACITANCES = ("sky130 nfet w=650000u: the capacitance matrix misses at 6 of the 7 points at |Vds| "
-                            "under 2 mV with body bias, worst C_bd at placed point 2 with -1.163e-16 F from the "
-                            "tables against -1.241e-16 F from ngspice, near the step of the junction capacitances "
-                            "at 0 V")
+SKY130_DR11_CAPACITANCES = ("sky130 nfet w=650000u: the capacitance matrix misses at 5 of the 7 points at |Vds| "
+                            "under 2 mV with body bias, worst C_bd at drawn point 2 (vb +58.4 mV) with -1.417e-16 F "
+                            "from the tables against -1.342e-16 F from ngspice")
 
 
 @pytest.mark.parametrize("geometry", [

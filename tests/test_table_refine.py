@@ -96,6 +96,25 @@ def test_the_allowed_error_of_a_compressed_current():
     assert allowed == pytest.approx(0.5e-15 / (1e-15 * np.cosh(np.arcsinh(0.1))), rel=1e-9)
 
 
+# a junction's step (B18)
+
+BODY = np.array([-0.325, -0.225, -0.125, -0.025, 0.075, 0.175, 0.275])
+
+
+@pytest.mark.parametrize("jump, found", [(0.019, False), (0.021, True)])
+def test_a_step_in_the_body_capacitance_past_two_percent_is_found(jump, found):
+    # C_bb grows with Vbs and steps at 10 mV, inside the cell around 0 V
+    body = np.broadcast_to(4e-16 * (1 + 0.3 * BODY) * np.where(BODY > 0.01, 1 + jump, 1.0), (1, 3, 2, BODY.size))
+    step = refine.junction_step(body, BODY)
+    assert step == pytest.approx(jump, rel=1e-6)
+    assert (step > refine.JUNCTION_STEP) == found
+
+
+def test_junction_planes_split_the_cell_around_0_v_into_5_mv_steps_with_none_on_0_v():
+    planes = np.rint(np.array(refine.junction_planes(BODY)) * 1e4).astype(int)
+    assert planes.tolist() == list(range(-225, 750, 50))
+
+
 # sessions and their plans
 
 GRID = TableGrid(gates=(-0.05, 0.0, 0.05, 0.1), offsets=(0, 10, 20, 30, 40), vds=(0.0, 0.002, 0.004, 0.02, 0.04),

@@ -167,9 +167,18 @@ def test_a_conservative_row_gives_back_its_charges_and_no_remainder():
     assert charges["d"][tables.origin_of(CHARGE_AXES)] == 0.0
 
 
-def test_charges_refuse_a_grid_without_zero():
+def test_charges_are_zero_at_0_v_where_no_node_lies():
+    # the body axis a quarter step off 0 V, as the charge grid has it
+    axes = dict(CHARGE_AXES, vbs=[-0.625, -0.525, -0.125, -0.025, 0.075])
+    charges, _ = tables.charges_and_remainder(capacitance_of(axes), axes)
+    for terminal in tables.TERMINALS:
+        expected = analytic_charge(terminal, *grid_of(axes))[0] - analytic_charge(terminal, 0.0, 0.0, 0.0)[0]
+        assert np.max(np.abs(charges[terminal] - expected)) < 1e-12 * np.max(np.abs(expected))
+
+
+def test_charges_refuse_a_grid_that_does_not_reach_zero():
     axes = dict(CHARGE_AXES, vds=[0.05, 0.1, 0.3])
-    with pytest.raises(TableError, match="vds axis does not hold 0 V"):
+    with pytest.raises(TableError, match="vds axis does not reach 0 V"):
         tables.charges_and_remainder(capacitance_of(axes), axes)
 
 
@@ -431,12 +440,13 @@ ASYMMETRIC_SPAN = Span(vgs=[-1.205, 1.015], vds=[-1.385, 1.085], vbs=[-1.185, 0.
 @pytest.mark.parametrize("grid_of, steps", [(shapes.current_grid, {"vgs": 10, "vds": None, "vbs": 100}),
                                             (shapes.charge_grid, {"vgs": 50, "vds": 50, "vbs": 100})],
                          ids=["current", "charge"])
-def test_grids_are_aligned_hold_zero_and_cover_the_span(span, grid_of, steps):
+def test_grids_are_aligned_and_cover_the_span(span, grid_of, steps):
     grid = grid_of(span)
     for axis in shapes.AXES:
         values = millivolts(grid[axis])
         low, high = (round(1000 * value, 6) for value in getattr(span, axis))
-        assert 0 in values, axis
+        offset = shapes.CHARGE_VBS_OFFSET if grid_of is shapes.charge_grid and axis == "vbs" else 0
+        assert (0 in values) == (offset == 0), axis
         assert np.all(np.diff(values) > 0), axis
         assert values[0] <= low and values[-1] >= high, axis
         step = steps[axis]
@@ -447,13 +457,28 @@ def test_grids_are_aligned_hold_zero_and_cover_the_span(span, grid_of, steps):
             assert set(np.diff(values)) == {2, 20}, axis
             step = 20
         else:
-            assert np.all(values % step == 0), axis
+            assert np.all((values - offset) % step == 0), axis
         below = above = step
         if grid_of is shapes.current_grid and axis == "vgs":
             # the charge grid's gates and the offsets above each, as the session sweeps them
             below = shapes.CHARGE_VGS_STEP
             above = shapes.CHARGE_VGS_STEP + shapes.GATE_OFFSETS[-1]
         assert values[0] > low - below and values[-1] < high + above, axis
+
+
+@pytest.mark.parametrize("span", [SYMMETRIC_SPAN, ASYMMETRIC_SPAN], ids=["symmetric", "asymmetric"])
+def test_no_charge_node_lies_closer_than_25_mv_to_a_junction_step(span):
+    # sky130's junction capacitances step on Vbs = 0 and on the diagonal Vds = Vbs (B18)
+    grid = shapes.charge_grid(span)
+    vds, vbs = millivolts(grid["vds"]), millivolts(grid["vbs"])
+    assert np.min(np.abs(vbs)) == 25
+    assert np.min(np.abs(vds[:, None] - vbs[None, :])) == 25
+
+
+@pytest.mark.parametrize("high, last", [(0.075, 75), (0.0751, 175)])
+def test_the_body_axis_of_the_charge_grid_ends_on_its_lattice(high, last):
+    span = Span(vgs=[-0.1, 0.1], vds=[0.0, 0.1], vbs=[-0.125, high])
+    assert millivolts(shapes.charge_grid(span)["vbs"])[[0, -1]].tolist() == [-125, last]
 
 
 def test_vds_axis_is_fine_near_zero_and_coarse_beyond():

@@ -16,6 +16,13 @@ CHARGE_VGS_STEP = 50
 CHARGE_VDS_STEP = 50
 CHARGE_VBS_STEP = 100
 
+# sky130's junction capacitances step where a junction's bias crosses 0 V, that is on Vbs = 0 for the source
+# and on the diagonal Vds = Vbs for the drain, and the step moves up to 25 mV with the current (B18). A node
+# on a step sampled it on one side at some gates and on the other side at the rest. The Vbs axis therefore
+# sits a quarter step below the multiples of its step, so that no node of the starting charge grid lies
+# closer than 25 mV to either. Half a step would put nodes on the diagonal at Vds = Vbs = 50 mV.
+CHARGE_VBS_OFFSET = -CHARGE_VBS_STEP // 4
+
 # Gate offsets, in millivolts, that the DC sweeps add to each charge-grid gate voltage.
 GATE_OFFSETS = tuple(range(0, CHARGE_VGS_STEP, VGS_STEP))
 
@@ -257,10 +264,10 @@ def spans_of(kit, entries, vmax):
 
 # grids
 
-def aligned(low, high, step):
-    """Integer millivolts from a multiple of step at or below low to one at or above high."""
-    first = math.floor(round(low * 1000, 6) / step) * step
-    last = math.ceil(round(high * 1000, 6) / step) * step
+def aligned(low, high, step, offset=0):
+    """Integer millivolts from offset plus a multiple of step at or below low to one at or above high."""
+    first = math.floor((round(low * 1000, 6) - offset) / step) * step + offset
+    last = math.ceil((round(high * 1000, 6) - offset) / step) * step + offset
     return list(range(first, last + step, step))
 
 
@@ -286,4 +293,4 @@ def current_grid(span):
 def charge_grid(span):
     return {"vgs": [value / 1000 for value in aligned(*span.vgs, CHARGE_VGS_STEP)],
             "vds": [value / 1000 for value in aligned(*span.vds, CHARGE_VDS_STEP)],
-            "vbs": [value / 1000 for value in aligned(*span.vbs, CHARGE_VBS_STEP)]}
+            "vbs": [value / 1000 for value in aligned(*span.vbs, CHARGE_VBS_STEP, CHARGE_VBS_OFFSET)]}

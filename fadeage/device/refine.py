@@ -25,6 +25,19 @@ REACH = 8.0
 LIMITS = {"offsets": 0, "vds": 0, "vbs": 0, "gates": 0, "charge_vds": 2, "charge_vbs": 0}
 
 
+# sky130's junction capacitances step by 5 to 20% where a junction's bias crosses 0 V, and the step moves up
+# to 25 mV with the current (B18). Across the Vbs cell that holds 0 V, the values that either side's nodes
+# extrapolate to its middle differ by 0.3 to 0.6% of C_bb on the IHP geometries of the ci sample, whose
+# junctions are smooth, and by 5% and 11% on the sky130 ones.
+JUNCTION_STEP = 0.02
+
+# A cell that holds a step integrates it with an error of the step times its distance from the cell's middle,
+# and the step moves with the gate, so loops round it pick up charge that no halving removes. Planes this
+# many millivolts apart inside the cell that holds 0 V bound that error, and none lies on 0 V, where a node
+# would sample the step on either side.
+JUNCTION_PLANE_STEP = 5
+
+
 class RefineError(ValueError):
     pass
 
@@ -89,3 +102,41 @@ def compressed_allowed(allowed, compressed, reference, factor=1.0):
 
 def midpoints(points, intervals):
     return [round((points[index] + points[index + 1]) / 2, 9) for index in intervals]
+
+
+def junction_step(body, vbs):
+    """The median over the lines of the charge grid of the relative jump in C_bb, given with Vbs as its last
+    axis, across the Vbs cell that holds 0 V: between the values that up to three nodes on either side
+    extrapolate to the cell's middle. C_bb holds both junctions. None where a side has fewer than two nodes."""
+    vbs = np.asarray(vbs, dtype=float)
+    low, high = zero_cell(vbs)
+    below, above = np.flatnonzero(vbs <= low)[-3:], np.flatnonzero(vbs >= high)[:3]
+    if below.size < 2 or above.size < 2:
+        return None
+    middle = (low + high) / 2
+    left, right = extrapolated(body, vbs, below, middle), extrapolated(body, vbs, above, middle)
+    return float(np.median(np.abs(left - right) / np.abs(left)))
+
+
+def zero_cell(vbs):
+    """The nodes either side of 0 V, the lower one at 0 V itself where a node lies there."""
+    vbs = np.asarray(vbs, dtype=float)
+    return float(vbs[vbs <= 0].max()), float(vbs[vbs > 0].min())
+
+
+def extrapolated(values, points, indices, where):
+    """The polynomial through the nodes at indices along the last axis, at where."""
+    total = 0.0
+    for index in indices:
+        others = [other for other in indices if other != index]
+        weight = np.prod([(where - points[other]) / (points[index] - points[other]) for other in others])
+        total = total + weight * np.asarray(values)[..., index]
+    return total
+
+
+def junction_planes(vbs):
+    """Charge-grid Vbs planes about JUNCTION_PLANE_STEP apart inside the cell that holds 0 V, each in the
+    middle of its share of the cell, in volts."""
+    low, high = zero_cell(vbs)
+    count = round(1000 * (high - low) / JUNCTION_PLANE_STEP)
+    return [round(low + (index + 0.5) * (high - low) / count, 9) for index in range(count)]

@@ -12,7 +12,7 @@ from scipy.linalg import eigh
 
 from fadeage import spice
 from fadeage.device import geometry as shapes, refine
-from fadeage.device.hermite import node_slopes
+from fadeage.device.hermite import Hermite, node_slopes
 from fadeage.kit import load_kit, near_threshold, shown_path
 from fadeage.spice import raw
 
@@ -23,6 +23,7 @@ TERMINALS = ("d", "g", "s", "b")
 # The source is the reference of the tables, so its column of the capacitance matrix follows from the
 # others: a common shift of all four terminals moves no charge.
 EXCITED = ("g", "d", "b")
+AXIS_NAMES = ("Vgs", "Vds", "Vbs")
 
 # The remainder's value at Vds = 0 is a limit, taken as the mean of two sweeps this far either side.
 DELTA = 0.5e-3
@@ -371,13 +372,13 @@ def edge_integrals(values, points, axis):
 
 
 def origin_of(charges):
+    """The grid node nearest 0 V on every axis."""
     origin = []
     for axis in shapes.AXES:
         points = np.asarray(charges[axis])
-        zero = np.flatnonzero(np.isclose(points, 0.0, atol=1e-9))
-        if zero.size != 1:
-            raise TableError(f"the charge grid's {axis} axis does not hold 0 V, where every charge is taken as zero")
-        origin.append(int(zero[0]))
+        if not points[0] - 1e-9 <= 0.0 <= points[-1] + 1e-9:
+            raise TableError(f"the charge grid's {axis} axis does not reach 0 V, where every charge is taken as zero")
+        origin.append(int(np.argmin(np.abs(points))))
     return tuple(origin)
 
 
@@ -468,6 +469,11 @@ def charges_and_remainder(capacitance, charges):
             width = np.diff(points).reshape([-1 if axis == position else 1 for axis in range(len(axes))])
             mean = (edge_integrals(component, points, position) - np.diff(charge[terminal], axis=position)) / width
             remainder[row, position] = node_means(mean, position)
+
+        # zero charge at 0 V, which need not be a node
+        slopes = [component - remainder[row, position] for position, component in enumerate(gradient)]
+        at_zero, _ = Hermite(axes, charge[terminal], AXIS_NAMES, slopes=slopes)(0.0, 0.0, 0.0)
+        charge[terminal] = charge[terminal] - float(at_zero)
     return charge, remainder
 
 
@@ -598,7 +604,9 @@ def scored_checks(measured, thermal):
 def proposal(measured, thermal, limits=refine.LIMITS):
     """The points that one round adds, as a TableGrid of them or None, and the prediction per axis that
     chose them: intervals with a miss that one halving can mend, intervals past that reach, and the
-    largest predicted error over the allowed one, with the quantity that gave it."""
+    largest predicted error over the allowed one, with the quantity that gave it. Where C_bb steps in the
+    Vbs cell around 0 V, the round also fills that cell with the junction planes, and the charge_vbs entry
+    gives the step."""
     scored, points = scored_checks(measured, thermal)
     totals, report = {}, {}
     for quantity, axis, (mendable, beyond, largest) in scored:
@@ -628,6 +636,15 @@ def proposal(measured, thermal, limits=refine.LIMITS):
                 offset = round((middle - base) * 1000, 3)
                 offsets[offset] = offsets.get(offset, 0) + int(mendable[index])
     new_offsets = sorted(sorted(offsets, key=lambda offset: (-offsets[offset], offset))[:limits["offsets"]])
+
+    # a junction's step in the cell around Vbs = 0
+    body = TERMINALS.index("b")
+    step = refine.junction_step(measured.capacitance[:, body, body], grid.charge_vbs)
+    report.setdefault("charge_vbs", {})["junction_step"] = step
+    if step is not None and step > refine.JUNCTION_STEP:
+        known = {key(value) for value in grid.charge_vbs}
+        planes = [plane for plane in refine.junction_planes(grid.charge_vbs) if key(plane) not in known]
+        chosen["charge_vbs"] = sorted(set(chosen.get("charge_vbs", [])) | set(planes))
 
     added = TableGrid(tuple(chosen.get("charge_vgs", ())), tuple(new_offsets), tuple(chosen.get("vds", ())),
                       tuple(chosen.get("vbs", ())), tuple(chosen.get("charge_vds", ())),
