@@ -105,6 +105,22 @@ def test_a_term_that_is_no_gradient_shows_round_the_loop(tmp_path):
     assert abs(expected["g"]) < 1e-3 * abs(expected["d"]) and abs(expected["b"]) < 1e-3 * abs(expected["d"])
 
 
+def test_the_loop_round_halves_only_inside_missed_loops_where_the_capacitances_are_predicted_worst():
+    charges = {"vgs": np.round(np.arange(0.0, 0.651, 0.05), 6), "vds": np.round(np.arange(0.0, 0.301, 0.05), 6),
+               "vbs": np.array([-0.025, 0.075])}
+    vgs, vds, _ = np.meshgrid(*charges.values(), indexing="ij")
+    # sharp features at Vgs 0.325 V and Vds 0.175 V, and a sharper one at Vgs 0.525 V, where no loop misses
+    values = 1e-16 * (4 + np.tanh((vgs - 0.325) / 0.02) + 2 * np.tanh((vgs - 0.525) / 0.02)
+                      + np.tanh((vds - 0.175) / 0.02))
+    capacitance = np.broadcast_to(values, (1, 4, 4) + values.shape)
+    found = [Loop("synthetic", "vds", "ll", (0.0, 0.35), (0.0, 0.3), 0.0),
+             Loop("synthetic", "vds", "hh", (0.35, 0.65), (0.0, 0.3), 0.0)]
+    records = [{"loop": "vds ll", "error": 1.01}, {"loop": "vds hh", "error": 0.99}]
+    added = loops.loop_round(found, records, capacitance, charges, {"gates": 1, "charge_vds": 1})
+    assert added.charge_gates == (0.325,) and added.charge_vds == (0.175,)
+    assert not (added.gates or added.offsets or added.vds or added.vbs or added.charge_vbs)
+
+
 @pytest.mark.parametrize("measured, table, passes", [
     (-3.0e-18, -3.0e-18 * 1.0999, True), (-3.0e-18, -3.0e-18 * 1.1001, False),
     (1.0e-19, 1.0e-19 + 1.999e-19, True), (1.0e-19, 1.0e-19 + 2.001e-19, False),

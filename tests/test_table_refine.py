@@ -119,7 +119,9 @@ def test_junction_planes_split_the_cell_around_0_v_into_5_mv_steps_with_none_on_
 
 GRID = TableGrid(gates=(-0.05, 0.0, 0.05, 0.1), offsets=(0, 10, 20, 30, 40), vds=(0.0, 0.002, 0.004, 0.02, 0.04),
                  vbs=(-0.2, -0.1, 0.0, 0.1), charge_vds=(0.0, 0.05), charge_vbs=(-0.2, -0.1, 0.0, 0.1))
-ADDED = TableGrid(gates=(0.075,), offsets=(5,), vds=(0.03,), vbs=(-0.05,), charge_vds=(0.025,), charge_vbs=(0.05,))
+ADDED = TableGrid(gates=(0.075,), offsets=(5,), vds=(0.03,), vbs=(-0.05,), charge_vds=(0.025,), charge_vbs=(0.05,),
+                  charge_gates=(0.025,))
+FIELDS = ("gates", "offsets", "vds", "vbs", "charge_vds", "charge_vbs", "charge_gates")
 
 
 def test_uniform_runs_split_where_the_step_changes():
@@ -146,7 +148,7 @@ def wanted(grid):
     near = set(itertools.product([key(value) for value in current["vgs"]], [key(-tables.DELTA), key(tables.DELTA)],
                                  [key(value) for value in current["vbs"]]))
     ac = set(itertools.product(*([key(value) for value in values] for values in
-                                 (grid.gates, grid.charge_vds, grid.charge_vbs))))
+                                 (grid.charges["vgs"], grid.charge_vds, grid.charge_vbs))))
     return dc, near, ac
 
 
@@ -154,12 +156,12 @@ def test_the_first_session_covers_its_grid():
     assert covered([tables.full_plan(GRID, GRID.gates)]) == wanted(GRID)
 
 
-@pytest.mark.parametrize("field", ["gates", "offsets", "vds", "vbs", "charge_vds", "charge_vbs", "all"])
+@pytest.mark.parametrize("field", FIELDS + ("all",))
 def test_the_refinement_sessions_cover_what_the_first_did_not(field):
     if field == "all":
         added = ADDED
     else:
-        empty = {name: () for name in ("gates", "offsets", "vds", "vbs", "charge_vds", "charge_vbs")}
+        empty = {name: () for name in FIELDS}
         added = TableGrid(**dict(empty, **{field: getattr(ADDED, field)}))
     grown = GRID.union(added)
     plans = [tables.full_plan(GRID, GRID.gates)] + tables.refinement_plans(GRID, grown)
@@ -171,6 +173,18 @@ def test_the_refinement_sessions_cover_what_the_first_did_not(field):
     if field != "all":
         first, again = covered(plans[:1]), covered(plans[1:])
         assert not (first[0] & again[0]) and not (first[2] & again[2])
+
+
+def test_charge_gates_stay_off_the_current_grid_and_after_a_loop_round_take_its_new_planes():
+    grown = GRID.union(ADDED)
+    assert grown.charges["vgs"] == [-0.05, 0.0, 0.025, 0.05, 0.075, 0.1]
+    assert key(0.025) not in {key(value) for value in grown.current["vgs"]}
+
+    # a later round adds a plane, which the charge gates need as well
+    later = grown.union(TableGrid(gates=(), offsets=(), vds=(), vbs=(), charge_vds=(0.0125,), charge_vbs=()))
+    plans = [tables.full_plan(GRID, GRID.gates)] + tables.refinement_plans(GRID, grown) \
+        + tables.refinement_plans(grown, later)
+    assert covered(plans) == wanted(later)
 
 
 def test_the_grown_grid_keeps_its_gates_and_offsets_apart():

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from fadeage import spice
-from fadeage.device import geometry as shapes, tables
+from fadeage.device import geometry as shapes, refine, tables
 from fadeage.device.hermite import SpanError
 from fadeage.kit import load_kit, shown_path
 from fadeage.spice import raw
@@ -25,6 +25,11 @@ NODES = 4
 
 PLANES = ("vds", "vbs")
 PARTS = ("full", "ll", "lh", "hl", "hh")
+
+# The loop round's new points, by count: charge gates and Vds planes of the charge grid. Twelve of each
+# brought the three IHP geometries of the ci sample that missed within their bounds, and eight of each left
+# one of them at 1.06.
+LOOP_LIMITS = {"gates": 12, "charge_vds": 12}
 
 
 class LoopError(RuntimeError):
@@ -244,6 +249,36 @@ def predicted(tables_at, charge_grid, loop):
         for terminal in tables.TERMINALS:
             total[terminal] += float(np.sum(weight * rows[terminal][1][..., column[along]]))
     return {terminal: 2 * value for terminal, value in total.items()}
+
+
+def loop_round(loops, records, capacitance, charges, limits=LOOP_LIMITS):
+    """The points of the loop round, as a TableGrid of charge gates and Vds planes: the middles of the charge
+    grid's Vgs and Vds intervals inside the loops that miss, those whose capacitances the refinement predicts
+    worst first, at most limits of each. The round halves no Vbs step, since the planes near 0 V follow a
+    junction's step."""
+    errors = {}
+    for record in records:
+        errors[record["loop"]] = max(errors.get(record["loop"], 0.0), record["error"])
+    missed = [loop for loop in loops if errors[loop.name] > 1]
+
+    chosen = {}
+    for axis, limit in (("vgs", "gates"), ("vds", "charge_vds")):
+        if axis == "vgs":
+            spans = [loop.gate for loop in missed]
+        else:
+            spans = [loop.other for loop in missed if loop.plane == "vds"]
+        points = np.asarray(charges[axis])
+        inside = [index for index in range(points.size - 1)
+                  if any(low - 1e-9 <= points[index] and points[index + 1] <= high + 1e-9 for low, high in spans)]
+
+        # the refinement's predicted error of every capacitance, worst over the grid, per interval
+        dimension = 3 + shapes.AXES.index(axis)
+        ratios = refine.interval_ratios(capacitance, refine.allowed_capacitance(capacitance), points, dimension)
+        worst = np.moveaxis(ratios, dimension, 0).reshape(points.size - 1, -1).max(axis=1)
+        ranked = sorted(inside, key=lambda index: (-worst[index], index))[:limits[limit]]
+        chosen[axis] = tuple(refine.midpoints(points, sorted(ranked)))
+    return tables.TableGrid(gates=(), offsets=(), vds=(), vbs=(), charge_vds=chosen["vds"], charge_vbs=(),
+                            charge_gates=chosen["vgs"])
 
 
 def error_of(measured, predicted_value):

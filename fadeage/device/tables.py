@@ -54,7 +54,8 @@ def key(value):
 class TableGrid:
     """The points of one geometry's tables. Every gate voltage is an instance, which gives the charge
     grid's Vgs axis, and the DC sweeps add each gate offset to every instance, which gives the current
-    grid's Vgs axis. Voltages are in table volts, offsets in millivolts."""
+    grid's Vgs axis. Charge gates are instances that the AC runs alone measure, so they add to the charge
+    grid's Vgs axis only. Voltages are in table volts, offsets in millivolts."""
 
     gates: tuple
     offsets: tuple
@@ -62,6 +63,7 @@ class TableGrid:
     vbs: tuple
     charge_vds: tuple
     charge_vbs: tuple
+    charge_gates: tuple = ()
 
     @classmethod
     def start(cls, grid, charges):
@@ -76,14 +78,22 @@ class TableGrid:
 
     @property
     def charges(self):
-        return {"vgs": list(self.gates), "vds": list(self.charge_vds), "vbs": list(self.charge_vbs)}
+        return {"vgs": list(joined(self.gates, self.charge_gates)), "vds": list(self.charge_vds),
+                "vbs": list(self.charge_vbs)}
 
     def union(self, other):
-        def joined(first, second):
-            return tuple(sorted({key(value): value for value in (*first, *second)}.values()))
-        return TableGrid(joined(self.gates, other.gates), tuple(sorted(set(self.offsets) | set(other.offsets))),
+        gates = joined(self.gates, other.gates)
+        known = {key(gate) for gate in gates}
+        charge_gates = tuple(gate for gate in joined(self.charge_gates, other.charge_gates) if key(gate) not in known)
+        return TableGrid(gates, tuple(sorted(set(self.offsets) | set(other.offsets))),
                          joined(self.vds, other.vds), joined(self.vbs, other.vbs),
-                         joined(self.charge_vds, other.charge_vds), joined(self.charge_vbs, other.charge_vbs))
+                         joined(self.charge_vds, other.charge_vds), joined(self.charge_vbs, other.charge_vbs),
+                         charge_gates)
+
+
+def joined(first, second):
+    """The sorted values of both, a value that both hold once."""
+    return tuple(sorted({key(value): value for value in (*first, *second)}.values()))
 
 
 @dataclass(frozen=True)
@@ -166,10 +176,15 @@ def refinement_plans(old, new):
     if new_charge_vbs:
         blocks.append((tuple(old.charge_vds), tuple(new_charge_vbs)))
     plans = [Plan(tuple(old.gates), tuple(sweeps), tuple(blocks))]
+    if old.charge_gates:
+        plans.append(Plan(tuple(old.charge_gates), (), tuple(blocks)))
 
     new_gates = added(old.gates, new.gates)
     if new_gates:
         plans.append(full_plan(new, new_gates))
+    new_charge_gates = added(old.charge_gates, new.charge_gates)
+    if new_charge_gates:
+        plans.append(Plan(tuple(new_charge_gates), (), ((tuple(new.charge_vds), tuple(new.charge_vbs)),)))
     return [plan for plan in plans if not plan.empty]
 
 
@@ -237,7 +252,7 @@ class Measured:
         current = grid.current
         shape = (len(lengths), len(current["vgs"]), len(current["vds"]), len(current["vbs"]))
         near_shape = (len(lengths), len(current["vgs"]), 2, len(current["vbs"]))
-        charge_shape = (len(lengths), len(TERMINALS), len(TERMINALS), len(grid.gates), len(grid.charge_vds),
+        charge_shape = (len(lengths), len(TERMINALS), len(TERMINALS), len(grid.charges["vgs"]), len(grid.charge_vds),
                         len(grid.charge_vbs))
         return cls(grid, {terminal: np.full(shape, np.nan) for terminal in TERMINALS},
                    {terminal: np.full(near_shape, np.nan) for terminal in TERMINALS}, np.full(charge_shape, np.nan))
@@ -589,7 +604,7 @@ def scored_checks(measured, thermal):
                            refine.allowed_capacitance(entry)))
 
     points = {"vgs": current["vgs"], "vds": current["vds"], "vbs": current["vbs"],
-              "charge_vgs": np.asarray(grid.gates), "charge_vds": np.asarray(grid.charge_vds),
+              "charge_vgs": np.asarray(grid.charges["vgs"]), "charge_vds": np.asarray(grid.charge_vds),
               "charge_vbs": np.asarray(grid.charge_vbs)}
     scored = []
     for quantity, axes, value, allowed in checks:
@@ -659,9 +674,13 @@ def proposal(measured, thermal, limits=refine.LIMITS):
 LIMIT_OF = {"vds": "vds", "vbs": "vbs", "charge_vgs": "gates", "charge_vds": "charge_vds", "charge_vbs": "charge_vbs"}
 
 
-def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp, folder, name, origin, round_count=1):
-    """Worker: the ngspice sessions of one geometry, its tables grown where they predict a miss, checked
-    and written as .npz."""
+def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp, folder, name, origin,
+                   round_count=ROUNDS):
+    """Worker: the ngspice sessions of one geometry, its tables grown where they predict a miss, written as
+    .npz and judged by the loop check. A geometry whose loops miss gets one more round, finer inside those
+    loops, and is judged again. One that still misses is refused, and its file set aside."""
+    from fadeage.device import Device, loops
+
     started = time.process_time()
     kit = load_kit(kit_name)
     thermal = thermal_voltage(temp)
@@ -676,14 +695,54 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
         rounds.append(report)
         if added is None:
             break
-        grown = table_grid.union(added)
-        measured = measured.grown(grown, lengths)
-        for index, plan in enumerate(refinement_plans(table_grid, grown)):
-            results.append(run_session(kit, geometry, lengths, plan, measured, temp,
-                                       f"{name}_round{round_number}_{index + 1}"))
-        table_grid = grown
-        measured.check(f"tables of {geometry.key} after round {round_number}")
+        table_grid, measured = grown_tables(kit, geometry, lengths, temp, table_grid, measured, added,
+                                            f"{name}_round{round_number}", results)
 
+    # the loop check
+    found = loops.loops_of(geometry, span, charges)
+    loop_run = loops.measure(kit_name, [(geometry, found)], temp, f"{name}_loops")
+    differences = loop_run["differences"][geometry.key]
+    path = Path(folder) / f"{geometry.file_stem}.npz"
+    refinement = {"rounds": rounds}
+    written = write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured, refinement)
+    records, worst = loops.judge(Device(path), found, differences)
+
+    # one more round where a loop misses
+    added = loops.loop_round(found, records, measured.capacitance, table_grid.charges) if worst["error"] > 1 else None
+    if added is not None and (added.charge_gates or added.charge_vds):
+        refinement["loop_round"] = {"worst": worst, "added": {"charge_vgs": list(added.charge_gates),
+                                                             "charge_vds": list(added.charge_vds)}}
+        table_grid, measured = grown_tables(kit, geometry, lengths, temp, table_grid, measured, added,
+                                            f"{name}_loopround", results)
+        written = write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured,
+                               refinement)
+        records, worst = loops.judge(Device(path), found, differences)
+
+    summary = dict(written, geometry=geometry.key, file_stem=geometry.file_stem, path=shown_path(path),
+                   refinement=refinement, sessions=len(results) + 1, loops=records, loop_worst=worst,
+                   ngspice_seconds=sum(result.seconds for result in results) + loop_run["ngspice_seconds"],
+                   ngspice_cpu_seconds=sum(result.cpu_seconds for result in results) + loop_run["ngspice_cpu_seconds"],
+                   decks=[shown_path(result.folder / "deck.sp") for result in results] + [loop_run["deck"]],
+                   refused=None)
+    if worst["error"] > 1:
+        path.replace(refused_path(path))
+        summary.update(refused=loops.reason(worst), bytes=0, set_aside=shown_path(refused_path(path)))
+    return dict(summary, python_seconds=time.process_time() - started)
+
+
+def grown_tables(kit, geometry, lengths, temp, table_grid, measured, added, name, results):
+    """The grid grown by added and its values, from the sessions of a round, whose results join results."""
+    grown = table_grid.union(added)
+    measured = measured.grown(grown, lengths)
+    for index, plan in enumerate(refinement_plans(table_grid, grown)):
+        results.append(run_session(kit, geometry, lengths, plan, measured, temp, f"{name}_{index + 1}"))
+    measured.check(f"tables of {geometry.key} after the sessions {name}")
+    return grown, measured
+
+
+def write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured, refinement):
+    """Charges and remainder from the measured values, written to path with their description. Returns
+    the figures of the summary that they give."""
     charge = {terminal: [] for terminal in TERMINALS}
     remainder = []
     for length_index in range(len(lengths)):
@@ -697,18 +756,6 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
     significance = remainder_significance(measured.capacitance, table_grid.charges, remainder)
 
     current = table_grid.current
-    seconds = sum(result.seconds for result in results)
-    cpu_seconds = sum(result.cpu_seconds for result in results)
-    path = Path(folder) / f"{geometry.file_stem}.npz"
-    refinement = {"rounds": rounds}
-    summary = {"geometry": geometry.key, "file_stem": geometry.file_stem, "path": shown_path(path),
-               "remainder_share": shares, "remainder_significance": significance,
-               "refinement": refinement, "sessions": len(results),
-               "ngspice_seconds": seconds, "ngspice_cpu_seconds": cpu_seconds,
-               "decks": [shown_path(result.folder / "deck.sp") for result in results],
-               "grid": {axis: len(values) for axis, values in current.items()},
-               "charges": {axis: len(values) for axis, values in table_grid.charges.items()}}
-
     arrays = {f"i_{terminal}": measured.currents[terminal] for terminal in TERMINALS}
     arrays["i_d_zero"] = measured.currents["d"][:, :, list(np.isclose(current["vds"], 0.0, atol=1e-9)).index(True), :]
     arrays.update({f"i_{terminal}_near": measured.near[terminal] for terminal in TERMINALS})
@@ -716,17 +763,18 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
     arrays["capacitance"] = measured.capacitance
     arrays["remainder"] = remainder
     meta = {
-        "kit": kit_name, "geometry": geometry.key, "model": geometry.model, "kind": geometry.kind,
+        "kit": kit.name, "geometry": geometry.key, "model": geometry.model, "kind": geometry.kind,
         "parameters": [list(item) for item in geometry.parameters], "symmetric": geometry.symmetric,
         "temp": temp, "model_file": shown_path(kit.model_file), "section": kit.nominal_section,
         "lengths": list(lengths), "length_sigma": sigma, "delta": DELTA, "frequency": FREQUENCY,
         "span": span, "remainder_share": shares, "remainder_significance": significance,
         "refinement": refinement, "run": origin or {},
-        "ngspice_seconds": seconds, "ngspice_cpu_seconds": cpu_seconds,
     }
     save(path, meta, current, table_grid.charges, arrays)
-    return dict(summary, refused=None, entries=int(sum(value.size for value in arrays.values())),
-                bytes=path.stat().st_size, python_seconds=time.process_time() - started)
+    return {"remainder_share": shares, "remainder_significance": significance,
+            "grid": {axis: len(values) for axis, values in current.items()},
+            "charges": {axis: len(values) for axis, values in table_grid.charges.items()},
+            "entries": int(sum(value.size for value in arrays.values())), "bytes": path.stat().st_size}
 
 
 def refused_path(path):
@@ -827,18 +875,15 @@ def plan_tables(kit, cells, scope):
 
 
 def build(kit_cells, scope, root, executor=None, origin=None, log=print):
-    """Tables of every geometry of the cells, a first ngspice session and a refinement round each and one
-    loop session a kit, all kits sharing the pool. A geometry whose tables miss the loop check is refused,
-    and its file is kept aside under refused_path."""
-    from fadeage.device import Device, loops
-
-    tasks, weights, owners, loop_plans = [], [], [], {}
+    """Tables of every geometry of the cells, each from a first ngspice session, a refinement round, its own
+    loop transients and, where a loop misses, one more round, all kits sharing the pool. A geometry whose
+    tables still miss the loop check is refused, and its file is kept aside under refused_path."""
+    tasks, weights, owners = [], [], []
     prefix = "" if scope == "ci" else f"{scope}_"
     for kit_name, cells in kit_cells.items():
         kit = load_kit(kit_name)
         folder = tables_folder(root, kit_name)
-        plans = plan_tables(kit, cells, scope)
-        for plan in plans:
+        for plan in plan_tables(kit, cells, scope):
             geometry = plan["geometry"]
             sizes = [len(plan["grid"][axis]) for axis in shapes.AXES]
             log(f"{kit_name} {geometry.key}: {len(plan['lengths'])} lengths, grid "
@@ -852,34 +897,20 @@ def build(kit_cells, scope, root, executor=None, origin=None, log=print):
                                                    + 40 * math.prod(len(plan["charges"][axis]) for axis in shapes.AXES)))
             owners.append((kit_name, plan))
 
-        # the loop check's transients wait for no table, so they share the pool with the sessions
-        entries = [(plan["geometry"], loops.loops_of(plan["geometry"], plan["span"], plan["charges"])) for plan in plans]
-        loop_plans[kit_name] = entries
-        tasks.append((loops.measure, (kit_name, entries, plans[0]["temp"], f"{prefix}{kit_name}_loops")))
-        weights.append(min(weights[-len(plans):]))
-        owners.append((kit_name, None))
-    results = spice.run_all(tasks, "tables", executor, weights=weights)
+    # heaviest first, so that no large geometry starts last
+    order = sorted(range(len(tasks)), key=lambda index: -weights[index])
+    ordered = spice.run_all([tasks[index] for index in order], "tables", executor,
+                            weights=[weights[index] for index in order])
+    results = [None] * len(tasks)
+    for index, result in zip(order, ordered):
+        results[index] = result
 
-    summaries, measured = {}, {}
+    summaries = {}
     for (kit_name, plan), result in zip(owners, results):
-        if plan is None:
-            measured[kit_name] = result
-            continue
         summaries.setdefault(kit_name, []).append(dict(result, lengths=list(plan["lengths"]), span=plan["span"]))
-
     for kit_name, entries in summaries.items():
-        session = measured[kit_name]
-        for entry, (geometry, found) in zip(entries, loop_plans[kit_name]):
-            path = tables_folder(root, kit_name) / f"{geometry.file_stem}.npz"
-            records, worst = loops.judge(Device(path), found, session["differences"][geometry.key])
-            entry.update(loops=records, loop_worst=worst)
-            if worst["error"] > 1:
-                entry.update(refused=loops.reason(worst), bytes=0, set_aside=shown_path(refused_path(path)))
-                path.replace(refused_path(path))
-        loop_session = {name: session[name] for name in ("deck", "ngspice_seconds", "ngspice_cpu_seconds")}
         path = tables_folder(root, kit_name) / "summary.json"
-        path.write_text(json.dumps({"kit": kit_name, "scope": scope, "run": origin or {}, "loop_session": loop_session,
-                                    "tables": entries}, indent=1))
+        path.write_text(json.dumps({"kit": kit_name, "scope": scope, "run": origin or {}, "tables": entries}, indent=1))
     (Path(root) / "tables" / "tables.md").write_text(markdown(summaries, scope, origin))
     return summaries
 
@@ -893,8 +924,9 @@ def markdown(summaries, scope, origin=None):
              "The remainder share is each row's largest remainder over its largest capacitance, and the figure "
              "after it is how much of the row's remainder stays when the grid is coarsened to every other point "
              "(well above 1 for a remainder of the model's own, below 1 for quadrature error). The loop check "
-             "gives its worst loop and terminal as a share of the bound of 10% or 0.2 aC; a geometry past 1 is "
-             "refused.", "",
+             "gives its worst loop and terminal as a share of the bound of 10% or 0.2 aC. A geometry past 1 gets "
+             "one more round inside the loops that miss. Its points count among the points added, and the error "
+             "before it stands in brackets. A geometry still past 1 is refused.", "",
              "| Kit | Geometry | Grid | Charge grid | Remainder share and coarsening, d g s b | Points added "
              "| Worst loop | Loop error | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -905,11 +937,16 @@ def markdown(summaries, scope, origin=None):
             added = sum(len(axis.get("added", [])) for round_report in entry["refinement"]["rounds"]
                         for axis in round_report.values())
             worst = entry["loop_worst"]
+            error = f"{worst['error']:.2f}"
+            loop_round = entry["refinement"].get("loop_round")
+            if loop_round:
+                added += sum(len(values) for values in loop_round["added"].values())
+                error += f" ({loop_round['worst']['error']:.2f} before)"
             grid = " x ".join(str(entry["grid"][axis]) for axis in shapes.AXES)
             charges = " x ".join(str(entry["charges"][axis]) for axis in shapes.AXES)
             lines.append(f"| {kit_name} | {entry['geometry']} | {grid} | {charges} | {rows} | {added} | "
                          f"{worst['loop']} {worst['terminal']}: {worst['tables'] * 1e18:.3g} aC against "
-                         f"{worst['ngspice'] * 1e18:.3g} aC | {worst['error']:.2f} | "
+                         f"{worst['ngspice'] * 1e18:.3g} aC | {error} | "
                          f"{'refused' if entry['refused'] else 'written'} |")
     return "\n".join(lines) + "\n"
 
