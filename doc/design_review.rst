@@ -547,25 +547,51 @@ w=1 um, and from small AC runs along single loops.
        with 10 mV. Halving the charge steps of the lv_pmos w=1.12 um in Vgs and Vds took its worst loop
        error from 0.68 to 0.04 of the bound and its session from 19 to 58 s of CPU.
      - high
-     - None that fits the tables part's four minutes. One round of refinement by count adds a few planes.
-       The refused geometries, three of the ten IHP geometries of the ci sample, stand on signoff/pending
-       with their worst loops. Each summary reports how much of every row's remainder stays when the
-       grid is coarsened, which tells the model's own remainder (the IHP n-type drain and source rows,
-       6 to 9) from quadrature error (their gate and body rows, 0.1 to 0.6).
-     - The loop check in the tables part of CI; the pending rows ``fadeage:tables:KIT:GEOMETRY``.
+     - A geometry whose loops miss gets one more round, the loop round, and is judged again. The round
+       halves the charge grid's Vgs and Vds steps inside the loops that miss, with at most twelve new gate
+       voltages and twelve Vds planes, and takes first the intervals whose capacitances the refinement
+       predicts worst. Its gate voltages are measured by the AC runs alone, so the current tables gain no
+       point. In the ci sample it took the IHP lv_nmos w=5.92 um from 2.30 to 0.53 of its bound, the lv_pmos
+       w=2.24 um from 2.20 to 0.93 and the lv_pmos w=8.96 um from 2.05 to 0.29, and all ten IHP geometries
+       are written. With eight of each the lv_nmos stayed at 1.06. In trials on a grid with the Vbs axis
+       half a step off 0 V, halving Vds alone left two of the three near 1.7, and halving Vgs alone made
+       those two worse. Each summary reports how much of every row's remainder stays when the grid is
+       coarsened, which tells the model's own remainder (the IHP n-type drain and source rows, 6 to 9)
+       from quadrature error (their gate and body rows, 0.1 to 0.6).
+     - The loop check in the tables part of CI; tests/test_loops.py on the points of the loop round and
+       tests/test_table_refine.py on the sessions of its gate voltages.
    * - B18
      - sky130 junction capacitances step where a junction's bias crosses 0 V. C_bs of the nfet w=0.65 um
        at Vd = 0, Vg = 0.263 V jumps from -1.244e-16 F at Vb = -0.1 mV to -1.006e-16 F at 0 V, and the
-       step moves a few mV with the current through the source resistance. The tables' body and source
+       step moves with the current. In AC runs 1 mV apart at Vds = 0.95 V, the nfet's step in C_bb of
+       2.4e-17 F lies at Vbs = 0 at Vgs = 0.2 V and at 16 mV at Vgs = 1.35 V. The tables' body and source
        rows then give -3.9 aC (nfet) and -15 aC (pfet w=1 um) round (Vgs, Vbs) loops where ngspice gives
        -0.04 aC, and their capacitances miss the held-out points by up to 33%. sky130's own AC gate and body
        rows also differ from its transient by 0.08 to 0.26 aC round such loops.
      - high
-     - None in this step. Every sky130 geometry is refused by the loop check and listed with its worst
-       loop. A body axis broken at 0 V would meet the source junction's step, but the drain junction's
-       step lies on the diagonal Vds = Vbs, which no grid axis follows.
-     - The loop check and both held-out lists in the tables part of CI; the DR11 tests in
-       tests/test_heldout.py stand as expected failures on the sky130 nfet.
+     - The charge grid's Vbs axis lies a quarter step below the multiples of its step, at -25 mV, 75 mV and
+       so on, so that no node of the starting grid lies closer than 25 mV to Vbs = 0 or to the drain's
+       diagonal Vds = Vbs. Half a step would put nodes on that diagonal at 50 and 150 mV, and it took the
+       nfet only from 23.6 to 3.2 of its bound and the pfet from 92 to 10.5. What remains is the step inside
+       its cell. A cell integrates a step with an error of the step times its distance from the cell's
+       middle, and since the step moves with the gate, that error no longer cancels round a loop until the
+       cells are as fine as the step's movement. Round the nfet's vbs hh loop it gives 0.73 aC with 100 mV
+       cells, 0.31 aC with 10 mV and 0.07 aC with 5 mV. The refinement round therefore extrapolates C_bb
+       from three nodes on either side to the middle of the Vbs cell around 0 V. Where the two values
+       differ by more than 2% at the median line of the grid, it fills that cell with 20 planes 5 mV apart,
+       none on 0 V. The median is 0.3 to 0.6% on the IHP geometries and 5% and 11% on the sky130 ones.
+       The nfet w=0.65 um then passes at 0.78 and is written. The pfet w=1 um stays refused at 1.32, and
+       in the full scope the nfet and pfet w=0.42 um at 1.56 and 1.06. Round these loops ngspice disagrees
+       with itself. Round the pfet's vbs full loop, AC runs 1 mV apart, and 0.1 mV apart across the step,
+       give -0.39 aC in the body row where the transient gives -0.16 aC, and -0.19 aC against 0 in the gate
+       row, 1.13 and 0.95 of the bound. AC runs 1 mV apart give -0.31 aC against 0 in the gate row of the
+       nfet w=0.42 um, 1.55 of the bound, and -0.21 aC against -0.01 aC in the body row of the pfet
+       w=0.42 um, 0.99 of it. No grid of AC capacitances passes the first two. The written nfet w=0.65 um
+       misses the held-out check on its currents (B13) and stands on signoff/pending for that.
+     - tests/test_tables.py on the body axis of the charge grid and on zero charge at 0 V between nodes;
+       tests/test_table_refine.py on the step's threshold and its planes; the loop check and both held-out
+       lists in the tables part of CI. The DR11 tests in tests/test_heldout.py stand as expected failures
+       on the sky130 nfet.
    * - B19
      - Compressed against 1 fA, the IHP lv_pmos gate current missed the held-out bound by 0.8 to 13% at
        its zero crossing on five geometries. Halving the tables' own Vgs step, 4 to 7% of their I_g values
