@@ -106,11 +106,11 @@ charge-fault:
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: the ci sample, its device tables, unit tests, mapping, timed paths, the solver gate and
-# both ci sign-off runs, each part timed
+# the test command: the ci sample, its device tables, unit tests, mapping, timed paths, both ci sign-off
+# runs and the solver gate, each part timed
 test: venv
 	@mkdir -p build; set -e; \
-	for part in run tables unit mapping paths solver signoff; do \
+	for part in run tables unit mapping paths signoff solver; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \

@@ -203,11 +203,11 @@ def test_nand3_leakage_of_one_state_against_a_hand_sum_of_its_table_currents():
 
 # DR9: the fastest point at the near-threshold supply stays inside the tables
 
-# Cells that use a geometry the loop check refuses (B17, B18). Their points fail on the refusal, and
-# each stands as an expected failure until its tables pass.
+# Cells that use a geometry the loop check refuses, the sky130 pfet w=1 um (B18). Their points fail on
+# the refusal, and each stands as an expected failure until its tables pass.
 REFUSED = {
     ("sky130", "inv_4"): "B18", ("sky130", "buf_8"): "B18", ("sky130", "nor2_2"): "B18",
-    ("sky130", "nand3_1"): "B18", ("ihp-sg13g2", "buf_8"): "B17", ("ihp-sg13g2", "nor2_2"): "B17",
+    ("sky130", "nand3_1"): "B18",
 }
 
 

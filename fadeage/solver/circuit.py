@@ -16,6 +16,10 @@ class SolverError(RuntimeError):
     pass
 
 
+class SpanFailure(SolverError):
+    """A bias outside a geometry's tables."""
+
+
 @dataclass
 class Group:
     """The instances of one geometry, with the node index and offset of every terminal."""
@@ -126,7 +130,7 @@ class Circuit:
             try:
                 found = evaluate_device(group.device, vd, vg, vs, vb, charges)
             except SpanError as error:
-                raise SolverError(f"{group.geometry.key}: {error}") from None
+                raise SpanFailure(f"{group.geometry.key}: {error}") from None
             columns = group.nodes
             for position, terminal in enumerate(TERMINALS):
                 rows = group.nodes[:, TERMINAL_COLUMN[terminal]]

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from fadeage.solver.circuit import SolverError
+from fadeage.solver.circuit import SolverError, SpanFailure
 
 # Step control and Newton limits of the architecture
 RELTOL = 1e-3
@@ -106,7 +106,8 @@ def newton(circuit, fixed, guess, history=None, limits=None, where=""):
 
     At an operating point a node between two off devices can sit where its current barely moves with
     its voltage, and full Newton steps then swing across it for ever. There each step is halved until
-    the largest residual falls, at most BACKTRACKS times.
+    the largest residual falls, at most BACKTRACKS times. A step that leaves the tables is halved the
+    same way, at an operating point and in a transient, and SpanFailure is raised when none stays inside.
     """
     limits = limits or Limits()
     first = circuit.first_unknown
@@ -126,20 +127,32 @@ def newton(circuit, fixed, guess, history=None, limits=None, where=""):
             voltages[first:] += update
             return voltages, iteration
 
-        trial = voltages.copy()
-        trial[first:] += update
-        found = residual_of(circuit, trial, history)
-        if history is None:
-            before = merit(residual, scale)
-            for _ in range(BACKTRACKS):
-                if merit(found[0], found[2]) < before:
-                    break
-                update = update / 2
-                trial[first:] = voltages[first:] + update
+        before = merit(residual, scale)
+        found, outside = None, None
+        for attempt in range(BACKTRACKS + 1):
+            trial = voltages.copy()
+            trial[first:] += update
+            try:
                 found = residual_of(circuit, trial, history)
+            except SpanFailure as error:
+                found, outside = None, error
+            if found is not None and (history is not None or merit(found[0], found[2]) < before):
+                break
+            if attempt < BACKTRACKS:
+                update = update / 2
+        if found is None:
+            raise outside
         voltages = trial
         residual, jacobian, scale = found
     return None, limits.iterations
+
+
+def settled(circuit, fixed, guess, limits, where):
+    """Newton at an operating point, None when it does not converge or leaves the tables."""
+    try:
+        return newton(circuit, fixed, guess, limits=limits, where=where)[0]
+    except SpanFailure:
+        return None
 
 
 def operating_point(circuit, fixed, guess=None, limits=None, where=""):
@@ -148,13 +161,13 @@ def operating_point(circuit, fixed, guess=None, limits=None, where=""):
     as large, at most SOURCE_HALVINGS times in a row."""
     limits = limits or Limits()
     guess = np.zeros(len(circuit.unknowns)) if guess is None else np.asarray(guess, dtype=float)
-    found, _ = newton(circuit, fixed, guess, limits=limits, where=where)
+    found = settled(circuit, fixed, guess, limits, where)
     if found is not None:
         return found
     reached, increment, halvings = 0.0, 0.25, 0
     while reached < 1.0:
         fraction = min(1.0, reached + increment)
-        found, _ = newton(circuit, fraction * fixed, guess, limits=limits, where=where)
+        found = settled(circuit, fraction * fixed, guess, limits, where)
         if found is None:
             halvings += 1
             if halvings > SOURCE_HALVINGS:
@@ -275,15 +288,20 @@ def simulate(circuit, supply, sources, breakpoints, done, first_step, stop_limit
             target = time + 0.5 * (pending[0] - time)
         h = target - time
 
-        solved, charge, ratio, iterations = integrator.attempt(target, order)
+        outside = None
+        try:
+            solved, charge, ratio, iterations = integrator.attempt(target, order)
+        except SpanFailure as error:
+            solved, iterations, outside = None, 0, error
         trace.iterations += iterations
         if solved is None:
             halvings += 1
             trace.halvings += 1
             if halvings > limits.halvings:
-                raise Failure(f"{where}: Newton did not converge in {limits.iterations} iterations at "
-                              f"{target:.6g} s after {limits.halvings} halvings of the step, the last "
-                              f"{h:.4g} s")
+                reason = (f"the step left the tables, {outside}" if outside else
+                          f"Newton did not converge in {limits.iterations} iterations")
+                raise Failure(f"{where}: {reason} at {target:.6g} s after {limits.halvings} halvings of the "
+                              f"step, the last {h:.4g} s")
             step = h / 2
             continue
         halvings = 0
