@@ -620,7 +620,9 @@ w=1 um, and from small AC runs along single loops.
      - sky130's device sessions load the model extract (0.2 s instead of 8 to 10 s), and one round adds at
        most two Vds planes of the charge grid, in both scopes. Runs of the ci scope without a round, and
        with current-grid planes, a gate and a Vbs plane besides, refused the same geometries as this one,
-       except that without a round two more IHP geometries missed their loops.
+       except that without a round two more IHP geometries missed their loops. The same round also fills
+       the sky130 Vbs cell around 0 V with its junction planes (B18), and the loop round of B17 follows it
+       where loops miss.
      - tests/test_table_refine.py runs a round on a small IHP grid and finds the values of one session on
        the grown grid; the minutes of the tables part in the closing note.
    * - B22

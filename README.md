@@ -111,7 +111,7 @@ tables hold Vds of one sign. An instance whose diffusions differ, such as IHP in
 |---|---|---|
 | I_d, I_g, I_b, I_s | Vgs, Vds, Vbs | 10 mV in Vgs; 2 mV in Vds below 20 mV, then 20 mV; 0.1 V in Vbs |
 | I_d at Vds = 0 | Vgs, Vbs | as above |
-| Q_g, Q_d, Q_b, Q_s and their capacitance remainder R | Vgs, Vds, Vbs | 50 mV, 50 mV, 0.1 V |
+| Q_g, Q_d, Q_b, Q_s and their capacitance remainder R | Vgs, Vds, Vbs | 50 mV, 50 mV, 0.1 V, the Vbs nodes 25 mV below the multiples of 0.1 V |
 
 IHP tables also carry the channel length at -4, -2, 0, +2 and +4 sigma of the kit's length mismatch
 (2 nm, read from its mismatch file), and a sample between those lengths mixes the tables of the length
@@ -138,15 +138,26 @@ geometry has one such round, with the new points of each axis limited by count. 
 tables part of CI leave room for two Vds planes of the charge grid, which the loop check needs most
 (design review B21). The summary gives the prediction that chose the round's points.
 
+sky130's junction capacitances step where a junction's bias crosses 0 V, and the step moves by up to
+25 mV with the current. The charge grid's Vbs nodes therefore lie 25 mV below the multiples of 0.1 V,
+so that no starting node sits on Vbs = 0 or on the drain's diagonal Vds = Vbs, and the charges are
+zero at 0 V between nodes. Where C_bb, extrapolated from either side to the middle of the Vbs cell
+around 0 V, differs by more than 2%, the round fills that cell with planes 5 mV apart, none on 0 V.
+Only the sky130 geometries step that much (design review B18).
+
 The loop check (`fadeage/device/loops.py`) holds the tables to ngspice's transient. For every geometry it
 runs closed loops in (Vgs, Vds) at Vbs = 0 and in (Vgs, Vbs) at the middle of the Vds span, each across
 the span and in its four quarters, with corners on the charge grid. Every loop runs forward and backward
-in one transient a kit, each leg a half cosine of 1 ns, so that conduction cancels in the difference and
-ngspice passes every corner at rest. The potential cancels round a loop, so the difference of each
+in a transient of the geometry's own worker, each leg a half cosine of 1 ns, so that conduction cancels
+in the difference and ngspice passes every corner at rest. The potential cancels round a loop, so the difference of each
 terminal's charge is twice the loop integral of R dV, and the tables must give it within 10% of ngspice's
-value or 0.2 aC. A loop run that aborts or ends early fails. A geometry that misses is refused: its table
-is kept aside as `GEOMETRY.refused.npz`, which no solver reads, and it stands on `signoff/pending` with
-its error. A table with an entry that is not finite is refused as well.
+value or 0.2 aC. A loop run that aborts or ends early fails. A geometry whose loops miss gets one more
+round, the loop round, which halves the charge grid's Vgs and Vds steps inside the missed loops, at most
+twelve gate voltages and twelve Vds planes, and is judged again (design review B17). A geometry that
+still misses is refused: its table is kept aside as `GEOMETRY.refused.npz`, which no solver reads, and
+it stands on `signoff/pending` with its error. A table with an entry that is not finite is refused as
+well. Round some loops of sky130 ngspice's own AC capacitances miss its transient by more than the
+bound, so the pfet w=1 um of the ci sample stays refused whatever the grid (B18).
 
 Interpolation is tricubic Hermite with analytic derivatives. I_d at Vds = 0 is a table of its own,
 and the rest of I_d is divided by (1 - exp(-Vds/phi_t)) and compressed with asinh against 1e-18 A. At
@@ -289,7 +300,10 @@ same points, and the gate holds the solver to it:
 | delay and transition, every point | 5% or 2 ps, whichever is larger |
 | leakage, every input state | 5% or 10 fA per cell at the supply, whichever is larger |
 
-A miss fails CI and never stands on `signoff/pending`. The gate prints the worst figure of each kit
+A miss fails CI and never stands on `signoff/pending`. So does a point whose tables are refused, with
+the refusal as its cause. Every sky130 cell of the ci sample uses the pfet w=1 um, whose tables the
+loop check refuses (design review B18), so today the gate fails on every sky130 point and CI fails
+with it. The gate prints the worst figure of each kit
 and the solver's CPU time against ngspice's on the same points, which is a benchmark and not a gate.
 The ngspice side loads the model extract, which `tests/test_extract.py` allows. The results go to
 `build/solver/solver.json`, and `make solver-full`, part of `make all`, runs the same points on the
