@@ -719,12 +719,16 @@ def solver_section(kit, solved, source):
     else:
         lines += ["", "The solver completed every point."]
 
-    # Speed
+    # Speed, only where every point was solved
     speed = solved["speed"][kit]
-    lines += ["", f"On the same points the solver took {significant(speed['solver_cpu_seconds'], 3)} s of CPU time "
-                  f"and ngspice {significant(speed['ngspice_cpu_seconds'], 3)} s, a ratio of "
-                  f"{speed['ratio']:.2f}. This is a benchmark and not a gate, and its times change from run "
-                  "to run."]
+    if failures:
+        lines += ["", "The solver's time against ngspice's is not given for this kit, since the solver did not "
+                      "complete every point."]
+    else:
+        lines += ["", f"On the same points the solver took {significant(speed['solver_cpu_seconds'], 3)} s of CPU time "
+                      f"and ngspice {significant(speed['ngspice_cpu_seconds'], 3)} s, a ratio of "
+                      f"{speed['ratio']:.2f}. This is a benchmark and not a gate, and its times change from "
+                      "run to run."]
 
     lines += ["", "The histogram gives the signed error of every point the solver completed, with delay, "
                   "transition and leakage in panels of their own.", "",

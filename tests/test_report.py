@@ -670,8 +670,17 @@ def test_the_solver_section_names_its_run_bounds_failures_and_speed(written):
     assert "| nand3_1 | `A=0,B=1,C=1` | 2 | -0.400% | 0.08 | 0.600 | 0.300% | 0 |" in section
     assert (f"- nand3_1 `B->Y rise [A=1,C=1]` at 0.550 V, slew 1.100 ns, load 1.800 fF, delay and transition: "
             f"{SOLVER_FAILURE}") in section
-    assert "solver took 25.2 s of CPU time and ngspice 20.0 s, a ratio of 1.26." in section
+    assert "The solver's time against ngspice's is not given for this kit" in section
+    assert "a ratio of" not in section
     assert "inv_4" not in section
+
+
+def test_the_solver_speed_is_given_where_every_point_was_solved():
+    data = solver_data()
+    data["records"] = [record for record in data["records"] if not record.get("failure")]
+    data["summary"] = [row for row in data["summary"] if not row["worst"].get("failure")]
+    lines, _ = report.solver_section("sky130", data, "solver.json")
+    assert any("solver took 25.2 s of CPU time and ngspice 20.0 s, a ratio of 1.26." in line for line in lines)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

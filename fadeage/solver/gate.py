@@ -231,8 +231,12 @@ def lines(result):
                 found = worst([row["worst"] for row in rows])
                 out.append(f"{kit} worst {quantity}: {describe(found)}")
         speed = result["speed"][kit]
-        out.append(f"{kit} solver CPU {speed['solver_cpu_seconds']:.1f} s against ngspice "
-                   f"{speed['ngspice_cpu_seconds']:.1f} s on the same points, a ratio of {speed['ratio']:.2f}")
+        failed = sum(1 for record in result["records"] if record["kit"] == kit and record.get("failure"))
+        if failed:
+            out.append(f"{kit} solver speed not measured: {failed} figures have no solver value")
+        else:
+            out.append(f"{kit} solver CPU {speed['solver_cpu_seconds']:.1f} s against ngspice "
+                       f"{speed['ngspice_cpu_seconds']:.1f} s on the same points, a ratio of {speed['ratio']:.2f}")
     misses = [record for record in result["records"] if not record["passed"]]
     for record in misses:
         out.append(f"miss: {describe(record)}")
