@@ -321,18 +321,17 @@ its libraries, times the path designs, runs the solver gate on the full scope's 
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, `make all` on a fresh clone of commit 2c7e992 under
-`taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, took 12 min, of which about a
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 3bfa706 under
+`taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, took 20 min, of which about a
 minute went to building the virtual environment. The characterisation, with the near-threshold
-transients, took 8.6 min, the device tables with their held-out check 1.7 min, the mapping 3 s, the
-timed paths 14 s, the reports 11 s and signoff 21 s for both configurations. The same job at commit
-5e0be53 took about 17 min, 12.5 of them for the characterisation, so the host's speed varies by a third from
-run to run. The build folder then held 412 MB and the virtual environment another 488 MB.
-`build/full/parts.txt` keeps the seconds of each part and `build/full/timing.md` the ngspice time of
-each cell and corner. The device tables have changed since: at commit 8ce5bd9, `fadeage tables --scope
-full` under `taskset -c 2-7` took 2.0 min with 552 s of ngspice CPU time, and its held-out check 18 s.
-`reports/device_tables.md` is that run's report, copied from `build/full/tables/tables.md`, which
-`fadeage tables` writes.
+transients, took 13.4 min, the device tables with their held-out check 3.0 min, the mapping 5 s, the
+timed paths 22 s, the solver gate 48 s, the reports 20 s and signoff 35 s for both configurations.
+Both full configurations gave SIGNOFF PASS, and `make all` failed on the solver gate alone, whose
+sky130 points stop on the refused pfet tables. The same job at commit 2c7e992 took 12 min, so the
+host's speed varies by half from run to run. `build/full/parts.txt` keeps the seconds of each part and
+`build/full/timing.md` the ngspice time of each cell and corner. `reports/device_tables.md` is that
+run's report of the device tables, copied from `build/full/tables/tables.md`, which `fadeage tables`
+writes.
 
 When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
 left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out` (`build/full/liberty/KIT/` for

@@ -1,7 +1,11 @@
 # Reports
 
 Short committed reports and their figures, written by `make report` (`python -m fadeage.report --build
-build/full --out reports`) from the full scope's last build. `KIT.md` holds the tables, and
-`KIT_CELL_CORNER_delay.png` is the delay figure of one cell at one corner. The same records always give
-the same bytes, so a report changes only when its records do. The ngspice wall and CPU times change from
-run to run and go to `build/full/timing.md` instead, which is not committed.
+build/full --out reports`) from the full scope's last build. `KIT.md` holds the tables,
+`KIT_CELL_CORNER_delay.png` is the delay figure of one cell at one corner, and `KIT_solver_errors.png`
+the histogram of the solver's error against ngspice on the unseen points. The same records always give
+the same bytes, so a report changes only when its records do. The ngspice wall and CPU times of the
+characterisation change from run to run and go to `build/full/timing.md` instead, which is not
+committed. The one time in `KIT.md` is the solver's CPU time against ngspice's on the unseen points,
+which the solver gate records. `device_tables.md` is a copy of `build/full/tables/tables.md`, which
+`fadeage tables --scope full` writes.
