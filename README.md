@@ -344,11 +344,11 @@ the pending list:
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 2c7e992 took 15 min while `make all` ran on
-the other six cores. The characterisation with the near-threshold transients took 10.6 min, the device
-tables 2.6 min, pytest 58 s, the mapping 2 s, the timed paths 21 s and signoff 26 s. At commit 89d0f0d,
-with `make all` running beside it for most of the characterisation, it took 21 min, 15.2 of them for
-the characterisation.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit eb1de25, with nothing else running, took
+31 min and failed at its last part, the solver gate, on the sky130 points (see Solver). The
+characterisation with the near-threshold transients took 19.2 min, the device tables 5.5 min, pytest
+2.3 min, the mapping 3 s, the timed paths 30 s, signoff 81 s and the solver gate 1.6 min. The same
+characterisation took 11 min at commit 2c7e992, so the host ran about 1.7 times slower that day.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
