@@ -211,6 +211,10 @@ REFUSED = {
 }
 
 
+# tables loaded once per kit for the cells of this test
+SHARED_DEVICES = {}
+
+
 def span_cases():
     cases = []
     for kit_name in ("sky130", "ihp-sg13g2"):
@@ -233,7 +237,7 @@ def test_the_fastest_slew_and_smallest_load_at_near_threshold_solve_inside_the_t
     cell = read_cell(kit, short)
     corner = near_threshold_corner(kit, "ci")
     record = load_extremes(corner, short)
-    devices = {}
+    devices = SHARED_DEVICES.setdefault(kit_name, {})
     for edge in edges_of(cell):
         found = solve_edge(kit, netlist_path(corner, cell.name), BUILD, edge, corner.vdd, record["fastest_slew"],
                            record["smallest_load"], thresholds_of(kit), devices=devices)
