@@ -21,6 +21,7 @@ from fadeage.kit.cell import any_of, minterm
 from fadeage.kit.corner import SCOPE_ROOTS
 from fadeage.liberty.library import LibraryError, point_lookup, slowest_tables
 from fadeage.paths import worst
+from fadeage.solver.gate import worst as worst_judged
 
 RECORD_KEYS = ("kit", "corner", "vdd", "temp", "cell", "scope", "run", "start_slews", "start_loads", "edges",
                "tables", "leakage", "capacitance", "extremes", "notes", "rounds", "sessions", "transients",
@@ -629,14 +630,9 @@ def signed_percent(error):
     return f"{sign}{significant(abs(percent), 3)}%"
 
 
-def worst_record(records):
-    """The record with the largest share of its bound, a failed point above every number, the first of a tie."""
-    return max(records, key=lambda record: (1, 0.0) if "failure" in record else (0, record["share"]))
-
-
 def error_row(records):
     """Points, worst error, its share and supply, median error size and misses of a group of records."""
-    found = worst_record(records)
+    found = worst_judged(records)
     sizes = [abs(record["error"]) for record in records if "failure" not in record]
     if "failure" in found:
         worst_cells = ("failed", "")

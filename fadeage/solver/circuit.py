@@ -109,9 +109,6 @@ class Circuit:
         self.groups = list(groups.values())
         self.devices = devices
 
-    def unknown_index(self, node):
-        return self.index[node] - self.first_unknown
-
     def evaluate(self, voltages, charges=True):
         """Sums at every node of the device currents and charges flowing into the devices, their
         derivatives against every node voltage, and the remainder matrix R of the displacement current."""

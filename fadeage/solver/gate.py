@@ -8,7 +8,7 @@ from pathlib import Path
 
 from fadeage import spice
 from fadeage.characterise.arcs import edge_text, thresholds_of
-from fadeage.kit import ROOT, load_kit, shown_path
+from fadeage.kit import load_kit, shown_path
 from fadeage.kit.corner import SCOPE_ROOTS
 from fadeage.kit.scope import source_commit
 from fadeage.solver.arc import solve_edge
@@ -55,15 +55,11 @@ def worst(records):
     first of equal records is kept."""
     if not records:
         raise GateError("no records to take the worst of")
-    found = records[0]
-    for record in records[1:]:
-        if rank(record) > rank(found):
-            found = record
-    return found
+    return max(records, key=rank)
 
 
 def rank(record):
-    if record.get("failure"):
+    if "failure" in record:
         return (1, 0.0)
     return (0, record["share"])
 

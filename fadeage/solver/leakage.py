@@ -1,18 +1,11 @@
-import numpy as np
-
 from fadeage.solver.circuit import Circuit
-from fadeage.solver.transient import Limits, operating_point
+from fadeage.solver.transient import Limits, Ramp, fixed_voltages, operating_point
 
 
 def state_power(circuit, supply, inputs, limits=None, guess=None):
     """Operating point of one input state and the power that every source delivers into the cell."""
-    levels = []
-    for node in circuit.fixed:
-        if node in circuit.supplies:
-            levels.append(supply if node in circuit.kit.power_ports else 0.0)
-        else:
-            levels.append(supply if inputs[node] else 0.0)
-    levels = np.array(levels)
+    sources = {pin: Ramp((0.0,), (supply if inputs[pin] else 0.0,)) for pin in circuit.inputs}
+    levels = fixed_voltages(circuit, supply, sources, 0.0)
     state = ",".join(f"{pin}={inputs[pin]}" for pin in circuit.inputs)
     voltages = operating_point(circuit, levels, guess, limits=limits,
                                where=f"{circuit.name} leakage [{state}] at {supply:g} V")
