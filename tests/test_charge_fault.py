@@ -7,7 +7,6 @@ from fadeage.kit import load_kit
 from fadeage.kit.cell import read_cell
 from fadeage.kit.corner import BUILD
 from fadeage.solver.arc import solve_edge
-from fadeage.solver.circuit import SolverError
 from fadeage.solver.gate import share, timing_allowance
 from fadeage.solver.points import ArcPoint, middle_supply
 from fadeage.solver.reference import netlist_of, ngspice_arcs, sample_tables
@@ -26,11 +25,7 @@ def slowest_points(kit_name):
     return kit, points
 
 
-# sky130 inv_4 uses the pfet w=1 um, whose tables the loop check refuses (B18), so its solver stops on
-# that refusal on a clean copy as on a patched one.
-KITS = [pytest.param("sky130", marks=pytest.mark.xfail(strict=True, raises=SolverError,
-                                                       reason="the sky130 pfet w=1 um tables are refused (B18)")),
-        "ihp-sg13g2"]
+KITS = ["sky130", "ihp-sg13g2"]
 
 
 @pytest.mark.ngspice

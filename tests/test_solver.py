@@ -203,28 +203,13 @@ def test_nand3_leakage_of_one_state_against_a_hand_sum_of_its_table_currents():
 
 # DR9: the fastest point at the near-threshold supply stays inside the tables
 
-# Cells that use a geometry the loop check refuses, the sky130 pfet w=1 um (B18). Their points fail on
-# the refusal, and each stands as an expected failure until its tables pass.
-REFUSED = {
-    ("sky130", "inv_4"): "B18", ("sky130", "buf_8"): "B18", ("sky130", "nor2_2"): "B18",
-    ("sky130", "nand3_1"): "B18",
-}
-
-
 # tables loaded once per kit for the cells of this test
 SHARED_DEVICES = {}
 
 
 def span_cases():
-    cases = []
-    for kit_name in ("sky130", "ihp-sg13g2"):
-        for short in ("inv_4", "buf_8", "nor2_2", "nand3_1"):
-            marks = ()
-            if (kit_name, short) in REFUSED:
-                reason = f"a geometry of {kit_name} {short} is refused by the loop check ({REFUSED[kit_name, short]})"
-                marks = pytest.mark.xfail(strict=True, raises=SolverError, reason=reason)
-            cases.append(pytest.param(kit_name, short, id=f"{kit_name}-{short}", marks=marks))
-    return cases
+    return [pytest.param(kit_name, short, id=f"{kit_name}-{short}")
+            for kit_name in ("sky130", "ihp-sg13g2") for short in ("inv_4", "buf_8", "nor2_2", "nand3_1")]
 
 
 @pytest.mark.ngspice

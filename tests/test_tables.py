@@ -850,9 +850,7 @@ def test_written_tables_span_every_near_threshold_extreme():
     assert checked > 0
 
 
-# Design review B17 and B18: the loop check refuses geometries whose tables miss ngspice's loop charge,
-# and each refusal stands on signoff/pending with its error.
-@pytest.mark.xfail(strict=True, reason="B17, B18: the loop check refuses ci geometries, listed on signoff/pending")
+# Design review B17, B18 and B26: every geometry of the ci sample passes the loop check.
 def test_every_near_threshold_instance_has_tables():
     misses, missing, _ = near_threshold_coverage()
     assert not misses and not missing, "\n".join(list(misses) + [line for _, line in missing])

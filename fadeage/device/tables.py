@@ -11,7 +11,7 @@ import numpy as np
 from scipy.linalg import eigh
 
 from fadeage import spice
-from fadeage.device import geometry as shapes, refine
+from fadeage.device import edges as transient_edges, geometry as shapes, refine
 from fadeage.device.hermite import Hermite, node_slopes
 from fadeage.kit import load_kit, near_threshold, shown_path
 from fadeage.spice import raw
@@ -437,12 +437,13 @@ class Potential:
             array = np.moveaxis(np.tensordot(vectors.T if transpose else vectors, array, axes=([1], [axis])), 0, axis)
         return array
 
-    def solve(self, gradient):
-        """Node values of the potential of a gradient field given as one array per axis on the grid."""
+    def solve(self, integrals):
+        """Node values of the potential of a field given by its integral along every grid edge, one array
+        per axis with one point fewer along that axis."""
         right = 0.0
-        for axis, (component, points) in enumerate(zip(gradient, self.axes)):
+        for axis, (integral, points) in enumerate(zip(integrals, self.axes)):
             width = np.diff(points).reshape([-1 if other == axis else 1 for other in range(len(self.axes))])
-            flow = edge_integrals(component, points, axis) / width
+            flow = integral / width
             padding = [(1, 1) if other == axis else (0, 0) for other in range(len(self.axes))]
             divergence = -np.diff(np.pad(flow, padding), axis=axis)
             for other, dual in enumerate(self.duals):
@@ -464,7 +465,7 @@ class Potential:
         return values - values[self.origin]
 
 
-def charges_and_remainder(capacitance, charges):
+def charges_and_remainder(capacitance, charges, edges=None):
     """Each terminal's charge as the least-squares potential of its row of capacitances, zero with every
     terminal at 0 V, and the remainder R_ij = C_ij - dQ_i/dV_j, both on the charge grid.
 
@@ -472,6 +473,9 @@ def charges_and_remainder(capacitance, charges):
     is the edge integral of the capacitance less the potential's difference over the edge, and a node takes
     the mean of its edges along each axis. The charge's node slopes are C - R, so dQ/dV plus R gives back the
     capacitances at every grid point, and a conservative row leaves a remainder of rounding only.
+
+    The edge integrals are the cubic Hermite quadrature of the capacitances, or where edges is given, its
+    measured integrals as {axis: array (terminal, Vgs, Vds, Vbs)} (B26).
     """
     axes = [np.asarray(charges[axis]) for axis in shapes.AXES]
     potential = Potential(axes, origin_of(charges))
@@ -479,10 +483,20 @@ def charges_and_remainder(capacitance, charges):
     charge, remainder = {}, np.empty((len(TERMINALS), len(columns)) + capacitance.shape[2:])
     for row, terminal in enumerate(TERMINALS):
         gradient = [capacitance[row, column] for column in columns]
-        charge[terminal] = potential.solve(gradient)
-        for position, (component, points) in enumerate(zip(gradient, axes)):
+        if edges is None:
+            integrals = [edge_integrals(component, points, position)
+                         for position, (component, points) in enumerate(zip(gradient, axes))]
+        else:
+            integrals = [np.asarray(edges[axis][row]) for axis in shapes.AXES]
+            for position, (integral, component) in enumerate(zip(integrals, gradient)):
+                expected = tuple(size - (1 if axis == position else 0) for axis, size in enumerate(component.shape))
+                if integral.shape != expected:
+                    raise TableError(f"the measured edges along {shapes.AXES[position]} have shape "
+                                     f"{integral.shape}, not {expected}")
+        charge[terminal] = potential.solve(integrals)
+        for position, (integral, points) in enumerate(zip(integrals, axes)):
             width = np.diff(points).reshape([-1 if axis == position else 1 for axis in range(len(axes))])
-            mean = (edge_integrals(component, points, position) - np.diff(charge[terminal], axis=position)) / width
+            mean = (integral - np.diff(charge[terminal], axis=position)) / width
             remainder[row, position] = node_means(mean, position)
 
         # zero charge at 0 V, which need not be a node
@@ -507,12 +521,13 @@ def coarse_indices(points, origin):
     return sorted(kept)
 
 
-def remainder_significance(capacitance, charges, remainder):
+def remainder_significance(capacitance, charges, remainder, edges=None):
     """For each row, the remainder over the change it shows when the grid is coarsened to every other point.
 
     Quadrature error of the edge integrals grows several times over on the coarser grid, while a remainder
     that the model really carries does not depend on the grid. A figure well above 1 marks a row whose
     remainder is the model's own; below 1 the row's remainder is mostly quadrature error. It is reported.
+    Measured edges, {axis: array (length, terminal, Vgs, Vds, Vbs)}, give the coarse grid's edges as sums.
     """
     origin = origin_of(charges)
     picks = [coarse_indices(charges[axis], index) for axis, index in zip(shapes.AXES, origin)]
@@ -522,7 +537,11 @@ def remainder_significance(capacitance, charges, remainder):
     found = {terminal: [0.0, 0.0] for terminal in TERMINALS}
     for length in range(capacitance.shape[0]):
         sampled = capacitance[length][np.ix_(range(4), range(4), *picks)]
-        _, rest = charges_and_remainder(sampled, coarse)
+        summed = None
+        if edges is not None:
+            summed = {axis: transient_edges.coarse(edges[axis][length], picks, position)
+                      for position, axis in enumerate(shapes.AXES)}
+        _, rest = charges_and_remainder(sampled, coarse, summed)
         native = remainder[length][np.ix_(range(4), range(3), *picks)]
         for row, terminal in enumerate(TERMINALS):
             found[terminal][0] += float(np.sum(native[row] ** 2))
@@ -683,6 +702,7 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
 
     started = time.process_time()
     kit = load_kit(kit_name)
+    by_transient = transient_edges.charge_edges(kit) == "transient"
     thermal = thermal_voltage(temp)
     table_grid = TableGrid.start(grid, charges)
     measured = Measured.empty(table_grid, lengths)
@@ -698,13 +718,21 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
         table_grid, measured = grown_tables(kit, geometry, lengths, temp, table_grid, measured, added,
                                             f"{name}_round{round_number}", results)
 
+    # the charge edges by transient, on the grid that the rounds left
+    edge_runs = []
+    edges = None
+    if by_transient:
+        edge_runs.append(transient_edges.measure(kit_name, geometry, lengths, table_grid.charges, temp, f"{name}_edges"))
+        edges = edge_runs[-1]["edges"]
+
     # the loop check
     found = loops.loops_of(geometry, span, charges)
     loop_run = loops.measure(kit_name, [(geometry, found)], temp, f"{name}_loops")
     differences = loop_run["differences"][geometry.key]
     path = Path(folder) / f"{geometry.file_stem}.npz"
     refinement = {"rounds": rounds}
-    written = write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured, refinement)
+    written = write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured, refinement,
+                           edges)
     records, worst = loops.judge(Device(path), found, differences)
 
     # one more round where a loop misses
@@ -714,15 +742,25 @@ def build_geometry(kit_name, geometry, lengths, sigma, grid, charges, span, temp
                                                              "charge_vds": list(added.charge_vds)}}
         table_grid, measured = grown_tables(kit, geometry, lengths, temp, table_grid, measured, added,
                                             f"{name}_loopround", results)
+        if by_transient:
+            edge_runs.append(transient_edges.measure(kit_name, geometry, lengths, table_grid.charges, temp,
+                                                    f"{name}_loopround_edges"))
+            edges = edge_runs[-1]["edges"]
         written = write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured,
-                               refinement)
+                               refinement, edges)
         records, worst = loops.judge(Device(path), found, differences)
 
     summary = dict(written, geometry=geometry.key, file_stem=geometry.file_stem, path=shown_path(path),
-                   refinement=refinement, sessions=len(results) + 1, loops=records, loop_worst=worst,
-                   ngspice_seconds=sum(result.seconds for result in results) + loop_run["ngspice_seconds"],
-                   ngspice_cpu_seconds=sum(result.cpu_seconds for result in results) + loop_run["ngspice_cpu_seconds"],
-                   decks=[shown_path(result.folder / "deck.sp") for result in results] + [loop_run["deck"]],
+                   refinement=refinement, sessions=len(results) + 1 + sum(run["runs"] for run in edge_runs),
+                   loops=records, loop_worst=worst,
+                   ngspice_seconds=(sum(result.seconds for result in results) + loop_run["ngspice_seconds"]
+                                    + sum(run["seconds"] for run in edge_runs)),
+                   ngspice_cpu_seconds=(sum(result.cpu_seconds for result in results) + loop_run["ngspice_cpu_seconds"]
+                                        + sum(run["cpu_seconds"] for run in edge_runs)),
+                   decks=([shown_path(result.folder / "deck.sp") for result in results] + [loop_run["deck"]]
+                          + [shown_path(run["deck"]) for run in edge_runs]),
+                   edge_runs=[{"runs": run["runs"], "seconds": run["seconds"], "cpu_seconds": run["cpu_seconds"]}
+                              for run in edge_runs],
                    refused=None)
     if worst["error"] > 1:
         path.replace(refused_path(path))
@@ -740,20 +778,23 @@ def grown_tables(kit, geometry, lengths, temp, table_grid, measured, added, name
     return grown, measured
 
 
-def write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured, refinement):
+def write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_grid, measured, refinement,
+                 edges=None):
     """Charges and remainder from the measured values, written to path with their description. Returns
-    the figures of the summary that they give."""
+    the figures of the summary that they give. edges holds the transient's edge integrals where the kit
+    takes them (B26), as {axis: array (length, terminal, Vgs, Vds, Vbs)}."""
     charge = {terminal: [] for terminal in TERMINALS}
     remainder = []
     for length_index in range(len(lengths)):
-        found, rest = charges_and_remainder(measured.capacitance[length_index], table_grid.charges)
+        own = None if edges is None else {axis: values[length_index] for axis, values in edges.items()}
+        found, rest = charges_and_remainder(measured.capacitance[length_index], table_grid.charges, own)
         remainder.append(rest)
         for terminal in TERMINALS:
             charge[terminal].append(found[terminal])
     remainder = np.array(remainder)
     shares = remainder_share(measured.capacitance, remainder)
 
-    significance = remainder_significance(measured.capacitance, table_grid.charges, remainder)
+    significance = remainder_significance(measured.capacitance, table_grid.charges, remainder, edges)
 
     current = table_grid.current
     arrays = {f"i_{terminal}": measured.currents[terminal] for terminal in TERMINALS}
@@ -767,6 +808,7 @@ def write_tables(path, kit, geometry, lengths, sigma, temp, span, origin, table_
         "parameters": [list(item) for item in geometry.parameters], "symmetric": geometry.symmetric,
         "temp": temp, "model_file": shown_path(kit.model_file), "section": kit.nominal_section,
         "lengths": list(lengths), "length_sigma": sigma, "delta": DELTA, "frequency": FREQUENCY,
+        "charge_edges": "capacitance" if edges is None else "transient",
         "span": span, "remainder_share": shares, "remainder_significance": significance,
         "refinement": refinement, "run": origin or {},
     }
@@ -893,8 +935,11 @@ def build(kit_cells, scope, root, executor=None, origin=None, log=print):
             tasks.append((build_geometry, (kit_name, geometry, plan["lengths"], plan["sigma"], plan["grid"],
                                            plan["charges"], plan["span"], plan["temp"], folder, name, origin,
                                            ROUNDS)))
+            # The transient edges of the sky130 pfet w=1 um took about twice the CPU of its AC and DC sessions.
+            charge_weight = 40 if transient_edges.charge_edges(kit) == "capacitance" else 120
             weights.append(len(plan["lengths"]) * (math.prod(sizes) / len(GATE_OFFSETS)
-                                                   + 40 * math.prod(len(plan["charges"][axis]) for axis in shapes.AXES)))
+                                                   + charge_weight * math.prod(len(plan["charges"][axis])
+                                                                               for axis in shapes.AXES)))
             owners.append((kit_name, plan))
 
     # heaviest first, so that no large geometry starts last
