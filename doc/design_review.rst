@@ -13,7 +13,8 @@ small ngspice, Yosys and numpy probes, and those in the third from the probes of
 R5 were filed against the plan as an issue, B1 to B5 came up while we built the first cells, B6 to B10
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
 device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, B23
-and B24 while we built the timed paths and mended the mapping gate, and B25 while we built the solver.
+and B24 while we built the timed paths and mended the mapping gate, B25 while we built the solver and
+B26 while we made the sky130 tables pass the loop check.
 
 First review
 ------------
@@ -55,8 +56,8 @@ First review
      - The body axis spans -1.3 Vmax to +0.3 Vmax for n-type devices and its mirror image for p-type
        devices.
      - tests/test_tables.py keeps every node voltage that the ci sample reaches at the near-threshold
-       supply inside its geometry's written tables. The geometries that the loop check refuses (B17, B18)
-       have no tables, and the test that asks for all of them stands as an expected failure.
+       supply inside its geometry's written tables, and asks for the tables of every geometry of the ci
+       sample, which all pass the loop check since B26.
    * - DR4
      - With every pin at probability 0.5 the nand3 stress ratios are the same in any pin order, so code
        that reads probabilities in port order instead of from the pin at each stack position would pass.
@@ -109,8 +110,7 @@ First review
        low supplies, fresh, aged and in every sample, widened by 0.1 Vmax, so the tables are built after
        those runs.
      - tests/test_solver.py solves every edge of every ci cell at the near-threshold supply at its
-       recorded fastest slew and smallest load. The cells that use a refused geometry (B17, B18) stand as
-       expected failures on that refusal.
+       recorded fastest slew and smallest load, on both kits since B26.
    * - DR10
      - With its charges scaled by 1000, inv_4 at 0.60 V dips to -0.30 V, outside the span. The planted
        charge fault would then end in a span error, which is a crash and not a catch.
@@ -119,7 +119,8 @@ First review
        inside the tables. It checks that the patched solver completes and then compares the delay.
      - The charge_scale [[fault]] of both ci configurations runs tests/test_charge_fault.py on inv_4 at
        the slowest slew and largest load of the middle-supply library. On IHP the patched solver
-       completes, with a rising delay of 9.47 us against ngspice's 2.57 us.
+       completes, with a rising delay of 9.47 us against ngspice's 2.57 us, and on sky130 with 27.9 us
+       against 6.52 us.
    * - DR11
      - Junction and gate currents keep I_d nonzero at Vds = 0 when Vbs is not zero (1.1e-14 A for a
        sky130 nfet at Vbs = -0.85 V), and I_d turns negative at small Vds for Vbs of 0.1 V and above. The
@@ -131,7 +132,7 @@ First review
      - tests/test_tables.py refuses a table holding a NaN. tests/test_heldout.py holds the held-out
        points of both lists at Vds under 2 mV and nonzero Vbs to 0.5% or 1 fA, and their capacitances to
        0.5% or 1 aF. They pass on IHP. On the sky130 nfet they stand as expected failures (B13, B18), and
-       its tables are refused by the loop check and listed.
+       the nfet's held-out misses stand on signoff/pending.
    * - DR12
      - sky130 delvto mismatch carries a geometry factor (2.99 at W = 0.65 um, 4.15 at 0.42 um), so pooling
        every n-type instance against one kit sigma fails the 99.9% window on a clean run. Pooled across
@@ -498,7 +499,7 @@ geometry of IHP inv_4 XN0 with its charge steps halved and at other frequencies.
      - medium
      - At first none, since a change of compression chosen then would have been tuned on the held-out
        list. A second list now stands beside it, and B19 changes the gate current's compression. The
-       sky130 nfet still misses, and its tables are refused by the loop check (B18).
+       sky130 nfet still misses and stands on signoff/pending.
      - ``python -m fadeage.device.heldout`` on both lists in the tables part of CI and in ``make all``.
    * - B14
      - The near-threshold transients ran in the tables part in sessions of their own, a pilot pass and a
@@ -674,3 +675,23 @@ w=1 um, and from small AC runs along single loops.
        points took 55 to 102 steps.
      - tests/test_solver.py holds the charges equal on both sides of Vds = 0 and the capacitance
        unchanged at a negative Vds.
+   * - B26
+     - ngspice's AC capacitances of the sky130 BSIM4 instances are not the derivatives of the charges
+       that its transient integrates. Round the pfet w=1 um's vbs full loop, AC runs 0.5 mV apart give
+       -0.46 aC in the body row and -0.19 aC in the gate row, where the transient gives -0.16 aC and 0,
+       1.5 times the bound in the body row. At one bias point of the pfet the AC capacitances differ from
+       those of up and down ramps of a transient by up to 6e-4 of their value, and the loops sum that
+       difference, so no grid of AC capacitances passes. The tables' Hermite quadrature added up to 0.39 aC more where the junction
+       step moves with the gate inside a 5 mV cell.
+     - high
+     - A kit names in ``[tables] charge_edges`` how its charge-grid edges are integrated. On sky130 a
+       transient drives every line of the grid up through its nodes and back down, one leg of half a
+       cosine of 0.1 ns in 20 steps per edge. Both passes carry the same conduction charge over an edge,
+       so half their difference is the edge integral of the capacitance, and these integrals replace the
+       quadrature in the potential and the remainder. The node capacitances still come from AC. IHP keeps
+       the quadrature. In ``fadeage tables --scope ci --kits sky130`` at 06bac1a the pfet w=1 um and the
+       nfet w=0.65 um pass the loop check at 0.11 of the bound at worst. The two geometries took 561 s
+       of ngspice CPU in all.
+     - tests/test_edges.py reads synthetic runs of both device types with unequal edges, fails on a
+       missing, non-finite or short run, and holds one edge of each sky130 device type to ngspice AC
+       within 1e-4. The loop check in the tables part of CI and the sky130 points of the solver gate.

@@ -81,6 +81,7 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 | mapping | `fadeage/liberty/mapping.py`, `sta/mapping.tcl`, `tests/cases/mapping_design.v` | `build/mapping/LIBRARY/` and `mapping.json` |
 | device tables | `fadeage/device/geometry.py`, `fadeage/device/tables.py`, `fadeage/spice/decks/tables.sp` | `build/tables/KIT/GEOMETRY.npz` and `summary.json` |
 | refinement | `fadeage/device/refine.py` | the points each table gains |
+| charge edges by transient | `fadeage/device/edges.py`, `fadeage/spice/decks/edges.sp` | the edge integrals of the sky130 charge grids |
 | loop check | `fadeage/device/loops.py`, `fadeage/spice/decks/loops.sp` | the loop records in `summary.json` |
 | interpolation | `fadeage/device/hermite.py`, `fadeage/device/__init__.py` | currents, charges and capacitances at any bias inside the span |
 | held-out check | `fadeage/device/heldout.py`, `tests/cases/held_out_bias.toml`, `held_out_bias_drawn.toml` | `build/tables/heldout.json` and `heldout.md` |
@@ -126,7 +127,17 @@ charge-conservative either: round a closed loop of bias, forward and then backwa
 of its row of capacitances, with zero charge at all terminals at 0 V, and what remains, R_ij = C_ij -
 dQ_i/dV_j, is a table of its own. The potential takes the capacitances' edge integrals along every grid
 line, and the remainder at a node is the mean of its edges' leftovers, so that dQ/dV plus R gives the
-capacitances back at every grid point. A solver books dQ/dt plus R dV/dt to each terminal, which is what
+capacitances back at every grid point.
+
+Where those edge integrals come from is a fact of the kit, `charge_edges` under `[tables]`. On IHP they
+are the cubic Hermite quadrature of the AC capacitances. On sky130 the AC capacitances of the BSIM4
+instances differ from what ngspice's transient integrates by up to 6e-4 of their value, and round a
+loop that difference passes the loop check's 0.2 aC floor (design review B26). So a transient drives
+every line of the sky130 charge grid up through its nodes and back down, each edge one leg of half a
+cosine of 0.1 ns in 20 steps (`fadeage/device/edges.py`, `fadeage/spice/decks/edges.sp`). Both passes
+carry the same conduction charge over an edge, so half the difference of their charges is the edge
+integral of the capacitance alone. One run holds the lines of one axis at one value of a second axis,
+and a geometry's runs follow one another in its worker. A solver books dQ/dt plus R dV/dt to each terminal, which is what
 ngspice's transient integrates. Each geometry's summary gives its largest remainder as a share of its
 row's capacitance, and how much of it stays when the grid is coarsened to every other point: a figure
 well above 1 marks a remainder of the model's own, one below 1 mostly quadrature error.
@@ -156,8 +167,7 @@ round, the loop round, which halves the charge grid's Vgs and Vds steps inside t
 twelve gate voltages and twelve Vds planes, and is judged again (design review B17). A geometry that
 still misses is refused: its table is kept aside as `GEOMETRY.refused.npz`, which no solver reads, and
 it stands on `signoff/pending` with its error. A table with an entry that is not finite is refused as
-well. Round some loops of sky130 ngspice's own AC capacitances miss its transient by more than the
-bound, so the pfet w=1 um of the ci sample stays refused whatever the grid (B18).
+well. Every geometry of the ci sample passes.
 
 Interpolation is tricubic Hermite with analytic derivatives. I_d at Vds = 0 is a table of its own,
 and the rest of I_d is divided by (1 - exp(-Vds/phi_t)) and compressed with asinh against 1e-18 A. At
@@ -301,9 +311,7 @@ same points, and the gate holds the solver to it:
 | leakage, every input state | 5% or 10 fA per cell at the supply, whichever is larger |
 
 A miss fails CI and never stands on `signoff/pending`. So does a point whose tables are refused, with
-the refusal as its cause. Every sky130 cell of the ci sample uses the pfet w=1 um, whose tables the
-loop check refuses (design review B18), so today the gate fails on every sky130 point and CI fails
-with it. The gate prints the worst figure of each kit
+the refusal as its cause. The gate prints the worst figure of each kit
 and the solver's CPU time against ngspice's on the same points, which is a benchmark and not a gate.
 The ngspice side loads the model extract, which `tests/test_extract.py` allows. The results go to
 `build/solver/solver.json`, and `make solver-full`, part of `make all`, runs the same points on the
