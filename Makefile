@@ -9,9 +9,10 @@ CONFIGS ?= $(CI_CONFIGS)
 SCHEDULER ?=
 SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: all venv run full tables tables-full liberty report test unit signoff signoff-full mapping mapping-full paths paths-full solver solver-full charge-fault pending samples clean
+.PHONY: all venv run full fit tables tables-full liberty report test unit signoff signoff-full mapping mapping-full paths paths-full solver solver-full charge-fault pending samples clean
 
-# the main job: the full scope, its mapping, timed paths and solver gate, its reports and both full sign-off runs, each part timed.
+# the main job: the full scope, the subthreshold fit, the full scope's tables, mapping, timed paths and solver gate, its
+# reports and both full sign-off runs, each part timed.
 # Every part after the characterisation runs even when an earlier one failed, and make fails at the end.
 all: venv
 	@mkdir -p build/full; rm -f build/full/parts.txt; \
@@ -19,7 +20,7 @@ all: venv
 	$(MAKE) --no-print-directory full || exit 1; \
 	echo "part full: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
 	failed=""; \
-	for part in tables-full mapping-full paths-full solver-full report signoff-full; do \
+	for part in fit tables-full mapping-full paths-full solver-full report signoff-full; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || failed="$$failed $$part"; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/full/parts.txt; \
@@ -42,6 +43,11 @@ run: venv
 # every cell of both kits, into build/full/liberty
 full: venv
 	$(PYTHON) -m fadeage run --scope full --kits $(KITS) $(SCHEDULER_OPTION)
+
+# the subthreshold fit into build/fit, with kits/KIT.supplies.toml held to it within 1 mV;
+# `python -m fadeage.fit` without --check writes those files afresh
+fit: venv
+	$(PYTHON) -m fadeage.fit --check --kits $(KITS)
 
 # node extremes at the near-threshold supply, the device tables of the ci sample and their held-out check
 tables: venv
@@ -106,11 +112,11 @@ charge-fault:
 pending: venv
 	$(PYTHON) -m fadeage.pending signoff/pending
 
-# the test command: the ci sample, its device tables, unit tests, mapping, timed paths, both ci sign-off
-# runs and the solver gate, each part timed
+# the test command: the ci sample, the subthreshold fit, its device tables, unit tests, mapping, timed
+# paths, both ci sign-off runs and the solver gate, each part timed
 test: venv
 	@mkdir -p build; set -e; \
-	for part in run tables unit mapping paths signoff solver; do \
+	for part in run fit tables unit mapping paths signoff solver; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$part || { $(MAKE) --no-print-directory pending; exit 1; }; \
 	    echo "part $$part: $$(( $$(date +%s) - start )) s" | tee -a build/parts.txt; \

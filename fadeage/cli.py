@@ -7,7 +7,7 @@ from fadeage import spice
 from fadeage.characterise import characterise, nearthreshold
 from fadeage.kit import KitError, kit_names, load_kit
 from fadeage.kit.cell import compare_with_verilog, read_cell
-from fadeage.kit.scope import SCOPES, corners_of, scope_cells, source_commit
+from fadeage.kit.scope import CORNER_KINDS, SCOPES, corners_of, default_corners, scope_cells, source_commit
 from fadeage.liberty.library import write_corner
 from fadeage.pending import listed_items
 
@@ -43,7 +43,7 @@ def command_run(arguments, command):
         print(f"{kit.name}: switch-level function matches the kit Verilog for {', '.join(cells)}")
 
     # every corner of both kits shares each stage of the pool
-    corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners, scope)]
+    corners = [corner for kit in kits for corner in corners_of(kit, arguments.corners or default_corners(scope), scope)]
     for kit in kits:
         print(f"{kit.name}: {scope} scope, {len(cells)} cells at "
               f"{', '.join(corner.name for corner in corners if corner.kit == kit.name)}")
@@ -112,7 +112,7 @@ def command_liberty(arguments, command):
         kit = load_kit(name)
         cells = scope_cells(scope, kit, arguments.cells)
         left_out = []
-        for corner in corners_of(kit, arguments.corners, scope):
+        for corner in corners_of(kit, arguments.corners or default_corners(scope), scope):
             path, missed = write_corner(corner, cells, command)
             left_out += missed
             print(f"wrote {path}")
@@ -132,7 +132,10 @@ def parser():
         sub.add_argument("--cells", nargs="+", default=[], metavar="CELL",
                          help="chosen cells instead of a scope, written under build/cells/ with their names "
                               "in the library's")
-        sub.add_argument("--corners", nargs="+", default=["shipped", "low"], choices=["shipped", "low"])
+        sub.add_argument("--corners", nargs="+", choices=CORNER_KINDS,
+                         help="shipped, low (the middle subthreshold supply in the ci scope and all three in the "
+                              "full one) and near (the near-threshold supply); default shipped and low, and near "
+                              "as well in the full scope")
         if name == "run":
             sub.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
     sub = commands.add_parser("tables", help="build the device tables from the node extremes that `fadeage run` recorded")

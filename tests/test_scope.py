@@ -1,9 +1,9 @@
 import pytest
 
 from fadeage import cli
-from fadeage.kit import KitError, load_kit
+from fadeage.kit import KitError, load_kit, near_threshold, supply_points
 from fadeage.kit.corner import SCOPE_ROOTS, CharacterisationError, Corner
-from fadeage.kit.scope import CI_SAMPLE, configuration_name, corners_of, library_name, scope_cells
+from fadeage.kit.scope import CI_SAMPLE, configuration_name, corners_of, default_corners, library_name, scope_cells
 from fadeage.liberty.library import liberty_path
 
 
@@ -45,8 +45,61 @@ def test_each_scope_writes_its_own_folder_and_names():
 def test_corners_carry_their_scope():
     kit = load_kit("ihp-sg13g2")
     corners = corners_of(kit, ["shipped", "low"], "full")
-    assert [corner.name for corner in corners] == ["tt_1v20_25C_fresh", "tt_0v31_25C_fresh"]
+    assert [corner.name for corner in corners] == ["tt_1v20_25C_fresh", "tt_0v27_25C_fresh", "tt_0v31_25C_fresh",
+                                                   "tt_0v35_25C_fresh"]
     assert {corner.scope for corner in corners} == {"full"}
+
+
+# the supplies of each scope, from kits/KIT.supplies.toml
+
+def test_the_ci_scope_runs_the_middle_supply_and_the_full_scope_all_five():
+    kit = load_kit("sky130")
+    ci = corners_of(kit, default_corners("ci"), "ci")
+    full = corners_of(kit, default_corners("full"), "full")
+    assert [corner.vdd for corner in ci] == [1.8, 0.60]
+    assert [corner.vdd for corner in full] == [1.8, 0.56, 0.60, 0.64, 0.85]
+    assert [corner.vdd for corner in corners_of(kit, ["near"], "full")] == [near_threshold(kit)]
+    with pytest.raises(KitError, match="unknown corner kind 'middle'"):
+        corners_of(kit, ["middle"], "ci")
+
+
+def supply_file(tmp_path, monkeypatch, text):
+    from fadeage import kit as kit_module
+    monkeypatch.setattr(kit_module, "KIT_DIR", tmp_path)
+    (tmp_path / "sky130.supplies.toml").write_text(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[supplies]\nlow = [0.56, 0.60, 0.64]\n", r"\[supplies\] lacks the key near_threshold"),
+    ("[supplies]\nnear_threshold = 0.85\n", r"\[supplies\] lacks the key low"),
+    ("[unrounded]\nlow = [0.56]\n", r"lacks the table \[supplies\]"),
+    ("[supplies]\nlow = [0.56, 0.60]\nnear_threshold = 0.85\n", "not three supplies"),
+    ("[supplies]\nlow = [0.60, 0.56, 0.64]\nnear_threshold = 0.85\n", "does not rise"),
+    ("[supplies]\nlow = [0.56, 0.60, 0.64]\nnear_threshold = 0.62\n", "not a supply between"),
+    ("[supplies]\nlow = [0.56, 0.60, 0.64]\nnear_threshold = 1.81\n", "not a supply between"),
+    ("[supplies\nlow = 1\n", "does not parse as TOML"),
+])
+def test_a_bad_supply_file_fails_naming_file_and_key(tmp_path, monkeypatch, text, message):
+    kit = load_kit("sky130")
+    supply_file(tmp_path, monkeypatch, text)
+    with pytest.raises(KitError, match=message):
+        supply_points(kit)
+
+
+def test_a_missing_supply_file_says_what_writes_it(tmp_path, monkeypatch):
+    from fadeage import kit as kit_module
+    kit = load_kit("sky130")
+    monkeypatch.setattr(kit_module, "KIT_DIR", tmp_path)
+    with pytest.raises(KitError, match=r"sky130.supplies.toml .*python -m fadeage.fit writes it"):
+        near_threshold(kit)
+
+
+def test_a_near_threshold_supply_just_inside_its_bounds_is_taken(tmp_path, monkeypatch):
+    kit = load_kit("sky130")
+    supply_file(tmp_path, monkeypatch, "[supplies]\nlow = [0.56, 0.60, 0.64]\nnear_threshold = 0.641\n")
+    assert near_threshold(kit) == 0.641
+    supply_file(tmp_path, monkeypatch, "[supplies]\nlow = [0.56, 0.60, 0.64]\nnear_threshold = 1.799\n")
+    assert supply_points(kit) == {"low": [0.56, 0.60, 0.64], "near_threshold": 1.799}
 
 
 def test_a_run_of_chosen_cells_is_not_a_scope():

@@ -141,12 +141,45 @@ def load_kit(name, check_files=True):
     return kit
 
 
-def near_threshold(kit):
+def supplies_path(name):
+    return KIT_DIR / f"{name}.supplies.toml"
+
+
+def supply_points(kit):
+    """The kit's three subthreshold supplies, rising, and its near-threshold supply, as the fit wrote them to
+    kits/KIT.supplies.toml."""
+    path = supplies_path(kit.name)
+    shown = shown_path(path)
     try:
-        value = float(kit.raw["tables"]["near_threshold"])
-    except (KeyError, TypeError, ValueError):
-        raise KitError(f"kit {kit.name} sets no near_threshold supply under [tables]") from None
-    if not 0 < value < kit.nominal_supply:
-        raise KitError(f"kit {kit.name}: the near-threshold supply {value} V is not between 0 and "
-                       f"the nominal {kit.nominal_supply} V")
-    return value
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise KitError(f"cannot read {shown} ({error.strerror}); python -m fadeage.fit writes it") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{shown} does not parse as TOML: {error}") from None
+
+    table = data.get("supplies")
+    if not isinstance(table, dict):
+        raise KitError(f"{shown} lacks the table [supplies]")
+    for key in ("low", "near_threshold"):
+        if key not in table:
+            raise KitError(f"{shown}: [supplies] lacks the key {key}")
+    low, near = table["low"], table["near_threshold"]
+    numbers = low if isinstance(low, list) else [low]
+    if not (isinstance(low, list) and len(low) == 3
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in numbers)):
+        raise KitError(f"{shown}: [supplies] low is {low!r}, not three supplies in volts")
+    if not all(0 < low[index] < low[index + 1] for index in range(2)):
+        raise KitError(f"{shown}: [supplies] low {low} does not rise from above 0 V")
+    if not (isinstance(near, (int, float)) and not isinstance(near, bool) and low[-1] < near < kit.nominal_supply):
+        raise KitError(f"{shown}: [supplies] near_threshold is {near!r}, not a supply between the highest low "
+                       f"supply {low[-1]} V and the nominal {kit.nominal_supply} V")
+    return {"low": [float(value) for value in low], "near_threshold": float(near)}
+
+
+def middle_supply(kit):
+    """The middle subthreshold supply, which the ci scope runs."""
+    return supply_points(kit)["low"][1]
+
+
+def near_threshold(kit):
+    return supply_points(kit)["near_threshold"]

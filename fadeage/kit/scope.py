@@ -1,6 +1,6 @@
 import subprocess
 
-from fadeage.kit import ROOT, KitError
+from fadeage.kit import ROOT, KitError, middle_supply, near_threshold, supply_points
 from fadeage.kit.corner import Corner
 
 # The ci sample of the architecture's Scopes table, chosen so that ABC maps it (design review DR13).
@@ -43,14 +43,32 @@ def library_name(corner, cells):
     return corner.library_name
 
 
-def corners_of(kit, which, scope):
-    corners = []
+CORNER_KINDS = ("shipped", "low", "near")
+
+
+def default_corners(scope):
+    """The ci scope runs the shipped and the middle subthreshold supply, the full scope adds the other two
+    subthreshold supplies and the near-threshold supply."""
+    return ["shipped", "low", "near"] if scope == "full" else ["shipped", "low"]
+
+
+def scope_supplies(kit, which, scope):
+    unknown = [kind for kind in which if kind not in CORNER_KINDS]
+    if unknown:
+        raise KitError(f"unknown corner kind '{unknown[0]}'; the kinds are {', '.join(CORNER_KINDS)}")
+    supplies = []
     if "shipped" in which:
-        corners.append(Corner(kit.name, kit.shipped_vdd, kit.shipped_temp, scope=scope))
+        supplies.append(kit.shipped_vdd)
     if "low" in which:
-        for vdd in kit.raw.get("supplies", {}).get("low", []):
-            corners.append(Corner(kit.name, float(vdd), kit.shipped_temp, scope=scope))
-    return corners
+        points = supply_points(kit)["low"]
+        supplies += points if scope == "full" else [middle_supply(kit)]
+    if "near" in which:
+        supplies.append(near_threshold(kit))
+    return supplies
+
+
+def corners_of(kit, which, scope):
+    return [Corner(kit.name, vdd, kit.shipped_temp, scope=scope) for vdd in scope_supplies(kit, which, scope)]
 
 
 def source_commit():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from fadeage.characterise.arcs import Edge, edge_text, edges_of
 from fadeage.device.geometry import CHARGE_VGS_STEP, VGS_STEP
-from fadeage.kit import ROOT, KitError, load_kit, shown_path
+from fadeage.kit import ROOT, KitError, load_kit, middle_supply, shown_path
 from fadeage.kit.cell import CellError, read_cell
 from fadeage.kit.corner import Corner
 
@@ -63,13 +63,6 @@ class UnseenPoints:
     path: Path
     arcs: tuple
     leakage: tuple
-
-
-def middle_supply(kit):
-    supplies = sorted(float(value) for value in kit.raw.get("supplies", {}).get("low", []))
-    if not supplies:
-        raise PointsError(f"kit {kit.name} lists no low supply")
-    return supplies[len(supplies) // 2]
 
 
 def sample_library(kit):

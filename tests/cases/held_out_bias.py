@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from fadeage.device import geometry as shapes  # noqa: E402
-from fadeage.kit import load_kit  # noqa: E402
+from fadeage.kit import load_kit, middle_supply  # noqa: E402
 from fadeage.kit.cell import read_cell  # noqa: E402
 from fadeage.kit.netlist import write_cell_netlist  # noqa: E402
 from fadeage.kit.scope import corners_of  # noqa: E402
@@ -89,10 +89,8 @@ class PointError(ValueError):
 
 
 def low_supply(kit):
-    supplies = kit.raw.get("supplies", {}).get("low", [])
-    if len(supplies) != 1:
-        raise PointError(f"kit {kit.name} has the low supplies {supplies}; the points are placed for one")
-    return float(supplies[0])
+    """The points are placed for the middle subthreshold supply, the one low supply of the ci scope."""
+    return middle_supply(kit)
 
 
 def scope_geometries(kit):

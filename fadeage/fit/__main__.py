@@ -1,0 +1,5 @@
+import sys
+
+from fadeage.fit import main
+
+sys.exit(main())

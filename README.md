@@ -67,7 +67,8 @@ from the kit's shipped Liberty header and takes cell area from the kit's LEF.
 
 | Step | Module | Output |
 |---|---|---|
-| kit | `fadeage/kit/__init__.py` | the kit facts of `kits/KIT.toml` |
+| kit | `fadeage/kit/__init__.py` | the kit facts of `kits/KIT.toml` and the supplies of `kits/KIT.supplies.toml` |
+| subthreshold fit | `fadeage/fit/`, `fadeage/spice/decks/fit.sp` | `build/fit/KIT.json` and `kits/KIT.supplies.toml` |
 | cell | `fadeage/kit/cell.py` | transistors, function, arcs, leakage states |
 | netlist | `fadeage/kit/netlist.py` | `build/netlist/CORNER/CELL.sp` |
 | corners and scopes | `fadeage/kit/corner.py`, `fadeage/kit/scope.py` | build folders and the corners of a scope |
@@ -97,8 +98,8 @@ and diffusion areas are kept, and `fadeage tables` (`make tables`) builds each g
 ngspice session of its own.
 
 The span comes from the node extremes that the characterisation records at the low supplies and from
-one more pair of transients per arc at the near-threshold supply, the architecture's planning value of
-0.85 V on sky130 and 0.53 V on IHP until the fit sets it. That pair runs the kit's first slew and then
+one more pair of transients per arc at the near-threshold supply that the subthreshold fit sets, 0.85 V
+on sky130 and 0.53 V on IHP. That pair runs the kit's first slew and then
 the fastest slew of the low-supply rule, both into the smallest load. `fadeage run` runs them in the
 sessions of the same cells, with its pilot and its first round, and writes their extremes to
 `build/tables/extremes/`, so `fadeage tables` needs a characterisation run first. For every instance, the extremes
@@ -212,6 +213,34 @@ CPU times with other jobs running on the machine, so they vary:
 | first table session of the n-type device of inv_4 | 31 and 39 s | 21 and 24 s |
 | held-out session of two points | 9.6 s | 0.13 s |
 
+## Subthreshold fit and supply points
+
+The supplies come from our own fit of each kit's devices (`python -m fadeage.fit`, `fadeage/fit/`,
+`fadeage/spice/decks/fit.sp`), after Subthreshold Operated CMOS Analytic Model, Section II. One device
+of each type with the cells' geometry, given under `[fit]` in the kit file, is swept in Vgs from 0 to
+the nominal supply in 1 mV steps at 25 C and at 75 C, the ageing temperature of the default profile.
+
+| Figure | Sweep | Fit range |
+|---|---|---|
+| Vt and mu*Cox | sqrt(I_d) against Vgs at Vds = the nominal supply, equation (1) | where the local slope of sqrt(I_d) is within 10% of its largest value |
+| n and the prefactor, first fit | ln I_d against Vgs at the nominal Vds, equation (2) | where the local slope of ln I_d is within 10% of its largest value |
+| n and the prefactor, second fit | ln I_d at Vds = the middle subthreshold supply | from the lowest to the highest subthreshold supply |
+| I0 | the current that equation (2) gives at Vgs = Vt, and the value of equation (3) beside it | |
+
+The first fit describes the devices below the supplies the cells run at, so the second one serves the
+closed-form comparison (design review DR24). The first session sweeps at the nominal Vds and gives the
+supplies, and a second session sweeps at the middle supply they give. The supply window is equation
+(5), Vt - 4.6 n phi_t < VDD < Vt, for one equivalent device with the mean Vt and the mean n of the two
+types at 25 C. The three subthreshold supplies lie at a quarter, a half and three quarters of it, and
+the near-threshold supply at the larger Vt plus 0.1 V, each rounded to 10 mV.
+
+`python -m fadeage.fit` writes `kits/KIT.supplies.toml`, a generated file that says so in its first
+line, with the rounded and the unrounded supplies and the windows, and `build/fit/KIT.json` with every
+fit. `make fit` (part of `make test` and `make all`) fits afresh and holds the committed file to the
+fit within 1 mV in every unrounded value, and `tests/test_fit.py` checks the rounding on its own. The
+IHP near-threshold supply comes out 4 uV above a rounding edge, at 0.525004 V (design review DR27). Every
+figure of the fit is in `reports/KIT.md`.
+
 ## Scopes
 
 The architecture sets two scopes. They write to separate folders, so that neither stands in for the
@@ -222,9 +251,10 @@ other.
 | ci | `fadeage run --scope ci` (`make run`, part of `make test`) | inv_4, buf_8, nor2_2, nand3_1 | `build/` | `signoff/fadeage-KIT.toml` |
 | full | `fadeage run --scope full` (`make full`, part of `make all`) | nand3_1, nor2_2, a21oi_1, mux2_1, inv_4, buf_8 | `build/full/` | `signoff/fadeage-KIT-full.toml` |
 
-Both scopes run today at 25 C, fresh, at the shipped supply (1.80 V and 1.20 V) and at one low supply
-per kit (0.60 V and 0.31 V). Those low supplies are provisional until the subthreshold fit sets them.
-A run of chosen cells, `fadeage run --cells inv_4`, writes under `build/cells/` and adds the cells'
+Both scopes run at 25 C, fresh. The ci scope runs the shipped supply (1.80 V and 1.20 V) and the
+middle subthreshold supply (0.60 V and 0.31 V). The full scope adds the other two subthreshold
+supplies and the near-threshold supply, five corners a kit. `--corners` picks among shipped, low and
+near. A run of chosen cells, `fadeage run --cells inv_4`, writes under `build/cells/` and adds the cells'
 names to the library's name, so that it is never taken for a scope's library. Everything not built
 yet is listed in `signoff/pending`.
 
