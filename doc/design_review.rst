@@ -6,7 +6,8 @@ the fix we made in the design and the test or run that covers it. Where the part
 built yet, the row names the step that will cover it, and the row stands on signoff/pending until that
 step lands.
 
-The first, second and third review tables hold rows DR1 to DR22 of the Design review of the architecture.
+The first, second and third review tables hold rows DR1 to DR27 of the Design review of the architecture,
+but for DR25 and DR26, which come with the ageing step and stand on signoff/pending until it lands.
 The figures in the first table come from the small ngspice, OpenSTA and numpy probes that the first round
 ran on the plan. Those in the second come from the first CI run, a rerun with a shorter slew axis and
 small ngspice, Yosys and numpy probes, and those in the third from the probes of its round. Cases R1 to
@@ -212,6 +213,8 @@ Second review
 Third review
 ------------
 
+Rows DR23, DR24 and DR27 concern the subthreshold fit and its closed-form comparison.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 32 8 29 26
@@ -261,6 +264,33 @@ Third review
        Carlo 14 minutes.
      - Not built yet; the Monte Carlo step and the minutes per part of its closing note. The row stands on
        signoff/pending.
+   * - DR23
+     - The closed form uses I0 of one single-finger device for every cell and age. IHP at 0.31 V and
+       100 fF: inv_1 measures 1.64 (fall) and 1.32 (rise) times the formula, inv_4 0.44 and 0.36.
+     - medium
+     - I0 is scaled per arc by the conducting network's width over the fitted device's, fingers and
+       parallel devices adding and a stack of k dividing by k. Aged corners add each device's shift to
+       Vt once the ageing step lands.
+     - tests/test_closed_form.py checks the closed form at one point of inv_4 by hand, where a factor of
+       2, a missing finger factor or a swapped edge shows, and the network widths of nand3_1 and nor2_2.
+   * - DR24
+     - The first fit of ln I_d lies below the supplies the cells run at, at the nominal Vds. On sky130 it
+       ends at 0.546 V (n-type) and 0.43 V (p-type) against supplies of 0.56 to 0.64 V.
+     - medium
+     - A second fit of n and the prefactor at Vds equal to the middle supply, from the lowest to the
+       highest subthreshold supply, serves the closed form. The report gives both fits, and the
+       extrapolation table names a supply outside a type's fit range.
+     - tests/test_fit.py on synthetic sweeps with both fits and on the real sweep by hand;
+       tests/test_extrapolation.py on supplies just inside and just outside each range.
+   * - DR27
+     - A supply near a rounding edge flips its file names and the tables' top voltage with a small change
+       of fit range. Our fit puts the IHP near-threshold supply at 0.525004 V, 4 uV above the edge, and a
+       sweep in 2 mV steps gives 0.524997 V.
+     - low
+     - kits/KIT.supplies.toml keeps the unrounded values beside the rounded ones.
+     - tests/test_fit.py holds the unrounded values to a fresh fit within 1 mV, with cases 0.9 mV and
+       1.1 mV off, and checks the rounding on its own, 0.5249 V to 0.52 V and 0.525 V to 0.53 V among
+       its cases. ``make fit`` holds the committed file to a fresh fit in CI.
 
 Cases filed as an issue
 -----------------------

@@ -8,7 +8,7 @@ from fadeage.characterise.arcs import hint_times, padded, pwl_ramp
 from fadeage.characterise.plan import CellPlan, worst_value
 from fadeage.kit import corner as corner_module, load_kit
 from fadeage.kit.cell import read_cell
-from fadeage.kit.corner import Corner, scope_roots
+from fadeage.kit.corner import CharacterisationError, Corner, scope_roots
 from fadeage.kit.netlist import write_cell_netlist
 from fadeage.liberty import library
 
@@ -247,3 +247,34 @@ def test_sessions_shared_by_two_supplies_come_back_to_their_plans(tmp_path, monk
     # one session of six runs and one rerun of two, each booked half to either plan
     assert [plan.transients for plan in plans] == [4, 4]
     assert [plan.cpu_seconds for plan in plans] == [pytest.approx(4.0, rel=1e-12)] * 2
+
+
+def test_a_liberty_plan_and_an_extremes_plan_of_one_corner_and_cell_keep_their_own_runs(tmp_path, monkeypatch):
+    from concurrent.futures import ProcessPoolExecutor
+
+    monkeypatch.setattr(corner_module, "SCOPE_ROOTS", scope_roots(tmp_path))
+    monkeypatch.setattr(characterise, "simulate_runs", fake_session)
+    kit = load_kit("ihp-sg13g2")
+    cell = read_cell(kit, "inv_4")
+    corner = Corner(kit.name, 0.53, 25, scope="full")
+    write_cell_netlist(cell, kit, corner_module.netlist_path(corner, cell.name), corner=corner.name)
+    liberty_plan = CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell))
+    extremes_plan = CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell), role="extremes")
+    assert liberty_plan.label != extremes_plan.label
+
+    edge = liberty_plan.edges[0]
+    work = [(liberty_plan, [arcs.Run(edge, 1e-9, [1e-15], 1e-6, 1e-12, vdd=0.53)]),
+            (extremes_plan, [arcs.Run(edge, slew, [1e-15], 1e-6, 1e-12, vdd=0.53) for slew in (3e-9, 4e-9)])]
+    with ProcessPoolExecutor(max_workers=1) as executor:
+        collected, _ = characterise.execute(work, "test", executor)
+    assert [run.slew for run, _ in collected[id(liberty_plan)]] == [1e-9]
+    assert sorted(run.slew for run, _ in collected[id(extremes_plan)]) == [3e-9, 4e-9]
+
+
+def test_two_plans_with_one_label_fail_before_any_run():
+    kit = load_kit("ihp-sg13g2")
+    cell = read_cell(kit, "inv_4")
+    corner = Corner(kit.name, 0.53, 25, scope="full")
+    plans = [CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell)) for _ in range(2)]
+    with pytest.raises(CharacterisationError, match="share the label ihp-sg13g2_tt_0v53_25C_fresh_inv_4"):
+        characterise.execute([(plan, []) for plan in plans], "test", executor=None)

@@ -88,6 +88,10 @@ def execute(work, label, executor, extra=()):
     """
     # runs come back from the workers as copies, so each names its plan
     owners = {plan.label: plan for plan, _ in work}
+    if len(owners) != len(work):
+        labels = [plan.label for plan, _ in work]
+        twice = sorted({label for label in labels if labels.count(label) > 1})
+        raise CharacterisationError(f"two plans of the pass {label} share the label {twice[0]}")
     groups = {}
     for plan, runs in work:
         if runs:

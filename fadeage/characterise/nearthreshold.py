@@ -35,7 +35,7 @@ def probe_plans(kits, cells, scope):
         for short in cells:
             cell = read_cell(kit, short)
             write_cell_netlist(cell, kit, netlist_path(corner, cell.name), corner=corner.name)
-            plan = CellPlan(kit.name, corner, short, edges_of(cell))
+            plan = CellPlan(kit.name, corner, short, edges_of(cell), role="extremes")
             start_grids(plan)
             plans.append(plan)
     return plans

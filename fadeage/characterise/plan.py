@@ -47,9 +47,13 @@ class CellPlan:
     transients: int = 0
     rounds: int = 0
 
+    # A plan for the node extremes alone may share its corner and cell with a Liberty plan, as at the
+    # full scope's near-threshold corner, and its role keeps their labels apart.
+    role: str = ""
+
     @property
     def label(self):
-        return f"{self.kit}_{self.corner.name}_{self.cell}"
+        return f"{self.kit}_{self.corner.name}_{self.cell}" + (f"_{self.role}" if self.role else "")
 
     def states(self, group, output_edge):
         return [edge for edge in self.edges if edge.group == group and edge.output_edge == output_edge]
