@@ -16,8 +16,13 @@ from PIL import Image
 from fadeage.characterise.grid import GridError
 from fadeage.characterise.plan import GRID_POINTS
 from fadeage.characterise.refine import AXIS_LIMIT
+from fadeage.fit import FitError, read_supplies, supplies_path
+from fadeage.fit import closed_form, extrapolation
+from fadeage.fit.closed_form import ClosedFormError
+from fadeage.fit.extrapolation import ExtrapolationError
+from fadeage.fit.sweep import FIT_DIR, KINDS
 from fadeage.kit import ROOT, KitError, load_kit, shown_path
-from fadeage.kit.cell import any_of, minterm
+from fadeage.kit.cell import CellError, any_of, minterm
 from fadeage.kit.corner import SCOPE_ROOTS
 from fadeage.liberty.library import LibraryError, point_lookup, slowest_tables
 from fadeage.paths import worst
@@ -53,6 +58,7 @@ SCOPE_WORDS = {"ci": "the ci scope", "full": "the full scope", "cells": "a run o
 SLEW_STYLES = (("first", "-"), ("middle", "--"), ("last", ":"))
 
 FIGURE_INCHES = (7.6, 3.4)
+CLOSED_FORM_INCHES = (5.6, 4.8)
 FIGURE_DPI = 80
 FIGURE_COLOURS = 64
 
@@ -567,6 +573,256 @@ def extremes_section(records):
         "The device tables of a later step take their span from the extremes at the low supplies.")]
 
 
+# Subthreshold fit, closed form and extrapolation
+
+SUPPLY_NAMES = ("lowest subthreshold", "middle subthreshold", "highest subthreshold")
+SOURCE_HEADS = {"kit": "Kit's Liberty", "fit": "Fit", "tables": "Device tables"}
+
+
+def fit_pair(data, keys, shown):
+    value = data
+    for key in keys:
+        value = value.get(key) if isinstance(value, dict) else None
+    if not (isinstance(value, list) and len(value) == 2 and all(finite_number(item) for item in value)):
+        raise ReportError(f"{shown}: {'.'.join(keys)} is {value!r}, not a pair of numbers")
+    return float(value[0]), float(value[1])
+
+
+def fit_words(data, shown):
+    for key in ("command", "sweep"):
+        if not isinstance(data.get(key), str) or not data[key].strip():
+            raise ReportError(f"{shown}: the fit's {key} is {data.get(key)!r}, not a text")
+    return data["command"], data["sweep"]
+
+
+def fit_section(data, supplies, shown, supplies_shown):
+    def number(*keys):
+        return closed_form.figure(data, keys, shown)
+
+    command, sweep = fit_words(data, shown)
+    temperatures = closed_form.fitted_temperatures(data, shown)
+    nominal, middle = number("nominal_supply"), number("middle_supply")
+    lines = ["## Subthreshold fit", "",
+             f"One ngspice session sweeps one device of each type, with the cells' geometry, from 0 V to the "
+             f"nominal {nominal:g} V at {spoken_list(f'{value:g}' for value in temperatures)} C, and we fit it as "
+             "the document Subthreshold Operated CMOS Analytic Model, Section II describes. Vt and mu*Cox come "
+             f"from the square law of its equation (1) at Vds = {nominal:g} V. The first fit of n and the "
+             "prefactor of its equation (2) is at the same Vds, over the steepest run of ln I_d. The second "
+             f"is at Vds = {middle:g} V, the middle subthreshold supply, over the three subthreshold supplies, "
+             "and it serves the closed form below. I0 is the current that equation (2) gives at Vgs = Vt, and "
+             "the table gives I0 of equation (3) beside it.", "",
+             f"The figures are those of `{command}`, as {shown} records them from the sweep {sweep}, and the "
+             f"supplies are those of {supplies_shown}. The report reads both from the repository's build/fit "
+             "and kits folders, whichever build folder it reports on.", ""]
+
+    # devices
+    models = {kind: data["devices"][kind].get("model") for kind in KINDS}
+    if not all(isinstance(model, str) and model for model in models.values()):
+        raise ReportError(f"{shown}: a device of the fit names no model")
+    rows = [(f"{kind}-type", f"`{models[kind]}`",
+             significant(number("devices", kind, "width") * 1e6, 3),
+             significant(number("devices", kind, "length") * 1e6, 3)) for kind in KINDS]
+    lines += markdown_table(("Type", "Model", "W (um)", "L (um)"), rows)
+
+    # parameters
+    rows, ranges = [], []
+    for kind in KINDS:
+        for temperature in temperatures:
+            base = ("devices", kind, "fits", closed_form.temperature_key(temperature))
+            first, second = base + ("exponential",), base + ("middle",)
+            rows.append((f"{kind}-type", f"{temperature:g}", f"{number(*base, 'square_law', 'vt'):.4f}",
+                         significant(number(*base, "square_law", "mu_cox") * 1e6),
+                         f"{number(*first, 'n'):.3f}", significant(number(*first, "i0") * 1e9),
+                         significant(number(*first, "i0_equation_3") * 1e9),
+                         f"{number(*second, 'n'):.3f}", significant(number(*second, "i0") * 1e9),
+                         significant(number(*second, "i0_equation_3") * 1e9)))
+            ranges.append((f"{kind}-type", f"{temperature:g}",
+                           *("{:.3f} to {:.3f}".format(*fit_pair(data, base + (fit, "vgs"), shown))
+                             for fit in ("square_law", "exponential", "middle"))))
+    lines += ["", "Fitted figures per type and temperature:", ""]
+    lines += markdown_table(("Type", "Temperature (C)", "Vt (V)", "mu*Cox (uA/V^2)", "n, first", "I0, first (nA)",
+                             "I0 of (3), first (nA)", "n, second", "I0, second (nA)", "I0 of (3), second (nA)"), rows)
+    lines += ["", "Each fit's range of Vgs, in volts:", ""]
+    lines += markdown_table(("Type", "Temperature (C)", f"Square law, Vds = {nominal:g} V",
+                             f"First fit, Vds = {nominal:g} V", f"Second fit, Vds = {middle:g} V"), ranges)
+
+    # windows
+    key = closed_form.temperature_key(closed_form.TEMPERATURE)
+    rows = [("equivalent", f"{number('equivalent', 'vt'):.4f}", f"{number('equivalent', 'n'):.3f}",
+             "{:.4f} to {:.4f}".format(*fit_pair(data, ("windows", "equivalent"), shown)))]
+    rows += [(f"{kind}-type", f"{number('devices', kind, 'fits', key, 'square_law', 'vt'):.4f}",
+              f"{number('devices', kind, 'fits', key, 'exponential', 'n'):.3f}",
+              "{:.4f} to {:.4f}".format(*fit_pair(data, ("windows", kind), shown))) for kind in KINDS]
+    lines += ["", f"The supply window of equation (5), Vt - 4.6 n phi_t < VDD < Vt, at {closed_form.TEMPERATURE:g} C "
+                  "with the first fit's n. The equation assumes one Vt for both types, so the supplies come from "
+                  "an equivalent device with the mean Vt and the mean n of the two.", ""]
+    lines += markdown_table(("Device", "Vt (V)", "n", "Window (V)"), rows)
+
+    # supplies
+    rows = [(name, f"{rounded:.2f}", f"{exact:.6f}") for name, rounded, exact
+            in zip(SUPPLY_NAMES, supplies["supplies"]["low"], supplies["unrounded"]["low"])]
+    rows.append(("near-threshold", f"{supplies['supplies']['near_threshold']:.2f}",
+                 f"{supplies['unrounded']['near_threshold']:.6f}"))
+    lines += ["", "The subthreshold supplies lie at a quarter, a half and three quarters of the equivalent "
+                  "device's window, and the near-threshold supply at the larger Vt plus 0.1 V. The corners run "
+                  "at the supplies rounded to 10 mV.", ""]
+    return lines + markdown_table(("Supply", "Rounded (V)", "Unrounded (V)"), rows)
+
+
+def closed_form_figure_name(kit):
+    return f"{kit}_closed_form.png"
+
+
+def value_range(values, scale=1.0):
+    values = sorted(set(significant(value * scale, 3) for value in values), key=float)
+    return values[0] if len(values) == 1 else f"{values[0]} to {values[-1]}"
+
+
+def spread_words(values, what, unit=""):
+    median, low, high = closed_form.spread(values, what)
+    return (f"a median of {significant(median, 3)}{unit}, with its 10th and 90th percentiles at "
+            f"{significant(low, 3)}{unit} and {significant(high, 3)}{unit}")
+
+
+def closed_form_section(kit, compared, fit_shown):
+    lines = ["## Closed form against measured delay", "",
+             "We compare each measured delay at the smallest slew of its table, the point nearest a step input, "
+             "with t_phl = t_plh = (C_L VDD / I0) exp((Vt - VDD) / (n phi_t)) of the document Subthreshold "
+             "Operated CMOS Analytic Model, Section IV, equation (20). A falling output takes the n-type figures "
+             "and a rising output the p-type ones, each the square-law Vt with the second fit's n and I0 at "
+             f"{closed_form.TEMPERATURE:g} C from {fit_shown}. I0 is scaled by the width of the arc's conducting "
+             "network over the fitted device's width. The network is the set of devices that conduct between "
+             "the output and its rail in the arc's final state, and its width is its conductance with each "
+             "device counting in proportion to its W, so fingers and parallel devices add and a stack of k equal "
+             "devices divides by k (design review DR23). In a cell of two stages such as buf_8 only the output "
+             "stage reaches the output.", "",
+             "C_L is the load plus the cell's own output capacitance, and we take the latter from the measured "
+             "delays themselves. The straight line of delay against load at the smallest slew reaches zero delay "
+             "at a negative load, and the own capacitance is minus that load. In a cell of two stages it also "
+             "absorbs the first stage's delay. The ratio is the measured delay over the closed form. This "
+             "comparison is reported and not gated.", ""]
+
+    supplies = spoken_list(f"{supply:.2f}" for supply in compared.supplies)
+    found = spoken_list(f"{supply:.2f} V" for supply in compared.found)
+    if not compared.found:
+        lines += [f"No fresh {closed_form.TEMPERATURE:g} C corner of this kit runs at one of the subthreshold "
+                  f"supplies {supplies} V, so nothing was compared."]
+    else:
+        lines += [f"Of the subthreshold supplies {supplies} V, the records hold fresh {closed_form.TEMPERATURE:g} C "
+                  f"corners at {found}, and we compared {spoken_list(compared.corners)}."]
+    if compared.skipped:
+        lines[-1] += (f" The corners {spoken_list(compared.skipped)} run at these supplies at another age or "
+                      "temperature and are not compared, since the fit's Vt carries no threshold shift.")
+
+    # ratio per cell, corner and edge
+    groups = {}
+    for point in compared.points:
+        groups.setdefault((point.cell, point.vdd, point.corner, point.output_edge), []).append(point)
+    if groups:
+        rows = []
+        for (cell, _, corner, edge), points in sorted(groups.items()):
+            median, _, _ = closed_form.spread([point.ratio for point in points], "ratio")
+            rows.append((cell, corner, edge, len({point.arc for point in points}), len(points),
+                         value_range([point.scale for point in points]),
+                         value_range([point.own_capacitance for point in points], 1e15),
+                         significant(median, 3), significant(min(point.ratio for point in points), 3),
+                         significant(max(point.ratio for point in points), 3)))
+        lines += ["", "The ratio per cell, corner and output edge, over the arcs and loads of each:", ""]
+        lines += markdown_table(("Cell", "Corner", "Edge", "Arcs", "Points", "Width over fitted",
+                                 "Own capacitance (fF)", "Median ratio", "Lowest", "Highest"), rows)
+        lines += ["", f"Over the kit's {len(compared.points)} points the ratio has "
+                      f"{spread_words([point.ratio for point in compared.points], 'ratio')}."]
+    if compared.left_out:
+        lines += ["", "These arcs are left out of the comparison:", ""]
+        lines += [f"- {cell} at {corner}, {arc}: {reason}" for cell, corner, arc, reason in compared.left_out]
+
+    # slopes
+    lines += ["", "### Slope against the supply", ""]
+    if compared.slope_note:
+        return lines + [compared.slope_note] + closed_form_figure_lines(kit, compared)
+    lines += [f"For every arc and every load that the tables at {found} share, a least-squares line of ln(delay) "
+              "against VDD at each supply's smallest slew gives the measured slope. Equation (20) gives "
+              "1/VDD - 1/(n phi_t), which we evaluate at the middle supply of "
+              f"{compared.supplies[len(compared.supplies) // 2]:.2f} V with the second fit's n of the edge's "
+              "device type.", ""]
+    slopes = {}
+    for slope in compared.slopes:
+        slopes.setdefault((slope.cell, slope.output_edge), []).append(slope)
+    rows = []
+    for (cell, edge), items in sorted(slopes.items()):
+        measured, _, _ = closed_form.spread([item.measured for item in items], "slope")
+        median, _, _ = closed_form.spread([item.ratio for item in items], "slope ratio")
+        rows.append((cell, edge, len({item.arc for item in items}), len(items), significant(measured, 3),
+                     significant(items[0].closed_form, 3), significant(median, 3),
+                     significant(min(item.ratio for item in items), 3),
+                     significant(max(item.ratio for item in items), 3)))
+    if not rows:
+        return lines + ["No arc has a load that every supply's table holds, so no slope was fitted."] \
+            + closed_form_figure_lines(kit, compared)
+    lines += markdown_table(("Cell", "Edge", "Arcs", "Lines", "Measured slope (1/V)", "Closed form (1/V)",
+                             "Median ratio", "Lowest", "Highest"), rows)
+    lines += ["", f"Over the kit's {len(compared.slopes)} lines the slope ratio has "
+                  f"{spread_words([item.ratio for item in compared.slopes], 'slope ratio')}."]
+    return lines + closed_form_figure_lines(kit, compared)
+
+
+def closed_form_figure_lines(kit, compared):
+    if not compared.points:
+        return []
+    return ["", "The figure draws every compared point, the measured delay against the closed form on "
+                "logarithmic axes, with the line of equality.", "",
+            f"![Measured against closed-form delay]({closed_form_figure_name(kit)})"]
+
+
+def extrapolation_section(found, fit_shown, supplies_shown):
+    corners = found.shipped
+    lines = ["## Extrapolation", "",
+             "For every supply and temperature of this kit's corners, the table names each model that has to "
+             "extrapolate there, and why.", "",
+             f"The kit's own Liberty covers {min(corner.vdd for corner in corners):g} to "
+             f"{max(corner.vdd for corner in corners):g} V and {min(corner.temp for corner in corners):g} to "
+             f"{max(corner.temp for corner in corners):g} C, the corners of the {len(corners)} files in "
+             f"{found.folder}. We read each file's header alone, its nom_voltage and nom_temperature or else its "
+             "operating_conditions, and none of its tables.", "",
+             f"The fit of {fit_shown} extrapolates outside the equivalent device's window of equation (5), "
+             "outside a device type's own window, outside a type's first or second fit range, and at a "
+             f"temperature it was not fitted at (it was at {spoken_list(f'{value:g}' for value in found.fitted)} C). "
+             "The windows are those of the corner's temperature.", "",
+             f"The device tables span the supplies up to the near-threshold supply of {found.near_threshold:.2f} V "
+             f"in {supplies_shown}, at the {found.table_temp:g} C of the corners they are built from.", ""]
+    if not found.rows:
+        return lines + ["No corner of this kit has been characterised yet, so the table is empty."]
+    rows = [(f"{row.vdd:.2f}", f"{row.temp:g}",
+             *("; ".join(row.reasons(source)) or "none" for source in extrapolation.SOURCES))
+            for row in found.rows]
+    return lines + markdown_table(("Supply (V)", "Temperature (C)",
+                                   *(SOURCE_HEADS[source] for source in extrapolation.SOURCES)), rows)
+
+
+def fit_file(kit):
+    return FIT_DIR / f"{kit}.json"
+
+
+def model_sections(kit, facts, records):
+    """The lines of the fit, closed-form and extrapolation sections, the comparison and the fit."""
+    fit, supplies_file = fit_file(kit), supplies_path(kit)
+    fit_shown, supplies_shown = shown_path(fit), shown_path(supplies_file)
+    try:
+        data = closed_form.read_fit(fit, kit)
+        supplies = read_supplies(supplies_file)
+        compared = closed_form.compare(facts, records, fit, supplies_file)
+        found = extrapolation.extrapolation(facts, extrapolation.corner_points(records), fit, supplies_file)
+        lines = fit_section(data, supplies, fit_shown, supplies_shown)
+        lines += [""] + closed_form_section(kit, compared, fit_shown)
+        lines += [""] + extrapolation_section(found, fit_shown, supplies_shown)
+    except (ClosedFormError, ExtrapolationError, FitError, CellError, KitError) as error:
+        raise ReportError(str(error)) from None
+    except OSError as error:
+        raise ReportError(f"{kit}: cannot read {error.filename} ({error.strerror})") from None
+    return lines, compared, data
+
+
+
 def mapping_section(prefix, entries, source):
     lines = ["## Mapping", ""]
     if not entries:
@@ -858,6 +1114,48 @@ def plot_solver_errors(kit, records, run, path):
     save_figure(figure, canvas, path)
 
 
+def plot_closed_form(kit, points, notes, path):
+    """Measured delay against equation (20) on log axes, rising and falling outputs apart."""
+    figure = Figure(figsize=CLOSED_FORM_INCHES)
+    canvas = FigureCanvasAgg(figure)
+    axes = figure.subplots()
+
+    shown = [point for point in points if point.measured > 0]
+    values = [value for point in shown for value in (point.measured, point.closed_form)]
+    unit, scale = time_unit(max(values))
+    for colour, edge in enumerate(("rise", "fall")):
+        chosen = [point for point in shown if point.output_edge == edge]
+        if chosen:
+            axes.plot([point.closed_form * scale for point in chosen], [point.measured * scale for point in chosen],
+                      linestyle="none", marker=".", markersize=4, color=f"C{colour}",
+                      label=f"{edge}, {len(chosen)} points")
+    ends = [min(values) * scale, max(values) * scale]
+    axes.plot(ends, ends, color="grey", linewidth=0.8, label="equality")
+
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0), numticks=8))
+        axis.set_minor_locator(NullLocator())
+        axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.set_xlabel(f"closed form, equation (20) ({unit})", fontsize="small")
+    axes.set_ylabel(f"measured delay ({unit})", fontsize="small")
+    axes.tick_params(labelsize="x-small")
+    axes.grid(True, which="major", alpha=0.3)
+    axes.legend(fontsize="x-small", loc="upper left")
+
+    width, height = CLOSED_FORM_INCHES
+    figure.subplots_adjust(left=0.75 / width, right=1 - 0.2 / width, bottom=1.25 / height, top=1 - 0.45 / height)
+    figure.suptitle(f"{kit} delay at the smallest slew against the closed form", y=1 - 0.08 / height, va="top",
+                    fontsize="medium")
+    hidden = len(points) - len(shown)
+    footer = [f"{hidden} point{'s' if hidden != 1 else ''} of zero or negative delay not drawn."] if hidden else []
+    for note in notes:
+        footer += textwrap.wrap(note, 95)
+    figure.text(0.01, 0.02, "\n".join(footer), fontsize="x-small", va="bottom")
+    save_figure(figure, canvas, path)
+
+
 def figure_name(kit, record):
     return f"{kit}_{record['cell']}_{record['corner']}_delay.png"
 
@@ -918,6 +1216,7 @@ def write_report(build, out, kit, records=None, libraries=None, timed=None, solv
         solved = read_solver(build)
     entries = kit_mapping(build, kit, libraries)
     delays = {path: slowest_delays(record, path) for path, record in records}
+    model_lines, compared, fit_data = model_sections(kit, facts, records)
 
     lines = [header(build), "", f"# {kit} characterisation", ""]
     figures = []
@@ -928,6 +1227,7 @@ def write_report(build, out, kit, records=None, libraries=None, timed=None, solv
         for section in (grid_section(records, shown_path(timing_path(build))), left_out_section(records),
                         leakage_section(records), capacitance_section(records), extremes_section(records)):
             lines += [""] + section
+    lines += [""] + model_lines
     lines += [""] + mapping_section(facts.cell_prefix, entries, shown_path(mapping_path(build)))
     lines += [""] + paths_section(kit, timed, shown_path(paths_path(build)))
     solver_lines, solver_records = solver_section(kit, solved, shown_path(solver_path(build)))
@@ -942,6 +1242,13 @@ def write_report(build, out, kit, records=None, libraries=None, timed=None, solv
     histogram = out / solver_figure_name(kit)
     if solver_records:
         plot_solver_errors(kit, solver_records, (solved["command"], solved["commit"]), histogram)
+    closed = out / closed_form_figure_name(kit)
+    if compared.points:
+        notes = [f"Corners: {', '.join(compared.corners)}.", "Records: {} at commit {}.".format(*main_run(records)[:2]),
+                 f"Fit: {fit_data['command']}."]
+        plot_closed_form(kit, compared.points, notes, closed)
+    elif closed.exists():
+        closed.unlink()
 
     # Figures of the kit that the report no longer shows, the old single figure among them
     names = {name for name, _, _ in figures}

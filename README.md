@@ -238,8 +238,23 @@ the near-threshold supply at the larger Vt plus 0.1 V, each rounded to 10 mV.
 line, with the rounded and the unrounded supplies and the windows, and `build/fit/KIT.json` with every
 fit. `make fit` (part of `make test` and `make all`) fits afresh and holds the committed file to the
 fit within 1 mV in every unrounded value, and `tests/test_fit.py` checks the rounding on its own. The
-IHP near-threshold supply comes out 4 uV above a rounding edge, at 0.525004 V (design review DR27). Every
-figure of the fit is in `reports/KIT.md`.
+IHP near-threshold supply comes out 4 uV above a rounding edge, at 0.525004 V (design review DR27).
+
+`reports/KIT.md` gives every figure of the fit and two comparisons that are reported and not gated
+(`fadeage/fit/closed_form.py`, `fadeage/fit/extrapolation.py`). The first holds each measured delay at
+the smallest slew of its table, the point nearest a step input, against equation (20) of the same
+document, Section IV. A falling output takes the n-type figures and a rising one the p-type ones, each
+with the square-law Vt and the second fit's n and I0, and I0 is scaled by the width of the arc's
+conducting network over the fitted device's width, fingers and parallel devices adding and a stack of k
+dividing by k (design review DR23). C_L is the load plus the cell's own output capacitance, which we
+take as the load at which the straight line of delay against load at the smallest slew reaches zero. The
+report also compares the slope of ln(delay) against VDD over the three subthreshold supplies with the
+closed form's. The second comparison names, for every supply and temperature of the corners, which
+models it extrapolates: the kit's, outside the supplies and temperatures of its shipped Liberty
+corners, the fit's, outside a window or a fit range or at a temperature not fitted, and the device
+tables', above their near-threshold supply. The report reads the fit from `build/fit/` and the supplies
+from `kits/`, so `make fit` comes before `make report`, and before the unit tests, whose report cases
+read the fit there.
 
 ## Scopes
 
