@@ -247,7 +247,8 @@ document, Section IV. A falling output takes the n-type figures and a rising one
 with the square-law Vt and the second fit's n and I0, and I0 is scaled by the width of the arc's
 conducting network over the fitted device's width, fingers and parallel devices adding and a stack of k
 dividing by k (design review DR23). C_L is the load plus the cell's own output capacitance, which we
-take as the load at which the straight line of delay against load at the smallest slew reaches zero. The
+take from the straight line of delay against load at the smallest slew: it reaches zero delay at minus
+that capacitance. The
 report also compares the slope of ln(delay) against VDD over the three subthreshold supplies with the
 closed form's. The second comparison names, for every supply and temperature of the corners, which
 models it extrapolates: the kit's, outside the supplies and temperatures of its shipped Liberty
