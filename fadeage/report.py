@@ -669,6 +669,16 @@ def fit_section(data, supplies, shown, supplies_shown):
     return lines + markdown_table(("Supply", "Rounded (V)", "Unrounded (V)"), rows)
 
 
+def log_axes(axes):
+    # Minor ticks on log axes cost a second a figure, so each axis carries 1, 2 and 5 of every decade.
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0), numticks=8))
+        axis.set_minor_locator(NullLocator())
+        axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+
+
 def closed_form_figure_name(kit):
     return f"{kit}_closed_form.png"
 
@@ -1030,13 +1040,7 @@ def draw_edge(axes, tables, output_edge, unit, scale):
             axes.plot(np.array(loads) * 1e15, values, style, marker=".", markersize=3, linewidth=1,
                       color=f"C{colour}", label=label if index == 0 else None)
 
-    # Minor ticks on log axes cost a second a figure, so each axis carries 1, 2 and 5 of every decade.
-    axes.set_xscale("log")
-    axes.set_yscale("log")
-    for axis in (axes.xaxis, axes.yaxis):
-        axis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0), numticks=8))
-        axis.set_minor_locator(NullLocator())
-        axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    log_axes(axes)
     axes.set_xlabel("load (fF)", fontsize="small")
     axes.set_ylabel(f"delay ({unit})", fontsize="small")
     axes.tick_params(labelsize="x-small")
@@ -1132,12 +1136,7 @@ def plot_closed_form(kit, points, notes, path):
     ends = [min(values) * scale, max(values) * scale]
     axes.plot(ends, ends, color="grey", linewidth=0.8, label="equality")
 
-    axes.set_xscale("log")
-    axes.set_yscale("log")
-    for axis in (axes.xaxis, axes.yaxis):
-        axis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0), numticks=8))
-        axis.set_minor_locator(NullLocator())
-        axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    log_axes(axes)
     axes.set_xlabel(f"closed form, equation (20) ({unit})", fontsize="small")
     axes.set_ylabel(f"measured delay ({unit})", fontsize="small")
     axes.tick_params(labelsize="x-small")

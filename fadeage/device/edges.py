@@ -131,14 +131,7 @@ def read_chunk(plots, line_count, length_count, legs, sign, where):
     An edge crossed upward and then downward carries the same conduction charge both times, since the
     two legs pass the same voltages at the same speeds, so half their difference is the edge integral of
     the capacitance alone."""
-    if len(plots) != 1:
-        raise EdgeError(f"{where}: edges.raw holds {len(plots)} plots, not 1")
-    plot = plots[0]
-    time = np.real(plot.scale)
-    stop = legs * LEG
-    if time.size < 2 or time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
-        raise EdgeError(f"{where}: the transient covers {time[0] if time.size else 0:g} to "
-                        f"{time[-1] if time.size else 0:g} s, not 0 to {stop:g} s")
+    plot, time = raw.transient_plot(plots, legs * LEG, "edges.raw", where, EdgeError)
     names = {name.lower(): name for name in plot.names}
     found = np.empty((line_count, length_count, len(TERMINALS), legs))
     for line in range(line_count):

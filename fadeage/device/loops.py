@@ -168,14 +168,7 @@ def trapezoid(values, time):
 
 def read_charges(plots, tags, where):
     """{tag: {terminal: charge into the device over the loop}} from the transient's one plot."""
-    if len(plots) != 1:
-        raise LoopError(f"{where}: loops.raw holds {len(plots)} plots, not 1")
-    plot = plots[0]
-    time = np.real(plot.scale)
-    stop = LEGS * LEG
-    if time.size < 2 or time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
-        raise LoopError(f"{where}: the transient covers {time[0] if time.size else 0:g} to "
-                        f"{time[-1] if time.size else 0:g} s, not 0 to {stop:g} s")
+    plot, time = raw.transient_plot(plots, LEGS * LEG, "loops.raw", where, LoopError)
     names = {name.lower(): name for name in plot.names}
     charges = {}
     for tag in tags:

@@ -243,3 +243,15 @@ def read_ascii(data, position, count, points, complex_data):
     except ValueError:
         raise RawError("values section holds a field that is not a number") from None
     return table, end
+
+
+def transient_plot(plots, stop, file_name, where, error=RawError):
+    """The one plot of a transient's raw file and its time, which must run from 0 to stop."""
+    if len(plots) != 1:
+        raise error(f"{where}: {file_name} holds {len(plots)} plots, not 1")
+    plot = plots[0]
+    time = np.real(plot.scale)
+    if time.size < 2 or time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
+        raise error(f"{where}: the transient covers {time[0] if time.size else 0:g} to "
+                    f"{time[-1] if time.size else 0:g} s, not 0 to {stop:g} s")
+    return plot, time
