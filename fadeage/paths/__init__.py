@@ -206,7 +206,8 @@ def cases_of(scope, kits, build_folder=None):
         designs = sorted(folder.glob("*.v"))
         if not designs:
             raise PathError(f"no path design in {folder}")
-        for corner in corners_of(kit, ["shipped", "low"], scope):
+        # The path designs are timed at the shipped and the middle subthreshold supply in both scopes.
+        for corner in corners_of(kit, ["shipped", "middle"], scope):
             for path in designs:
                 design = read_design(path, kit)
                 if not set(design.cells()) <= names:
