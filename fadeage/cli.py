@@ -134,8 +134,8 @@ def parser():
                               "in the library's")
         sub.add_argument("--corners", nargs="+", choices=CORNER_KINDS,
                          help="shipped, low (the middle subthreshold supply in the ci scope and all three in the "
-                              "full one), middle (the middle subthreshold supply alone) and near (the "
-                              "near-threshold supply); default shipped and low, and near as well in the full scope")
+                              "full one) and near (the near-threshold supply); default shipped and low, and near "
+                              "as well in the full scope")
         if name == "run":
             sub.add_argument("--scheduler", help="address of a Dask scheduler; default is a local process pool")
     sub = commands.add_parser("tables", help="build the device tables from the node extremes that `fadeage run` recorded")

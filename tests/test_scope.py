@@ -59,8 +59,6 @@ def test_the_ci_scope_runs_the_middle_supply_and_the_full_scope_all_five():
     assert [corner.vdd for corner in ci] == [1.8, 0.60]
     assert [corner.vdd for corner in full] == [1.8, 0.56, 0.60, 0.64, 0.85]
     assert [corner.vdd for corner in corners_of(kit, ["near"], "full")] == [near_threshold(kit)]
-    assert [corner.vdd for corner in corners_of(kit, ["shipped", "middle"], "full")] == [1.8, 0.60]
-    assert [corner.vdd for corner in corners_of(kit, ["low", "middle"], "full")] == [0.56, 0.60, 0.64]
     with pytest.raises(KitError, match="unknown corner kind 'lowest'"):
         corners_of(kit, ["lowest"], "ci")
 

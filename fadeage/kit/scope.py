@@ -43,7 +43,7 @@ def library_name(corner, cells):
     return corner.library_name
 
 
-CORNER_KINDS = ("shipped", "low", "middle", "near")
+CORNER_KINDS = ("shipped", "low", "near")
 
 
 def default_corners(scope):
@@ -62,8 +62,6 @@ def scope_supplies(kit, which, scope):
     if "low" in which:
         points = supply_points(kit)["low"]
         supplies += points if scope == "full" else [middle_supply(kit)]
-    elif "middle" in which:
-        supplies.append(middle_supply(kit))
     if "near" in which:
         supplies.append(near_threshold(kit))
     return supplies

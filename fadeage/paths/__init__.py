@@ -12,7 +12,7 @@ from fadeage import spice
 from fadeage.characterise.arcs import header_thresholds, ramp_of, ramp_start
 from fadeage.kit import ROOT, KitError, kit_names, load_kit
 from fadeage.kit.corner import CharacterisationError
-from fadeage.kit.scope import SCOPES, corners_of, scope_cells, source_commit
+from fadeage.kit.scope import SCOPES, corners_of, default_corners, scope_cells, source_commit
 from fadeage.liberty import LibertyError, plain, read_header
 from fadeage.liberty.library import liberty_path
 from fadeage.paths.design import DesignError, read_design
@@ -206,8 +206,7 @@ def cases_of(scope, kits, build_folder=None):
         designs = sorted(folder.glob("*.v"))
         if not designs:
             raise PathError(f"no path design in {folder}")
-        # The path designs are timed at the shipped and the middle subthreshold supply in both scopes.
-        for corner in corners_of(kit, ["shipped", "middle"], scope):
+        for corner in corners_of(kit, default_corners(scope), scope):
             for path in designs:
                 design = read_design(path, kit)
                 if not set(design.cells()) <= names:

@@ -297,8 +297,8 @@ a constant.
 | `sidestates` | inv_4, a21oi_1 B1 with A1 and A2 low, the mux2_1 select with A0 low and A1 high, inv_4 | full |
 
 `python -m fadeage.paths --scope ci` (`make paths`, part of `make test`) and `--scope full` (`make
-paths-full`, part of `make all`) take every design whose cells the scope holds, at the shipped and the
-middle subthreshold supply of the scope. `sta/paths.tcl` reads the corner's library and the design, sets the input transition to the
+paths-full`, part of `make all`) take every design whose cells the scope holds, at every corner of the
+scope. `sta/paths.tcl` reads the corner's library and the design, sets the input transition to the
 middle slew index of the first stage's arc and the endpoint load to the middle load index of the last
 stage's arc, and reports the endpoint arrival rising and falling with each pin on the way. Our reader
 of that report fails on any line it cannot read, on a missing path and on any Warning or Error.
