@@ -224,3 +224,54 @@ def test_a_garbled_record_fails(tmp_path, monkeypatch):
     (results_folder(corner) / "mux2_1.json").write_text("{ not json")
     with pytest.raises(library.LibraryError, match="does not parse"):
         library.write_corner(corner, ["mux2_1"], "test")
+
+
+# cells that signoff's re-simulation missed
+
+def signoff_list(tmp_path, monkeypatch, text):
+    path = tmp_path / "left_out.toml"
+    path.write_text(text)
+    monkeypatch.setattr(library, "SIGNOFF_MISSES", path)
+    return path
+
+
+LISTED_MUX = ('[[cell]]\nconfiguration = "fadeage-sky130"\ncorner = "tt_0v60_25C_fresh"\n'
+              'cell = "sky130_fd_sc_hd__mux2_1"\nreason = "signoff reads +5.1% between points"\n')
+
+
+def test_a_cell_that_signoff_missed_is_left_out_with_its_reason(tmp_path, monkeypatch):
+    corner = store_record(tmp_path, monkeypatch, short="inv_4")
+    store_record(tmp_path, monkeypatch)
+    signoff_list(tmp_path, monkeypatch, LISTED_MUX)
+    path, (item,) = library.write_corner(corner, ["mux2_1", "inv_4"], "test")
+
+    names = [group.args[0] for group in parse_liberty(path.read_text()).get_groups("cell")]
+    assert [plain(name) for name in names] == ["sky130_fd_sc_hd__inv_4"]
+    assert item.row() == ("fadeage-sky130:liberty:sky130_fd_sc_hd__mux2_1/tt_0v60_25C_fresh/present  "
+                          "signoff reads +5.1% between points")
+    assert "Left out: sky130_fd_sc_hd__mux2_1, which signoff's re-simulation missed." in path.read_text()
+
+
+def test_a_listed_cell_of_another_corner_stays_in(tmp_path, monkeypatch):
+    corner = store_record(tmp_path, monkeypatch, short="inv_4")
+    store_record(tmp_path, monkeypatch)
+    signoff_list(tmp_path, monkeypatch, LISTED_MUX.replace("tt_0v60_25C_fresh", "tt_0v64_25C_fresh"))
+    _, left_out = library.write_corner(corner, ["mux2_1", "inv_4"], "test")
+    assert left_out == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (LISTED_MUX.replace('reason = "signoff reads +5.1% between points"\n', ""), "needs a text for each of"),
+    (LISTED_MUX + LISTED_MUX, "is listed twice"),
+    ("[[cell]\n", "does not parse as TOML"),
+])
+def test_a_garbled_signoff_list_fails(tmp_path, monkeypatch, text, message):
+    signoff_list(tmp_path, monkeypatch, text)
+    with pytest.raises(library.LibraryError, match=message):
+        library.signoff_misses()
+
+
+def test_a_missing_signoff_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(library, "SIGNOFF_MISSES", tmp_path / "absent.toml")
+    with pytest.raises(library.LibraryError, match="cannot read"):
+        library.signoff_misses()

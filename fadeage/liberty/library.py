@@ -1,11 +1,12 @@
 import json
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
 
 from fadeage import liberty
 from fadeage.characterise import grid
-from fadeage.kit import load_kit, shown_path
+from fadeage.kit import ROOT, load_kit, shown_path
 from fadeage.kit.cell import read_cell
 from fadeage.kit.corner import results_folder
 from fadeage.kit.lef import cell_area
@@ -47,6 +48,50 @@ class LeftOut:
                 f"({share:.1f}% of {miss['run'] * 1e12:.4g} ps) at slew {miss['slew'] * 1e9:.4g} ns "
                 f"and load {miss['load'] * 1e15:.4g} fF"
                 + (f", and {self.more} more of its tables miss" if self.more else ""))
+
+
+# Cells whose tables met our own bounds but that signoff's re-simulation finds past its bound.
+SIGNOFF_MISSES = ROOT / "signoff" / "left_out.toml"
+
+
+@dataclass
+class SignoffMiss:
+    """A cell left out of a library because signoff's re-simulation missed one of its tables."""
+
+    configuration: str
+    cell: str
+    corner: str
+    reason: str
+
+    @property
+    def key(self):
+        return f"{self.configuration}:liberty:{self.cell}/{self.corner}/present"
+
+    def row(self):
+        return f"{self.key}  {self.reason}"
+
+
+def signoff_misses(path=None):
+    """{(configuration, corner, cell): SignoffMiss} from signoff/left_out.toml."""
+    path = path or SIGNOFF_MISSES
+    shown = shown_path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise LibraryError(f"cannot read {shown} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LibraryError(f"{shown} does not parse as TOML: {error}") from None
+    found = {}
+    for index, entry in enumerate(data.get("cell", [])):
+        keys = ("configuration", "corner", "cell", "reason")
+        if not isinstance(entry, dict) or any(not isinstance(entry.get(key), str) or not entry[key].strip()
+                                              for key in keys):
+            raise LibraryError(f"{shown}: cell entry {index + 1} needs a text for each of {', '.join(keys)}")
+        miss = SignoffMiss(entry["configuration"], entry["cell"], entry["corner"], entry["reason"])
+        if (miss.configuration, miss.corner, miss.cell) in found:
+            raise LibraryError(f"{shown}: {miss.cell} at {miss.corner} of {miss.configuration} is listed twice")
+        found[miss.configuration, miss.corner, miss.cell] = miss
+    return found
 
 
 def liberty_path(corner, cells):
@@ -184,6 +229,7 @@ def write_corner(corner, cells, command, configuration=None):
     name = library_name(corner, cells)
     header = liberty.read_header(kit.shipped_liberty)
 
+    listed = signoff_misses()
     written, left_out = [], []
     for short in cells:
         record = load_record(corner, short)
@@ -192,6 +238,10 @@ def write_corner(corner, cells, command, configuration=None):
             worst = max(missed, key=lambda item: abs(item.miss["error"]) / item.miss["allowed"])
             left_out.append(LeftOut(worst.configuration, worst.cell, worst.corner, worst.table, worst.miss,
                                     worst.grid, len(missed) - 1))
+            continue
+        signoff_miss = listed.get((configuration, corner.name, kit.cell_name(short)))
+        if signoff_miss:
+            left_out.append(signoff_miss)
             continue
         written.append(cell_data(kit, corner, short, record))
     if not written:
@@ -206,7 +256,8 @@ def write_corner(corner, cells, command, configuration=None):
             f"Kit {kit.name} ({kit.library}), corner {corner.name}: {corner.vdd:g} V, {corner.temp:g} C, "
             f"{corner.age}.",
             f"Every table comes from fadeage's own ngspice runs on the netlists in {shown_path(corner.root / 'netlist')}.",
-        ] + [f"Left out: {item.cell}, whose {item.table} missed the between-point bound." for item in left_out],
+        ] + [f"Left out: {item.cell}, whose {item.table} missed the between-point bound." if isinstance(item, LeftOut)
+             else f"Left out: {item.cell}, which signoff's re-simulation missed." for item in left_out],
     )
     path = liberty_path(corner, cells)
     path.parent.mkdir(parents=True, exist_ok=True)
