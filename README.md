@@ -375,17 +375,18 @@ its libraries, times the path designs, runs the solver gate on the full scope's 
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, `make all` on a fresh clone of commit 3bfa706 under
-`taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, took 20 min, of which about a
-minute went to building the virtual environment. The characterisation, with the near-threshold
-transients, took 13.4 min, the device tables with their held-out check 3.0 min, the mapping 5 s, the
-timed paths 22 s, the solver gate 48 s, the reports 20 s and signoff 35 s for both configurations.
-Both full configurations gave SIGNOFF PASS, and `make all` failed on the solver gate alone, whose
-sky130 points stop on the refused pfet tables. The same job at commit 2c7e992 took 12 min, so the
-host's speed varies by half from run to run. `build/full/parts.txt` keeps the seconds of each part and
-`build/full/timing.md` the ngspice time of each cell and corner. `reports/device_tables.md` is that
-run's report of the device tables, copied from `build/full/tables/tables.md`, which `fadeage tables`
-writes.
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 58f2e61 under
+`taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, characterised five corners a kit in
+36.1 min with the near-threshold transients. The fit took 4 s, the device tables with their held-out
+check 7.3 min, the timed paths 34 s, the solver gate 56 s, the reports 32 s and signoff 59 s. The
+Liberty, mapping, timed paths, reports and signoff parts ran again at commit b3f2f90, once the sky130
+inv_4 at 0.64 V had left its library (see Sign-off). Both full configurations then gave SIGNOFF OPEN,
+every open item on `signoff/pending`. The mapping and the timed paths fail at the two corners that
+lack inv_4, IHP at 0.27 V and sky130 at 0.64 V: ABC stops with a segmentation fault on a library
+without an inverter, and chain6 and sidestates cannot be built. `build/full/parts.txt` keeps the
+seconds of each part and `build/full/timing.md` the ngspice time of each cell and corner.
+`reports/device_tables.md` is that run's report of the device tables, copied from
+`build/full/tables/tables.md`, which `fadeage tables` writes.
 
 When a table misses its bound, `fadeage run` ends by printing the `signoff/pending` row of the cell it
 left out, and the same row stands in `build/liberty/KIT/LIBRARY.left_out` (`build/full/liberty/KIT/` for
@@ -398,11 +399,12 @@ the pending list:
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit eb1de25, with nothing else running, took
-31 min and failed at its last part, the solver gate, on the sky130 points (see Solver). The
-characterisation with the near-threshold transients took 19.2 min, the device tables 5.5 min, pytest
-2.3 min, the mapping 3 s, the timed paths 30 s, signoff 81 s and the solver gate 1.6 min. The same
-characterisation took 11 min at commit 2c7e992, so the host ran about 1.7 times slower that day.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 34cdadc, while `make all` ran on the
+other six cores, passed in 36 min. The characterisation with the near-threshold transients took 18.8
+min, the fit 3 s, the device tables 8.3 min, pytest 3.1 min, the mapping 3 s, the timed paths 39 s,
+signoff 1.8 min and the solver gate 2.4 min. The device tables are past the architecture's four
+minutes, which stands on `signoff/pending`: the transient edges of the sky130 geometries (design
+review B26) take most of their time.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
@@ -417,7 +419,15 @@ list holds a row. Every configuration gives signoff our input edge, a straight r
 that its re-simulation steps finely along slow ramps.
 
 The locked ci limits list the four cells of the ci sample, and the full configurations list all six,
-so signoff checks every cell that a library holds.
+so signoff checks every cell that a library holds. The full configurations list all five corners of
+their kit.
+
+signoff re-simulates points between the index points that our own midpoint check does not run. Where it
+finds a table past its bound that our checks passed, the cell goes into `signoff/left_out.toml` with
+signoff's figures, the Liberty writer leaves it out of that corner's library, and the row stands on
+`signoff/pending` until a finer grid passes it. signoff accepts no pending row for an accuracy miss of
+a cell that the library still holds. The sky130 inv_4 at 0.64 V is the one such cell today: its fall
+transition at a slew of 128 ns and 84 fF reads 5.1% above ngspice.
 
 Both ci configurations carry the planted fault "charge table scaled by 1000" as a `[[fault]]`.
 signoff applies `tests/faults/charge_scale.patch` to a copy of the project and runs `make

@@ -1,6 +1,6 @@
 # Device tables
 
-Written by `fadeage tables --scope full --kits sky130 ihp-sg13g2` at commit 3bfa706ddd0c, scope full.
+Written by `fadeage tables --scope full --kits sky130 ihp-sg13g2` at commit 58f2e6168b60, scope full.
 
 The remainder share is each row's largest remainder over its largest capacitance, and the figure after it is how much of the row's remainder stays when the grid is coarsened to every other point (well above 1 for a remainder of the model's own, below 1 for quadrature error). The loop check gives its worst loop and terminal as a share of the bound of 10% or 0.2 aC. A geometry past 1 gets one more round inside the loops that miss. Its points count among the points added, and the error before it stands in brackets. A geometry still past 1 is refused.
 
@@ -19,7 +19,7 @@ The remainder share is each row's largest remainder over its largest capacitance
 | ihp-sg13g2 | sg13_lv_pmos w=4.48u l=130.00n ng=4 ad=8.512e-13 as=1.187e-12 pd=6e-06 ps=8.84e-06 m=1 | 75 x 81 x 10 | 15 x 28 x 10 | d 0.11% (0.29) g 0.09% (0.14) s 0.09% (0.34) b 0.09% (0.5) | 2 | vds full g: 0.153 aC against 8.03e-05 aC | 0.77 | written |
 | ihp-sg13g2 | sg13_lv_pmos w=8.96u l=130.00n ng=8 ad=1.702e-12 as=2.038e-12 pd=1.2e-05 ps=1.484e-05 m=1 | 85 x 65 x 10 | 29 x 32 x 10 | d 0.07% (1.2) g 0.07% (1.3) s 0.08% (4) b 0.03% (0.2) | 24 | vds ll g: 0.0575 aC against 0.000111 aC | 0.29 (2.05 before) | written |
 | ihp-sg13g2 | sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1 | 85 x 51 x 10 | 17 x 18 x 10 | d 0.06% (0.32) g 0.07% (0.18) s 0.08% (0.47) b 0.02% (0.17) | 0 | vds hl g: -0.113 aC against 8.33e-06 aC | 0.56 | written |
-| sky130 | sky130_fd_pr__nfet_01v8 w=420000u l=150000u | 250 x 77 x 17 | 62 x 30 x 37 | d 5.31% (1) g 0.39% (0.73) s 0.97% (3.6) b 4.08% (0.68) | 34 | vbs full b: -0.315 aC against -0.00323 aC | 1.56 (1.57 before) | refused |
-| sky130 | sky130_fd_pr__nfet_01v8 w=650000u l=150000u | 255 x 104 x 19 | 51 x 41 x 38 | d 5.11% (1.1) g 0.47% (0.69) s 1.10% (3.9) b 3.95% (0.74) | 22 | vbs hh b: -0.171 aC against -0.038 aC | 0.67 | written |
-| sky130 | sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u | 245 x 104 x 19 | 61 x 53 x 38 | d 13.52% (1.1) g 0.79% (2.1) s 1.78% (2.6) b 9.65% (1.1) | 46 | vbs hh b: -0.41 aC against -0.146 aC | 1.32 (1.31 before) | refused |
-| sky130 | sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u | 235 x 78 x 18 | 59 x 30 x 37 | d 14.59% (0.78) g 0.70% (0.63) s 1.83% (2.5) b 9.98% (0.69) | 34 | vbs full b: -0.222 aC against -0.00979 aC | 1.06 (1.00 before) | refused |
+| sky130 | sky130_fd_pr__nfet_01v8 w=420000u l=150000u | 250 x 77 x 17 | 50 x 30 x 37 | d 0.64% (14) g 0.00% (1.9) s 1.03% (14) b 0.01% (2.7) | 22 | vds hl d: -2.47 aC against -2.5 aC | 0.11 | written |
+| sky130 | sky130_fd_pr__nfet_01v8 w=650000u l=150000u | 255 x 104 x 19 | 51 x 41 x 38 | d 0.60% (23) g 0.00% (2) s 0.97% (23) b 0.11% (12) | 22 | vds hl d: -3.43 aC against -3.47 aC | 0.11 | written |
+| sky130 | sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u | 245 x 104 x 19 | 49 x 41 x 38 | d 0.65% (25) g 0.00% (2) s 1.12% (24) b 0.32% (19) | 22 | vbs hh s: -13.6 aC against -13.7 aC | 0.08 | written |
+| sky130 | sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u | 235 x 78 x 18 | 47 x 30 x 37 | d 0.80% (15) g 0.00% (1.9) s 1.32% (15) b 0.04% (3.4) | 22 | vbs hh s: -5.79 aC against -5.84 aC | 0.09 | written |
