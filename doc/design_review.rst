@@ -15,7 +15,8 @@ R5 were filed against the plan as an issue, B1 to B5 came up while we built the 
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
 device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, B23
 and B24 while we built the timed paths and mended the mapping gate, B25 while we built the solver and
-B26 while we made the sky130 tables pass the loop check.
+B26 while we made the sky130 tables pass the loop check, and B27 to B29 while the full scope took the
+five supplies of the fit.
 
 First review
 ------------
@@ -725,3 +726,29 @@ w=1 um, and from small AC runs along single loops.
      - tests/test_edges.py reads synthetic runs of both device types with unequal edges, fails on a
        missing, non-finite or short run, and holds one edge of each sky130 device type to ngspice AC
        within 1e-4. The loop check in the tables part of CI and the sky130 points of the solver gate.
+   * - B27
+     - With the near-threshold supply a corner of the full scope, the plan that records its node extremes
+       and the Liberty plan of the same cell shared one label, and the runs of both came back to one plan.
+     - high
+     - An extremes plan carries a role in its label, and a pass whose plans share a label fails before it
+       runs.
+     - tests/test_characterise.py runs a Liberty plan and an extremes plan of one corner and cell in one
+       pass, and fails a pass of two plans with one label.
+   * - B28
+     - signoff re-simulates points between index points that our midpoint check does not run. In
+       ``make all`` at commit 58f2e61 the sky130 inv_4 fall transition at 0.64 V, 128 ns and 84 fF read
+       5.1% above ngspice, and signoff takes no pending row for a miss in a cell the library holds.
+     - medium
+     - signoff/left_out.toml lists such a cell with signoff's figures, the Liberty writer leaves it out of
+       that corner's library, and its row stands on signoff/pending until a finer grid passes it.
+     - tests/test_library.py leaves a listed cell out with its reason, keeps one listed at another corner,
+       and fails on a garbled or missing list. signoff-full in ``make all``.
+   * - B29
+     - At IHP 0.27 V inv_4, nand3_1 and a21oi_1 miss their rise-delay bound on the 17-point grid where
+       delays turn negative at slews of 7 to 19 us, and at sky130 0.64 V inv_4 is left out (B28). ABC
+       stops with a segmentation fault on both libraries, the only two of the ten that lack inv_4, the
+       one inverter of the full scope, and the timed paths through inv_4 cannot be built there.
+     - medium
+     - None yet. The gates stand, and the corners pass once the cells come back. The cells stand on
+       signoff/pending with their errors.
+     - mapping-full and paths-full in ``make all``, which fail at those corners.

@@ -141,6 +141,17 @@ def load_kit(name, check_files=True):
     return kit
 
 
+def read_toml(path, error, hint=""):
+    """A TOML file as a mapping. A file that cannot be read or parsed raises error, naming the file."""
+    shown = shown_path(path)
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as failure:
+        raise error(f"cannot read {shown} ({failure.strerror}){hint}") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{shown} does not parse as TOML: {failure}") from None
+
+
 def supplies_path(name):
     return KIT_DIR / f"{name}.supplies.toml"
 
@@ -150,12 +161,7 @@ def supply_points(kit):
     kits/KIT.supplies.toml."""
     path = supplies_path(kit.name)
     shown = shown_path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise KitError(f"cannot read {shown} ({error.strerror}); python -m fadeage.fit writes it") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{shown} does not parse as TOML: {error}") from None
+    data = read_toml(path, KitError, "; python -m fadeage.fit writes it")
 
     table = data.get("supplies")
     if not isinstance(table, dict):

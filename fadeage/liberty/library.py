@@ -1,12 +1,11 @@
 import json
-import tomllib
 from dataclasses import dataclass
 
 import numpy as np
 
 from fadeage import liberty
 from fadeage.characterise import grid
-from fadeage.kit import ROOT, load_kit, shown_path
+from fadeage.kit import ROOT, load_kit, read_toml, shown_path
 from fadeage.kit.cell import read_cell
 from fadeage.kit.corner import results_folder
 from fadeage.kit.lef import cell_area
@@ -75,12 +74,7 @@ def signoff_misses(path=None):
     """{(configuration, corner, cell): SignoffMiss} from signoff/left_out.toml."""
     path = path or SIGNOFF_MISSES
     shown = shown_path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LibraryError(f"cannot read {shown} ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LibraryError(f"{shown} does not parse as TOML: {error}") from None
+    data = read_toml(path, LibraryError)
     found = {}
     for index, entry in enumerate(data.get("cell", [])):
         keys = ("configuration", "corner", "cell", "reason")

@@ -382,8 +382,8 @@ check 7.3 min, the timed paths 34 s, the solver gate 56 s, the reports 32 s and 
 Liberty, mapping, timed paths, reports and signoff parts ran again at commit b3f2f90, once the sky130
 inv_4 at 0.64 V had left its library (see Sign-off). Both full configurations then gave SIGNOFF OPEN,
 every open item on `signoff/pending`. The mapping and the timed paths fail at the two corners that
-lack inv_4, IHP at 0.27 V and sky130 at 0.64 V: ABC stops with a segmentation fault on a library
-without an inverter, and chain6 and sidestates cannot be built. `build/full/parts.txt` keeps the
+lack inv_4, IHP at 0.27 V and sky130 at 0.64 V: ABC stops with a segmentation fault on both libraries,
+the only two without an inverter, and chain6 and sidestates cannot be built (design review B29). `build/full/parts.txt` keeps the
 seconds of each part and `build/full/timing.md` the ngspice time of each cell and corner.
 `reports/device_tables.md` is that run's report of the device tables, copied from
 `build/full/tables/tables.md`, which `fadeage tables` writes.
