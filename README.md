@@ -42,7 +42,7 @@ state is that state's value.
 A session is one ngspice process over many transients. Loading the sky130 models costs about 10 s of CPU
 time and the IHP models well under a second, so a sky130 session holds every run that a stage asks of a
 cell, and an IHP session holds ten (`transients_per_session` in `kits/KIT.toml`). The fresh corners of a
-cell have the same netlist, so one session serves both supplies, each run setting its own. Every session
+cell have the same netlist, so one session serves all of its supplies, each run setting its own. Every session
 records its CPU time from the operating system, and `BUILD/timing.md` adds it up per cell and corner. The
 largest sessions of a stage start first.
 
