@@ -12,7 +12,7 @@ import numpy as np
 from fadeage.device.tables import thermal_voltage
 from fadeage.fit.sweep import (FIT_DIR, KINDS, TEMPERATURES, SweepError, column, columns_of, fit_geometry,
                                read_sweep, run_session, width_and_length, write_sweep)
-from fadeage.kit import KIT_DIR, KitError, kit_names, load_kit, shown_path
+from fadeage.kit import KitError, kit_names, load_kit, shown_path, supplies_path
 from fadeage.spice import SpiceError
 
 # Each fit range is the run of points around the largest local slope whose slope lies within 10% of it.
@@ -288,10 +288,6 @@ def fit_session(kit, command, folder=None, runs=None):
 
 
 # the supply file
-
-def supplies_path(kit_name):
-    return KIT_DIR / f"{kit_name}.supplies.toml"
-
 
 def write_supplies(path, command, sweep, supplies):
     def numbers(values, digits):
