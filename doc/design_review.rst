@@ -15,8 +15,8 @@ R5 were filed against the plan as an issue, B1 to B5 came up while we built the 
 while we added the other four cells, the scopes and the mapping gate, B11 to B14 while we built the
 device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, B23
 and B24 while we built the timed paths and mended the mapping gate, B25 while we built the solver and
-B26 while we made the sky130 tables pass the loop check, and B27 to B29 while the full scope took the
-five supplies of the fit.
+B26 while we made the sky130 tables pass the loop check, B27 to B29 while the full scope took the
+five supplies of the fit, and B30 and B31 from two issues on table accuracy between index points.
 
 First review
 ------------
@@ -372,14 +372,13 @@ runs named in each row.
        slew and 0.5 fF, a uniform step of an 8,000th of the run came out 23% off in slew, and a
        20,000th still 2.5% off in delay, against a run of 100,000 steps.
      - high
-     - Every arc run carries a pwl source that drives only a resistor and whose breakpoints start at a
-       quarter of the fastest expected output transition and grow by 5% a step. ngspice lands a step on
-       each breakpoint. Along the input ramp the spacing stays within a 100th of the ramp, and a list
-       holds at most 397 breakpoints, so that its control line stays within ngspice's argument limit.
-       With a 400th of the ramp the same point lay within 0.07% of the 100,000-step run, and a 100th
-       against a 300th moved no delay of the IHP inv_4 at 0.31 V and a 2 us slew by more than 0.08%.
-     - tests/test_characterise.py on the breakpoint spacing and the longest list; signoff's arcs check
-       at a grid point of every table in CI.
+     - Every arc run carries eight pwl sources that drive only resistors, and ngspice lands a step on each
+       of their breakpoints. These start at an eighth of the fastest expected output transition and grow
+       by 5% a step. Along the input ramp the spacing stays within a 100th of the ramp, and around each
+       copy's expected output edge within an eighth of its transition (B30). Each source's list holds at
+       most 397 breakpoints, so that its control line stays within ngspice's argument limit.
+     - tests/test_characterise.py on the breakpoint spacing, the windows and the longest lists;
+       tests/test_steps.py; signoff's arcs check at a grid point of every table in CI.
    * - B2
      - signoff re-simulates with a two-point ramp and takes steps of up to a tenth of the ramp. For the
        sky130 nand3_1 at 0.60 V, A rising at a 116 us slew into 1.18 fF, it measured a delay of
@@ -735,7 +734,7 @@ w=1 um, and from small AC runs along single loops.
      - tests/test_characterise.py runs a Liberty plan and an extremes plan of one corner and cell in one
        pass, and fails a pass of two plans with one label.
    * - B28
-     - signoff re-simulates points between index points that our midpoint check does not run. In
+     - signoff re-simulates points between index points that our grid check does not run. In
        ``make all`` at commit 58f2e61 the sky130 inv_4 fall transition at 0.64 V, 128 ns and 84 fF read
        5.1% above ngspice, and signoff takes no pending row for a miss in a cell the library holds.
      - medium
@@ -752,3 +751,17 @@ w=1 um, and from small AC runs along single loops.
      - None yet. The gates stand, and the corners pass once the cells come back. The cells stand on
        signoff/pending with their errors.
      - mapping-full and paths-full in ``make all``, which fail at those corners.
+   * - B30
+     - Along slow ramps breakpoints a 100th of the ramp apart crossed fast output edges and small delays
+       coarsely: the IHP nand3_1 at 0.31 V read -21% at 9723 ns and 1 fF, the sky130 buf_8 +5.9%.
+     - high
+     - The step rule of ``fadeage/characterise/steps.py``, with a finer session for every load whose
+       measured edge the grid missed.
+     - tests/test_steps.py holds both points to a converged run.
+   * - B31
+     - The grid check ran one point a cell, at its centre, and passed cells within a hair of the bound.
+       Long first intervals missed off the centre, up to 7.8% on the IHP nor2_2 at 1.20 V.
+     - high
+     - The check runs each cell at its intervals' log means, judges the arc's other measured points
+       inside it, and keeps a tenth of the bound as margin.
+     - tests/test_refine.py; tests/test_between_points.py on five such points.

@@ -5,6 +5,7 @@ from liberty.parser import parse_liberty
 from fadeage import characterise, liberty, spice
 from fadeage.characterise import arcs, refine
 from fadeage.characterise.arcs import hint_times, padded, pwl_ramp
+from fadeage.characterise.steps import Window
 from fadeage.characterise.plan import CellPlan, worst_value
 from fadeage.kit import corner as corner_module, load_kit
 from fadeage.kit.cell import read_cell
@@ -35,15 +36,19 @@ def test_hints_along_a_slow_ramp_stay_within_its_share():
     assert len(times) <= arcs.HINT_LIMIT
 
 
-def test_hints_too_many_for_one_line_grow_faster():
-    # at the usual growth this slow ramp and late stop would take 494 hints
+CAPACITY = arcs.HINT_LIMIT * arcs.HINT_SOURCES
+
+
+def test_hints_too_many_for_the_sources_grow_faster():
+    # at the usual growth this window and late stop would take 3554 hints
     start, ramp, first, stop = 5e-6, 100e-6, 1e-12, 1e-2
-    times = np.array(hint_times(start=start, ramp=ramp, first=first, stop=stop))
-    assert len(times) <= arcs.HINT_LIMIT
+    window = Window(20e-6, 80e-6, 20e-9)
+    times = np.array(hint_times(start=start, ramp=ramp, first=first, stop=stop, windows=(window,)))
+    assert len(times) <= CAPACITY
     steps = np.diff(times[1:-1])
     assert steps[0] == pytest.approx(first, rel=1e-9, abs=0)
-    inside = times[(times >= start) & (times <= start + ramp)]
-    assert np.max(np.diff(inside)) <= ramp / arcs.RAMP_POINTS * (1 + 1e-9)
+    inside = times[(times >= window.start) & (times <= window.end)]
+    assert np.max(np.diff(inside)) <= window.spacing * (1 + 1e-9)
 
     # one common factor, wider than the usual one, before the ramp and after it
     growth = steps[1] / steps[0]
@@ -51,29 +56,69 @@ def test_hints_too_many_for_one_line_grow_faster():
     assert steps[-2] / steps[-3] == pytest.approx(growth, rel=1e-9, abs=0)
 
 
+def test_a_window_that_no_growth_fits_fails():
+    window = Window(1e-6, 2e-6, 1e-10)
+    with pytest.raises(CharacterisationError, match="need more than"):
+        hint_times(start=1e-7, ramp=1e-6, first=1e-9, stop=3e-6, windows=(window,))
+
+
+def test_windows_hold_the_spacing_and_the_finer_one_wins_where_they_overlap():
+    start, ramp, first, stop = 1e-9, 100e-9, 1e-10, 1e-6
+    coarse, fine = Window(40e-9, 70e-9, 2e-10), Window(60e-9, 80e-9, 5e-11)
+    for windows in ((coarse, fine), (fine, coarse)):
+        times = np.array(hint_times(start=start, ramp=ramp, first=first, stop=stop, windows=windows))
+        assert coarse.start in times and fine.start in times
+        assert np.max(np.diff(times[(times >= 40e-9) & (times <= 60e-9)])) <= coarse.spacing * (1 + 1e-9)
+        assert np.max(np.diff(times[(times >= 60e-9) & (times <= 80e-9)])) <= fine.spacing * (1 + 1e-9)
+        # outside the windows the ramp's own share stands
+        assert np.max(np.diff(times[(times >= 10e-9) & (times <= 40e-9)])) > coarse.spacing
+        assert np.min(np.diff(times)) >= fine.spacing / 2 * (1 - 1e-9)
+
+
+def test_a_garbled_window_fails():
+    for window in (Window(2e-9, 1e-9, 1e-12), Window(1e-9, 2e-9, 0.0), Window(1e-9, 2e-9, -1e-12)):
+        with pytest.raises(CharacterisationError, match="no hints for the window"):
+            hint_times(start=1e-9, ramp=1e-9, first=1e-12, stop=1e-6, windows=(window,))
+
+
 def hint_line(times):
     """The breakpoint line as run_lines writes it."""
-    return "alter @v_hint[pwl] = [ " + " ".join(
+    return "alter @v_hint1[pwl] = [ " + " ".join(
         f"{spice.spice_number(time)} {index % 2}" for index, time in enumerate(times)) + " ]"
 
 
-def test_the_longest_hint_list_fits_a_control_line(tmp_path):
+def test_the_longest_hint_list_fits_the_hint_sources(tmp_path):
     longest = []
     for first in np.logspace(-15, -7, 5):
         for ramp in np.logspace(-13, -3, 6):
             for stop in np.logspace(-11, 0, 7):
                 start = arcs.ramp_start(ramp)
                 if first <= ramp and stop > start + ramp + first:
-                    times = hint_times(start=start, ramp=ramp, first=first, stop=stop)
+                    window = Window(start + ramp / 4, start + ramp / 2, ramp / 8000)
+                    times = hint_times(start=start, ramp=ramp, first=first, stop=stop, windows=(window,))
                     longest = max(longest, times, key=len)
 
     # many of these lists had to grow faster to fit, and the longest comes close to the limit
-    assert arcs.HINT_LIMIT - 20 < len(longest) <= arcs.HINT_LIMIT
+    assert 0.8 * CAPACITY < len(longest) <= CAPACITY
     assert np.all(np.diff([float(spice.spice_number(time)) for time in longest]) > 0)
+    lines = arcs.hint_lines(longest)
+    assert len(lines) == arcs.HINT_SOURCES
     deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(["* longest hint list", ".control", hint_line(longest), ".endc", ".end"]))
+    deck.write_text("\n".join(["* longest hint list", ".control", *lines, ".endc", ".end"]))
     spice.check_control(spice.Job("hints", "sky130", ""), deck)
     assert len(hint_line([0.0] * (arcs.HINT_LIMIT + 1)).split()) > spice.CONTROL_WORDS
+
+    # every source takes its share in order, and each starts its pwl afresh
+    lists = [line.split("= [")[1].split()[:-1] for line in lines]
+    written = [float(word) for words in lists for word in words[::2]]
+    assert written == [float(spice.spice_number(time)) for time in longest]
+    assert all(words[1] == "0" for words in lists)
+
+
+def test_sources_that_a_short_list_leaves_empty_are_reset():
+    lines = arcs.hint_lines([0.0, 1e-9, 2e-9])
+    assert lines[0] == "alter @v_hint1[pwl] = [ 0 0 1e-09 1 2e-09 0 ]"
+    assert lines[1:] == [f"alter @v_hint{source}[pwl] = [ 0 0 1 0 ]" for source in range(2, arcs.HINT_SOURCES + 1)]
 
 
 def test_corner_names_follow_the_liberty_file_names():
@@ -116,12 +161,14 @@ class FakePlan:
 
 
 def test_sessions_follow_each_kit_and_fill_the_workers():
-    work = [(FakePlan("sky130"), list(range(450))), (FakePlan("ihp-sg13g2"), list(range(25)))]
-    assert characterise.session_counts(work, 2) == [3, 3]
-    assert characterise.session_counts([(FakePlan("sky130"), list(range(200)))], 1) == [1]
-    assert characterise.session_counts([(FakePlan("sky130"), list(range(201)))], 1) == [2]
-    counts = characterise.session_counts(work, 8)
-    assert sum(counts) == 8 and counts[0] > 3
+    sky, ihp = (load_kit(name).transients_per_session for name in ("sky130", "ihp-sg13g2"))
+    work = [(FakePlan("sky130"), list(range(45 * sky))), (FakePlan("ihp-sg13g2"), list(range(3 * ihp - 1)))]
+    assert characterise.session_counts(work, 2) == [45, 3]
+    assert characterise.session_counts([(FakePlan("sky130"), list(range(sky)))], 1) == [1]
+    assert characterise.session_counts([(FakePlan("sky130"), list(range(sky + 1)))], 1) == [2]
+    few = [(FakePlan("sky130"), list(range(2 * sky))), (FakePlan("ihp-sg13g2"), list(range(3 * ihp - 1)))]
+    counts = characterise.session_counts(few, 8)
+    assert sum(counts) == 8 and counts[0] > 2
     assert characterise.session_counts([(FakePlan("sky130"), [1, 2])], 8) == [2]
 
 
@@ -206,7 +253,7 @@ def test_every_table_passes_on_a_smooth_cell(tmp_path, monkeypatch):
     assert plan.start_slews == slews and plan.start_loads == loads
 
 
-def fake_session(kit, corner, cell, runs, label):
+def fake_session(kit, corner, cell, runs, label, extract=False):
     """Stands in for an ngspice session in a pool worker: a run whose slew is 2 ns never crosses on its
     first attempt, and every other run measures its supply as its delay."""
     measured, incomplete = [], []

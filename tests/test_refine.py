@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -184,7 +186,7 @@ def test_a_table_that_keeps_missing_ends_missed_at_the_axis_limit():
     assert len(table.slews) == refine.AXIS_LIMIT
     worst = table.worst()
     assert abs(worst["error"]) > worst["allowed"]
-    assert worst["slew"] == (worst["cell"][0] + worst["cell"][1]) / 2
+    assert worst["slew"] == refine.log_mean(worst["cell"][0], worst["cell"][1])
 
 
 def test_the_phases_ask_for_their_own_points():
@@ -193,17 +195,20 @@ def test_the_phases_ask_for_their_own_points():
     grid_points = {(s, l) for s in slews for l in loads}
     assert table.wanted() == grid_points
 
-    # a plane needs no point and goes to its check
+    # a plane needs no point and goes to its check, at the log mean of each cell
     table.advance(lambda s, l: s + 2 * l)
     assert table.phase == CHECK
-    assert table.wanted() == grid_points | {(1.5, 15.0), (1.5, 25.0), (2.5, 15.0), (2.5, 25.0)}
+    first_s, second_s = 1 / math.log(2), 1 / math.log(1.5)
+    first_l, second_l = 10 / math.log(2), 10 / math.log(1.5)
+    assert table.wanted() == grid_points | {(first_s, first_l), (first_s, second_l), (second_s, first_l),
+                                            (second_s, second_l)}
 
-    # one centre off the plane: that cell misses and is probed on its four edges
+    # one check point off the plane: that cell misses and is probed on its four edges through it
     def bumped(s, l):
-        return s + 2 * l + (5.0 if (s, l) == (2.5, 25.0) else 0.0)
+        return s + 2 * l + (5.0 if (s, l) == (second_s, second_l) else 0.0)
     table.advance(bumped)
     assert table.phase == PROBE
-    assert table.wanted() - grid_points == {(2.5, 20.0), (2.5, 30.0), (2.0, 25.0), (3.0, 25.0)}
+    assert table.wanted() - grid_points == {(second_s, 20.0), (second_s, 30.0), (2.0, second_l), (3.0, second_l)}
 
 
 def test_stopping_needs_measured_misses():
@@ -211,7 +216,7 @@ def test_stopping_needs_measured_misses():
     with pytest.raises(RefineError):
         table.stop("rounds")
     table.advance(lambda s, l: s + l)
-    table.advance(lambda s, l: s + l + (9.0 if s == 1.5 else 0.0))
+    table.advance(lambda s, l: s + l + (9.0 if s == refine.log_mean(1.0, 2.0) else 0.0))
     assert table.phase == PROBE
     table.stop("rounds")
     assert table.phase == MISSED and len(table.misses) == 2
@@ -254,6 +259,107 @@ def test_a_round_of_growth_adds_one_midpoint_a_cell_however_large_the_predicted_
     assert table.slews == [slews[0], (slews[0] + slews[1]) / 2, slews[1], (slews[1] + slews[2]) / 2, slews[2]]
     assert table.loads == loads
 
-    # the new points are the centres that the check runs, to the last bit
+    # the new points are the arithmetic middles of the intervals, to the last bit
     centres = {refine.centre(key)[0] for _, _, key in refine.TableGrid("x", slews, loads).cells()}
     assert set(table.slews) - set(slews) == centres
+
+
+# where the check runs a cell
+
+def test_the_check_runs_a_cell_at_the_log_mean_of_each_interval():
+    assert refine.log_mean(1.0, math.e) == pytest.approx(math.e - 1, rel=1e-12)
+    # between the geometric and the arithmetic middle, and nearer the geometric one the longer the interval
+    for high in (1.5, 4.0, 23.4, 187.0):
+        middle = refine.log_mean(1.0, high)
+        assert math.sqrt(high) < middle < (1 + high) / 2
+    assert refine.log_mean(1.0, 23.4) == pytest.approx(7.103, rel=1e-3)
+    assert refine.check_points((1.0, 2.0, 10.0, 20.0)) == {(1 / math.log(2), 10 / math.log(2))}
+    for low, high in ((2.0, 1.0), (0.0, 1.0), (1.0, 1.0), (-1.0, 1.0)):
+        with pytest.raises(RefineError):
+            refine.log_mean(low, high)
+
+
+def bent_load(slew, load):
+    # transition that bends against load near the small end of a long first interval
+    return NS * (1.0 + 0.1 * slew / 1e-10 + 0.3 * (1 - math.exp(-load / 1e-15)) + 0.02 * load / 1e-15)
+
+
+def test_a_bend_near_the_small_end_of_a_long_interval_is_found_off_the_centre():
+    slews, loads = [1e-10, 2e-10, 3e-10], [1e-15, 23.4e-15, 40e-15]
+    table = TableGrid("g0_rise_transition", slews, loads)
+    table.phase = CHECK
+    values = table.values(bent_load)
+    key = (1e-10, 2e-10, 1e-15, 23.4e-15)
+
+    # the arithmetic centre would pass the cell, its log mean misses
+    slew, load = refine.centre(key)
+    assert abs(grid.bilinear(slews, loads, values, slew, load) - bent_load(slew, load)) <= \
+        refine.CHECK_SHARE * grid.allowed_error(bent_load(slew, load))
+    table.check(bent_load)
+    (miss,) = [item for item in table.misses if item["cell"] == key]
+    assert miss["load"] == pytest.approx(refine.log_mean(1e-15, 23.4e-15), rel=1e-12)
+
+    # the probe runs through the miss and the load axis takes its point there
+    assert {(1e-10, miss["load"]), (2e-10, miss["load"])} <= table.wanted()
+    table.phase = PROBE
+    table.advance(bent_load)
+    assert miss["load"] in table.loads
+
+
+def test_a_measured_point_of_the_arc_inside_a_cell_is_judged_too():
+    slews, loads = [1.0, 1.5, 2.0], [10.0, 15.0, 20.0]
+    plane = lambda s, l: 100 * s + 2 * l
+    inside, edge, corner = (1.2, 11.0), (1.0, 12.0), (1.5, 15.0)
+
+    def bumped(s, l):
+        return plane(s, l) + (20.0 if (s, l) in (inside, edge) else 0.0)
+
+    for point in (inside, edge):
+        table = TableGrid("t", slews, loads)
+        table.phase = CHECK
+        table.check(bumped, known={point, corner})
+        (miss,) = table.misses
+        assert (miss["slew"], miss["load"]) == point
+    assert not refine.between((1.0, 1.5, 10.0, 15.0), corner)
+
+
+def test_a_cell_passes_only_within_the_share_of_its_bound_that_the_check_keeps():
+    slews, loads = [1.0, 1.5, 2.0], [1e-10, 1.5e-10, 2e-10]
+    base = lambda s, l: 1e-9 * s
+    for share, passed in ((refine.CHECK_SHARE * 0.999, True), (refine.CHECK_SHARE * 1.001, False)):
+        def off(s, l, share=share):
+            # the check point of the first cell reads this share of its bound away from the plane
+            if (s, l) == (refine.log_mean(1.0, 1.5), refine.log_mean(1e-10, 1.5e-10)):
+                return base(s, l) / (1 + share * 0.05)
+            return base(s, l)
+        table = TableGrid("t", slews, loads)
+        table.phase = CHECK
+        table.check(off)
+        assert (len(table.misses) == 0) == passed
+
+
+def test_the_worst_point_of_a_cell_decides_in_either_order():
+    slews, loads = [1.0, 1.5, 2.0], [10.0, 15.0, 20.0]
+    plane = lambda s, l: 100 * s + 2 * l
+    first, second = (1.1, 11.0), (1.3, 13.0)
+    for large, small in ((first, second), (second, first)):
+        def bumped(s, l, large=large, small=small):
+            return plane(s, l) + {large: 30.0, small: 20.0}.get((s, l), 0.0)
+        table = TableGrid("t", slews, loads)
+        table.phase = CHECK
+        table.check(bumped, known={first, second})
+        (miss,) = table.misses
+        assert (miss["slew"], miss["load"]) == large
+
+
+def test_a_probe_off_the_middle_compares_the_edge_at_its_own_share():
+    values = np.array([[0.0, 10.0], [100.0, 110.0]])
+    miss = grid.Miss(0, 0, 0.25, 0.75, 0.0, 0.0, 0.0, 1.0)
+    # on each edge the probes lie on the straight line at a quarter along axis 1 and three quarters along axis 2
+    straight = grid.probed_axes(miss, values, (25.0, 35.0), (7.5, 107.5), 5.0, 1e-12, (0.25, 0.75))
+    assert straight == (True, True)
+    bent = grid.probed_axes(miss, values, (25.0, 35.0), (30.0, 130.0), 5.0, 1e-12, (0.25, 0.75))
+    assert bent == (False, True)
+    for fractions in ((0.0, 0.5), (0.5, 1.0), (-0.1, 0.5)):
+        with pytest.raises(grid.GridError):
+            grid.probed_axes(miss, values, (25.0, 35.0), (7.5, 107.5), 5.0, 1e-12, fractions)

@@ -80,13 +80,27 @@ def test_one_session_serves_both_supplies_of_a_cell(inverter):
     alone_fast, _, _, _ = arcs.simulate_runs(kit.name, shipped, "inv_4", [fast], "alone_fast")
     alone_slow, _, _, _ = arcs.simulate_runs(kit.name, low, "inv_4", [slow], "alone_slow")
 
-    for (_, points, nodes), (_, alone, alone_nodes) in zip(shared, alone_fast + alone_slow):
-        assert [point["delay"] for point in points] == pytest.approx([point["delay"] for point in alone],
-                                                                     rel=1e-9, abs=0)
-        assert nodes == alone_nodes
+    # a load whose edge the first grid missed comes back from a finer session, so points pair by supply and load
+    def by_point(measured):
+        return {(run.vdd, point["load"]): point["delay"] for run, points, _ in measured for point in points}
+
+    def extremes(measured, vdd):
+        merged = {}
+        for run, _, nodes in measured:
+            if run.vdd == vdd:
+                arcs.merge_extremes(merged, nodes)
+        return merged
+
+    together, apart = by_point(shared), by_point(alone_fast + alone_slow)
+    assert sorted(together) == sorted(apart) and len(together) == 4
+    for key, delay in together.items():
+        assert delay == pytest.approx(apart[key], rel=1e-9, abs=0)
+    for vdd, alone in ((1.2, alone_fast), (0.31, alone_slow)):
+        assert extremes(shared, vdd) == extremes(alone, vdd)
 
     # each run keeps the node extremes of its own supply
-    assert max(high for _, high in shared[1][2].values()) < 0.5 < max(high for _, high in shared[0][2].values())
+    assert max(high for _, high in extremes(shared, 0.31).values()) < 0.5 < \
+        max(high for _, high in extremes(shared, 1.2).values())
 
 
 def test_only_netlists_equal_but_for_their_comments_share_sessions(inverter, tmp_path):

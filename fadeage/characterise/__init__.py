@@ -5,8 +5,8 @@ import time
 from dataclasses import asdict, replace
 
 from fadeage import spice
-from fadeage.characterise import nearthreshold, refine
-from fadeage.characterise.arcs import (COPIES, STEPS_PER_TRANSITION, Run, edge_text, edges_of, internal_energy,
+from fadeage.characterise import nearthreshold, refine, steps
+from fadeage.characterise.arcs import (COPIES, Run, edge_text, edges_of, internal_energy,
                                        merge_extremes, ramp_of, simulate_runs, thresholds_of)
 from fadeage.characterise.plan import STOP_FACTOR, CellPlan, low_supply_slews, start_grids, stop_for, table_name
 from fadeage.characterise.statics import simulate_statics
@@ -43,8 +43,8 @@ def runs_for(plan, thresholds):
             for slew, loads in by_slew.items():
                 for first in range(0, len(loads), COPIES):
                     group_loads = loads[first:first + COPIES]
-                    stop, step = stop_for(plan, edge, slew, group_loads, thresholds)
-                    runs.append(Run(edge, slew, group_loads, stop, step, vdd=plan.corner.vdd))
+                    stop, step, spacing = stop_for(plan, edge, slew, group_loads, thresholds)
+                    runs.append(Run(edge, slew, group_loads, stop, step, vdd=plan.corner.vdd, **spacing))
     return runs
 
 
@@ -106,7 +106,7 @@ def execute(work, label, executor, extra=()):
         for (first, runs), count in zip(grouped, session_counts(grouped, workers) if grouped else []):
             for part, session in enumerate(deal(runs, count)):
                 name = f"{first.corner.run_prefix}{first.kit}_{first.cell}_{label}{attempt}_{part}"
-                tasks.append((simulate_runs, (first.kit, first.corner, first.cell, session, name)))
+                tasks.append((simulate_runs, (first.kit, first.corner, first.cell, session, name, True)))
                 kinds.append(session)
 
         # the longest sessions start first, so that none runs alone at the end of the pass
@@ -184,7 +184,7 @@ def advance(plan):
             table = plan.tables[table_name(group, output_edge, quantity)]
             if table.done:
                 continue
-            table.advance(plan.value(group, output_edge, quantity))
+            table.advance(plan.value(group, output_edge, quantity), plan.measured(group, output_edge))
             if table.done:
                 continue
 
@@ -223,7 +223,7 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
         # pilot at the fastest kit slew
         pilot_runs = []
         for plan in plans:
-            first = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) / STEPS_PER_TRANSITION
+            first = ramp_of(thresholds[plan.kit], plan.pilot_slew, True) * steps.PILOT_SPACING
             stop = PILOT_STOP["shipped" if plan.corner.shipped else "low"]
             pilot_runs.append((plan, [Run(edge, plan.pilot_slew, plan.start_loads, stop, first, vdd=plan.corner.vdd)
                                       for edge in plan.edges]))
@@ -248,7 +248,7 @@ def characterise(corners, cells, executor=None, log=print, stream=sys.stderr, or
                           if point["load"] == plan.start_loads[0])
             capacitance = (plan.start_slews[len(plan.start_slews) // 2], plan.start_loads[0],
                            STOP_FACTOR * slowest + 1e-12)
-            extra.append((plan, simulate_statics, (plan.kit, plan.corner, plan.cell, capacitance)))
+            extra.append((plan, simulate_statics, (plan.kit, plan.corner, plan.cell, capacitance, True)))
         for round_number in range(ROUND_LIMIT):
             work = [(plan, runs_for(plan, thresholds[plan.kit])) for plan in plans]
             if round_number == 0:

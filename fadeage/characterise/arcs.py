@@ -1,9 +1,11 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from fadeage import liberty, spice
+from fadeage.characterise import steps
+from fadeage.characterise.steps import STEPS_PER_TRANSITION
 from fadeage.kit import load_kit
 from fadeage.kit.cell import read_cell
 from fadeage.kit.corner import CharacterisationError, netlist_path
@@ -11,7 +13,6 @@ from fadeage.spice import measure
 from fadeage.spice.raw import read_raw
 
 COPIES = 7
-STEPS_PER_TRANSITION = 4
 
 # The largest step is a 100th of the stop time. Against a 2000th, on inv_4 and nand3_1 of both kits
 # at both supplies, it cut transient CPU time by about half and moved no delay by more than 0.44%
@@ -26,12 +27,17 @@ ABORTED = (r"^doAnalyses: TRAN:\s+Timestep too small;", r"^tran simulation\(s\) 
 
 HINT_GROWTH = 1.05
 
+# sessions after the first for loads whose edges the grid missed
+FINER_SESSIONS = 2
+
 # A hundred hints along a ramp leave room within HINT_LIMIT for the growth after it. Against three
 # hundred they moved no delay of an IHP inv_4 at 0.31 V with a 2 us slew by more than 0.08%.
 RAMP_POINTS = 100
 
-# The hint line of run_lines spends five words besides two for every hint.
+# The hint line of run_lines spends five words besides two for every hint. The deck holds HINT_SOURCES
+# sources of hints, each set by a line of its own.
 HINT_LIMIT = (spice.CONTROL_WORDS - 5) // 2
+HINT_SOURCES = 8
 
 
 @dataclass(frozen=True)
@@ -65,6 +71,11 @@ class Run:
 
     # in place of the tail rule of run_lines, for runs that need a finer largest step
     largest_step: float | None = None
+
+    windows: tuple = ()
+
+    # in place of the deck's reltol, for a run whose delay is a small difference
+    reltol: float | None = None
 
 
 def edges_of(cell):
@@ -127,8 +138,9 @@ def copy_lines(cell, kit, vdd, copies):
 def input_lines(cell, hint=False):
     lines = [f"v_{pin} in_{pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     if hint:
-        lines += ["* breakpoints only; this source drives nothing but its resistor",
-                  "v_hint hint 0 pwl(0 0 1 0)", "r_hint hint 0 1k"]
+        lines.append("* breakpoints only; these sources drive nothing but their resistors")
+        for source in range(1, HINT_SOURCES + 1):
+            lines += [f"v_hint{source} hint{source} 0 pwl(0 0 1 0)", f"r_hint{source} hint{source} 0 1k"]
     return "\n".join(lines)
 
 
@@ -152,37 +164,62 @@ def save_line(cell, copies):
     return "save " + " ".join(vectors)
 
 
-def hint_times(start, ramp, first, stop, growth=HINT_GROWTH):
+def hint_times(start, ramp, first, stop, growth=HINT_GROWTH, windows=()):
     """Breakpoints from the ramp start on, spaced first apart and growing geometrically.
 
     ngspice lands a step on every breakpoint of a pwl source, so these bound the step near the ramp,
     where the lightly loaded copies switch, while the heavily loaded ones settle on longer steps.
-    Along a slow ramp the spacing stays within a fixed share of the ramp, because there a delay is a
-    small difference of two long times. A list longer than HINT_LIMIT would pass ngspice's argument
-    limit, so then the growth is widened until the list fits.
+    Along a slow ramp the spacing stays within a fixed share of the ramp, and inside each window
+    within the window's spacing. A list longer than the hint sources hold would pass ngspice's
+    argument limit, so then the growth is widened until the list fits.
     """
     if not (0 < first < stop and growth >= 1):
         raise CharacterisationError(f"no hints for a first spacing of {first:.4g} s, growth {growth:.4g} "
                                     f"and stop time {stop:.4g} s")
+    for window in windows:
+        if not (0 < window.spacing and window.start < window.end):
+            raise CharacterisationError(f"no hints for the window {window}")
     corners = [0.0, start, start + ramp, stop]
+    finest = min([first] + [window.spacing for window in windows])
+    capacity = HINT_LIMIT * HINT_SOURCES
 
     while True:
-        # Hints lie at least first apart, so each corner below replaces at most one of them and a list
-        # that is too long here stays too long.
         hints, spacing, now = [], first, start
-        while now < stop and len(hints) <= HINT_LIMIT:
+        while now < stop and len(hints) <= capacity:
             hints.append(now)
             limit = max(ramp / RAMP_POINTS, first) if now < start + ramp else math.inf
+            for window in windows:
+                if window.start <= now < window.end:
+                    limit = min(limit, window.spacing)
             spacing = min(spacing, limit)
-            now += spacing
+
+            # a spacing that would step into a window ends on its start
+            following = now + spacing
+            for window in windows:
+                if now < window.start < following:
+                    following = window.start
+            now = following
             spacing *= growth
 
         # Two breakpoints a hair apart make ngspice fail with a timestep too small, so no hint may
-        # fall within half the first spacing of the ramp's own corners or of the stop time.
-        kept = [time for time in hints if min(abs(time - corner) for corner in corners) >= first / 2]
-        if len(kept) + len(corners) <= HINT_LIMIT:
+        # fall within half the finest spacing of the ramp's own corners or of the stop time.
+        kept = [time for time in hints if min(abs(time - corner) for corner in corners) >= finest / 2]
+        if len(kept) + len(corners) <= capacity:
             return sorted(kept + corners)
+        if growth > 2:
+            raise CharacterisationError(f"the windows {windows} need more than the {capacity} hints "
+                                        f"that a run holds")
         growth = max(growth, HINT_GROWTH) ** 1.1
+
+
+def hint_lines(hints):
+    """One alter line a hint source, each hint a corner of its source's pwl."""
+    lines = []
+    for source in range(HINT_SOURCES):
+        part = hints[source * HINT_LIMIT:(source + 1) * HINT_LIMIT]
+        values = " ".join(f"{spice.spice_number(time)} {index % 2}" for index, time in enumerate(part))
+        lines.append(f"alter @v_hint{source + 1}[pwl] = [ {values or '0 0 1 0'} ]")
+    return lines
 
 
 def supply_of(run, vdd):
@@ -208,18 +245,20 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         for copy, load in enumerate(loads, start=1):
             for output in cell.outputs:
                 lines.append(f"alter cl_{output}_{copy} = {spice.spice_number(load)}")
-        hints = hint_times(start, ramp, run.step, run.stop)
-        marks = [index % 2 for index in range(len(hints))]
-        lines.append("alter @v_hint[pwl] = [ " + " ".join(
-            f"{spice.spice_number(time)} {mark}" for time, mark in zip(hints, marks)) + " ]")
-        tail = max(run.stop / TAIL_STEPS, run.step) if run.largest_step is None else run.largest_step
-        tail /= 2**run.halvings
+        lines += hint_lines(hint_times(start, ramp, run.step, run.stop, windows=run.windows))
+        tail = largest_step(run)
+        lines.append(f"option reltol={run.reltol or spice.RELTOL:g}")
         lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "
                      f"{spice.spice_number(tail)}")
         lines.append(f"write {prefix}{number}.raw")
         lines.append("destroy all")
         lines.append("")
     return "\n".join(lines)
+
+
+def largest_step(run):
+    tail = max(run.stop / TAIL_STEPS, run.step) if run.largest_step is None else run.largest_step
+    return tail / 2**run.halvings
 
 
 def padded(loads):
@@ -249,7 +288,7 @@ def measure_run(cell, corner, run, plot, thresholds):
     ramp = ramp_of(thresholds, run.slew, edge.input_rising)
     start = ramp_start(ramp)
     v_in = plot.voltage(f"in_{edge.pin}")
-    points = []
+    points, edges = [], []
     extremes = {}
     for copy, load in enumerate(run.loads, start=1):
         v_out = plot.voltage(f"out_{edge.output}_{copy}")
@@ -261,13 +300,14 @@ def measure_run(cell, corner, run, plot, thresholds):
                        "transition": result.transition, "supply_energy": supplied,
                        "t_input": result.t_input, "t_from": start, "t_to": float(time[-1]),
                        "done": result.t_last - result.t_input})
+        edges.append(result)
 
         nodes = cell_nodes(plot, copy, cell.nodes)
         nodes[edge.output] = v_out
         for pin in cell.inputs:
             nodes[pin] = plot.voltage(f"in_{pin}")
         merge_extremes(extremes, measure.node_extremes(nodes))
-    return points, extremes
+    return points, extremes, edges
 
 
 def state_key(inputs):
@@ -298,9 +338,12 @@ def check_aborts(cell, corner, result, aborted):
 
 
 def simulate_runs(kit_name, corner, cell_short, runs, label, extract=False):
-    """Worker: one ngspice session over a list of runs, each measured with its node extremes; runs that
+    """Worker: ngspice sessions over a list of runs, each measured with its node extremes; runs that
     did not finish come back unmeasured, those that never crossed and those that ngspice aborted apart.
 
+    The loads whose output edges a session's time grid left unresolved run again in a further session
+    on a grid from their measured edges. A coarse grid can misread a small delay by more than its size,
+    so a load may take two of these, and what the last leaves unresolved fails the worker.
     The corner gives the netlist and the temperature. A run that names its own supply is run at it,
     so one session can serve every supply of a cell whose netlist is the same. extract loads the kit's
     run-time extract of its models where the kit allows one.
@@ -308,6 +351,30 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, extract=False):
     kit = load_kit(kit_name)
     cell = read_cell(kit, cell_short)
     thresholds = thresholds_of(kit)
+    measured, incomplete, aborted, finer, result = session(kit, cell, corner, runs, label, extract, thresholds)
+    for attempt in range(1, FINER_SESSIONS + 1):
+        if not finer:
+            break
+        more, late, stopped, finer, again = session(kit, cell, corner, finer, f"{label}_finer{attempt}", extract,
+                                                    thresholds)
+        measured += more
+        incomplete += late
+        aborted += stopped
+        result = replace(result, seconds=result.seconds + again.seconds,
+                         cpu_seconds=result.cpu_seconds + again.cpu_seconds,
+                         tolerated=result.tolerated + again.tolerated)
+    if finer:
+        run = finer[0]
+        raise CharacterisationError(
+            f"{cell.name} {edge_text(run.edge)} slew {run.slew:.4g} s at {corner.name}: after {FINER_SESSIONS} "
+            f"finer sessions the grid still leaves loads {', '.join(f'{load:.4g}' for load in run.loads)} F "
+            f"unresolved (deck {again.folder / 'deck.sp'})")
+    return measured, incomplete, aborted, result
+
+
+def session(kit, cell, corner, runs, label, extract, thresholds):
+    """One ngspice session over runs. Besides the measured, incomplete and aborted runs it returns the
+    finer runs for the loads whose edges the grid missed, and the job's result."""
     supplies = sorted({supply_of(run, corner.vdd) for run in runs})
     deck = spice.render(
         "arc.sp", cell=cell.name, vdd=" and ".join(f"{value:g}" for value in supplies), temp=corner.temp,
@@ -316,9 +383,9 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, extract=False):
         copies=copy_lines(cell, kit, corner.vdd, COPIES),
         runs=run_lines(cell, runs, corner.vdd, thresholds, "run"))
     expects = [f"run{number}.raw" for number in range(len(runs))]
-    result = spice.run_job(spice.Job(label, kit_name, deck, expects, tolerated=ABORTED))
+    result = spice.run_job(spice.Job(label, kit.name, deck, expects, tolerated=ABORTED))
 
-    measured, incomplete, aborted = [], [], []
+    measured, incomplete, aborted, finer = [], [], [], []
     for number, run in enumerate(runs):
         plots = read_raw(result.folder / f"run{number}.raw")
         # the deck prints the stop time to nine digits, which ngspice then ends on
@@ -326,7 +393,7 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, extract=False):
             aborted.append((run, f"ngspice stopped at {plots[0].scale[-1]:.6g} s of {run.stop:.6g} s"))
             continue
         try:
-            points, nodes = measure_run(cell, corner, run, plots[0], thresholds)
+            points, nodes, edges = measure_run(cell, corner, run, plots[0], thresholds)
         except measure.NotCrossed as missing:
             incomplete.append((run, str(missing)))
             continue
@@ -334,14 +401,23 @@ def simulate_runs(kit_name, corner, cell_short, runs, label, extract=False):
             raise CharacterisationError(
                 f"{cell.name} {edge_text(run.edge)} slew {run.slew:.4g} s at {corner.name}: {error} "
                 f"(deck {result.folder / 'deck.sp'})") from None
-        measured.append((run, points, nodes))
+
+        start = ramp_start(ramp_of(thresholds, run.slew, run.edge.input_rising))
+        missed = [index for index, edge in enumerate(edges) if steps.grid_misses(plots[0].scale, edge, start)]
+        kept = [index for index in range(len(points)) if index not in missed]
+        if kept:
+            measured.append((replace(run, loads=[run.loads[index] for index in kept]),
+                             [points[index] for index in kept], nodes))
+        if missed:
+            finer.append(steps.finer_run(run, [(run.loads[index], edges[index]) for index in missed], start,
+                                         largest_step(run)))
 
     check_aborts(cell, corner, result, aborted)
 
     # The deck rebuilds every waveform, so only the deck and its log stay.
     for number in range(len(runs)):
         (result.folder / f"run{number}.raw").unlink()
-    return measured, incomplete, aborted, result
+    return measured, incomplete, aborted, finer, result
 
 
 def edge_text(edge):

@@ -142,28 +142,32 @@ def predicted_misses(index_1, index_2, values, cells=None, percent=5.0, floor=2e
     return found
 
 
-def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12):
-    """Which axes of a missed cell need a point, from runs at the midpoints of its four edges.
+def probed_axes(miss, values, probes_1, probes_2, percent=5.0, floor=2e-12, fractions=(0.5, 0.5)):
+    """Which axes of a missed cell need a point, from runs on its four edges through the miss.
 
-    probes_1 holds the runs at the axis-1 midpoint on the cell's two axis-2 edges (j and j + 1),
-    probes_2 those at the axis-2 midpoint on its two axis-1 edges (i and i + 1). An axis whose
-    edge misses by more than half its allowed error gets a point. When neither does, the miss
-    comes from both together and both get one.
+    probes_1 holds the runs at the miss's axis-1 place on the cell's two axis-2 edges (j and j + 1),
+    probes_2 those at its axis-2 place on the two axis-1 edges (i and i + 1). fractions gives those
+    places as shares of the cell's two intervals. An axis whose edge misses by more than half its
+    allowed error gets a point. When neither does, the miss comes from both together and both get one.
     """
     values = np.asarray(values, dtype=float)
     i, j = miss.i, miss.j
     if len(probes_1) != 2 or len(probes_2) != 2:
         raise GridError(f"cell ({i}, {j}) needs two probes on each axis")
+    if not all(0 < fraction < 1 for fraction in fractions):
+        raise GridError(f"cell ({i}, {j}) is probed at the shares {fractions}, not inside its intervals")
 
-    def worst(probes, ends):
+    def worst(probes, ends, fraction):
         share = 0.0
         for run, (low, high) in zip(probes, ends):
             allowed = max(percent / 100 * abs(run), floor)
-            share = max(share, abs((low + high) / 2 - run) / allowed)
+            share = max(share, abs((1 - fraction) * low + fraction * high - run) / allowed)
         return share
 
-    share_1 = worst(probes_1, ((values[i, j], values[i + 1, j]), (values[i, j + 1], values[i + 1, j + 1])))
-    share_2 = worst(probes_2, ((values[i, j], values[i, j + 1]), (values[i + 1, j], values[i + 1, j + 1])))
+    share_1 = worst(probes_1, ((values[i, j], values[i + 1, j]), (values[i, j + 1], values[i + 1, j + 1])),
+                    fractions[0])
+    share_2 = worst(probes_2, ((values[i, j], values[i, j + 1]), (values[i + 1, j], values[i + 1, j + 1])),
+                    fractions[1])
     along_1, along_2 = share_1 > 0.5, share_2 > 0.5
     if not (along_1 or along_2):
         return True, True

@@ -1,7 +1,8 @@
 import json
 
 from fadeage import spice
-from fadeage.characterise.arcs import STEPS_PER_TRANSITION, Run, edges_of, ramp_of
+from fadeage.characterise import steps
+from fadeage.characterise.arcs import Run, edges_of, ramp_of
 from fadeage.characterise.plan import CellPlan, low_supply_slews, start_grids, stop_for
 from fadeage.kit import near_threshold
 from fadeage.kit.cell import read_cell
@@ -43,7 +44,7 @@ def probe_plans(kits, cells, scope):
 
 def pilot_runs(plan, thresholds):
     """The kit's first slew into the smallest load, which gives the fastest output transition."""
-    step = ramp_of(thresholds, plan.pilot_slew, True) / STEPS_PER_TRANSITION
+    step = ramp_of(thresholds, plan.pilot_slew, True) * steps.PILOT_SPACING
     return [Run(edge, plan.pilot_slew, plan.start_loads[:1], PROBE_STOP, step, vdd=plan.corner.vdd)
             for edge in plan.edges]
 
@@ -59,8 +60,8 @@ def fastest_runs(plan, measured, thresholds):
     slew, load = plan.start_slews[0], plan.start_loads[0]
     runs = []
     for edge in plan.edges:
-        stop, step = stop_for(plan, edge, slew, [load], thresholds)
-        runs.append(Run(edge, slew, [load], stop, step, vdd=plan.corner.vdd))
+        stop, step, spacing = stop_for(plan, edge, slew, [load], thresholds)
+        runs.append(Run(edge, slew, [load], stop, step, vdd=plan.corner.vdd, **spacing))
     return runs
 
 

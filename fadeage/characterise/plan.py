@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from fadeage import liberty
-from fadeage.characterise import grid
-from fadeage.characterise.arcs import STEPS_PER_TRANSITION, edge_text, ramp_of, ramp_start, state_key
+from fadeage.characterise import grid, steps
+from fadeage.characterise.arcs import STEPS_PER_TRANSITION, TAIL_STEPS, edge_text, hint_times, ramp_of, ramp_start, state_key
 from fadeage.kit import load_kit
 from fadeage.kit.corner import CharacterisationError, Corner
 
@@ -61,6 +61,15 @@ class CellPlan:
     def arcs(self):
         return sorted({(edge.group, edge.output_edge) for edge in self.edges})
 
+    def measured(self, group, output_edge):
+        """Every (slew, load) of an arc measured in all its side states."""
+        keys = {edge.key for edge in self.states(group, output_edge)}
+        counts = {}
+        for key, slew, load in self.points:
+            if key in keys:
+                counts[(slew, load)] = counts.get((slew, load), 0) + 1
+        return {point for point, count in counts.items() if count == len(keys)}
+
     def value(self, group, output_edge, quantity):
         """value(slew, load): the largest value of the quantity over the side states at a measured point."""
         states = self.states(group, output_edge)
@@ -86,28 +95,46 @@ class CellPlan:
 
 
 def stop_for(plan, edge, slew, loads, thresholds):
-    """Stop time and step from the measured runs of the same edge nearest in slew and load.
+    """Stop time, step and the rest of the run's grid from the measured runs of the same edge nearest in
+    slew and load.
 
     The pilot saw every starting load at one slew, so there is always a neighbour. A run is
-    stopped a few times its neighbours' completion time after the ramp, and stepped at a quarter
-    of the fastest output transition expected in it.
+    stopped a few times its neighbours' completion time after the ramp. Its grid follows the delay and
+    transition that its neighbours give each load, weighted by the inverse of their distance (steps.planned_grid).
     """
     seen = list(plan.pilot[edge.key])
     seen += [point for (key, _, _), point in plan.points.items() if key == edge.key]
     ramp = ramp_of(thresholds, slew, edge.input_rising)
     start = ramp_start(ramp)
 
-    slowest, fastest = 0.0, math.inf
+    slowest, fastest, expected = 0.0, math.inf, []
     for load in loads:
         distance = [abs(math.log(point["slew"] / slew)) + abs(math.log(point["load"] / load)) for point in seen]
         nearest = [seen[index] for index in np.argsort(distance)[:4]]
         scale = max(1.0, load / max(point["load"] for point in nearest))
         slowest = max(slowest, scale * max(point["done"] for point in nearest))
         fastest = min(fastest, min(point["transition"] for point in nearest))
+        weights = 1 / (np.sort(distance)[:4] + 1e-3)
+        delay = scale * float(np.average([point["delay"] for point in nearest], weights=weights))
+        transition = scale * math.exp(np.average([math.log(point["transition"]) for point in nearest],
+                                                 weights=weights))
+        expected.append((delay, transition))
 
     stop = start + 1.5 * ramp + STOP_FACTOR * max(slowest, 0.0) + 1e-12
     step = min(fastest, ramp) / STEPS_PER_TRANSITION
-    return stop, step
+    hints = hint_times(start, ramp, step, stop)
+    windows, largest = steps.planned_grid(start + ramp * input_share(thresholds, edge.input_rising), start, stop,
+                                          expected, hints)
+    spacing = {"windows": windows}
+    if largest is not None:
+        spacing.update(largest_step=min(largest, max(stop / TAIL_STEPS, step)), reltol=steps.SMALL_DELAY_RELTOL)
+    return stop, step, spacing
+
+
+def input_share(thresholds, rising):
+    """How far along its ramp the input crosses its delay threshold."""
+    level = thresholds.input_level(rising) / 100
+    return level if rising else 1 - level
 
 
 def start_grids(plan):

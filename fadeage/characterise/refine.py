@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -8,6 +9,10 @@ AXIS_LIMIT = 17
 PERCENT = 5.0
 FLOOR = 2e-12
 SHARE = 0.5
+
+# A check accepts a cell only within this share of its bound. The rest is left for the error of the check's
+# run and of the entries it is held to.
+CHECK_SHARE = 0.9
 
 GROW, CHECK, PROBE, PASSED, MISSED = "grow", "check", "probe", "passed", "missed"
 
@@ -24,14 +29,48 @@ def centre(key):
     return ((key[0] + key[1]) / 2, (key[2] + key[3]) / 2)
 
 
+def log_mean(low, high):
+    """Where straight interpolation of a quantity that grows with the logarithm of its index misses most.
+
+    It lies between the geometric and the arithmetic middle of the interval, and nearer the small end
+    the longer the interval is. A table that bends near the small end of a long interval misses there
+    more than at its arithmetic middle: the IHP nor2_2 A rise transition at 1.20 V read +7.8% at 3.8 fF
+    and +3.1% at 12.2 fF in the interval from 1 to 23.4 fF, whose log mean is 7.1 fF.
+    """
+    if not 0 < low < high:
+        raise RefineError(f"no log mean of the interval from {low} to {high}")
+    return (high - low) / math.log(high / low)
+
+
+def check_points(key):
+    """Where the check runs a cell: the log mean of each axis interval."""
+    low_s, high_s, low_l, high_l = key
+    return {(log_mean(low_s, high_s), log_mean(low_l, high_l))}
+
+
+def between(key, point):
+    """Whether a point lies in the cell and off its corners."""
+    low_s, high_s, low_l, high_l = key
+    slew, load = point
+    return (low_s <= slew <= high_s and low_l <= load <= high_l
+            and not (slew in (low_s, high_s) and load in (low_l, high_l)))
+
+
+def split(low, high, value):
+    """Where a probe of a miss at value splits the interval from low to high: at the miss when it lies
+    inside, at the middle when it lies on an end."""
+    return value if low < value < high else (low + high) / 2
+
+
 @dataclass
 class TableGrid:
     """The index of one Liberty table and where its refinement stands.
 
-    A table grows where its second differences predict a miss, is then checked by one run at the
-    middle of every cell not yet checked, and a cell that misses is probed at its edge midpoints to
-    learn which axis needs the point. Cells are named by their corner values, so a cell keeps its
-    check until a new point splits it.
+    A table grows where its second differences predict a miss, and is then checked in every cell not
+    yet checked, at the cell's check points and at every point of the arc already measured inside it.
+    A cell that misses is probed on its edges through its worst point, to learn which axis needs the
+    point there. Cells are named by their corner values, so a cell keeps its check until a new point
+    splits it.
     """
 
     name: str
@@ -68,31 +107,33 @@ class TableGrid:
         """Every (slew, load) that the next step of this table reads."""
         points = {(slew, load) for slew in self.slews for load in self.loads}
 
-        # Once the table has grown, the centres of its open cells are run with the new grid points.
+        # Once the table has grown, the check points of its open cells are run with the new grid points.
         if self.phase == CHECK or (self.phase == GROW and self.measured):
-            points |= {centre(key) for _, _, key in self.unchecked()}
+            for _, _, key in self.unchecked():
+                points |= check_points(key)
         if self.phase == PROBE:
             for miss in self.misses:
                 low_s, high_s, low_l, high_l = miss["cell"]
-                middle_s, middle_l = centre(miss["cell"])
-                points |= {(middle_s, low_l), (middle_s, high_l), (low_s, middle_l), (high_s, middle_l)}
+                split_s, split_l = miss["split"]
+                points |= {(split_s, low_l), (split_s, high_l), (low_s, split_l), (high_s, split_l)}
         return points
 
     def values(self, value):
         return np.array([[value(slew, load) for load in self.loads] for slew in self.slews])
 
-    def advance(self, value):
-        """One step, once value(slew, load) can give every point that wanted() named."""
+    def advance(self, value, known=()):
+        """One step, once value(slew, load) can give every point that wanted() named. known holds the
+        other points of the arc already measured, which the check also judges."""
         if self.phase == GROW:
-            self.grow(value)
+            self.grow(value, known)
         elif self.phase == CHECK:
-            self.check(value)
+            self.check(value, known)
         elif self.phase == PROBE:
             self.probe(value)
         else:
             raise RefineError(f"{self.name} is already {self.phase}")
 
-    def grow(self, value):
+    def grow(self, value, known=()):
         values = self.values(value)
         open_cells = {(i, j) for i, j, _ in self.unchecked()}
         predicted = grid.predicted_misses(self.slews, self.loads, values, open_cells, PERCENT, FLOOR, SHARE)
@@ -110,22 +151,25 @@ class TableGrid:
         if self.add(wanted_s, wanted_l, f"{len(predicted)} cells predicted to miss"):
             return
 
-        # The centres were measured with this round's grid points, so the check needs no round of its own.
+        # The check points were measured with this round's grid points, so the check needs no round of its own.
         self.phase = CHECK
         if speculated:
-            self.check(value)
+            self.check(value, known)
 
-    def check(self, value):
+    def check(self, value, known=()):
         values = self.values(value)
         self.misses = []
         for i, j, key in self.unchecked():
-            slew, load = centre(key)
-            run = value(slew, load)
-            table = grid.bilinear(self.slews, self.loads, values, slew, load)
-            allowed = grid.allowed_error(run, PERCENT, FLOOR)
-            record = {"cell": key, "slew": slew, "load": load, "run": run, "table": table,
-                      "error": table - run, "allowed": allowed}
-            if abs(table - run) > allowed:
+            points = check_points(key) | {point for point in known if between(key, point)}
+            records = []
+            for slew, load in sorted(points):
+                run = value(slew, load)
+                table = grid.bilinear(self.slews, self.loads, values, slew, load)
+                records.append({"cell": key, "slew": slew, "load": load, "run": run, "table": table,
+                                "error": table - run, "allowed": grid.allowed_error(run, PERCENT, FLOOR),
+                                "split": (split(key[0], key[1], slew), split(key[2], key[3], load))})
+            record = max(records, key=lambda item: abs(item["error"]) / item["allowed"])
+            if abs(record["error"]) > CHECK_SHARE * record["allowed"]:
                 self.misses.append(record)
             else:
                 self.checked[key] = record
@@ -139,18 +183,19 @@ class TableGrid:
         for miss in self.misses:
             low_s, high_s, low_l, high_l = miss["cell"]
             i, j = self.slews.index(low_s), self.loads.index(low_l)
-            middle_s, middle_l = centre(miss["cell"])
-            located = grid.Miss(i, j, middle_s, middle_l, miss["run"], miss["table"], miss["error"],
+            split_s, split_l = miss["split"]
+            located = grid.Miss(i, j, split_s, split_l, miss["run"], miss["table"], miss["error"],
                                 miss["allowed"])
             along_s, along_l = grid.probed_axes(
                 located, values,
-                (value(middle_s, low_l), value(middle_s, high_l)),
-                (value(low_s, middle_l), value(high_s, middle_l)), PERCENT, FLOOR)
+                (value(split_s, low_l), value(split_s, high_l)),
+                (value(low_s, split_l), value(high_s, split_l)), PERCENT, FLOOR,
+                ((split_s - low_s) / (high_s - low_s), (split_l - low_l) / (high_l - low_l)))
             weight = abs(miss["error"]) / miss["allowed"]
             if along_s:
-                wanted_s[middle_s] = max(weight, wanted_s.get(middle_s, 0.0))
+                wanted_s[split_s] = max(weight, wanted_s.get(split_s, 0.0))
             if along_l:
-                wanted_l[middle_l] = max(weight, wanted_l.get(middle_l, 0.0))
+                wanted_l[split_l] = max(weight, wanted_l.get(split_l, 0.0))
         if self.add(wanted_s, wanted_l, f"{len(self.misses)} cells probed"):
             self.phase = GROW
             return

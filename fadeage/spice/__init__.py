@@ -16,6 +16,7 @@ from fadeage.spice.extract import kit_extract
 DECK_DIR = Path(__file__).resolve().parent / "decks"
 RUN_DIR = ROOT / "build" / "runs"
 OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4"
+RELTOL = 1e-4
 
 
 class SpiceError(RuntimeError):

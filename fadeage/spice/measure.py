@@ -66,6 +66,8 @@ class EdgeResult:
     t_input: float
     t_output: float
     t_last: float
+    t_lower: float
+    t_upper: float
 
 
 def waveform(time, *signals):
@@ -144,6 +146,8 @@ def measure_edge(time, v_in, v_out, vdd, input_rising, output_rising, thresholds
         t_input=t_input,
         t_output=t_output,
         t_last=max(t_output, t_lower, t_upper),
+        t_lower=t_lower,
+        t_upper=t_upper,
     )
 
 

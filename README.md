@@ -39,9 +39,10 @@ timing groups, one positive and one negative unate. The plan and the Liberty wri
 largest delay, transition and energy over a group's states at each point, which for a group of one
 state is that state's value.
 
-A session is one ngspice process over many transients. Loading the sky130 models costs about 10 s of CPU
-time and the IHP models well under a second, so a sky130 session holds every run that a stage asks of a
-cell, and an IHP session holds ten (`transients_per_session` in `kits/KIT.toml`). The fresh corners of a
+A session is one ngspice process over many transients. Loading the whole sky130 model file costs about
+10 s of CPU time, so the characterisation loads the run-time extract of its tt section, which
+tests/test_extract.py holds bit-identical to the whole file, in well under a second, as the IHP models
+load. A session of either kit holds ten runs (`transients_per_session` in `kits/KIT.toml`). The fresh corners of a
 cell have the same netlist, so one session serves all of its supplies, each run setting its own. Every session
 records its CPU time from the operating system, and `BUILD/timing.md` adds it up per cell and corner. The
 largest sessions of a stage start first.
@@ -49,7 +50,17 @@ largest sessions of a stage start first.
 A failed run is an error that names its deck. ngspice exits 0 in batch mode after most failed commands,
 so every line of its error log fails the run unless it is on a short list of harmless notes, and its
 output log is searched for the messages of failed measures and commands. No control line may hold more
-than 800 words, well inside ngspice's own limit. One failure is known and handled: now and then ngspice
+than 800 words, well inside ngspice's own limit.
+
+Every arc run holds eight pwl sources that drive only resistors. ngspice lands a step on each of their
+breakpoints, which start at an eighth of the fastest output transition that the run's neighbours show
+and grow by 5%. Along the input ramp they stay within a 100th of the ramp, and around each copy's
+expected output edge within an eighth of its transition. A delay whose bound is under 0.5% of its
+transition is a small difference of two long times, and its run also takes a largest step of half the
+geometric mean of bound and transition, with a reltol of 1e-5. After the run, the steps across every
+output threshold and, for such a delay, every step from the ramp's start to the output's last crossing
+must meet the rule on the run's own figures with a slack of 1.5. A load whose edge misses runs again in
+a finer session on a grid from its measured edge, and after two of these a miss fails the worker. One failure is known and handled: now and then ngspice
 aborts a transient with a timestep too small on a breakpoint long after the output settled, and that
 transient is run once more with half the largest step. A second abort fails.
 
@@ -58,9 +69,12 @@ its own index. At the shipped corner it starts from the kit's own index points o
 supply it starts with seven loads over the kit's load range of the cell and seven slews from a tenth of
 the cell's fastest output transition to its slowest output transition at the largest load. A table
 gains the midpoint of every grid cell whose second differences predict a bilinear error of more than
-half the bound of 5% or 2 ps. When none does, one run at the midpoint of every grid cell checks the
-table, and a cell that misses is probed at its edge midpoints to learn which axis needs a point. An
-axis holds at most 17 points and the refinement at most twelve rounds. A table that still misses is
+half the bound of 5% or 2 ps. When none does, the check runs every grid cell at the log mean of its
+two intervals, where a quantity that grows with the logarithm of slew or load misses most, and judges
+every other point of the arc already measured inside the cell. A cell passes only within 90% of its
+bound, which leaves a tenth for the error of the check's own runs. A cell that misses is probed on its
+edges through its worst point, and the axis that needs a point takes it there. An axis holds at most
+17 points and the refinement at most twelve rounds. A table that still misses is
 not written: its cell leaves that corner's library, the run prints the row for `signoff/pending` with
 the worst measured error, and `reports/KIT.md` lists it. The Liberty writer copies units and thresholds
 from the kit's shipped Liberty header and takes cell area from the kit's LEF.
@@ -422,7 +436,7 @@ The locked ci limits list the four cells of the ci sample, and the full configur
 so signoff checks every cell that a library holds. The full configurations list all five corners of
 their kit.
 
-signoff re-simulates points between the index points that our own midpoint check does not run. Where it
+signoff re-simulates points between the index points that our own grid check does not run. Where it
 finds a table past its bound that our checks passed, the cell goes into `signoff/left_out.toml` with
 signoff's figures, the Liberty writer leaves it out of that corner's library, and the row stands on
 `signoff/pending` until a finer grid passes it. signoff accepts no pending row for an accuracy miss of
