@@ -763,5 +763,5 @@ w=1 um, and from small AC runs along single loops.
        Long first intervals missed off the centre, up to 7.8% on the IHP nor2_2 at 1.20 V.
      - high
      - The check runs each cell at its intervals' log means, judges the arc's other measured points
-       inside it, and keeps a tenth of the bound as margin.
+       inside it, also after it passed, and keeps a tenth of the bound as margin.
      - tests/test_refine.py; tests/test_between_points.py on five such points.

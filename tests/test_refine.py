@@ -363,3 +363,47 @@ def test_a_probe_off_the_middle_compares_the_edge_at_its_own_share():
     for fractions in ((0.0, 0.5), (0.5, 1.0), (-0.1, 0.5)):
         with pytest.raises(grid.GridError):
             grid.probed_axes(miss, values, (25.0, 35.0), (7.5, 107.5), 5.0, 1e-12, fractions)
+
+
+def passed_plane():
+    slews, loads = [1.0, 1.5, 2.0], [10.0, 15.0, 20.0]
+    table = TableGrid("t", slews, loads)
+    table.phase = CHECK
+    table.check(lambda s, l: 100 * s + 2 * l)
+    assert table.phase == PASSED
+    return table
+
+
+def test_a_point_measured_after_the_check_reopens_a_passed_table_where_it_misses():
+    first, second = (1.1, 11.0), (1.3, 13.0)
+    for large, small in ((first, second), (second, first)):
+        table = passed_plane()
+
+        def bumped(s, l, large=large, small=small):
+            return 100 * s + 2 * l + {large: 30.0, small: 20.0}.get((s, l), 0.0)
+        table.recheck(bumped, {first, second, (1.8, 18.0)})
+        assert table.phase == PROBE
+        (miss,) = table.misses
+        assert (miss["slew"], miss["load"]) == large
+        assert len(table.checked) == 3
+
+
+def test_a_point_within_the_margin_leaves_the_table_passed_and_is_not_judged_twice():
+    table = passed_plane()
+    share = refine.CHECK_SHARE * 0.999
+    point = (1.2, 12.0)
+    plane = 100 * 1.2 + 2 * 12.0
+
+    def close(s, l):
+        return plane / (1 + share * 0.05) if (s, l) == point else 100 * s + 2 * l
+    table.recheck(close, {point})
+    assert table.phase == PASSED
+
+    # judged once, the point no longer counts, however it reads now
+    table.recheck(lambda s, l: plane * 2 if (s, l) == point else 100 * s + 2 * l, {point})
+    assert table.phase == PASSED
+
+    # and only a passed table is judged again
+    table.phase = CHECK
+    with pytest.raises(RefineError):
+        table.recheck(close, {point})

@@ -182,13 +182,18 @@ def advance(plan):
     for group, output_edge in plan.arcs():
         for quantity in QUANTITIES:
             table = plan.tables[table_name(group, output_edge, quantity)]
+            if table.phase == refine.PASSED:
+                table.recheck(plan.value(group, output_edge, quantity), plan.measured(group, output_edge))
+                if table.phase == refine.PROBE and left < 2:
+                    table.stop(f"the limit of {ROUND_LIMIT} rounds")
+                continue
             if table.done:
                 continue
             table.advance(plan.value(group, output_edge, quantity), plan.measured(group, output_edge))
             if table.done:
                 continue
 
-            # a probe needs two rounds: the probes, then the new grid points with their centres
+            # a probe needs two rounds: the probes, then the new grid points with their check points
             if table.phase == refine.PROBE and left < 2:
                 table.stop(f"the limit of {ROUND_LIMIT} rounds")
             elif left == 1:

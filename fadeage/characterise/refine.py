@@ -161,14 +161,8 @@ class TableGrid:
         self.misses = []
         for i, j, key in self.unchecked():
             points = check_points(key) | {point for point in known if between(key, point)}
-            records = []
-            for slew, load in sorted(points):
-                run = value(slew, load)
-                table = grid.bilinear(self.slews, self.loads, values, slew, load)
-                records.append({"cell": key, "slew": slew, "load": load, "run": run, "table": table,
-                                "error": table - run, "allowed": grid.allowed_error(run, PERCENT, FLOOR),
-                                "split": (split(key[0], key[1], slew), split(key[2], key[3], load))})
-            record = max(records, key=lambda item: abs(item["error"]) / item["allowed"])
+            record = self.worst_of(values, value, key, points)
+            record["judged"] = sorted(points)
             if abs(record["error"]) > CHECK_SHARE * record["allowed"]:
                 self.misses.append(record)
             else:
@@ -176,6 +170,39 @@ class TableGrid:
         self.notes.append(f"{len(self.slews)}x{len(self.loads)}: {len(self.misses)} of "
                           f"{len(self.misses) + len(self.checked)} checked cells miss")
         self.phase = PROBE if self.misses else PASSED
+
+    def worst_of(self, values, value, key, points):
+        """The record of the point of a cell that misses most by its share of the bound."""
+        records = []
+        for slew, load in sorted(points):
+            run = value(slew, load)
+            table = grid.bilinear(self.slews, self.loads, values, slew, load)
+            records.append({"cell": key, "slew": slew, "load": load, "run": run, "table": table,
+                            "error": table - run, "allowed": grid.allowed_error(run, PERCENT, FLOOR),
+                            "split": (split(key[0], key[1], slew), split(key[2], key[3], load))})
+        return max(records, key=lambda item: abs(item["error"]) / item["allowed"])
+
+    def recheck(self, value, known):
+        """Judge the points of the arc measured since the table passed. A cell that one of them misses
+        reopens the table for a probe."""
+        if self.phase != PASSED:
+            raise RefineError(f"{self.name} can be judged again only once it passed, not in {self.phase}")
+        values = self.values(value)
+        for key, record in list(self.checked.items()):
+            fresh = {point for point in known if between(key, point)} - set(record["judged"])
+            if not fresh:
+                continue
+            worst = self.worst_of(values, value, key, fresh)
+            worst["judged"] = sorted(set(record["judged"]) | fresh)
+            if abs(worst["error"]) > CHECK_SHARE * worst["allowed"]:
+                del self.checked[key]
+                self.misses.append(worst)
+            else:
+                record["judged"] = worst["judged"]
+        if self.misses:
+            self.notes.append(f"{len(self.slews)}x{len(self.loads)}: {len(self.misses)} passed cells miss at "
+                              f"points measured later")
+            self.phase = PROBE
 
     def probe(self, value):
         values = self.values(value)
@@ -230,4 +257,6 @@ class TableGrid:
 
     def to_json(self):
         return {"name": self.name, "slews": self.slews, "loads": self.loads, "phase": self.phase,
-                "checked": len(self.checked), "misses": self.misses, "notes": self.notes}
+                "checked": len(self.checked),
+                "misses": [{name: item for name, item in miss.items() if name != "judged"} for miss in self.misses],
+                "notes": self.notes}

@@ -73,7 +73,9 @@ half the bound of 5% or 2 ps. When none does, the check runs every grid cell at 
 two intervals, where a quantity that grows with the logarithm of slew or load misses most, and judges
 every other point of the arc already measured inside the cell. A cell passes only within 90% of its
 bound, which leaves a tenth for the error of the check's own runs. A cell that misses is probed on its
-edges through its worst point, and the axis that needs a point takes it there. An axis holds at most
+edges through its worst point, and the axis that needs a point takes it there. Points that the arc's
+other tables measure later in a passed cell are judged in each round too, and one that misses reopens
+the table. An axis holds at most
 17 points and the refinement at most twelve rounds. A table that still misses is
 not written: its cell leaves that corner's library, the run prints the row for `signoff/pending` with
 the worst measured error, and `reports/KIT.md` lists it. The Liberty writer copies units and thresholds
