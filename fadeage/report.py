@@ -15,7 +15,7 @@ from PIL import Image
 
 from fadeage.characterise.grid import GridError
 from fadeage.characterise.plan import GRID_POINTS
-from fadeage.characterise.refine import AXIS_LIMIT
+from fadeage.characterise.refine import AXIS_LIMIT, CHECK_SHARE
 from fadeage.fit import FitError, read_supplies, supplies_path
 from fadeage.fit import closed_form, extrapolation
 from fadeage.fit.closed_form import ClosedFormError
@@ -456,8 +456,10 @@ def grid_section(records, timing):
              f"{GRID_POINTS} slews from a tenth of the cell's fastest output transition to its slowest output "
              f"transition at the largest load, and {GRID_POINTS} loads over the kit's load range of the cell. "
              "A table gains the midpoint of every cell whose second differences predict more than half the "
-             "bound of 5% or 2 ps, one run at every cell midpoint then checks it, and a cell that still misses "
-             f"is probed at its edge midpoints. An axis holds at most {AXIS_LIMIT} points.", "",
+             "bound of 5% or 2 ps. The check then runs every cell at the log mean of its two intervals and "
+             "judges every other point of the arc measured inside it, and a cell passes within "
+             f"{CHECK_SHARE:.0%} of its bound. A cell that misses is probed on its edges through its worst point. "
+             f"An axis holds at most {AXIS_LIMIT} points.", "",
              "The measured points include the check and probe runs. The fresh corners of a cell share their "
              "ngspice sessions, and a shared session counts once for each corner. The ngspice wall and CPU "
              f"times change from run to run, so they stay out of this file and go to {timing}.", ""]
@@ -506,8 +508,7 @@ def left_out_section(records):
                          significant(miss["error"] * 1e12), significant(miss["run"] * 1e12),
                          significant(miss["slew"] * 1e9), significant(miss["load"] * 1e15)))
     if not rows:
-        return lines + ["Every table met the bound of 5% or 2 ps at the midpoint of every grid cell, so no cell "
-                        "was left out of a library."]
+        return lines + ["Every table passed its check in every grid cell, so no cell was left out of a library."]
     lines += ["A table that still misses at the axis limit is not written, and its cell leaves that corner's "
               "library. Each such cell stands on signoff/pending with the worst miss below.", ""]
     heads = ("Corner", "Cell", "Table", "Grid", "Cells missing", "Worst error (ps)", "ngspice (ps)",
