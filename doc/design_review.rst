@@ -409,7 +409,9 @@ runs named in each row.
        transient is a session's last analysis, ngspice also exits 1 and claims that no simulation ran.
      - medium
      - A transient whose raw file ends before its stop time, and whose abort ngspice reported, is run
-       again in a new session with its largest step halved. A second abort fails the point. Every arc
+       again in a new session with its largest step halved and its breakpoints moved, the first spacing
+       0.9 of what it was. A sky130 a21oi_1 run at 1.80 V aborted again with the step halved alone.
+       A second abort fails the point. Every arc
        session closes on an operating point, so its exit code reflects the commands.
      - tests/test_sessions.py on the recorded run, in the middle and at the end of a session, and
        on an abort that ngspice did not report.

@@ -148,7 +148,7 @@ def execute(work, label, executor, extra=()):
                         f"{plan.cell} {edge_text(run.edge)} slew {run.slew:.4g} s at {plan.corner.name} "
                         f"was aborted by ngspice {HALVINGS + 1} times (deck {job.folder / 'deck.sp'}): {reason}")
                 plan.notes.append(f"{edge_text(run.edge)} at slew {run.slew:.4g} s was aborted by ngspice "
-                                  f"({reason}) and run again with half the largest step")
+                                  f"({reason}) and run again with half the largest step and its hints moved")
                 finer = replace(run, halvings=run.halvings + 1)
                 retry.setdefault(session_key(plan), []).append(finer)
         groups = retry

@@ -19,11 +19,13 @@ COPIES = 7
 # (sky130 nand3_1 A falling at 1.80 V, 1.5 ns and 0.5 fF) and no transition by more than 0.41%.
 TAIL_STEPS = 100
 
-# Now and then ngspice aborts a transient with a timestep too small on one of our hints, long after
-# the output settled (once in about a thousand transients, on a sky130 nand3_1 at 1.80 V with the
-# step cut to 1.7e-23 s). The same run with any other largest step passes, so an aborted run is run
-# again with its largest step halved. ngspice reports each abort in two lines of its error log.
+# Now and then ngspice aborts a transient with a timestep too small on one of our hints (once in about a
+# thousand transients, on a sky130 nand3_1 at 1.80 V with the step cut to 1.7e-23 s). So an aborted run
+# is run again with its largest step halved and its first hint spacing ABORT_SHIFT of what it was, which
+# moves every hint: a sky130 a21oi_1 run at 1.80 V aborted at the same hint with half the largest step,
+# and passed with its hints moved. ngspice reports each abort in two lines of its error log.
 ABORTED = (r"^doAnalyses: TRAN:\s+Timestep too small;", r"^tran simulation\(s\) aborted$")
+ABORT_SHIFT = 0.9
 
 HINT_GROWTH = 1.05
 
@@ -245,7 +247,8 @@ def run_lines(cell, runs, vdd, thresholds, prefix):
         for copy, load in enumerate(loads, start=1):
             for output in cell.outputs:
                 lines.append(f"alter cl_{output}_{copy} = {spice.spice_number(load)}")
-        lines += hint_lines(hint_times(start, ramp, run.step, run.stop, windows=run.windows))
+        first = run.step * ABORT_SHIFT**run.halvings
+        lines += hint_lines(hint_times(start, ramp, first, run.stop, windows=run.windows))
         tail = largest_step(run)
         lines.append(f"option reltol={run.reltol or spice.RELTOL:g}")
         lines.append(f"tran {spice.spice_number(tail)} {spice.spice_number(run.stop)} 0 "

@@ -61,8 +61,8 @@ geometric mean of bound and transition, with a reltol of 1e-5. After the run, th
 output threshold and, for such a delay, every step from the ramp's start to the output's last crossing
 must meet the rule on the run's own figures with a slack of 1.5. A load whose edge misses runs again in
 a finer session on a grid from its measured edge, and after two of these a miss fails the worker. One failure is known and handled: now and then ngspice
-aborts a transient with a timestep too small on a breakpoint long after the output settled, and that
-transient is run once more with half the largest step. A second abort fails.
+aborts a transient with a timestep too small on a breakpoint, and that transient is run once more with
+half the largest step and its breakpoints moved. A second abort fails.
 
 The index grids follow the architecture. Every table (timing group, output edge and quantity) carries
 its own index. At the shipped corner it starts from the kit's own index points of the cell. At a low
