@@ -45,17 +45,12 @@ class Window:
     spacing: float
 
 
-def delay_bound(smallest):
-    """The bound on a delay of magnitude smallest."""
-    return grid.allowed_error(smallest, PERCENT, FLOOR)
-
-
 def delay_step(smallest, transition):
     """The largest step for a delay of magnitude smallest on an output transition, or None where the
     delay is no small difference and the edge windows serve."""
     if not (transition > 0 and math.isfinite(smallest)):
         raise ValueError(f"no delay step for a delay of {smallest} s and a transition of {transition} s")
-    bound = delay_bound(smallest)
+    bound = grid.allowed_error(smallest, PERCENT, FLOOR)
     if bound >= SMALL_DELAY * transition:
         return None
     return DELAY_STEP * math.sqrt(bound * transition)
