@@ -203,14 +203,14 @@ gives no capacitance floor, so that one is ours. A refused table's figures are r
 ### Model extract
 
 A device session holds only the kit's two device types, yet loading sky130's combined library costs it
-about 10 s of CPU for the models of every other device. The table and held-out sessions of sky130
-therefore load an extract of the model section, which `fadeage/spice/extract.py` writes at run time to
+about 10 s of CPU for the models of every other device. The table, held-out and characterisation
+sessions of sky130 therefore load an extract of the model section, which `fadeage/spice/extract.py` writes at run time to
 `build/models/sky130/SECTION.spice`. It is never committed. The extract follows the includes of the
 section and keeps, in their order and with their text, every parameter and option statement and the
 subcircuits and models of the two device types with whatever those name. A line it cannot place fails
 the extract. `extract` under `[models]` in `kits/KIT.toml` says whether a kit's device sessions may use
-one. IHP loads its models in well under a second and does not. The characterisation, the Monte Carlo runs
-and signoff always load the whole file.
+one. IHP loads its models in well under a second and does not. The Monte Carlo runs and signoff always
+load the whole file.
 
 The header of an extract lists the files it was read from and a hash of their contents. A session that
 finds the hash out of date writes the extract again, under a temporary name that it then renames, so
