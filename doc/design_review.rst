@@ -746,13 +746,13 @@ w=1 um, and from small AC runs along single loops.
        and fails on a garbled or missing list. signoff-full in ``make all``.
    * - B29
      - At IHP 0.27 V inv_4, nand3_1 and a21oi_1 miss their rise-delay bound on the 17-point grid where
-       delays turn negative at slews of 7 to 19 us, and at sky130 0.64 V inv_4 is left out (B28). ABC
-       stops with a segmentation fault on both libraries, the only two of the ten that lack inv_4, the
-       one inverter of the full scope, and the timed paths through inv_4 cannot be built there.
+       delays turn negative at slews of 7 to 19 us. ABC stops with a segmentation fault on that library,
+       the only one of the ten that lacks inv_4, the one inverter of the full scope, and the timed paths
+       through inv_4 cannot be built there. The sky130 inv_4 at 0.64 V came back with B31.
      - medium
-     - None yet. The gates stand, and the corners pass once the cells come back. The cells stand on
+     - None yet. The gates stand, and the corner passes once the cells come back. The cells stand on
        signoff/pending with their errors.
-     - mapping-full and paths-full in ``make all``, which fail at those corners.
+     - mapping-full and paths-full in ``make all``, which fail at that corner.
    * - B30
      - Along slow ramps breakpoints a 100th of the ramp apart crossed fast output edges and small delays
        coarsely: the IHP nand3_1 at 0.31 V read -21% at 9723 ns and 1 fF, the sky130 buf_8 +5.9%.

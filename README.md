@@ -391,15 +391,15 @@ its libraries, times the path designs, runs the solver gate on the full scope's 
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, `make all` on a fresh clone of commit 58f2e61 under
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 7952aa3 under
 `taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, characterised five corners a kit in
-36.1 min with the near-threshold transients. The fit took 4 s, the device tables with their held-out
-check 7.3 min, the timed paths 34 s, the solver gate 56 s, the reports 32 s and signoff 59 s. The
-Liberty, mapping, timed paths, reports and signoff parts ran again at commit b3f2f90, once the sky130
-inv_4 at 0.64 V had left its library (see Sign-off). Both full configurations then gave SIGNOFF OPEN,
-every open item on `signoff/pending`. The mapping and the timed paths fail at the two corners that
-lack inv_4, IHP at 0.27 V and sky130 at 0.64 V: ABC stops with a segmentation fault on both libraries,
-the only two without an inverter, and chain6 and sidestates cannot be built (design review B29). `build/full/parts.txt` keeps the
+40.6 min with the near-threshold transients. The fit took 2 s, the device tables with their held-out
+check 4.5 min, the mapping 5 s, the timed paths 29 s, the solver gate 60 s, the reports 40 s and signoff
+60 s. The Liberty, mapping, timed paths, reports and signoff parts ran again at commit c8b4b04, once the
+sky130 inv_4 at 0.64 V had come back into its library (see Sign-off). The sky130 full configuration then
+gave SIGNOFF PASS, and the IHP one SIGNOFF OPEN with every open item on `signoff/pending`. The mapping
+and the timed paths fail at IHP 0.27 V, whose library lacks inv_4: ABC stops with a segmentation fault
+on it, and chain6 and sidestates cannot be built (design review B29). `build/full/parts.txt` keeps the
 seconds of each part and `build/full/timing.md` the ngspice time of each cell and corner.
 `reports/device_tables.md` is that run's report of the device tables, copied from
 `build/full/tables/tables.md`, which `fadeage tables` writes.
@@ -415,12 +415,13 @@ the pending list:
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 34cdadc, while `make all` ran on the
-other six cores, passed in 36 min. The characterisation with the near-threshold transients took 18.8
-min, the fit 3 s, the device tables 8.3 min, pytest 3.1 min, the mapping 3 s, the timed paths 39 s,
-signoff 1.8 min and the solver gate 2.4 min. The device tables are past the architecture's four
-minutes, which stands on `signoff/pending`: the transient edges of the sky130 geometries (design
-review B26) take most of their time.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 7952aa3, while `make all` ran on the
+other six cores, passed in 34 min. The characterisation with the near-threshold transients took 18.9
+min, the fit 3 s, the device tables 7.2 min, pytest 3.8 min, the mapping 3 s, the timed paths 28 s,
+signoff 1.6 min and the solver gate 1.9 min. The characterisation is past the architecture's 16 minutes
+and the device tables past its four, and both stand on `signoff/pending`. The step rule of design review
+B30 costs the characterisation most of its time over the budget, and the transient edges of the sky130
+geometries (B26) take most of the device tables' time.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
@@ -442,8 +443,9 @@ signoff re-simulates points between the index points that our own grid check doe
 finds a table past its bound that our checks passed, the cell goes into `signoff/left_out.toml` with
 signoff's figures, the Liberty writer leaves it out of that corner's library, and the row stands on
 `signoff/pending` until a finer grid passes it. signoff accepts no pending row for an accuracy miss of
-a cell that the library still holds. The sky130 inv_4 at 0.64 V is the one such cell today: its fall
-transition at a slew of 128 ns and 84 fF reads 5.1% above ngspice.
+a cell that the library still holds. No cell stands there today. The sky130 inv_4 at 0.64 V did until
+the grid check of design review B31: its fall transition at signoff's point, a slew of 128 ns and 84
+fF, read 5.1% above ngspice and now reads 3.0% above a converged run of our arc deck.
 
 Both ci configurations carry the planted fault "charge table scaled by 1000" as a `[[fault]]`.
 signoff applies `tests/faults/charge_scale.patch` to a copy of the project and runs `make
