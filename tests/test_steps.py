@@ -106,7 +106,8 @@ def test_the_planned_grid_spans_each_copy_and_takes_the_least_step():
     for expected in ((small, smaller), (smaller, small)):
         windows, largest = steps.planned_grid(t_input, start, stop, expected)
         assert sorted(windows, key=lambda window: window.spacing) == [
-            Window(t_input + 1.2e-9 - steps.EDGE_SPAN * 1.3e-6, t_input + 1.2e-9 + steps.EDGE_SPAN * 1.3e-6, 1.3e-6 / 8),
+            Window(t_input + 1.2e-9 - steps.EDGE_SPAN * 1.3e-6, t_input + 1.2e-9 + steps.EDGE_SPAN * 1.3e-6,
+                   1.3e-6 / 8),
             Window(t_input + 6e-9 - steps.EDGE_SPAN * 1.5e-6, t_input + 6e-9 + steps.EDGE_SPAN * 1.5e-6, 1.5e-6 / 8)]
         assert largest == pytest.approx(0.5 * math.sqrt(0.05 * 1.2e-9 * 1.3e-6), rel=1e-12)
 
@@ -141,8 +142,8 @@ def test_a_small_delay_needs_fine_steps_all_the_way_from_the_ramp():
     start = 1e-6
     within = np.arange(0.0, 12e-6, steps.SLACK * step * 0.999)
     assert steps.grid_misses(within, result, start) == []
-    gap = np.concatenate([within[within < 3e-6], [3e-6 + steps.SLACK * step * 1.001], within[within > 3e-6 +
-                                                                                             steps.SLACK * step * 1.001]])
+    after = 3e-6 + steps.SLACK * step * 1.001
+    gap = np.concatenate([within[within < 3e-6], [after], within[within > after]])
     (miss,) = steps.grid_misses(np.unique(gap), result, start)
     assert "before the output crossed" in miss
     # the same gap before the ramp starts costs nothing
@@ -163,8 +164,8 @@ def test_a_finer_run_keeps_the_missed_loads_and_the_least_step():
         assert sorted(finer.loads) == [1e-15, 4e-15]
         assert finer.largest_step == pytest.approx(steps.delay_step(1.5e-9, 1.5e-6), rel=1e-12)
         assert finer.halvings == 0 and finer.stop == run.stop
-        assert Window(small.t_lower - steps.EDGE_SPAN * small.transition, small.t_last + steps.EDGE_SPAN * small.transition,
-                      small.transition / 8) in finer.windows
+        span = steps.EDGE_SPAN * small.transition
+        assert Window(small.t_lower - span, small.t_last + span, small.transition / 8) in finer.windows
     # where no delay is small the run's own largest step stands
     assert steps.finer_run(run, [(4e-15, large)], 1e-6, 400e-9).largest_step == 400e-9
 

@@ -5,7 +5,8 @@ import numpy as np
 
 from fadeage import liberty
 from fadeage.characterise import grid, steps
-from fadeage.characterise.arcs import STEPS_PER_TRANSITION, TAIL_STEPS, edge_text, hint_times, ramp_of, ramp_start, state_key
+from fadeage.characterise.arcs import (STEPS_PER_TRANSITION, TAIL_STEPS, edge_text, hint_times, ramp_of, ramp_start,
+                                       state_key)
 from fadeage.kit import load_kit
 from fadeage.kit.corner import CharacterisationError, Corner
 
@@ -100,7 +101,8 @@ def stop_for(plan, edge, slew, loads, thresholds):
 
     The pilot saw every starting load at one slew, so there is always a neighbour. A run is
     stopped a few times its neighbours' completion time after the ramp. Its grid follows the delay and
-    transition that its neighbours give each load, weighted by the inverse of their distance (steps.planned_grid).
+    transition that its neighbours give each load, weighted by the inverse of their distance
+    (steps.planned_grid).
     """
     seen = list(plan.pilot[edge.key])
     seen += [point for (key, _, _), point in plan.points.items() if key == edge.key]
@@ -114,6 +116,7 @@ def stop_for(plan, edge, slew, loads, thresholds):
         scale = max(1.0, load / max(point["load"] for point in nearest))
         slowest = max(slowest, scale * max(point["done"] for point in nearest))
         fastest = min(fastest, min(point["transition"] for point in nearest))
+        # a neighbour at the run's own slew and load outweighs the others a thousandfold
         weights = 1 / (np.sort(distance)[:4] + 1e-3)
         delay = scale * float(np.average([point["delay"] for point in nearest], weights=weights))
         transition = scale * math.exp(np.average([math.log(point["transition"]) for point in nearest],
