@@ -325,3 +325,62 @@ def test_two_plans_with_one_label_fail_before_any_run():
     plans = [CellPlan(kit.name, corner, "inv_4", arcs.edges_of(cell)) for _ in range(2)]
     with pytest.raises(CharacterisationError, match="share the label ihp-sg13g2_tt_0v53_25C_fresh_inv_4"):
         characterise.execute([(plan, []) for plan in plans], "test", executor=None)
+
+
+class OneTablePlan:
+    """Just what advance() reads of a plan: one arc whose delay table is given, and its round count."""
+
+    label = "stub"
+
+    def __init__(self, table, value, rounds):
+        self.tables = {"g0_rise_delay": table}
+        self.function = value
+        self.rounds = rounds
+
+    def arcs(self):
+        return [(0, "rise")]
+
+    def value(self, group, output_edge, quantity):
+        return self.function
+
+    def measured(self, group, output_edge):
+        return set()
+
+
+def steep(slew, load):
+    # falls to 2 at the slowest slew into the lightest load, where its share of the bound peaks
+    return 5 * np.log(load) + 32 - 10 * slew
+
+
+def test_the_last_two_rounds_run_a_check_and_its_peaks(monkeypatch):
+    monkeypatch.setattr(characterise, "QUANTITIES", ("delay",))
+
+    # a grid that grows two rounds before the limit is checked on the grid it has
+    growing = refine.TableGrid("g0_rise_delay", [1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    plan = OneTablePlan(growing, lambda s, l: 1 + 50 * s * s + l, characterise.ROUND_LIMIT - characterise.CHECK_ROUNDS)
+    characterise.advance(plan)
+    assert growing.phase == refine.CHECK and len(growing.slews) > 3
+
+    # the log means pass, the peaks run in the last round, and a peak that misses stops the table there
+    table = refine.TableGrid("g0_rise_delay", [1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    table.phase = refine.CHECK
+    plan = OneTablePlan(table, steep, characterise.ROUND_LIMIT - 1)
+    characterise.advance(plan)
+    assert table.phase == refine.CHECK and table.peaks
+    plan.rounds = characterise.ROUND_LIMIT
+    characterise.advance(plan)
+    assert table.phase == refine.MISSED
+    worst = table.worst()
+    assert (worst["slew"], worst["load"]) == (3.0, 1.375) and abs(worst["error"]) > worst["allowed"]
+
+
+def test_a_probe_without_three_rounds_left_stops_its_table(monkeypatch):
+    monkeypatch.setattr(characterise, "QUANTITIES", ("delay",))
+    for rounds, phase in ((characterise.ROUND_LIMIT - characterise.PROBE_ROUNDS, refine.PROBE),
+                          (characterise.ROUND_LIMIT - characterise.PROBE_ROUNDS + 1, refine.MISSED)):
+        table = refine.TableGrid("g0_rise_delay", [1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+        table.phase = refine.CHECK
+        mean = refine.check_points((1.0, 2.0, 1.0, 2.0))
+        plan = OneTablePlan(table, lambda s, l: s + l + (9.0 if (s, l) in mean else 0.0), rounds)
+        characterise.advance(plan)
+        assert table.phase == phase

@@ -407,3 +407,121 @@ def test_a_point_within_the_margin_leaves_the_table_passed_and_is_not_judged_twi
     table.phase = CHECK
     with pytest.raises(RefineError):
         table.recheck(close, {point})
+
+
+# where a cell's share of the bound peaks
+
+def test_the_predicted_share_of_a_quadratic_by_hand():
+    # 2 + s^2 + 3 l^2: second differences 1 along slew and 3 along load, corners all different
+    slews, loads = [0.0, 1.0, 3.0], [1.0, 2.0, 4.0]
+    values = np.array([[2 + s * s + 3 * l * l for l in loads] for s in slews])
+    slew, load = 2.5, 1.25
+    error = 1 * (slew - 1.0) * (3.0 - slew) + 3 * (load - 1.0) * (2.0 - load)
+    table = grid.bilinear(slews, loads, values, slew, load)
+    assert table - (2 + slew**2 + 3 * load**2) == close(error, 1e-12)
+    (share,) = grid.predicted_shares(slews, loads, values, 1, 0, [(slew, load)])
+    assert share == close(error / (0.05 * table), 1e-12)
+
+    # the 2 ps floor governs a small value
+    (share,) = grid.predicted_shares(slews, loads, values * 1e-13, 1, 0, [(slew, load)])
+    assert share == close(error * 1e-13 / 2e-12, 1e-12)
+
+
+def test_a_prediction_outside_its_cell_or_on_a_garbled_table_fails():
+    slews, loads = [0.0, 1.0, 3.0], [1.0, 2.0, 4.0]
+    values = np.array([[2 + s * s + 3 * l * l for l in loads] for s in slews])
+    for cell, point in (((1, 0), (0.5, 1.5)), ((1, 0), (2.0, 2.5)), ((2, 0), (2.0, 1.5))):
+        with pytest.raises(grid.GridError):
+            grid.predicted_shares(slews, loads, values, *cell, [point])
+    values[2, 2] = np.nan
+    with pytest.raises(grid.GridError):
+        grid.predicted_shares(slews, loads, values, 1, 0, [(2.0, 1.5)])
+
+
+def falling(slew, load):
+    """A delay that is a small difference of two times near the slowest slew into the lightest load: it
+    grows with the logarithm of load and falls with slew to 2 at the corner (3, 1)."""
+    return 5 * math.log(load) + 32 - 10 * slew
+
+
+def test_the_peak_lies_toward_the_corner_where_the_value_falls_in_either_order():
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    table = TableGrid("t", slews, loads)
+    values = table.values(falling)
+    point, share = refine.peak_point(slews, loads, values, 1, 0)
+    assert point == (3.0, 1.375) and share > 1
+
+    # the same delay with the slew axis turned round peaks on the other slew edge
+    def turned(slew, load):
+        return falling(4.0 - slew, load)
+    point, turned_share = refine.peak_point(slews, loads, table.values(turned), 0, 0)
+    assert point == (1.0, 1.375) and turned_share == close(share, 1e-9)
+
+    # where the value is even, the peak of a quadratic error lies in the middle
+    point, _ = refine.peak_point(slews, loads, table.values(lambda s, l: 100 + l * l), 0, 0)
+    assert point[1] == 1.5
+
+
+def test_a_cell_whose_log_mean_passes_waits_for_its_peak_and_misses_there():
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    table = TableGrid("g0_rise_delay", slews, loads)
+    table.phase = CHECK
+    key = (2.0, 3.0, 1.0, 2.0)
+    values = table.values(falling)
+    (mean,) = refine.check_points(key)
+    read = abs(grid.bilinear(slews, loads, values, *mean) - falling(*mean)) / grid.allowed_error(falling(*mean))
+    assert read < refine.CHECK_SHARE
+
+    table.check(falling)
+    assert table.phase == CHECK and table.misses == []
+    assert key not in table.checked and table.peaks[key] == (3.0, 1.375)
+    assert (3.0, 1.375) in table.wanted()
+
+    # the next check judges the peak and probes through it
+    table.check(falling)
+    assert table.phase == PROBE
+    (miss,) = [item for item in table.misses if item["cell"] == key]
+    assert (miss["slew"], miss["load"]) == (3.0, 1.375)
+    assert abs(miss["error"]) > miss["allowed"]
+    table.advance(falling)
+    assert 1.375 in table.loads
+
+
+@pytest.mark.parametrize("scale, run", [(1.001, True), (0.999, False)])
+def test_a_peak_estimated_just_past_its_share_is_run(scale, run):
+    # 100 + l^2 bends along load alone and predicts well under the share, so the log mean's reading decides
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    table = TableGrid("t", slews, loads)
+    plain = lambda s, l: 100 + l * l
+    values = table.values(plain)
+    key = (1.0, 2.0, 1.0, 2.0)
+    (mean,) = refine.check_points(key)
+    peak, predicted = refine.peak_point(slews, loads, values, 0, 0)
+    (at_mean,) = grid.predicted_shares(slews, loads, values, 0, 0, [mean])
+    assert predicted < refine.PEAK_SHARE
+
+    read = scale * refine.PEAK_SHARE * at_mean / predicted
+    table_value = grid.bilinear(slews, loads, values, *mean)
+
+    def value(s, l):
+        return table_value / (1 + read * 0.05) if (s, l) == mean else plain(s, l)
+    found = table.peak_to_run(values, value, 0, 0, key)
+    assert found == (peak if run else None)
+
+
+def test_a_peak_predicted_past_its_share_is_run_however_little_the_log_mean_reads():
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    table = TableGrid("t", slews, loads)
+    values = table.values(falling)
+    key = (2.0, 3.0, 1.0, 2.0)
+    (mean,) = refine.check_points(key)
+    table_value = grid.bilinear(slews, loads, values, *mean)
+    found = table.peak_to_run(values, lambda s, l: table_value if (s, l) == mean else falling(s, l), 1, 0, key)
+    assert found == (3.0, 1.375)
+
+
+def test_a_plane_runs_no_peak():
+    table = passed_plane()
+    assert table.peaks == {}
+    values = table.values(lambda s, l: 100 * s + 2 * l)
+    assert table.peak_to_run(values, lambda s, l: 100 * s + 2 * l, 0, 0, table.cells()[0][2]) is None

@@ -17,6 +17,11 @@ from fadeage.kit.netlist import write_cell_netlist
 
 QUANTITIES = ("delay", "transition")
 ROUND_LIMIT = 12
+
+# A check takes a round for its log means and one for its peaks. A probe takes one more round before
+# them, for the points on the missed cell's edges.
+CHECK_ROUNDS = 2
+PROBE_ROUNDS = 3
 RERUNS = 3
 HALVINGS = 1
 
@@ -175,8 +180,8 @@ def open_tables(plan):
 def advance(plan):
     """Move every unfinished table of the plan one step on, now that its points are measured.
 
-    The last round is kept for a check, so that a table that runs out of rounds stands with
-    measured misses and never with a prediction alone.
+    The last two rounds are kept for a check, one for the log means and one for the peaks, so that a
+    table that runs out of rounds stands with measured misses and never with a prediction alone.
     """
     left = ROUND_LIMIT - plan.rounds
     for group, output_edge in plan.arcs():
@@ -184,7 +189,7 @@ def advance(plan):
             table = plan.tables[table_name(group, output_edge, quantity)]
             if table.phase == refine.PASSED:
                 table.recheck(plan.value(group, output_edge, quantity), plan.measured(group, output_edge))
-                if table.phase == refine.PROBE and left < 2:
+                if table.phase == refine.PROBE and left < PROBE_ROUNDS:
                     table.stop(f"the limit of {ROUND_LIMIT} rounds")
                 continue
             if table.done:
@@ -193,10 +198,9 @@ def advance(plan):
             if table.done:
                 continue
 
-            # a probe needs two rounds: the probes, then the new grid points with their check points
-            if table.phase == refine.PROBE and left < 2:
+            if table.phase == refine.PROBE and left < PROBE_ROUNDS:
                 table.stop(f"the limit of {ROUND_LIMIT} rounds")
-            elif left == 1:
+            elif left == CHECK_ROUNDS:
                 table.phase = refine.CHECK
             elif left < 1:
                 raise CharacterisationError(f"{plan.label} {table.name} is in {table.phase} after the last round")

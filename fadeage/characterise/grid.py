@@ -123,6 +123,36 @@ def predicted_errors(index_1, index_2, values):
     return along_1, along_2, centre
 
 
+def predicted_shares(index_1, index_2, values, i, j, points, percent=5.0, floor=2e-12):
+    """Share of the bound that straight interpolation is predicted to use at points of cell (i, j).
+
+    Along each axis the table misses a quadratic by its second divided difference times the product
+    of the distances to the interval's ends. The curvature of an axis is taken on the cell's two edges
+    along it and interpolated between them, and the two axes add without cancelling. The bound is
+    taken on the table's bilinear value at each point, so the share rises where the value falls.
+    """
+    index_1, index_2, values = table(index_1, index_2, values)
+    if not np.all(np.isfinite(values)):
+        raise GridError("a table with non-finite values cannot predict its error")
+    if not (0 <= i < index_1.size - 1 and 0 <= j < index_2.size - 1):
+        raise GridError(f"cell ({i}, {j}) lies outside a table of {index_1.size} by {index_2.size} points")
+    low_1, high_1, low_2, high_2 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+    points = np.asarray(points, dtype=float).reshape(-1, 2)
+    x, y = points[:, 0], points[:, 1]
+    if np.any((x < low_1) | (x > high_1) | (y < low_2) | (y > high_2)):
+        raise GridError(f"a point lies outside cell ({i}, {j})")
+
+    along_x = np.abs(curvature(index_1, values))
+    along_y = np.abs(curvature(index_2, values.T))
+    u = (x - low_1) / (high_1 - low_1)
+    v = (y - low_2) / (high_2 - low_2)
+    error = (((1 - v) * along_x[i, j] + v * along_x[i, j + 1]) * (x - low_1) * (high_1 - x)
+             + ((1 - u) * along_y[j, i] + u * along_y[j, i + 1]) * (y - low_2) * (high_2 - y))
+    value = ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+             + u * v * values[i + 1, j + 1] + (1 - u) * v * values[i, j + 1])
+    return error / np.maximum(percent / 100 * np.abs(value), floor)
+
+
 def predicted_misses(index_1, index_2, values, cells=None, percent=5.0, floor=2e-12, share=0.5):
     """Cells whose predicted error along an axis exceeds share of the bound, as (i, j, ratio_1, ratio_2).
 

@@ -15,6 +15,15 @@ SHARE = 0.5
 # on the step rule read within 5% of the bound of a converged run.
 CHECK_SHARE = 0.9
 
+# A cell is also run where its share of the bound is predicted to peak, once that peak is estimated over
+# this share. The estimate scales the table's own curvature by what the log mean read. On the IHP nand3_1
+# A rise delay at 0.31 V it put the peak at 1.18 of the bound against 1.30 read near it, so a
+# shape off by a quarter still leaves a peak over the check's share measured.
+PEAK_SHARE = 0.7
+
+# The peak is sought on a lattice of this many parts of each interval.
+PEAK_LATTICE = 32
+
 GROW, CHECK, PROBE, PASSED, MISSED = "grow", "check", "probe", "passed", "missed"
 
 
@@ -49,6 +58,20 @@ def check_points(key):
     return {(log_mean(low_s, high_s), log_mean(low_l, high_l))}
 
 
+def peak_point(slews, loads, values, i, j):
+    """The point of cell (i, j) where the table's own curvature predicts the greatest share of the
+    bound, with that share. The cell's edges count, its corners do not."""
+    fractions = np.arange(PEAK_LATTICE + 1) / PEAK_LATTICE
+    low_s, high_s, low_l, high_l = slews[i], slews[i + 1], loads[j], loads[j + 1]
+    along_s = [low_s] + [low_s + fraction * (high_s - low_s) for fraction in fractions[1:-1]] + [high_s]
+    along_l = [low_l] + [low_l + fraction * (high_l - low_l) for fraction in fractions[1:-1]] + [high_l]
+    points = [(slew, load) for slew in along_s for load in along_l
+              if not (slew in (low_s, high_s) and load in (low_l, high_l))]
+    shares = grid.predicted_shares(slews, loads, values, i, j, points, PERCENT, FLOOR)
+    best = int(np.argmax(shares))
+    return points[best], float(shares[best])
+
+
 def between(key, point):
     """Whether a point lies in the cell and off its corners."""
     low_s, high_s, low_l, high_l = key
@@ -69,9 +92,10 @@ class TableGrid:
 
     A table grows where its second differences predict a miss, and is then checked in every cell not
     yet checked, at the cell's check points and at every point of the arc already measured inside it.
-    A cell that misses is probed on its edges through its worst point, to learn which axis needs the
-    point there. Cells are named by their corner values, so a cell keeps its check until a new point
-    splits it.
+    A cell whose share of the bound may peak over PEAK_SHARE elsewhere is run there in the next round
+    and judged again. A cell that misses is probed on its edges through its worst point, to learn which
+    axis needs the point there. Cells are named by their corner values, so a cell keeps its check until
+    a new point splits it.
     """
 
     name: str
@@ -81,6 +105,7 @@ class TableGrid:
     phase: str = GROW
     measured: bool = False
     checked: dict = field(default_factory=dict)
+    peaks: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
@@ -107,6 +132,7 @@ class TableGrid:
     def wanted(self):
         """Every (slew, load) that the next step of this table reads."""
         points = {(slew, load) for slew in self.slews for load in self.loads}
+        points |= set(self.peaks.values())
 
         # Once the table has grown, the check points of its open cells are run with the new grid points.
         if self.phase == CHECK or (self.phase == GROW and self.measured):
@@ -160,17 +186,42 @@ class TableGrid:
     def check(self, value, known=()):
         values = self.values(value)
         self.misses = []
+        waiting = {}
         for i, j, key in self.unchecked():
             points = check_points(key) | {point for point in known if between(key, point)}
+            if key in self.peaks:
+                points.add(self.peaks[key])
             record = self.worst_of(values, value, key, points)
             record["judged"] = sorted(points)
             if abs(record["error"]) > CHECK_SHARE * record["allowed"]:
                 self.misses.append(record)
+                continue
+            peak = self.peak_to_run(values, value, i, j, key)
+            if peak is not None and peak not in points:
+                waiting[key] = peak
             else:
                 self.checked[key] = record
+        self.peaks = waiting
         self.notes.append(f"{len(self.slews)}x{len(self.loads)}: {len(self.misses)} of "
-                          f"{len(self.misses) + len(self.checked)} checked cells miss")
-        self.phase = PROBE if self.misses else PASSED
+                          f"{len(self.misses) + len(self.checked) + len(waiting)} checked cells miss"
+                          + (f", {len(waiting)} wait for their peaks" if waiting else ""))
+        self.phase = PROBE if self.misses else CHECK if waiting else PASSED
+
+    def peak_to_run(self, values, value, i, j, key):
+        """Where the cell's share of the bound is estimated to peak over PEAK_SHARE, or None.
+
+        The predicted peak is scaled by what the log mean read over what was predicted there, when
+        that is more, since the curvature of the table's neighbours can understate a cell's own.
+        """
+        point, predicted = peak_point(self.slews, self.loads, values, i, j)
+        if predicted == 0:
+            return None
+        (mean,) = check_points(key)
+        at_mean = float(grid.predicted_shares(self.slews, self.loads, values, i, j, [mean], PERCENT, FLOOR)[0])
+        run = value(*mean)
+        read = abs(grid.bilinear(self.slews, self.loads, values, *mean) - run) / grid.allowed_error(run, PERCENT, FLOOR)
+        estimate = predicted * max(1.0, read / at_mean)
+        return point if estimate > PEAK_SHARE else None
 
     def worst_of(self, values, value, key, points):
         """The record of the point of a cell that misses most by its share of the bound."""
