@@ -15,7 +15,7 @@ from PIL import Image
 
 from fadeage.characterise.grid import GridError
 from fadeage.characterise.plan import GRID_POINTS
-from fadeage.characterise.refine import AXIS_LIMIT, CHECK_SHARE
+from fadeage.characterise.refine import AXIS_LIMIT, CHECK_SHARE, PEAK_SHARE
 from fadeage.fit import FitError, read_supplies, supplies_path
 from fadeage.fit import closed_form, extrapolation
 from fadeage.fit.closed_form import ClosedFormError
@@ -457,7 +457,9 @@ def grid_section(records, timing):
              f"transition at the largest load, and {GRID_POINTS} loads over the kit's load range of the cell. "
              "A table gains the midpoint of every cell whose second differences predict more than half the "
              "bound of 5% or 2 ps. The check then runs every cell at the log mean of its two intervals and "
-             "judges every other point of the arc measured inside it, and a cell passes within "
+             "judges every other point of the arc measured inside it. A cell is run again where the table's "
+             "own curvature, scaled by the log mean's reading, puts its share of the bound over "
+             f"{PEAK_SHARE:.0%}, and a cell passes within "
              f"{CHECK_SHARE:.0%} of its bound. A cell that misses is probed on its edges through its worst point. "
              f"An axis holds at most {AXIS_LIMIT} points.", "",
              "The measured points include the check and probe runs. The fresh corners of a cell share their "

@@ -71,12 +71,16 @@ the cell's fastest output transition to its slowest output transition at the lar
 gains the midpoint of every grid cell whose second differences predict a bilinear error of more than
 half the bound of 5% or 2 ps. When none does, the check runs every grid cell at the log mean of its
 two intervals, where a quantity that grows with the logarithm of slew or load misses most, and judges
-every other point of the arc already measured inside the cell. A cell passes only within 90% of its
-bound, which leaves a tenth for the error of the check's own runs. A cell that misses is probed on its
-edges through its worst point, and the axis that needs a point takes it there. Points that the arc's
-other tables measure later in a passed cell are judged in each round too, and one that misses reopens
-the table. An axis holds at most
-17 points and the refinement at most twelve rounds. A table that still misses is
+every other point of the arc already measured inside the cell. The table's second differences also
+predict where in the cell straight interpolation uses the greatest share of the bound. Where the value
+falls steeply toward one corner, that peak lies close to the corner, since the bound shrinks with the
+value. The predicted peak is scaled by the log mean's reading where that reads more than predicted, and
+a cell whose estimate exceeds 70% of its bound is run at its peak in the next round as well. A cell
+passes only within 90% of its bound, which leaves a tenth for the error of the check's own runs. A cell
+that misses is probed on its edges through its worst point, and the axis that needs a point takes it
+there. Points that the arc's other tables measure later in a passed cell are judged in each round too,
+and one that misses reopens the table. An axis holds at most 17 points and the refinement at most
+twelve rounds, of which the last two are kept for a check and its peaks. A table that still misses is
 not written: its cell leaves that corner's library, the run prints the row for `signoff/pending` with
 the worst measured error, and `reports/KIT.md` lists it. The Liberty writer copies units and thresholds
 from the kit's shipped Liberty header and takes cell area from the kit's LEF.
