@@ -16,7 +16,7 @@ while we added the other four cells, the scopes and the mapping gate, B11 to B14
 device tables, B15 to B22 while we rebuilt their charges with a remainder and the loop check, B23
 and B24 while we built the timed paths and mended the mapping gate, B25 while we built the solver and
 B26 while we made the sky130 tables pass the loop check, B27 to B29 while the full scope took the
-five supplies of the fit, and B30 and B31 from two issues on table accuracy between index points.
+five supplies of the fit, and B30 to B32 from three issues on table accuracy between index points.
 
 First review
 ------------
@@ -767,3 +767,9 @@ w=1 um, and from small AC runs along single loops.
      - The check runs each cell at its intervals' log means, judges the arc's other measured points
        inside it, also after it passed, and keeps a tenth of the bound as margin.
      - tests/test_refine.py; tests/test_between_points.py on five such points.
+   * - B32
+     - The check judged cells only at their log means. Near a corner where a value falls steeply, the IHP
+       nand3_1 at 0.31 V read -6.5% (9723 ns, 1.1 fF).
+     - high
+     - Cells also run at their predicted peak.
+     - tests/test_between_points.py

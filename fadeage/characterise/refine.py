@@ -17,8 +17,8 @@ CHECK_SHARE = 0.9
 
 # A cell is also run where its share of the bound is predicted to peak, once that peak is estimated over
 # this share. The estimate scales the table's own curvature by what the log mean read. On the IHP nand3_1
-# A rise delay at 0.31 V it put the peak at 1.18 of the bound against 1.30 read near it, so a
-# shape off by a quarter still leaves a peak over the check's share measured.
+# A rise delay at 0.31 V of commit 94535c6 it came to 1.18 of the bound, where a converged run read 1.30 at
+# 9723 ns and 1.1 fF. An estimate that falls 22% short of the truth still runs a peak over the check's share.
 PEAK_SHARE = 0.7
 
 # The peak is sought on a lattice of this many parts of each interval.
@@ -219,7 +219,8 @@ class TableGrid:
         (mean,) = check_points(key)
         at_mean = float(grid.predicted_shares(self.slews, self.loads, values, i, j, [mean], PERCENT, FLOOR)[0])
         run = value(*mean)
-        read = abs(grid.bilinear(self.slews, self.loads, values, *mean) - run) / grid.allowed_error(run, PERCENT, FLOOR)
+        table = grid.bilinear(self.slews, self.loads, values, *mean)
+        read = abs(table - run) / grid.allowed_error(run, PERCENT, FLOOR)
         estimate = predicted * max(1.0, read / at_mean)
         return point if estimate > PEAK_SHARE else None
 
