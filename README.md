@@ -395,14 +395,14 @@ its libraries, times the path designs, runs the solver gate on the full scope's 
     make all
 
 Every part after the characterisation runs even when an earlier one fails, and `make all` then fails
-naming the parts that did. On this machine, `make all` on a fresh clone of commit 7952aa3 under
-`taskset -c 2-7` (six cores), while `.ci/run` ran on the other two, characterised five corners a kit in
-40.6 min with the near-threshold transients. The fit took 2 s, the device tables with their held-out
-check 4.5 min, the mapping 5 s, the timed paths 29 s, the solver gate 60 s, the reports 40 s and signoff
-60 s. The Liberty, mapping, timed paths, reports and signoff parts ran again at commit c8b4b04, once the
-sky130 inv_4 at 0.64 V had come back into its library (see Sign-off). The sky130 full configuration then
-gave SIGNOFF PASS, and the IHP one SIGNOFF OPEN with every open item on `signoff/pending`. The mapping
-and the timed paths fail at IHP 0.27 V, whose library lacks inv_4: ABC stops with a segmentation fault
+naming the parts that did. On this machine, `make all` on a fresh clone of commit 45ce25f under
+`taskset -c 2-7` (six cores), while other ngspice runs shared those cores, characterised five corners
+a kit in 42.7 min with the near-threshold transients. The fit took 1 s, the device tables with their
+held-out check 5.0 min, the mapping 4 s, the timed paths 32 s, the solver gate 41 s, the reports 18 s
+and signoff 49 s. The solver gate, the reports and signoff ran again at commit aadb51d, which holds
+the unseen points of the ci samples now in `liberty/`. The sky130 full configuration gave SIGNOFF PASS, and the IHP one
+SIGNOFF OPEN with every open item on `signoff/pending`. The mapping and the timed paths fail at IHP
+0.27 V, whose library lacks inv_4: ABC stops with a segmentation fault
 on it, and chain6 and sidestates cannot be built (design review B29). `build/full/parts.txt` keeps the
 seconds of each part and `build/full/timing.md` the ngspice time of each cell and corner.
 `reports/device_tables.md` is that run's report of the device tables, copied from

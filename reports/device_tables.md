@@ -1,6 +1,6 @@
 # Device tables
 
-Written by `fadeage tables --scope full --kits sky130 ihp-sg13g2` at commit 7952aa3e8609, scope full.
+Written by `fadeage tables --scope full --kits sky130 ihp-sg13g2` at commit 45ce25ffb4c8, scope full.
 
 The remainder share is each row's largest remainder over its largest capacitance, and the figure after it is how much of the row's remainder stays when the grid is coarsened to every other point (well above 1 for a remainder of the model's own, below 1 for quadrature error). The loop check gives its worst loop and terminal as a share of the bound of 10% or 0.2 aC. A geometry past 1 gets one more round inside the loops that miss. Its points count among the points added, and the error before it stands in brackets. A geometry still past 1 is refused.
 
