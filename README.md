@@ -419,14 +419,12 @@ the pending list:
 
     make test
 
-Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit b1caf75 passed in 35 min. The set-up took
-1 min, the characterisation with the near-threshold transients 17.9 min, the fit 2 s, the device tables
-7.9 min, pytest 4.7 min, the mapping 4 s, the timed paths 33 s, signoff 1.6 min and the solver gate 2.1
-min. The characterisation is past the architecture's 16 minutes, the device tables past its four and
-pytest past its two, and all three stand on `signoff/pending`. The step rule of design review B30 costs
-the characterisation most of its time over the budget, the transient edges of the sky130 geometries
-(B26) take most of the device tables' time, and the converged reference runs of the accuracy tests
-take most of pytest's.
+Under `taskset -c 0,1`, `.ci/run` on a clean clone of commit 0b54118 passed in 19 min. The set-up took
+under a minute, the characterisation with the near-threshold transients 9.7 min, the fit 2 s, the device
+tables 4.6 min, pytest 2.4 min, the mapping 1 s, the timed paths 15 s, signoff 50 s and the solver gate
+51 s. The device tables are past the architecture's four minutes and pytest past its two, and both stand
+on `signoff/pending`. The transient edges of the sky130 geometries (B26) take most of the device tables'
+time, and the converged reference runs of the accuracy tests take most of pytest's.
 
 `.ci/run` installs what the tests need and then runs `make test`.
 
