@@ -22,6 +22,7 @@ ROUND_LIMIT = 12
 # them, for the points on the missed cell's edges.
 CHECK_ROUNDS = 2
 PROBE_ROUNDS = 3
+
 RERUNS = 3
 HALVINGS = 1
 
